@@ -1,0 +1,98 @@
+# ------------------------------------------------------------------
+# Makefile: build, sign off and test the Eldgrain library
+# ------------------------------------------------------------------
+PYTHON   ?= python3
+VENV     := .venv
+PY       := $(VENV)/bin/python
+BUILD    := build
+MAGICRC  := $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
+MAGIC    := magic -dnull -noconsole -rcfile $(MAGICRC)
+CONFIGS  := signoff/primitives.toml
+SOURCES  := $(wildcard eldgrain/*.py eldgrain/primitives/*.py)
+TEMPLATES := $(wildcard eldgrain/templates/*.j2)
+
+# cell list from the package, once the environment exists
+CELLS     = $(shell $(PY) -m eldgrain.build cells)
+
+.DELETE_ON_ERROR:
+.SECONDARY:
+.PHONY: all test environment build netlists scripts draw extract geometry \
+        views signoff pending clean
+
+# ------------------------------------------------------------------
+# Entry points
+# ------------------------------------------------------------------
+# Sub-makes read the cell list after the environment is made.
+all: environment
+	$(MAKE) build
+	$(MAKE) signoff
+
+test: environment
+	$(MAKE) build
+	$(PY) -m pytest -q tests
+	$(MAKE) signoff
+	$(MAKE) pending
+
+environment: $(VENV)/.installed
+
+$(VENV)/.installed: requirements.txt
+	test -x $(PY) || $(PYTHON) -m venv $(VENV)
+	$(PY) -m pip install --quiet --disable-pip-version-check -r requirements.txt
+	touch $@
+
+# ------------------------------------------------------------------
+# Stages, in the plan's order
+# ------------------------------------------------------------------
+# 1 sizing comes with the OTA; 7 views and 9 datasheet come later
+# The geometric check runs on every call, as its fault command.
+build: netlists scripts draw extract geometry views
+
+netlists: $(foreach cell,$(CELLS),$(BUILD)/spice/$(cell).spice)
+scripts:  $(foreach cell,$(CELLS),$(BUILD)/tcl/$(cell).tcl)
+draw:     $(foreach cell,$(CELLS),$(BUILD)/gds/$(cell).gds)
+extract:  $(foreach cell,$(CELLS),$(BUILD)/ext/$(cell).ext)
+geometry: extract
+	@status=0; \
+	for cell in $(CELLS); do \
+	  $(PY) -m eldgrain.geometry $$cell --build $(BUILD) \
+	    --out $(BUILD)/geometry/$$cell.txt > /dev/null || status=1; \
+	done; \
+	grep -H -E 'centroid: |centroid off' $(BUILD)/geometry/*.txt; \
+	exit $$status
+views:
+
+$(BUILD)/spice/%.spice: $(SOURCES) $(TEMPLATES)
+	$(PY) -m eldgrain.build netlist $* --build $(BUILD)
+
+$(BUILD)/tcl/%.tcl $(BUILD)/extract/%.tcl $(BUILD)/intent/%.json: $(SOURCES)
+	$(PY) -m eldgrain.build layout $* --build $(BUILD)
+
+$(BUILD)/gds/%.gds $(BUILD)/mag/%.mag: $(BUILD)/tcl/%.tcl
+	@mkdir -p $(BUILD)/gds $(BUILD)/mag $(BUILD)/log
+	rm -f $(BUILD)/gds/$*.gds $(BUILD)/mag/$*.mag
+	$(MAGIC) $< > $(BUILD)/log/$*.draw.log 2>&1 < /dev/null
+	@test -s $(BUILD)/gds/$*.gds || { echo "draw: no GDS for $*, see $(BUILD)/log/$*.draw.log"; exit 1; }
+	@test -s $(BUILD)/mag/$*.mag || { echo "draw: no .mag for $*"; exit 1; }
+
+$(BUILD)/ext/%.ext: $(BUILD)/mag/%.mag $(BUILD)/extract/%.tcl
+	@mkdir -p $(BUILD)/ext $(BUILD)/log
+	rm -f $@
+	$(MAGIC) $(BUILD)/extract/$*.tcl > $(BUILD)/log/$*.extract.log 2>&1 < /dev/null
+	@test -s $@ || { echo "extract: no .ext for $*, see $(BUILD)/log/$*.extract.log"; exit 1; }
+
+# ------------------------------------------------------------------
+# Sign-off and lists
+# ------------------------------------------------------------------
+# Each run ends with its verdict. FAIL and ERROR exit non-zero.
+signoff:
+	@for config in $(CONFIGS); do \
+	  echo "signoff run $$config"; \
+	  signoff run $$config || exit 1; \
+	done
+
+pending:
+	@echo "signoff/pending: what is not met or not built"
+	@grep -vE '^[[:space:]]*(#|$$)' signoff/pending
+
+clean:
+	rm -rf $(BUILD)

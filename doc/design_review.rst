@@ -1,0 +1,104 @@
+.. ------------------------------------------------------------------
+.. design_review.rst: findings of the plan's reviews, with their tests
+.. ------------------------------------------------------------------
+
+=============================
+Eldgrain design review table
+=============================
+
+1 Scope
+=======
+
+The plan of the library was reviewed once before design work, and a second time by reading the plan and the specification. This table keeps each finding that held for the plan, with its failing case, its severity, the fix in the design and the test or run that covers it. A finding whose test is not written yet keeps a ``review:`` row in signoff/pending, and the table says so.
+
+Severity high means that a binding row, a required check or a release fails. Medium means that a stretch row, a margin or the CI time is at real risk.
+
+2 First review
+==============
+
+Table 1 lists the findings of the first review (R1 to R11 of the plan's design review).
+
+.. list-table:: Table 1. First review
+   :header-rows: 1
+   :widths: 6 30 8 30 26
+
+   * - Finding
+     - Failing case
+     - Severity
+     - Fix
+     - Test or run
+   * - R1
+     - A two-row pair drawn AABB over BBAA keeps the whole array's centroid, so a check of the array alone passes a pair whose rows are broken.
+     - high
+     - The pair's intent marks its group as checked row by row, and the centroid check holds every row as well as the whole array.
+     - tests/cases/pair_aabb_rows.json drawn by Magic in tests/test_drawn_cases.py (rows fail, array passes), the synthetic AABB case in tests/test_geometry.py, and the abba_to_aabb fault of signoff/primitives.toml, caught by ``make geometry``.
+   * - R2
+     - The saturation bench counts a dead tail as saturated and counts shorted dummies as unsaturated.
+     - high
+     - The sat bench skips devices whose drain and source are one net and counts cut-off devices as failing.
+     - Not written yet. Pending row review:R2.
+   * - R3
+     - One finger less in M3 lowers the gain by only 2 to 3.5 dB, so the gain row may miss the tail fault.
+     - high
+     - The schematic study computes both readings of the fault at all 15 points, and lvs and the sizing check's drawn q catch either.
+     - Not made yet. Pending row review:R3.
+   * - R4
+     - Views built after sign-off cannot be compared by [[rebuilt]] in the same run.
+     - high
+     - Views are written before sign-off, and the datasheet stays out of [[rebuilt]] with its own test.
+     - The Makefile's stage order keeps views before sign-off. No view exists yet. Pending row review:R4.
+   * - R5
+     - An untied p-tap ring still extracts on VSS through the substrate.
+     - medium
+     - The tie is traced through drawn conductors only, never through the substrate or a well.
+     - Not written yet (the ring check comes with the guard rings). Pending row review:R5.
+   * - R6
+     - The PMOS tail has 0.14 to 0.18 V at sf and ss, -40 C, against a VDSAT of 0.11 to 0.19 V.
+     - high
+     - The sizing code checks the tail's headroom, and the PMOS pair sits in its own n-well, wide and short.
+     - Not written yet. Pending row review:R6.
+   * - R7
+     - The test branch's taps give 51.6 to 54.5 dB and M10 out of saturation at ff, 85 C.
+     - high
+     - Taps are chosen from simulated margins at both extreme points together.
+     - Not made yet. Pending row review:R7.
+   * - R8
+     - The folding mirrors dominate the input noise with the branch's 4/2 sizes.
+     - high
+     - Mirror gate areas are set from a per-device noise table.
+     - Not made yet. Pending row review:R8. The mirror test cells already draw 256 to 384 um2 NMOS devices and 48 to 72 um2 PMOS devices.
+   * - R9
+     - The weakest-point Gm of about 12 uS puts the front end's upper corner near 3.8 kHz.
+     - medium
+     - The PMOS pair moves toward weak inversion, and current is set with the upper-corner and typical-current rows side by side.
+     - Not simulated yet. Pending row review:R9.
+   * - R10
+     - Cin/Cf of 100 gives 39.2 dB and band noise of 7.5 to 11.8 uVrms on the planned OTA.
+     - medium
+     - Cin/Cf comes from the closed-loop formula with the simulated A0 range, and band noise from the simulated spectrum.
+     - Not made yet. Pending row review:R10.
+   * - R11
+     - Mismatch samples would run at the typical corner only.
+     - medium
+     - The locked offset row lists all five corners.
+     - The locked limits carry the fix. The row has not run, as the OTA is not built. Pending row review:R11.
+
+3 Second review
+===============
+
+Table 2 lists the cases of the second review that concern parts built so far or planned.
+
+.. list-table:: Table 2. Second review
+   :header-rows: 1
+   :widths: 6 30 8 30 26
+
+   * - Case
+     - Failing case
+     - Severity
+     - Fix
+     - Test or run
+   * - 1
+     - The centroid check takes positions from gate areas only, so a MiM array with all Cf units along one edge, a resistor string or a PNP array would have no positions to compare.
+     - high
+     - A member whose devices have no gate area fails with ``has no position``, so such a group can never pass silently. Unit centres from each device's own layer (MiM top plate, resistor body, PNP emitter) come with those primitives, each with an off-centre case.
+     - tests/test_geometry.py holds a member that selects only a resistor device line, which fails. Pending row checks:centroid_passives until the passive primitives and their cases exist.

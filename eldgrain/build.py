@@ -1,0 +1,97 @@
+# ------------------------------------------------------------------
+# build.py: netlists, layout scripts and intent per cell
+# ------------------------------------------------------------------
+import argparse
+import json
+import sys
+from pathlib import Path
+
+import jinja2
+
+from eldgrain import magic
+from eldgrain.cells import CELLS
+from eldgrain.primitives import diff_pair, mirror
+from eldgrain.primitives.rows import FLAVOURS
+
+GENERATORS = {"diff_pair": diff_pair.generate, "mirror": mirror.generate}
+TEMPLATES = Path(__file__).parent / "templates"
+
+
+# ------------------------------------------------------------------
+# Cells
+# ------------------------------------------------------------------
+def generate(cell: str):
+    if cell not in CELLS:
+        raise magic.LayoutError(f"unknown cell {cell}")
+    primitive, device, parameters = CELLS[cell]
+    array, intent, netlist = GENERATORS[primitive](device, **parameters)
+    intent = {"cell": cell, "primitive": primitive, **intent}
+    return primitive, device, parameters, array, intent, netlist
+
+
+def um(nm: int) -> str:
+    return f"{nm / 1000:g}"
+
+
+def render_netlist(cell: str) -> str:
+    primitive, device, parameters, _, _, netlist = generate(cell)
+    environment = jinja2.Environment(
+        loader=jinja2.FileSystemLoader(TEMPLATES),
+        undefined=jinja2.StrictUndefined, keep_trailing_newline=True)
+    template = environment.get_template(f"{primitive}.spice.j2")
+    devices = netlist["devices"]
+    return template.render(
+        cell=cell, model=FLAVOURS[device]["model"],
+        width=um(parameters["width"]), length=um(parameters["length"]),
+        ports=netlist["ports"], devices=devices,
+        fingers=devices[0]["fingers"],
+        dummies=netlist["dummies"]["count"]).rstrip() + "\n"
+
+
+def write_layout_script(cell: str, build: Path):
+    _, _, _, array, intent, _ = generate(cell)
+    script = magic.Script(cell)
+    array.draw(script)
+    if script.ports != array.ports:
+        raise magic.LayoutError(f"{cell}: ports {script.ports} differ from {array.ports}")
+    tcl = build / "tcl" / f"{cell}.tcl"
+    tcl.parent.mkdir(parents=True, exist_ok=True)
+    tcl.write_text(script.finish((build / "mag" / cell).resolve().with_suffix(".mag"),
+                                 (build / "gds" / f"{cell}.gds").resolve()))
+    extract = build / "extract" / f"{cell}.tcl"
+    extract.parent.mkdir(parents=True, exist_ok=True)
+    extract.write_text(magic.extract_script(
+        cell, (build / "mag" / f"{cell}.mag").resolve(), (build / "ext").resolve()))
+    path = build / "intent" / f"{cell}.json"
+    path.parent.mkdir(parents=True, exist_ok=True)
+    path.write_text(json.dumps(intent, indent=2) + "\n")
+
+
+# ------------------------------------------------------------------
+# Command line
+# ------------------------------------------------------------------
+def main(argv=None):
+    parser = argparse.ArgumentParser(prog="eldgrain.build")
+    parser.add_argument("stage", choices=["cells", "netlist", "layout"])
+    parser.add_argument("cells", nargs="*")
+    parser.add_argument("--build", default="build", type=Path)
+    arguments = parser.parse_args(argv)
+    if arguments.stage == "cells":
+        print(" ".join(CELLS))
+        return 0
+    try:
+        for cell in arguments.cells:
+            if arguments.stage == "netlist":
+                path = arguments.build / "spice" / f"{cell}.spice"
+                path.parent.mkdir(parents=True, exist_ok=True)
+                path.write_text(render_netlist(cell))
+            else:
+                write_layout_script(cell, arguments.build)
+    except (magic.LayoutError, jinja2.TemplateError) as error:
+        print(f"build: ERROR {error}", file=sys.stderr)
+        return 2
+    return 0
+
+
+if __name__ == "__main__":
+    sys.exit(main())

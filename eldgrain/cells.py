@@ -1,0 +1,22 @@
+# ------------------------------------------------------------------
+# cells.py: test cells of the primitive library
+# ------------------------------------------------------------------
+# Sizes in nm. The OTA sizes follow the plan's noise sizing: input
+# pairs of about 400 um2 of gate per device in two rows, NMOS mirror
+# devices of 256 to 384 um2, PMOS mirror devices of 48 to 72 um2.
+
+CELLS = {
+    # name                 primitive    device           parameters
+    "pair_n_small":       ("diff_pair", "nfet_01v8",     dict(width=2000,  length=500,   fingers=4, rows=1)),
+    "pair_p_small":       ("diff_pair", "pfet_01v8_lvt", dict(width=2000,  length=500,   fingers=4, rows=1)),
+    "pair_n_ota":         ("diff_pair", "nfet_01v8",     dict(width=5000,  length=10000, fingers=8, rows=2)),
+    "pair_p_ota":         ("diff_pair", "pfet_01v8_lvt", dict(width=10000, length=5000,  fingers=8, rows=2)),
+    "mirror_n_small":     ("mirror",    "nfet_01v8",     dict(width=2000,  length=1000,  ratio=[2, 3],    units=1, rows=1)),
+    "mirror_p_small":     ("mirror",    "pfet_01v8_lvt", dict(width=2000,  length=1000,  ratio=[2, 3],    units=1, rows=1)),
+    "mirror_n_ota":       ("mirror",    "nfet_01v8",     dict(width=8000,  length=4000,  ratio=[2, 3],    units=2, rows=2)),
+    "mirror_p_ota":       ("mirror",    "pfet_01v8_lvt", dict(width=3000,  length=2000,  ratio=[2, 3],    units=2, rows=2)),
+    "mirror3_n_small":    ("mirror",    "nfet_01v8",     dict(width=1000,  length=1000,  ratio=[2, 3, 3], units=2, rows=1)),
+    "mirror3_p_small":    ("mirror",    "pfet_01v8_lvt", dict(width=1000,  length=1000,  ratio=[2, 3, 3], units=2, rows=1)),
+    "mirror3_n_ota":      ("mirror",    "nfet_01v8",     dict(width=8000,  length=4000,  ratio=[2, 3, 3], units=2, rows=1)),
+    "mirror3_p_ota":      ("mirror",    "pfet_01v8_lvt", dict(width=3000,  length=2000,  ratio=[2, 3, 3], units=2, rows=1)),
+}

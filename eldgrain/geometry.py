@@ -1,0 +1,599 @@
+# ------------------------------------------------------------------
+# geometry.py: centroid check of matching intent
+# ------------------------------------------------------------------
+import argparse
+import json
+import re
+import sys
+from dataclasses import dataclass, field
+from fractions import Fraction
+from pathlib import Path
+from typing import Optional
+
+import klayout.db as db
+
+# ------------------------------------------------------------------
+# Limits and layers
+# ------------------------------------------------------------------
+GRID_NM       = 5               # spread of one grid step fails
+ROW_NM        = 1               # y centres this close share a row
+DIFF_LAYER    = (65, 20)        # tap 65/44 is not a gate diffusion
+POLY_LAYER    = (66, 20)
+SELECTOR_KEYS = ("gate", "diffusion")
+GROUP_KEYS    = ("name", "rows", "members")
+
+# Fields between the coordinates and the parameters, by device class.
+# Classes with none carry an optional substrate after the parameters.
+LEADING_FIELDS = {
+    "fet":        3,
+    "mosfet":     3,
+    "asymmetric": 3,
+    "bjt":        3,
+    "devres":     2,
+    "devcap":     2,
+    "devcaprev":  2,
+    "vsource":    0,
+    "diode":      0,
+    "pdiode":     0,
+    "ndiode":     0,
+    "subckt":     0,
+    "rsubckt":    0,
+    "msubckt":    0,
+    "csubckt":    0,
+}
+
+TOKEN   = re.compile(r'"([^"]*)"|([^\s"]+)')
+INTEGER = re.compile(r"-?\d+")
+
+
+class GeometryError(Exception):
+    pass
+
+
+# ------------------------------------------------------------------
+# Report records
+# ------------------------------------------------------------------
+@dataclass
+class Result:
+    group:        str
+    row:          Optional[float]   # row y centre in um, None for the array
+    centroids:    dict              # member name to (x, y) in um or None
+    spread_x_nm:  Optional[float]
+    spread_y_nm:  Optional[float]
+    passed:       bool
+    problems:     list = field(default_factory=list)
+
+
+@dataclass
+class Report:
+    cell:     str
+    groups:   list                  # group names in intent order
+    results:  list = field(default_factory=list)
+
+    @property
+    def passed(self) -> bool:
+        return bool(self.results) and all(result.passed for result in self.results)
+
+    def failed_groups(self) -> list:
+        failed = {result.group for result in self.results if not result.passed}
+        return [name for name in self.groups if name in failed]
+
+
+# ------------------------------------------------------------------
+# Gate areas from the GDS
+# ------------------------------------------------------------------
+def contour_moments(points) -> tuple:
+    """Twice the area and the first moments times six, of one contour."""
+    double_area = moment_x = moment_y = 0
+    for (x0, y0), (x1, y1) in zip(points, points[1:] + points[:1]):
+        cross = x0 * y1 - x1 * y0
+        double_area += cross
+        moment_x    += (x0 + x1) * cross
+        moment_y    += (y0 + y1) * cross
+    sign = 1 if double_area >= 0 else -1
+    return sign * double_area, sign * moment_x, sign * moment_y
+
+
+@dataclass
+class Gate:
+    polygon:      db.Polygon
+    double_area:  int               # dbu squared
+    moment_x:     int               # six times the first moment, dbu cubed
+    moment_y:     int
+    shape:        db.DPolygon = None
+
+    @classmethod
+    def from_polygon(cls, polygon: db.Polygon) -> "Gate":
+        def points(iterator):
+            return [(point.x, point.y) for point in iterator]
+
+        area, moment_x, moment_y = contour_moments(points(polygon.each_point_hull()))
+        for hole in range(polygon.holes()):
+            hole_area, hole_x, hole_y = contour_moments(points(polygon.each_point_hole(hole)))
+            area     -= hole_area
+            moment_x -= hole_x
+            moment_y -= hole_y
+        return cls(polygon, area, moment_x, moment_y, polygon.to_dtype(1.0))
+
+    @property
+    def centre_x(self) -> Fraction:
+        return Fraction(self.moment_x, 3 * self.double_area)
+
+    @property
+    def centre_y(self) -> Fraction:
+        return Fraction(self.moment_y, 3 * self.double_area)
+
+    def contains(self, x: Fraction, y: Fraction) -> bool:
+        box = self.polygon.bbox()
+        if not (box.left <= x <= box.right and box.bottom <= y <= box.top):
+            return False
+        return self.shape.inside(db.DPoint(float(x), float(y)))
+
+
+@dataclass
+class GateMap:
+    gates:   list
+    dbu_nm:  Fraction               # one database unit in nm
+
+
+def read_gates(path: Path, cell: str) -> GateMap:
+    if not path.is_file():
+        raise GeometryError(f"no GDS file at {path}")
+    layout = db.Layout()
+    try:
+        layout.read(str(path))
+    except RuntimeError as error:
+        raise GeometryError(f"cannot read GDS {path}, {error}") from None
+
+    tops = list(layout.top_cells())
+    if len(tops) != 1:
+        names = ", ".join(sorted(top.name for top in tops)) or "none"
+        raise GeometryError(f"{path} has {len(tops)} top cells ({names}), expected exactly one")
+    if layout.cell(cell) is None:
+        raise GeometryError(f"cell {cell} is absent from {path}")
+    top = tops[0]
+    if top.name != cell:
+        raise GeometryError(f"top cell of {path} is {top.name}, not {cell}")
+
+    def region(pair):
+        index = layout.find_layer(*pair)
+        if index is None:
+            return db.Region()
+        return db.Region(top.begin_shapes_rec(index))
+
+    merged = (region(POLY_LAYER) & region(DIFF_LAYER)).merged()
+    gates = [Gate.from_polygon(polygon) for polygon in merged.each()]
+    if not gates:
+        raise GeometryError(
+            f"{path} has no gate area (poly {POLY_LAYER[0]}/{POLY_LAYER[1]} "
+            f"over diffusion {DIFF_LAYER[0]}/{DIFF_LAYER[1]}) in cell {cell}")
+    gates.sort(key=lambda gate: (gate.centre_y, gate.centre_x))
+    return GateMap(gates, Fraction(str(layout.dbu)) * 1000)
+
+
+# ------------------------------------------------------------------
+# Devices from the Magic extraction
+# ------------------------------------------------------------------
+@dataclass
+class Device:
+    line:          int
+    device_class:  str
+    model:         str
+    x:             int              # ext units, lower-left of one gate tile
+    y:             int
+    gate_net:      Optional[str]
+    terminals:     list             # source and drain nets
+    gate:          Optional[Gate] = None
+
+    @property
+    def is_mos(self) -> bool:
+        return "fet" in self.model
+
+
+@dataclass
+class Extraction:
+    unit_nm:  Fraction
+    devices:  list
+
+
+def tokenize(text: str) -> list:
+    """Split an ext line into (text, quoted) pairs."""
+    tokens = []
+    position = 0
+    while True:
+        while position < len(text) and text[position].isspace():
+            position += 1
+        if position == len(text):
+            return tokens
+        match = TOKEN.match(text, position)
+        if match is None or (match.end() < len(text) and not text[match.end()].isspace()):
+            raise ValueError(f"unbalanced quote near column {position + 1}")
+        quoted = match.group(1) is not None
+        tokens.append((match.group(1) if quoted else match.group(2), quoted))
+        position = match.end()
+
+
+def parse_device(tokens: list, number: int) -> Device:
+    fields = tokens[1:]
+    if len(fields) < 6:
+        raise ValueError("too few fields")
+    device_class, model = fields[0][0], fields[1][0]
+    leading = LEADING_FIELDS.get(device_class)
+    if leading is None:
+        raise ValueError(f"unknown device class {device_class}")
+    if leading == 2 and model == "None":
+        leading = 1
+
+    corners = [text for text, _ in fields[2:6]]
+    if not all(INTEGER.fullmatch(text) for text in corners):
+        raise ValueError("coordinates are not integers")
+    x, y = int(corners[0]), int(corners[1])
+
+    rest = fields[6:]
+    if len(rest) < leading:
+        raise ValueError("too few fields")
+    rest = rest[leading:]
+    while rest and not rest[0][1] and "=" in rest[0][0]:
+        rest = rest[1:]
+
+    # Magic's own reader takes a leftover single field as the substrate
+    if leading == 0 and len(rest) % 3 == 1:
+        rest = rest[1:]
+    if len(rest) % 3:
+        raise ValueError("terminal fields are incomplete")
+    names = []
+    for start in range(0, len(rest), 3):
+        name, length, _ = rest[start:start + 3]
+        if not INTEGER.fullmatch(length[0]) or length[1]:
+            raise ValueError(f"terminal {name[0]} has no integer length")
+        names.append(name[0])
+
+    device = Device(number, device_class, model, x, y,
+                    names[0] if names else None, names[1:])
+    if device.is_mos and len(names) < 3:
+        raise ValueError("MOS device needs a gate and two source/drain terminals")
+    return device
+
+
+def read_extraction(path: Path) -> Extraction:
+    if not path.is_file():
+        raise GeometryError(f"no .ext file at {path}")
+    unit_nm = None
+    devices = []
+    for number, line in enumerate(path.read_text(errors="replace").splitlines(), 1):
+        keyword = line.split(maxsplit=1)[0] if line.strip() else ""
+        where = f"{path}:{number}"
+        if keyword == "scale":
+            fields = line.split()
+            try:
+                scale = Fraction(fields[3])
+            except (IndexError, ValueError, ZeroDivisionError):
+                raise GeometryError(f"{where}: scale line does not parse: {line.strip()}") from None
+            if scale <= 0:
+                raise GeometryError(f"{where}: scale is not positive: {line.strip()}")
+            # the third scale number counts units of 1e-8 um, 1e-5 nm
+            scale_nm = scale / 100000
+            if unit_nm is not None and unit_nm != scale_nm:
+                raise GeometryError(f"{where}: second scale line disagrees with the first")
+            unit_nm = scale_nm
+        elif keyword == "device":
+            try:
+                devices.append(parse_device(tokenize(line), number))
+            except ValueError as error:
+                raise GeometryError(
+                    f"{where}: device line does not parse, {error}: {line.strip()[:120]}") from None
+        elif keyword == "use":
+            raise GeometryError(
+                f"{where}: the extraction has subcells, the check needs a flat cell")
+        elif keyword == "fet":
+            raise GeometryError(f"{where}: old-style fet line, extract with Magic 8.3")
+
+    if unit_nm is None:
+        raise GeometryError(f"{path} has no scale line")
+    if not any(device.is_mos for device in devices):
+        raise GeometryError(f"{path} has no MOS device")
+    return Extraction(unit_nm, devices)
+
+
+# ------------------------------------------------------------------
+# Devices placed on gates
+# ------------------------------------------------------------------
+def place_devices(extraction: Extraction, gate_map: GateMap, ext_path: Path):
+    """Attach each device to the gate area under its point."""
+    to_dbu = extraction.unit_nm / gate_map.dbu_nm
+    to_um  = gate_map.dbu_nm / 1000
+    named  = {}
+    for device in extraction.devices:
+        x = (device.x + Fraction(1, 2)) * to_dbu
+        y = (device.y + Fraction(1, 2)) * to_dbu
+        hits = [gate for gate in gate_map.gates if gate.contains(x, y)]
+        where = f"{ext_path}:{device.line}"
+        if not hits:
+            if device.is_mos:
+                raise GeometryError(
+                    f"{where}: device {device.model} at ({float(x * to_um):.4f}, "
+                    f"{float(y * to_um):.4f}) um lies in no gate area of the GDS, "
+                    f"the GDS and the .ext are not of the same layout")
+            continue
+        if len(hits) > 1:
+            raise GeometryError(f"{where}: device point lies in {len(hits)} gate areas")
+        gate = hits[0]
+        if id(gate) in named:
+            raise GeometryError(
+                f"{where}: gate area at ({float(gate.centre_x * to_um):.4f}, "
+                f"{float(gate.centre_y * to_um):.4f}) um is also named by line "
+                f"{named[id(gate)].line}")
+        named[id(gate)] = device
+        # non-MOS devices on a gate area (varactors) name it but get no position
+        if device.is_mos:
+            device.gate = gate
+
+    for gate in gate_map.gates:
+        if id(gate) not in named:
+            raise GeometryError(
+                f"gate area at ({float(gate.centre_x * to_um):.4f}, "
+                f"{float(gate.centre_y * to_um):.4f}) um is named by no device line "
+                f"of {ext_path}, the GDS and the .ext are not of the same layout")
+
+
+# ------------------------------------------------------------------
+# Intent
+# ------------------------------------------------------------------
+@dataclass
+class Group:
+    name:     str
+    rows:     bool
+    members:  dict                  # member name to selector
+
+
+def read_intent(path: Path, cell: str) -> list:
+    if not path.is_file():
+        raise GeometryError(f"no intent file at {path}")
+    try:
+        data = json.loads(path.read_text())
+    except (json.JSONDecodeError, UnicodeDecodeError) as error:
+        raise GeometryError(f"intent {path} is not valid JSON, {error}") from None
+    if not isinstance(data, dict):
+        raise GeometryError(f"intent {path} is not a JSON object")
+    if data.get("cell") != cell:
+        raise GeometryError(f"intent {path} is for cell {data.get('cell')!r}, not {cell!r}")
+    entries = data.get("groups")
+    if not isinstance(entries, list):
+        raise GeometryError(f"intent {path} has no groups list")
+    if not entries:
+        raise GeometryError(f"intent {path} has an empty groups list")
+
+    groups = []
+    for position, entry in enumerate(entries, 1):
+        where = f"intent {path} group {position}"
+        if not isinstance(entry, dict):
+            raise GeometryError(f"{where} is not an object")
+        unknown = sorted(set(entry) - set(GROUP_KEYS))
+        if unknown:
+            raise GeometryError(f"{where} has unknown keys {unknown}")
+        name = entry.get("name")
+        if not isinstance(name, str) or not name:
+            raise GeometryError(f"{where} has no name")
+        if any(group.name == name for group in groups):
+            raise GeometryError(f"{where} repeats the name {name}")
+        rows = entry.get("rows", False)
+        if not isinstance(rows, bool):
+            raise GeometryError(f"group {name} has a rows value that is not true or false")
+        members = entry.get("members")
+        if not isinstance(members, dict) or len(members) < 2:
+            raise GeometryError(f"group {name} needs at least two members")
+        for member, selector in members.items():
+            if not isinstance(selector, dict) or not selector:
+                raise GeometryError(f"group {name} member {member} has an empty selector")
+            unknown = sorted(set(selector) - set(SELECTOR_KEYS))
+            if unknown:
+                raise GeometryError(f"group {name} member {member} has unknown selector keys {unknown}")
+            if not all(isinstance(value, str) and value for value in selector.values()):
+                raise GeometryError(f"group {name} member {member} has a selector value that is not a net name")
+        groups.append(Group(name, rows, dict(members)))
+    return groups
+
+
+def selects(selector: dict, device: Device) -> bool:
+    if "gate" in selector and device.gate_net != selector["gate"]:
+        return False
+    if "diffusion" in selector and selector["diffusion"] not in device.terminals:
+        return False
+    return True
+
+
+# ------------------------------------------------------------------
+# Centroid check
+# ------------------------------------------------------------------
+def measure(group: str, row, member_gates: dict, dbu_nm: Fraction) -> Result:
+    """Compare member centroids over the gates given for each member."""
+    to_um = dbu_nm / 1000
+    exact = {}
+    centroids = {}
+    problems = []
+    for member, gates in member_gates.items():
+        if gates is None:
+            problems.append(f"member {member} has no position")
+        elif not gates:
+            problems.append(f"member {member} missing from row")
+        if not gates:
+            centroids[member] = None
+            continue
+        # area-weighted mean of gate centres, exact in dbu
+        area = sum(gate.double_area for gate in gates)
+        x = Fraction(sum(gate.moment_x for gate in gates), 3 * area)
+        y = Fraction(sum(gate.moment_y for gate in gates), 3 * area)
+        exact[member] = (x, y)
+        centroids[member] = (float(x * to_um), float(y * to_um))
+
+    spread_x = spread_y = None
+    if len(exact) >= 2:
+        xs = [point[0] for point in exact.values()]
+        ys = [point[1] for point in exact.values()]
+        spread_x = (max(xs) - min(xs)) * dbu_nm
+        spread_y = (max(ys) - min(ys)) * dbu_nm
+        axes = [axis for axis, spread in (("x", spread_x), ("y", spread_y)) if spread >= GRID_NM]
+        if axes:
+            problems.insert(0, "in " + " and ".join(axes))
+
+    return Result(
+        group       = group,
+        row         = row,
+        centroids   = centroids,
+        spread_x_nm = None if spread_x is None else float(spread_x),
+        spread_y_nm = None if spread_y is None else float(spread_y),
+        passed      = not problems,
+        problems    = problems,
+    )
+
+
+def split_rows(gates: list, dbu_nm: Fraction) -> list:
+    """Group gates whose y centres lie within ROW_NM of a row's lowest."""
+    rows = []
+    for gate in sorted(gates, key=lambda gate: gate.centre_y):
+        if rows and (gate.centre_y - rows[-1][0].centre_y) * dbu_nm <= ROW_NM:
+            rows[-1].append(gate)
+        else:
+            rows.append([gate])
+    return rows
+
+
+def check_group(group: Group, devices: list, dbu_nm: Fraction) -> list:
+    owner = {}
+    member_gates = {}
+    for member, selector in group.members.items():
+        chosen = [device for device in devices if selects(selector, device)]
+        for device in chosen:
+            if id(device) in owner:
+                raise GeometryError(
+                    f"group {group.name}: device {device.model} of ext line {device.line} "
+                    f"is selected by members {owner[id(device)]} and {member}")
+            owner[id(device)] = member
+        # a member with any device off the gates (resistor, capacitor, PNP) has no position
+        if not chosen or any(device.gate is None for device in chosen):
+            member_gates[member] = None
+        else:
+            member_gates[member] = [device.gate for device in chosen]
+
+    results = [measure(group.name, None, member_gates, dbu_nm)]
+    if group.rows:
+        placed = [gate for gates in member_gates.values() if gates for gate in gates]
+        to_um = dbu_nm / 1000
+        for row in split_rows(placed, dbu_nm):
+            in_row = {id(gate) for gate in row}
+            row_y = float(sum(gate.centre_y for gate in row) / len(row) * to_um)
+            row_gates = {
+                member: None if gates is None else [gate for gate in gates if id(gate) in in_row]
+                for member, gates in member_gates.items()
+            }
+            results.append(measure(group.name, row_y, row_gates, dbu_nm))
+    return results
+
+
+def check_centroids(gds_path, ext_path, intent_path, cell: str) -> Report:
+    gds_path, ext_path, intent_path = Path(gds_path), Path(ext_path), Path(intent_path)
+    gate_map   = read_gates(gds_path, cell)
+    extraction = read_extraction(ext_path)
+    groups     = read_intent(intent_path, cell)
+    place_devices(extraction, gate_map, ext_path)
+
+    report = Report(cell, [group.name for group in groups])
+    for group in groups:
+        report.results.extend(check_group(group, extraction.devices, gate_map.dbu_nm))
+    return report
+
+
+# ------------------------------------------------------------------
+# Text report
+# ------------------------------------------------------------------
+def format_report(report: Report) -> str:
+    numbers = [value for result in report.results for point in result.centroids.values()
+               if point for value in point]
+    width = max([7] + [len(f"{value:.4f}") for value in numbers])
+
+    spreads = [value for result in report.results
+               for value in (result.spread_x_nm, result.spread_y_nm) if value is not None]
+    spread_width = max([5] + [len(f"{value:.1f}") for value in spreads])
+
+    def coordinate(value):
+        return f"{'-':>{width}}" if value is None else f"{value:{width}.4f}"
+
+    def spread(value):
+        return f"{'-':>{spread_width}}" if value is None else f"{value:{spread_width}.1f}"
+
+    rows = []
+    for result in report.results:
+        label = "array" if result.row is None else f"row y={result.row:.3f}"
+        members = "  ".join(
+            f"{member} ({coordinate(point[0] if point else None)}, "
+            f"{coordinate(point[1] if point else None)})"
+            for member, point in result.centroids.items())
+        if result.passed:
+            verdict = "pass"
+        else:
+            verdict = f"FAIL centroid off ({', '.join(result.problems)})"
+        rows.append((result.group, label, members,
+                     f"dx {spread(result.spread_x_nm)} nm  dy {spread(result.spread_y_nm)} nm",
+                     verdict))
+
+    group_width  = max([len(row[0]) for row in rows] + [1])
+    label_width  = max([len(row[1]) for row in rows] + [1])
+    member_width = max([len(row[2]) for row in rows] + [1])
+    lines = [
+        f"{group:<{group_width}}  {label:<{label_width}}  {members:<{member_width}}  {spreads}  {verdict}"
+        for group, label, members, spreads, verdict in rows
+    ]
+    failed = report.failed_groups()
+    if report.passed:
+        lines.append("centroid: PASS")
+    else:
+        lines.append(f"centroid: FAIL ({len(failed)} of {len(report.groups)} groups)")
+    return "\n".join(lines) + "\n"
+
+
+# ------------------------------------------------------------------
+# Command line
+# ------------------------------------------------------------------
+class ArgumentParser(argparse.ArgumentParser):
+    def error(self, message):
+        raise GeometryError(f"bad arguments, {message}")
+
+
+def main(argv=None) -> int:
+    out = None
+    try:
+        parser = ArgumentParser(prog="python -m eldgrain.geometry",
+                                description="Centroid check of matching intent.")
+        parser.add_argument("cell")
+        parser.add_argument("--build", type=Path, default=Path("build"))
+        parser.add_argument("--out", type=Path)
+        args = parser.parse_args(argv)
+        build = args.build
+        out = args.out or build / "geometry" / f"{args.cell}.txt"
+
+        report = check_centroids(build / "gds" / f"{args.cell}.gds",
+                                 build / "ext" / f"{args.cell}.ext",
+                                 build / "intent" / f"{args.cell}.json",
+                                 args.cell)
+        text = format_report(report)
+        out.parent.mkdir(parents=True, exist_ok=True)
+        out.write_text(text)
+        sys.stdout.write(text)
+        return 0 if report.passed else 1
+    except Exception as error:
+        # any crash is an error, never a pass or a centroid failure
+        detail = str(error) if isinstance(error, GeometryError) else f"{type(error).__name__}: {error}"
+        message = f"geometry: ERROR {detail}"
+        print(message, file=sys.stderr)
+        # overwrite an older report so that it cannot be read as this run's
+        if out is not None:
+            try:
+                out.parent.mkdir(parents=True, exist_ok=True)
+                out.write_text(message + "\n")
+            except OSError:
+                pass
+        return 2
+
+
+if __name__ == "__main__":
+    sys.exit(main())

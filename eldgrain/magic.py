@@ -1,0 +1,115 @@
+# ------------------------------------------------------------------
+# magic.py: Magic Tcl writer and batch runner
+# ------------------------------------------------------------------
+import os
+import subprocess
+from pathlib import Path
+
+# ------------------------------------------------------------------
+# Grid and kit
+# ------------------------------------------------------------------
+GRID_NM = 5
+TIMEOUT_S = 600
+
+
+def magicrc() -> Path:
+    root = os.environ.get("PDK_ROOT")
+    if not root:
+        raise RuntimeError("PDK_ROOT is not set")
+    path = Path(root) / "sky130A" / "libs.tech" / "magic" / "sky130A.magicrc"
+    if not path.is_file():
+        raise RuntimeError(f"no Magic start-up file at {path}")
+    return path
+
+
+class LayoutError(Exception):
+    pass
+
+
+# ------------------------------------------------------------------
+# Script writer
+# ------------------------------------------------------------------
+class Script:
+    """Tcl for one flat cell, coordinates in integer nm."""
+
+    def __init__(self, cell: str):
+        self.cell = cell
+        self.lines = [
+            "drc off",
+            f"cellname rename (UNNAMED) {cell}",
+            f"load {cell}",
+            "snap internal",
+        ]
+        self.ports = []
+
+    @staticmethod
+    def um(value: int) -> str:
+        if value % GRID_NM:
+            raise LayoutError(f"{value} nm is off the {GRID_NM} nm grid")
+        return f"{value / 1000:.3f}um"
+
+    def box(self, x0: int, y0: int, x1: int, y1: int):
+        if x1 <= x0 or y1 <= y0:
+            raise LayoutError(f"empty box {x0} {y0} {x1} {y1}")
+        u = self.um
+        self.lines.append(f"box {u(x0)} {u(y0)} {u(x1)} {u(y1)}")
+
+    def paint(self, layer: str, x0: int, y0: int, x1: int, y1: int):
+        self.box(x0, y0, x1, y1)
+        self.lines.append(f"paint {layer}")
+
+    def port(self, name: str, layer: str, x0: int, y0: int, x1: int, y1: int):
+        """Label a drawn shape as a port, in call order."""
+        self.box(x0, y0, x1, y1)
+        self.ports.append(name)
+        self.lines.append(f"label {name} c {layer}")
+        self.lines.append(f"port make {len(self.ports)}")
+
+    def finish(self, mag: Path, gds: Path) -> str:
+        tail = [
+            "select top cell",
+            "drc on",
+            "drc check",
+            "drc catchup",
+            'puts "magic drc count = [drc list count total]"',
+            f"cd {mag.parent}",
+            f"save {self.cell}",
+            f"gds write {gds}",
+            "quit -noprompt",
+        ]
+        return "\n".join(self.lines + tail) + "\n"
+
+
+# ------------------------------------------------------------------
+# Batch runs
+# ------------------------------------------------------------------
+def run(script: Path, log: Path, cwd: Path | None = None) -> str:
+    command = ["magic", "-dnull", "-noconsole", "-rcfile", str(magicrc()),
+               str(script)]
+    try:
+        result = subprocess.run(command, capture_output=True, text=True,
+                                timeout=TIMEOUT_S, cwd=cwd,
+                                stdin=subprocess.DEVNULL)
+    except FileNotFoundError:
+        raise LayoutError("magic is not on PATH")
+    except subprocess.TimeoutExpired:
+        raise LayoutError(f"magic timed out on {script}")
+    text = result.stdout + result.stderr
+    log.parent.mkdir(parents=True, exist_ok=True)
+    log.write_text(text)
+    if result.returncode != 0:
+        raise LayoutError(f"magic exited {result.returncode} on {script}, see {log}")
+    return text
+
+
+def extract_script(cell: str, mag: Path, ext_dir: Path) -> str:
+    """Extraction for the geometric check only."""
+    return "\n".join([
+        "drc off",
+        f"path search +{mag.parent}",
+        f"load {mag}",
+        f"select top cell",
+        f"extract path {ext_dir}",
+        "extract all",
+        "quit -noprompt",
+    ]) + "\n"

@@ -1,0 +1,90 @@
+<!-- ------------------------------------------------------------------
+     README.md: Eldgrain, SKY130 analog primitives and amplifiers
+     ------------------------------------------------------------------ -->
+# Eldgrain
+
+## 1 Design
+
+Eldgrain is a Python library of SKY130 layout primitives and the microwatt amplifiers built from them. Each primitive renders its netlist from a Jinja2 template, writes a Magic Tcl script that draws it, and states its matching intent: the groups of devices that must share a centroid. The geometric check proves that intent from the drawn GDS and Magic's extraction of it. The self-biased complementary folded-cascode OTA, the biopotential front end, the gain-boosted OTA and the stimulator driver come in later releases.
+
+Release 0.1 holds the primitives. This version has the common-centroid differential pair and the ratioed current mirror. The cascode stack, the guard rings and the passive arrays are on the pending list (signoff/pending).
+
+## 2 Commands
+
+Two commands build and test the library on a fresh machine.
+
+| Command | Does |
+|---|---|
+| `make` | creates the virtual environment if it is missing, renders every netlist, writes and runs every layout script, extracts each layout, runs the geometric check, and runs `signoff run` on every configuration |
+| `make test` | the same build, then pytest, every `signoff run`, and the pending list; fails when a run ends in SIGNOFF FAIL or ERROR |
+
+`make clean` removes build/. The build runs in parallel with `make -j N`.
+
+## 3 Tools
+
+The build needs Magic 8.3, netgen, ngspice 45, KLayout and the sky130A kit under `$PDK_ROOT`. Python packages go into `.venv` from requirements.txt (Jinja2, NumPy, SciPy, pytest, spicelib and the klayout module).
+
+Sign-off is the installed `signoff` command, which the project needs and does not contain. It judges what the build has made (DRC, LVS, extraction and the specification rows over corners) and ends with one verdict line. Only SIGNOFF PASS is signed off. SIGNOFF OPEN means that every failing item stands in signoff/pending. SIGNOFF FAIL and SIGNOFF ERROR stop `make test`.
+
+## 4 Cells
+
+The primitive test cells are listed in eldgrain/cells.py and signed off by signoff/primitives.toml. Table 1 gives their sizes.
+
+Table 1. Test cells
+
+| Cell | Device | Finger W/L (um) | Arrangement | Gate per device (um2) |
+|---|---|---|---|---|
+| pair_n_small | nfet_01v8 | 2 / 0.5 | 1 row ABBA, 4 fingers per device | 4 |
+| pair_p_small | pfet_01v8_lvt | 2 / 0.5 | 1 row ABBA, 4 fingers per device | 4 |
+| pair_n_ota | nfet_01v8 | 5 / 10 | 2 rows ABBA over BAAB, 8 fingers | 400 |
+| pair_p_ota | pfet_01v8_lvt | 10 / 5 | 2 rows ABBA over BAAB, 8 fingers | 400 |
+| mirror_n_small | nfet_01v8 | 2 / 1 | 2:3, 1 row B A B A B | 8, 12 |
+| mirror_p_small | pfet_01v8_lvt | 2 / 1 | 2:3, 1 row B A B A B | 8, 12 |
+| mirror_n_ota | nfet_01v8 | 8 / 4 | 2:3, 2 rows B A B A B | 256, 384 |
+| mirror_p_ota | pfet_01v8_lvt | 3 / 2 | 2:3, 2 rows B A B A B | 48, 72 |
+| mirror3_n_small | nfet_01v8 | 1 / 1 | 2:3:3, 1 row of 16 units | 8, 12, 12 |
+| mirror3_p_small | pfet_01v8_lvt | 1 / 1 | 2:3:3, 1 row of 16 units | 8, 12, 12 |
+| mirror3_n_ota | nfet_01v8 | 8 / 4 | 2:3:3, 1 row of 16 units | 256, 384, 384 |
+| mirror3_p_ota | pfet_01v8_lvt | 3 / 2 | 2:3:3, 1 row of 16 units | 48, 72, 72 |
+
+A unit is two fingers around a shared drain, with the sources outside and shared with the next unit. Every row ends in a dummy finger whose gate is on the bulk port and whose diffusion is on the common source. The dummies are listed in the template netlists.
+
+## 5 Ports
+
+Every port is labelled on a metal3 strap in the top cell. Table 2 lists the ports of each primitive in the order of its netlist.
+
+Table 2. Ports
+
+| Primitive | Port | Net |
+|---|---|---|
+| differential pair | GA, GB | gates of A and B |
+| | DA, DB | drains of A and B |
+| | S | common source |
+| | B | bulk, and the gates of the dummies |
+| current mirror | G | common gate |
+| | S | common source |
+| | B | bulk, and the gates of the dummies |
+| | D1, D2, D3 | drains in the order of the ratio (2:3 has D1 and D2) |
+
+## 6 Layout
+
+Python writes build/tcl/CELL.tcl, and `magic -dnull -noconsole` with the kit's start-up file draws it from drawn layers into build/mag/CELL.mag and build/gds/CELL.gds. Fingers stand in rows on one diffusion strip. Sources and drains reach metal2 buses below the row on metal1, gates reach metal2 buses above it, and a tap strip above the gate buses carries the bulk. Metal3 straps at the right join each net's buses across rows and carry the port labels. PMOS rows sit in one n-well.
+
+## 7 Geometric check
+
+`python -m eldgrain.geometry CELL` reads build/gds/CELL.gds with klayout.db, build/ext/CELL.ext from Magic's extraction of the same layout, and build/intent/CELL.json. It takes each gate area (poly over diffusion) from the GDS and its nets from the extraction. A group passes when its members' area-weighted gate centroids agree to less than one grid step (5 nm) in x and in y. Every row is checked as its own group as well as the whole array, because mirrored rows such as AABB over BBAA keep the array's centroid. A member without a gate area fails. The report goes to build/geometry/CELL.txt.
+
+## 8 Folders
+
+Table 3 gives the folders.
+
+Table 3. Folders
+
+| Folder | Contents |
+|---|---|
+| eldgrain/ | the package: cell table, generators, templates, the Magic Tcl writer, the geometric check |
+| benches/ | ngspice decks that signoff runs on the extracted cells |
+| signoff/ | primitives.toml, the locked limits and the pending list |
+| tests/ | pytest; cases/ for inputs written here, fixtures/ for files taken from elsewhere, faults/ for deliberate-bug patches |
+| views/ | hand-over views, from release 0.3 |
+| doc/ | the design review table and datasheets |
