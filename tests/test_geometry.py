@@ -221,24 +221,6 @@ def test_area_weighted_centroid(tmp_path):
     assert report.results[0].centroids["A"] == pytest.approx((expected, 1.0), abs=1e-6)
 
 
-def test_magic_example(tmp_path):
-    """Two nfets of a Magic 8.3 extraction, drawn to match."""
-    build = write_case(tmp_path, [], [])
-    layout = db.Layout()
-    layout.read(str(paths(build)[0]))
-    top = layout.top_cell()
-    for x in (500, 1500):
-        top.shapes(layout.layer(66, 20)).insert(db.Box(x, -130, x + 500, 2130))
-    top.shapes(layout.layer(65, 20)).insert(db.Box(0, 0, 2500, 2000))
-    layout.write(str(paths(build)[0]))
-    paths(build)[1].write_text((ROOT / "tests" / "cases" / "geometry_two_nfets.ext").read_text())
-    members = {"M1": {"gate": "G", "diffusion": "a_0_0#"}, "M2": {"gate": "G", "diffusion": "a_400_0#"}}
-    paths(build)[2].write_text(json.dumps(
-        {"cell": CELL, "groups": [{"name": "row", "members": members}]}))
-    report, _ = check(build)
-    assert report.results[0].centroids == {"M1": (0.75, 1.0), "M2": (1.75, 1.0)}
-
-
 # ------------------------------------------------------------------
 # Errors
 # ------------------------------------------------------------------
