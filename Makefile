@@ -16,7 +16,7 @@ CELLS     = $(shell $(PY) -m eldgrain.build cells)
 
 .DELETE_ON_ERROR:
 .SECONDARY:
-.PHONY: all test environment build netlists scripts draw extract geometry \
+.PHONY: all test environment build cells netlists scripts draw extract geometry \
         views signoff pending clean
 
 # ------------------------------------------------------------------
@@ -47,17 +47,21 @@ $(VENV)/.installed: requirements.txt
 # The geometric check runs on every call, as its fault command.
 build: netlists scripts draw extract geometry views
 
-netlists: $(foreach cell,$(CELLS),$(BUILD)/spice/$(cell).spice)
-scripts:  $(foreach cell,$(CELLS),$(BUILD)/tcl/$(cell).tcl)
-draw:     $(foreach cell,$(CELLS),$(BUILD)/gds/$(cell).gds)
-extract:  $(foreach cell,$(CELLS),$(BUILD)/ext/$(cell).ext)
-geometry: extract
+# An empty cell list means a missing environment, never a pass.
+cells:
+	@test -n "$(strip $(CELLS))" || { echo "make: no cell list, run make environment first"; exit 1; }
+
+netlists: cells $(foreach cell,$(CELLS),$(BUILD)/spice/$(cell).spice)
+scripts:  cells $(foreach cell,$(CELLS),$(BUILD)/tcl/$(cell).tcl)
+draw:     cells $(foreach cell,$(CELLS),$(BUILD)/gds/$(cell).gds)
+extract:  cells $(foreach cell,$(CELLS),$(BUILD)/ext/$(cell).ext)
+geometry: cells extract
 	@status=0; \
 	for cell in $(CELLS); do \
 	  $(PY) -m eldgrain.geometry $$cell --build $(BUILD) \
 	    --out $(BUILD)/geometry/$$cell.txt > /dev/null || status=1; \
+	  grep -H -E 'centroid: |centroid off' $(BUILD)/geometry/$$cell.txt; \
 	done; \
-	grep -H -E 'centroid: |centroid off' $(BUILD)/geometry/*.txt; \
 	exit $$status
 views:
 

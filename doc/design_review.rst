@@ -9,16 +9,16 @@ Eldgrain design review table
 1 Scope
 =======
 
-The plan of the library was reviewed once before design work, and a second time by reading the plan and the specification. This table keeps each finding that held for the plan, with its failing case, its severity, the fix in the design and the test or run that covers it. A finding whose test is not written yet keeps a ``review:`` row in signoff/pending, and the table says so.
+The plan of the library has two sets of findings: the design review made before design work, and the cases of a second reading of the plan and the specification. This table keeps each finding that held for the plan, with its failing case, its severity, the fix in the design and the test or run that covers it. A finding whose test is not written yet keeps a ``review:`` row in signoff/pending, and the table says so.
 
 Severity high means that a binding row, a required check or a release fails. Medium means that a stretch row, a margin or the CI time is at real risk.
 
-2 First review
-==============
+2 Design review
+===============
 
-Table 1 lists the findings of the first review (R1 to R11 of the plan's design review).
+Table 1 lists the findings of the design review made before design work (R1 to R11).
 
-.. list-table:: Table 1. First review
+.. list-table:: Table 1. Design review
    :header-rows: 1
    :widths: 6 30 8 30 26
 
@@ -83,12 +83,12 @@ Table 1 lists the findings of the first review (R1 to R11 of the plan's design r
      - The locked offset row lists all five corners.
      - The locked limits carry the fix. The row has not run, as the OTA is not built. Pending row review:R11.
 
-3 Second review
-===============
+3 Second reading
+================
 
-Table 2 lists the cases of the second review that concern parts built so far or planned.
+Table 2 lists the cases of the second reading. Each case names the part it concerns.
 
-.. list-table:: Table 2. Second review
+.. list-table:: Table 2. Second reading
    :header-rows: 1
    :widths: 6 30 8 30 26
 

@@ -1,0 +1,138 @@
+# ------------------------------------------------------------------
+# test_benches.py: bench measurements against planted netlists
+# ------------------------------------------------------------------
+import os
+import re
+import shutil
+import subprocess
+from pathlib import Path
+
+import numpy
+import pytest
+
+from eldgrain import build
+from eldgrain.cells import CELLS
+
+ROOT    = Path(__file__).resolve().parents[1]
+BENCHES = ROOT / "benches"
+FIGURE  = re.compile(r"^(\w+) = (\S+)\s*$", re.MULTILINE)
+
+
+# ------------------------------------------------------------------
+# Runner
+# ------------------------------------------------------------------
+def kit() -> Path:
+    return Path(os.environ["PDK_ROOT"]) / "sky130A" / "libs.tech" / "combined"
+
+
+def run_deck(body: str, netlists: dict, folder: Path) -> str:
+    """Run a deck at tt, 27 C with the given cell netlists."""
+    shutil.copy(kit() / "spinit", folder / ".spiceinit")
+    for cell, text in netlists.items():
+        (folder / f"{cell}.spice").write_text(text)
+    title, rest = body.split("\n", 1)
+    header = [title, f".lib {kit() / 'sky130.lib.spice'} tt", ".param vdd = 1.8",
+              ".option temp = 27"]
+    header += [f".include {cell}.spice" for cell in netlists]
+    (folder / "run.sp").write_text("\n".join(header) + "\n" + rest)
+    result = subprocess.run(["ngspice", "-b", "run.sp"], cwd=folder,
+                            capture_output=True, text=True, timeout=300,
+                            stdin=subprocess.DEVNULL)
+    output = result.stdout + result.stderr
+    if result.returncode != 0 or re.search(r"^Error", output, re.MULTILINE):
+        raise RuntimeError(f"ngspice failed:\n{output[-2000:]}")
+    return output
+
+
+def figures(output: str, name: str) -> list:
+    return [float(value) for key, value in FIGURE.findall(output) if key == name]
+
+
+def netlists(primitive: str) -> dict:
+    return {cell: build.render_netlist(cell) for cell, entry in CELLS.items()
+            if entry[0] == primitive}
+
+
+# ------------------------------------------------------------------
+# Mirror ratio
+# ------------------------------------------------------------------
+def plant_fingers(text: str, device: str, fingers: int) -> str:
+    """Keep the first FINGERS lines of one device of a mirror netlist."""
+    lines = text.splitlines()
+    own = [line for line in lines if line.startswith(f"X{device}_")]
+    drop = set(own[fingers:])
+    extra = [own[0].replace(f"X{device}_0 ", f"X{device}_{len(own) + index} ")
+             for index in range(max(0, fingers - len(own)))]
+    kept = [line for line in lines if line not in drop]
+    at = kept.index(own[0])
+    return "\n".join(kept[:at] + extra + kept[at:]) + "\n"
+
+
+@pytest.mark.parametrize("fingers, expected", [(4, -100 / 3), (8, 100 / 3)])
+def test_mirror_bench_reads_a_planted_ratio(tmp_path, fingers, expected):
+    # hand values: D2 with 4 or 8 fingers beside D1's 4 carries 1.0
+    # or 2.0 uA against 1.5 uA, so -33.3 % or +33.3 %
+    cells = netlists("mirror")
+    cells["mirror_n_small"] = plant_fingers(cells["mirror_n_small"], "M2", fingers)
+    values = figures(run_deck((BENCHES / "mirror.sp").read_text(), cells, tmp_path),
+                     "ratio_error_pct")
+    assert len(values) == 12
+    assert values[0] == pytest.approx(expected, abs=0.05)
+    assert all(abs(value) < 0.01 for value in values[1:])
+
+
+def test_mirror_bench_fails_on_a_missing_cell(tmp_path):
+    cells = netlists("mirror")
+    del cells["mirror3_p_ota"]
+    with pytest.raises(RuntimeError, match="ngspice failed"):
+        run_deck((BENCHES / "mirror.sp").read_text(), cells, tmp_path)
+
+
+# ------------------------------------------------------------------
+# Pair offset
+# ------------------------------------------------------------------
+def widen(text: str, device: str, factor: float) -> str:
+    def scale(match):
+        return f"W={float(match.group(1)) * factor:g}"
+    return "\n".join(re.sub(r"W=(\S+)", scale, line) if line.startswith(f"X{device}")
+                     else line for line in text.splitlines()) + "\n"
+
+
+SWEEP = """* balance point of one planted pair
+Vcm   cm   0  0.9
+Vstep cmp  cm 0
+Xns   cmp  cm nsa nsb nss 0 pair_n_small
+Ins   nss  0  1u
+Vnsa  nsa  0  1.2
+Vnsb  nsb  0  1.2
+.control
+dc vstep -20m 20m 0.1m
+let difference = i(vnsa) - i(vnsb)
+wrdata sweep.txt difference
+.endc
+.end
+"""
+
+
+@pytest.mark.parametrize("device, sense", [("B", -1), ("A", 1)])
+def test_pair_bench_agrees_with_a_swept_balance_point(tmp_path, device, sense):
+    cells = netlists("diff_pair")
+    cells["pair_n_small"] = widen(cells["pair_n_small"], device, 1.1)
+    bench = tmp_path / "bench"
+    bench.mkdir()
+    values = figures(run_deck((BENCHES / "pair.sp").read_text(), cells, bench),
+                     "offset_uv")
+    assert len(values) == 4
+
+    # second simulation: the GA step at which both drain currents agree
+    sweep = tmp_path / "sweep"
+    sweep.mkdir()
+    run_deck(SWEEP, {"pair_n_small": cells["pair_n_small"]}, sweep)
+    step, difference = numpy.loadtxt(sweep / "sweep.txt", unpack=True)
+    order = numpy.argsort(difference)
+    balance_uv = 1e6 * numpy.interp(0.0, difference[order], step[order])
+
+    # a wider A acts as a higher GA, and the balance lies at minus the offset
+    assert numpy.sign(values[0]) == sense
+    assert values[0] == pytest.approx(-balance_uv, rel=0.05)
+    assert all(abs(value) < 1 for value in values[1:])

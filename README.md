@@ -74,11 +74,26 @@ Python writes build/tcl/CELL.tcl, and `magic -dnull -noconsole` with the kit's s
 
 `python -m eldgrain.geometry CELL` reads build/gds/CELL.gds with klayout.db, build/ext/CELL.ext from Magic's extraction of the same layout, and build/intent/CELL.json. It takes each gate area (poly over diffusion) from the GDS and its nets from the extraction. A group passes when its members' area-weighted gate centroids agree to less than one grid step (5 nm) in x and in y. Every row is checked as its own group as well as the whole array, because mirrored rows such as AABB over BBAA keep the array's centroid. A member without a gate area fails. The report goes to build/geometry/CELL.txt.
 
-## 8 Folders
+The MiM array, the resistor string and the PNP array have no gate area. Their unit centres will come from each device's own layer (the MiM top plate, the resistor body, the PNP emitter), each with an off-centre test case, when those primitives are drawn. Until then a group with such a member fails with `has no position`, and the pending row checks:centroid_passives stands.
 
-Table 3 gives the folders.
+## 8 Sign-off rows
 
-Table 3. Folders
+signoff/primitives.toml adds two benches and two rows of the library's own to the locked corners (tt, ss with resistors and capacitors high, ff with them low). Both run on the extracted test cells. Table 3 gives them.
+
+Table 3. Rows of the primitive library
+
+| Row | Bench | Limit | Measures |
+|---|---|---|---|
+| pair_offset | benches/pair.sp | -50 to 50 uV | systematic input offset of each pair, 1 uA tail, drains held, from the current difference over the gm of a 1 mV step |
+| mirror_ratio | benches/mirror.sp | -1 to 1 % | each output current against the drawn ratio, D1 diode-connected at 1 uA, outputs held at D1's voltage |
+
+The ABBA-to-AABB fault (tests/faults/abba_to_aabb.patch) is planted by signoff in a copy of the project, and `make geometry` must fail there with `centroid off`.
+
+## 9 Folders
+
+Table 4 gives the folders.
+
+Table 4. Folders
 
 | Folder | Contents |
 |---|---|
