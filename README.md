@@ -47,7 +47,7 @@ Table 1. Test cells
 | mirror3_n_ota | nfet_01v8 | 8 / 4 | 2:3:3, 1 row of 16 units | 256, 384, 384 |
 | mirror3_p_ota | pfet_01v8_lvt | 3 / 2 | 2:3:3, 1 row of 16 units | 48, 72, 72 |
 
-A unit is two fingers around a shared drain, with the sources outside and shared with the next unit. Every row ends in a dummy finger whose gate is on the bulk port and whose diffusion is on the common source. The dummies are listed in the template netlists.
+A unit is two fingers around a shared drain, with the sources outside and shared with the next unit. Every mirror row is symmetric about its centre, so each device keeps the row's centroid. A row can hold at most one device with an odd unit count, which takes the centre unit, so the 2:3:3 mirror draws 4, 6 and 6 units in each row. Every row ends in a dummy finger whose gate is on the bulk port and whose diffusion is on the common source. The dummies are listed in the template netlists.
 
 ## 5 Ports
 
@@ -68,7 +68,7 @@ Table 2. Ports
 
 ## 6 Layout
 
-Python writes build/tcl/CELL.tcl, and `magic -dnull -noconsole` with the kit's start-up file draws it from drawn layers into build/mag/CELL.mag and build/gds/CELL.gds. Fingers stand in rows on one diffusion strip. Sources and drains reach metal2 buses below the row on metal1, gates reach metal2 buses above it, and a tap strip above the gate buses carries the bulk. Metal3 straps at the right join each net's buses across rows and carry the port labels. PMOS rows sit in one n-well.
+Python writes build/tcl/CELL.tcl, and `magic -dnull -noconsole` with the kit's start-up file draws it from drawn layers into build/mag/CELL.mag and build/gds/CELL.gds. Fingers stand in rows on one diffusion strip. Sources and drains reach metal2 buses below the row on metal1, gates reach metal2 buses above it, and a tap strip above the gate buses carries the bulk. Metal3 straps at the right join each net's buses across rows and carry the port labels. PMOS rows sit in one n-well. The poly contact lies within the gate's own length, so the rows draw gates of 0.33 um and longer (0.35 um and longer for pfet_01v8_lvt) and fingers of 0.29 um and wider. Magic warns that each dummy misses a terminal, because both its diffusions are on S, and joins them as LVS expects.
 
 ## 7 Geometric check
 
