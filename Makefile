@@ -60,7 +60,7 @@ geometry: cells extract
 	for cell in $(CELLS); do \
 	  $(PY) -m eldgrain.geometry $$cell --build $(BUILD) \
 	    --out $(BUILD)/geometry/$$cell.txt > /dev/null || status=1; \
-	  grep -H -E 'centroid: |centroid off' $(BUILD)/geometry/$$cell.txt; \
+	  grep -H -E 'centroid: |centroid off|ring: |FAIL ring|ERROR' $(BUILD)/geometry/$$cell.txt; \
 	done; \
 	exit $$status
 views:

@@ -51,7 +51,7 @@ Table 1 lists the findings of the design review made before design work (R1 to R
      - An untied p-tap ring still extracts on VSS through the substrate.
      - medium
      - The tie is traced through drawn conductors only, never through the substrate or a well.
-     - Not written yet (the ring check comes with the guard rings). Pending row review:R5.
+     - tests/cases/ring_untied_beside_tied.json in tests/test_rings.py (the untied ring fails, the tied one passes), the same case drawn by Magic in tests/test_drawn_cases.py (the extraction has one substrate node, the ring check fails the untied ring), and the ring_segment fault of signoff/primitives.toml, caught by ``make geometry``.
    * - R6
      - The PMOS tail has 0.14 to 0.18 V at sf and ss, -40 C, against a VDSAT of 0.11 to 0.19 V.
      - high

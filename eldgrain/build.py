@@ -10,10 +10,11 @@ import jinja2
 
 from eldgrain import magic
 from eldgrain.cells import CELLS
-from eldgrain.primitives import diff_pair, mirror
+from eldgrain.primitives import cascode, diff_pair, mirror, rings
 from eldgrain.primitives.rows import FLAVOURS
 
-GENERATORS = {"diff_pair": diff_pair.generate, "mirror": mirror.generate}
+GENERATORS = {"diff_pair": diff_pair.generate, "mirror": mirror.generate,
+              "cascode": cascode.generate, "ring": rings.generate}
 TEMPLATES = Path(__file__).parent / "templates"
 
 
@@ -33,19 +34,26 @@ def um(nm: int) -> str:
     return f"{nm / 1000:g}"
 
 
-def render_netlist(cell: str) -> str:
-    primitive, device, parameters, _, _, netlist = generate(cell)
+def render(cell: str, device: str, netlist: dict, sizes: dict) -> str:
     environment = jinja2.Environment(
         loader=jinja2.FileSystemLoader(TEMPLATES),
         undefined=jinja2.StrictUndefined, keep_trailing_newline=True)
-    template = environment.get_template(f"{primitive}.spice.j2")
-    devices = netlist["devices"]
-    return template.render(
-        cell=cell, model=FLAVOURS[device]["model"],
-        width=um(parameters["width"]), length=um(parameters["length"]),
-        ports=netlist["ports"], devices=devices,
-        fingers=devices[0]["fingers"],
-        dummies=netlist["dummies"]["count"]).rstrip() + "\n"
+    values = {key: value for key, value in netlist.items()
+              if key not in ("template", "inner")}
+    if "inner" in netlist:
+        inner = render(cell, device, netlist["inner"], sizes).splitlines()
+        start = next(index for index, line in enumerate(inner)
+                     if line.startswith(".subckt"))
+        values["body"] = "\n".join(inner[start + 1:-1])
+    return environment.get_template(netlist["template"]).render(
+        cell=cell, model=FLAVOURS[device]["model"], **sizes, **values)
+
+
+def render_netlist(cell: str) -> str:
+    _, device, parameters, _, _, netlist = generate(cell)
+    sizes = {key: um(value) for key, value in parameters.items()
+             if key in ("width", "length", "cascode_length")}
+    return render(cell, device, netlist, sizes).rstrip() + "\n"
 
 
 def write_layout_script(cell: str, build: Path):

@@ -19,4 +19,13 @@ CELLS = {
     "mirror3_p_small":    ("mirror",    "pfet_01v8_lvt", dict(width=1000,  length=1000,  ratio=[2, 3, 3], units=2, rows=1)),
     "mirror3_n_ota":      ("mirror",    "nfet_01v8",     dict(width=8000,  length=4000,  ratio=[2, 3, 3], units=2, rows=1)),
     "mirror3_p_ota":      ("mirror",    "pfet_01v8_lvt", dict(width=3000,  length=2000,  ratio=[2, 3, 3], units=2, rows=1)),
+    "cascode_n_small":    ("cascode",   "nfet_01v8",     dict(width=1000,  length=500,   cascode_length=500,  fingers=4, rows=1)),
+    "cascode_p_small":    ("cascode",   "pfet_01v8_lvt", dict(width=1000,  length=500,   cascode_length=500,  fingers=4, rows=1)),
+    "cascode_n_ota":      ("cascode",   "nfet_01v8",     dict(width=4000,  length=8000,  cascode_length=1000, fingers=8, rows=2)),
+    "cascode_p_ota":      ("cascode",   "pfet_01v8_lvt", dict(width=3000,  length=3000,  cascode_length=1000, fingers=8, rows=2)),
+    # guard rings around small groups, each tied to one port
+    "ring_ptap_pair_n":   ("ring",      "nfet_01v8",     dict(kind="ptap",   inner="diff_pair", net="VSS", bulk="VSS", width=2000, length=500, fingers=4, rows=1)),
+    "ring_nwell_pair_p":  ("ring",      "pfet_01v8_lvt", dict(kind="ntap",   inner="diff_pair", net="S",   bulk="S",   width=2000, length=500, fingers=4, rows=1)),
+    "ring_nwell_mirror_p": ("ring",     "pfet_01v8_lvt", dict(kind="ntap",   inner="mirror",    net="VDD", bulk="VDD", width=2000, length=1000, ratio=[2, 3], units=1, rows=1)),
+    "ring_dnwell_pair_n": ("ring",      "nfet_01v8",     dict(kind="dnwell", inner="diff_pair", net="VDD", bulk="B",   width=2000, length=500, fingers=4, rows=1)),
 }

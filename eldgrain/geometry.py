@@ -1,5 +1,5 @@
 # ------------------------------------------------------------------
-# geometry.py: centroid check of matching intent
+# geometry.py: centroid and ring checks of layout intent
 # ------------------------------------------------------------------
 import argparse
 import json
@@ -21,6 +21,48 @@ DIFF_LAYER    = (65, 20)        # tap 65/44 is not a gate diffusion
 POLY_LAYER    = (66, 20)
 SELECTOR_KEYS = ("gate", "diffusion")
 GROUP_KEYS    = ("name", "rows", "members")
+RING_KEYS     = ("name", "layer", "net", "guards")
+
+TAP_LAYER     = (65, 44)        # p and n taps alike
+PSDM_LAYER    = (94, 20)
+NSDM_LAYER    = (93, 44)
+NWELL_LAYER   = (64, 20)
+
+# ring layer name to the drawn layers whose overlap forms it
+RING_LAYERS = {
+    "ptap":   (TAP_LAYER, PSDM_LAYER),
+    "ntap":   (TAP_LAYER, NSDM_LAYER),
+    "nwell":  (NWELL_LAYER,),
+}
+
+# Drawn conductors from the tap up, each joined to the next one.
+# Diffusion, poly, wells and implants are left out on purpose, so that
+# no path runs through a device, the substrate or a well.
+CONDUCTORS = (
+    ("tap",    TAP_LAYER),
+    ("licon",  (66, 44)),
+    ("li1",    (67, 20)),
+    ("mcon",   (67, 44)),
+    ("met1",   (68, 20)),
+    ("via",    (68, 44)),
+    ("met2",   (69, 20)),
+    ("via2",   (69, 44)),
+    ("met3",   (70, 20)),
+    ("via3",   (70, 44)),
+    ("met4",   (71, 20)),
+    ("via4",   (71, 44)),
+    ("met5",   (72, 20)),
+)
+
+# label text layers as Magic writes them
+LABEL_LAYERS = (
+    ("li1",   (67, 5)),
+    ("met1",  (68, 5)),
+    ("met2",  (69, 5)),
+    ("met3",  (70, 5)),
+    ("met4",  (71, 5)),
+    ("met5",  (72, 5)),
+)
 
 # Fields between the coordinates and the parameters, by device class.
 # Classes with none carry an optional substrate after the parameters.
@@ -65,18 +107,49 @@ class Result:
 
 
 @dataclass
+class RingResult:
+    name:      str
+    layer:     str
+    net:       str
+    closure:   str                  # closed, open, missing, ambiguous or N holes
+    tied:      Optional[bool]       # None without a single ring polygon
+    passed:    bool
+    problems:  list = field(default_factory=list)
+
+
+@dataclass
 class Report:
-    cell:     str
-    groups:   list                  # group names in intent order
-    results:  list = field(default_factory=list)
+    cell:          str
+    groups:        list             # group names in intent order
+    results:       list = field(default_factory=list)
+    rings:         list = field(default_factory=list)    # ring names in intent order
+    ring_results:  list = field(default_factory=list)
+
+    @property
+    def centroids_passed(self) -> bool:
+        return bool(self.results) and all(result.passed for result in self.results)
+
+    @property
+    def rings_passed(self) -> bool:
+        return (len(self.ring_results) == len(self.rings)
+                and all(result.passed for result in self.ring_results))
 
     @property
     def passed(self) -> bool:
-        return bool(self.results) and all(result.passed for result in self.results)
+        # a report with neither part has checked nothing
+        parts = []
+        if self.groups or not self.rings:
+            parts.append(self.centroids_passed)
+        if self.rings:
+            parts.append(self.rings_passed)
+        return all(parts)
 
     def failed_groups(self) -> list:
         failed = {result.group for result in self.results if not result.passed}
         return [name for name in self.groups if name in failed]
+
+    def failed_rings(self) -> list:
+        return [result.name for result in self.ring_results if not result.passed]
 
 
 # ------------------------------------------------------------------
@@ -136,7 +209,7 @@ class GateMap:
     dbu_nm:  Fraction               # one database unit in nm
 
 
-def read_gates(path: Path, cell: str) -> GateMap:
+def open_layout(path: Path, cell: str) -> tuple:
     if not path.is_file():
         raise GeometryError(f"no GDS file at {path}")
     layout = db.Layout()
@@ -154,12 +227,23 @@ def read_gates(path: Path, cell: str) -> GateMap:
     top = tops[0]
     if top.name != cell:
         raise GeometryError(f"top cell of {path} is {top.name}, not {cell}")
+    return layout, top
 
+
+def layer_region(layout: db.Layout, top: db.Cell, pair: tuple) -> db.Region:
+    index = layout.find_layer(*pair)
+    if index is None:
+        return db.Region()
+    return db.Region(top.begin_shapes_rec(index))
+
+
+def read_gates(path: Path, cell: str) -> GateMap:
+    return gate_areas(*open_layout(path, cell), path, cell)
+
+
+def gate_areas(layout: db.Layout, top: db.Cell, path: Path, cell: str) -> GateMap:
     def region(pair):
-        index = layout.find_layer(*pair)
-        if index is None:
-            return db.Region()
-        return db.Region(top.begin_shapes_rec(index))
+        return layer_region(layout, top, pair)
 
     merged = (region(POLY_LAYER) & region(DIFF_LAYER)).merged()
     gates = [Gate.from_polygon(polygon) for polygon in merged.each()]
@@ -183,7 +267,8 @@ class Device:
     y:             int
     gate_net:      Optional[str]
     terminals:     list             # source and drain nets
-    gate:          Optional[Gate] = None
+    gate:          Optional[Gate] = None     # MOS devices only
+    area:          Optional[Gate] = None     # any device on a gate area
 
     @property
     def is_mos(self) -> bool:
@@ -324,6 +409,7 @@ def place_devices(extraction: Extraction, gate_map: GateMap, ext_path: Path):
                 f"{float(gate.centre_y * to_um):.4f}) um is also named by line "
                 f"{named[id(gate)].line}")
         named[id(gate)] = device
+        device.area = gate
         # non-MOS devices on a gate area (varactors) name it but get no position
         if device.is_mos:
             device.gate = gate
@@ -346,7 +432,21 @@ class Group:
     members:  dict                  # member name to selector
 
 
-def read_intent(path: Path, cell: str) -> list:
+@dataclass
+class Ring:
+    name:    str
+    layer:   str                    # key of RING_LAYERS
+    net:     str                    # port label text
+    guards:  Optional[list]         # group names, None for every gate area
+
+
+@dataclass
+class Intent:
+    groups:  list
+    rings:   list
+
+
+def read_intent_file(path: Path, cell: str) -> Intent:
     if not path.is_file():
         raise GeometryError(f"no intent file at {path}")
     try:
@@ -357,12 +457,19 @@ def read_intent(path: Path, cell: str) -> list:
         raise GeometryError(f"intent {path} is not a JSON object")
     if data.get("cell") != cell:
         raise GeometryError(f"intent {path} is for cell {data.get('cell')!r}, not {cell!r}")
-    entries = data.get("groups")
-    if not isinstance(entries, list):
-        raise GeometryError(f"intent {path} has no groups list")
-    if not entries:
-        raise GeometryError(f"intent {path} has an empty groups list")
+    for key in ("groups", "rings"):
+        if key in data and not isinstance(data[key], list):
+            raise GeometryError(f"intent {path} has a {key} value that is not a list")
+    group_entries = data.get("groups") or []
+    ring_entries  = data.get("rings") or []
+    if not group_entries and not ring_entries:
+        raise GeometryError(
+            f"intent {path} has no groups list and no rings list, or only empty ones")
+    groups = read_groups(group_entries, path)
+    return Intent(groups, read_rings(ring_entries, path, groups))
 
+
+def read_groups(entries: list, path: Path) -> list:
     groups = []
     for position, entry in enumerate(entries, 1):
         where = f"intent {path} group {position}"
@@ -392,6 +499,49 @@ def read_intent(path: Path, cell: str) -> list:
                 raise GeometryError(f"group {name} member {member} has a selector value that is not a net name")
         groups.append(Group(name, rows, dict(members)))
     return groups
+
+
+def read_rings(entries: list, path: Path, groups: list) -> list:
+    group_names = {group.name for group in groups}
+    rings = []
+    for position, entry in enumerate(entries, 1):
+        where = f"intent {path} ring {position}"
+        if not isinstance(entry, dict):
+            raise GeometryError(f"{where} is not an object")
+        unknown = sorted(set(entry) - set(RING_KEYS))
+        if unknown:
+            raise GeometryError(f"{where} has unknown keys {unknown}")
+        name = entry.get("name")
+        if not isinstance(name, str) or not name:
+            raise GeometryError(f"{where} has no name")
+        if any(ring.name == name for ring in rings):
+            raise GeometryError(f"{where} repeats the name {name}")
+
+        layer = entry.get("layer")
+        if not isinstance(layer, str) or layer not in RING_LAYERS:
+            raise GeometryError(
+                f"ring {name} has an unknown layer {layer!r}, expected one of "
+                f"{', '.join(RING_LAYERS)}")
+        net = entry.get("net")
+        if not isinstance(net, str) or not net:
+            raise GeometryError(f"ring {name} has no net")
+
+        guards = entry.get("guards")
+        if "guards" not in entry:
+            raise GeometryError(f"ring {name} has no guards")
+        if guards == "all":
+            guards = None
+        elif (isinstance(guards, list) and guards
+              and all(isinstance(item, str) and item for item in guards)):
+            strangers = [item for item in guards if item not in group_names]
+            if strangers:
+                raise GeometryError(
+                    f"ring {name} guards {', '.join(strangers)}, which names no group of the intent")
+        else:
+            raise GeometryError(
+                f"ring {name} has guards {guards!r}, expected \"all\" or a list of group names")
+        rings.append(Ring(name, layer, net, guards))
+    return rings
 
 
 def selects(selector: dict, device: Device) -> bool:
@@ -490,17 +640,169 @@ def check_group(group: Group, devices: list, dbu_nm: Fraction) -> list:
     return results
 
 
-def check_centroids(gds_path, ext_path, intent_path, cell: str) -> Report:
-    gds_path, ext_path, intent_path = Path(gds_path), Path(ext_path), Path(intent_path)
-    gate_map   = read_gates(gds_path, cell)
-    extraction = read_extraction(ext_path)
-    groups     = read_intent(intent_path, cell)
-    place_devices(extraction, gate_map, ext_path)
+# ------------------------------------------------------------------
+# Net trace over drawn conductors
+# ------------------------------------------------------------------
+class NetTrace:
+    """Label texts of each net that reaches a tap, traced by KLayout."""
 
-    report = Report(cell, [group.name for group in groups])
+    def __init__(self, layout: db.Layout, top: db.Cell):
+        # a flat top cell keeps every net in the top circuit
+        top.flatten(-1, True)
+        extractor = db.LayoutToNetlist(db.RecursiveShapeIterator(layout, top, []))
+        layers = {}
+        for name, pair in CONDUCTORS:
+            layers[name] = extractor.make_layer(layout.layer(*pair), name)
+            extractor.connect(layers[name])
+        for (lower, _), (upper, _) in zip(CONDUCTORS, CONDUCTORS[1:]):
+            extractor.connect(layers[lower], layers[upper])
+        texts = []
+        for metal, pair in LABEL_LAYERS:
+            text_layer = extractor.make_text_layer(layout.layer(*pair), f"{metal}_label")
+            extractor.connect(layers[metal], text_layer)
+            texts.append(text_layer)
+        extractor.extract_netlist()
+
+        # Labels are read as text shapes of the net. The net name
+        # joins several label texts with commas and is not parsed.
+        self.nets = []          # (tap region, label texts) per net
+        circuit = extractor.netlist().circuit_by_name(top.name)
+        for net in circuit.each_net() if circuit is not None else []:
+            taps = extractor.shapes_of_net(net, layers["tap"], True)
+            if taps.is_empty():
+                continue
+            labels = set()
+            for text_layer in texts:
+                shapes = db.Shapes()
+                extractor.shapes_of_net(net, text_layer, True, shapes)
+                labels.update(shape.text_string for shape in shapes.each() if shape.is_text())
+            self.nets.append((taps, labels))
+
+    def labels_on(self, region: db.Region) -> set:
+        """Label texts of every net whose tap overlaps the region."""
+        labels = set()
+        for taps, net_labels in self.nets:
+            if not (taps & region).is_empty():
+                labels |= net_labels
+        return labels
+
+
+# ------------------------------------------------------------------
+# Ring check
+# ------------------------------------------------------------------
+def ring_shapes(layout: db.Layout, top: db.Cell, layer: str) -> db.Region:
+    pairs = RING_LAYERS[layer]
+    region = layer_region(layout, top, pairs[0])
+    for pair in pairs[1:]:
+        region &= layer_region(layout, top, pair)
+    return region.merged()
+
+
+def guarded_gates(ring: Ring, groups: dict, gate_map: GateMap, devices: list) -> list:
+    if ring.guards is None:
+        return list(gate_map.gates)
+    chosen = {}
+    for name in ring.guards:
+        for selector in groups[name].members.values():
+            for device in devices:
+                if device.area is not None and selects(selector, device):
+                    chosen[id(device.area)] = device.area
+    if not chosen:
+        raise GeometryError(
+            f"ring {ring.name} guards {', '.join(ring.guards)}, whose members select no gate area")
+    return list(chosen.values())
+
+
+def check_ring(ring: Ring, gates: list, layout: db.Layout, top: db.Cell,
+               trace: NetTrace) -> RingResult:
+    frame = db.Box()
+    for gate in gates:
+        frame += gate.polygon.bbox()
+    shapes = ring_shapes(layout, top, ring.layer)
+    candidates = [polygon for polygon in shapes.each() if frame.inside(polygon.bbox())]
+
+    def result(closure, tied, problems):
+        return RingResult(ring.name, ring.layer, ring.net, closure, tied, not problems, problems)
+
+    if not candidates:
+        return result("missing", None, ["ring missing"])
+    if len(candidates) > 1:
+        return result("ambiguous", None, [f"ring ambiguous ({len(candidates)} candidates)"])
+
+    # closed
+    polygon  = candidates[0]
+    problems = []
+    holes    = polygon.holes()
+    if holes == 0:
+        closure = "open"
+        problems.append("ring open")
+    elif holes > 1:
+        closure = f"{holes} holes"
+        problems.append(f"ring has {holes} holes")
+    else:
+        closure = "closed"
+        hole = db.Region(db.Polygon(list(polygon.each_point_hole(0))))
+        outside = sum(1 for gate in gates if not (db.Region(gate.polygon) - hole).is_empty())
+        if outside:
+            problems.append(f"device outside ring ({outside} of {len(gates)} gates)")
+
+    # tied
+    body = db.Region(polygon)
+    if ring.layer == "nwell":
+        # the well is no conductor, its n-taps carry the tie
+        body = ring_shapes(layout, top, "ntap").overlapping(body)
+    tied = ring.net in trace.labels_on(body)
+    if not tied:
+        problems.append("ring untied")
+    return result(closure, tied, problems)
+
+
+# ------------------------------------------------------------------
+# Checks of one cell
+# ------------------------------------------------------------------
+def run_checks(gds_path, ext_path, intent_path, cell: str,
+               centroids: bool = True, rings: bool = True) -> Report:
+    gds_path, ext_path, intent_path = Path(gds_path), Path(ext_path), Path(intent_path)
+    layout, top = open_layout(gds_path, cell)
+    gate_map    = gate_areas(layout, top, gds_path, cell)
+    intent      = read_intent_file(intent_path, cell)
+    groups      = intent.groups if centroids else []
+    ring_list   = intent.rings if rings else []
+    if centroids and not rings and not groups:
+        raise GeometryError(f"intent {intent_path} names no group for the centroid check")
+    if rings and not centroids and not ring_list:
+        raise GeometryError(f"intent {intent_path} names no ring for the ring check")
+
+    # the .ext is needed only to name devices
+    devices = []
+    if groups or any(ring.guards is not None for ring in ring_list):
+        extraction = read_extraction(ext_path)
+        place_devices(extraction, gate_map, ext_path)
+        devices = extraction.devices
+
+    report = Report(cell, [group.name for group in groups],
+                    rings=[ring.name for ring in ring_list])
     for group in groups:
-        report.results.extend(check_group(group, extraction.devices, gate_map.dbu_nm))
+        report.results.extend(check_group(group, devices, gate_map.dbu_nm))
+    if ring_list:
+        by_name = {group.name: group for group in intent.groups}
+        gates   = [guarded_gates(ring, by_name, gate_map, devices) for ring in ring_list]
+        trace   = NetTrace(layout, top)
+        for ring, guarded in zip(ring_list, gates):
+            report.ring_results.append(check_ring(ring, guarded, layout, top, trace))
     return report
+
+
+def check_cell(gds_path, ext_path, intent_path, cell: str) -> Report:
+    return run_checks(gds_path, ext_path, intent_path, cell)
+
+
+def check_centroids(gds_path, ext_path, intent_path, cell: str) -> Report:
+    return run_checks(gds_path, ext_path, intent_path, cell, rings=False)
+
+
+def check_rings(gds_path, ext_path, intent_path, cell: str) -> list:
+    return run_checks(gds_path, ext_path, intent_path, cell, centroids=False).ring_results
 
 
 # ------------------------------------------------------------------
@@ -536,18 +838,43 @@ def format_report(report: Report) -> str:
                      f"dx {spread(result.spread_x_nm)} nm  dy {spread(result.spread_y_nm)} nm",
                      verdict))
 
-    group_width  = max([len(row[0]) for row in rows] + [1])
-    label_width  = max([len(row[1]) for row in rows] + [1])
-    member_width = max([len(row[2]) for row in rows] + [1])
+    ring_rows = []
+    for result in report.ring_results:
+        tie = "-" if result.tied is None else "tied" if result.tied else "untied"
+        verdict = "pass" if result.passed else f"FAIL {', '.join(result.problems)}"
+        ring_rows.append((result.name, result.layer, result.net, result.closure, tie, verdict))
+
+    # ring names share the first column with group names
+    group_width   = max([len(row[0]) for row in rows + ring_rows] + [1])
+    label_width   = max([len(row[1]) for row in rows] + [1])
+    member_width  = max([len(row[2]) for row in rows] + [1])
+    layer_width   = max([len(name) for name in RING_LAYERS])
+    net_width     = max([len(row[2]) for row in ring_rows] + [1])
+    closure_width = max([len(row[3]) for row in ring_rows] + [len("closed")])
+    tie_width     = len("untied")
+
     lines = [
         f"{group:<{group_width}}  {label:<{label_width}}  {members:<{member_width}}  {spreads}  {verdict}"
         for group, label, members, spreads, verdict in rows
     ]
-    failed = report.failed_groups()
-    if report.passed:
-        lines.append("centroid: PASS")
-    else:
-        lines.append(f"centroid: FAIL ({len(failed)} of {len(report.groups)} groups)")
+    if report.groups:
+        failed = report.failed_groups()
+        if report.centroids_passed:
+            lines.append("centroid: PASS")
+        else:
+            lines.append(f"centroid: FAIL ({len(failed)} of {len(report.groups)} groups)")
+
+    lines += [
+        f"{name:<{group_width}}  ring {layer:<{layer_width}}  {net:<{net_width}}  "
+        f"{closure:<{closure_width}}  {tie:<{tie_width}}  {verdict}"
+        for name, layer, net, closure, tie, verdict in ring_rows
+    ]
+    if report.rings:
+        failed = report.failed_rings()
+        if report.rings_passed:
+            lines.append("ring: PASS")
+        else:
+            lines.append(f"ring: FAIL ({len(failed)} of {len(report.rings)} rings)")
     return "\n".join(lines) + "\n"
 
 
@@ -563,7 +890,7 @@ def main(argv=None) -> int:
     out = None
     try:
         parser = ArgumentParser(prog="python -m eldgrain.geometry",
-                                description="Centroid check of matching intent.")
+                                description="Centroid and ring checks of layout intent.")
         parser.add_argument("cell")
         parser.add_argument("--build", type=Path, default=Path("build"))
         parser.add_argument("--out", type=Path)
@@ -571,17 +898,17 @@ def main(argv=None) -> int:
         build = args.build
         out = args.out or build / "geometry" / f"{args.cell}.txt"
 
-        report = check_centroids(build / "gds" / f"{args.cell}.gds",
-                                 build / "ext" / f"{args.cell}.ext",
-                                 build / "intent" / f"{args.cell}.json",
-                                 args.cell)
+        report = check_cell(build / "gds" / f"{args.cell}.gds",
+                            build / "ext" / f"{args.cell}.ext",
+                            build / "intent" / f"{args.cell}.json",
+                            args.cell)
         text = format_report(report)
         out.parent.mkdir(parents=True, exist_ok=True)
         out.write_text(text)
         sys.stdout.write(text)
         return 0 if report.passed else 1
     except Exception as error:
-        # any crash is an error, never a pass or a centroid failure
+        # any crash is an error, never a pass or a check failure
         detail = str(error) if isinstance(error, GeometryError) else f"{type(error).__name__}: {error}"
         message = f"geometry: ERROR {detail}"
         print(message, file=sys.stderr)

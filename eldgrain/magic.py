@@ -41,6 +41,8 @@ class Script:
             "snap internal",
         ]
         self.ports = []
+        self.extent = None
+        self.origin = (0, 0)   # added to every coordinate
 
     @staticmethod
     def um(value: int) -> str:
@@ -51,12 +53,19 @@ class Script:
     def box(self, x0: int, y0: int, x1: int, y1: int):
         if x1 <= x0 or y1 <= y0:
             raise LayoutError(f"empty box {x0} {y0} {x1} {y1}")
+        x0, x1 = x0 + self.origin[0], x1 + self.origin[0]
+        y0, y1 = y0 + self.origin[1], y1 + self.origin[1]
         u = self.um
         self.lines.append(f"box {u(x0)} {u(y0)} {u(x1)} {u(y1)}")
 
     def paint(self, layer: str, x0: int, y0: int, x1: int, y1: int):
         self.box(x0, y0, x1, y1)
         self.lines.append(f"paint {layer}")
+        if self.extent is None:
+            self.extent = [x0, y0, x1, y1]
+        else:
+            self.extent = [min(self.extent[0], x0), min(self.extent[1], y0),
+                           max(self.extent[2], x1), max(self.extent[3], y1)]
 
     def port(self, name: str, layer: str, x0: int, y0: int, x1: int, y1: int):
         """Label a drawn shape as a port, in call order."""

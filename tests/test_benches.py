@@ -136,3 +136,33 @@ def test_pair_bench_agrees_with_a_swept_balance_point(tmp_path, device, sense):
     assert numpy.sign(values[0]) == sense
     assert values[0] == pytest.approx(-balance_uv, rel=0.05)
     assert all(abs(value) < 1 for value in values[1:])
+
+
+# ------------------------------------------------------------------
+# Cascode match
+# ------------------------------------------------------------------
+def plant_stack(text: str, fingers: int) -> str:
+    """Stack B of a cascode netlist with FINGERS of its four."""
+    lines = text.splitlines()
+    current = [line for line in lines if line.startswith("XMB")]
+    cascode = [line for line in lines if line.startswith("XCB")]
+    kept = [line for line in lines if line not in current[fingers:] + cascode[fingers:]]
+    extra = []
+    for index in range(len(current), fingers):
+        extra += [current[0].replace("XMB0 ", f"XMB{index} "),
+                  cascode[0].replace("XCB0 ", f"XCB{index} ")]
+    at = kept.index(current[0])
+    return "\n".join(kept[:at] + extra + kept[at:]) + "\n"
+
+
+@pytest.mark.parametrize("fingers, expected", [(3, -25.0), (5, 25.0)])
+def test_cascode_bench_reads_a_planted_stack(tmp_path, fingers, expected):
+    # hand values: stack B with 3 or 5 finger pairs beside A's 4, at
+    # equal terminal voltages, carries 3/4 or 5/4 of A's 1 uA
+    cells = netlists("cascode")
+    cells["cascode_n_small"] = plant_stack(cells["cascode_n_small"], fingers)
+    values = figures(run_deck((BENCHES / "cascode.sp").read_text(), cells, tmp_path),
+                     "match_error_pct")
+    assert len(values) == 4
+    assert values[0] == pytest.approx(expected, abs=0.05)
+    assert all(abs(value) < 0.01 for value in values[1:])

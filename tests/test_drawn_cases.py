@@ -47,3 +47,48 @@ def test_abba_over_baab_passes(tmp_path):
     report = draw_case("pair_abba_rows", tmp_path)
     assert len(report.results) == 3
     assert report.passed
+
+
+# ------------------------------------------------------------------
+# Untied ring beside a tied one, drawn by Magic (review R5)
+# ------------------------------------------------------------------
+def test_drawn_untied_ring_fails_where_extraction_sees_one_substrate(tmp_path):
+    from eldgrain.primitives import mirror, rings
+    from eldgrain.primitives.rows import Row
+
+    name = "ring_untied_drawn"
+    script = magic.Script(name)
+    tied, intent, _ = rings.generate("nfet_01v8", "ptap", "mirror", "VSS", bulk="VSS",
+                                     width=1000, length=500, ratio=[2, 3], units=1, rows=1)
+    tied.draw(script)
+
+    # a second group 40 um to the right, its own bulk W, its ring unstrapped
+    script.origin, script.extent = (40000, 0), None
+    row = Row(gates=["W", "H", "K", "K", "H", "W"],
+              regions=["T", "T", "E", "T", "F", "T", "T"])
+    Array("nfet_01v8", 1000, 500, [row], "W", ["H", "K", "T", "E", "F", "W"]).draw(script)
+    rings.draw_tap_ring(script, rings.grow(tuple(script.extent), rings.GAP), "psd", "psc")
+
+    mag, gds = tmp_path / f"{name}.mag", tmp_path / f"{name}.gds"
+    (tmp_path / "draw.tcl").write_text(script.finish(mag, gds))
+    magic.run(tmp_path / "draw.tcl", tmp_path / "draw.log", cwd=tmp_path)
+    (tmp_path / "extract.tcl").write_text(magic.extract_script(name, mag, tmp_path))
+    magic.run(tmp_path / "extract.tcl", tmp_path / "extract.log", cwd=tmp_path)
+
+    # extraction knows one substrate node only, so it cannot tell the rings apart
+    ext = (tmp_path / f"{name}.ext").read_text()
+    assert len([line for line in ext.splitlines() if line.startswith("substrate ")]) == 1
+
+    intent["cell"] = name
+    intent["groups"].append({"name": "second", "rows": True,
+                             "members": {"H": {"gate": "H"}, "K": {"gate": "K"}}})
+    intent["rings"] = [{**intent["rings"][0], "guards": ["mirror"]},
+                       {"name": "second", "layer": "ptap", "net": "VSS",
+                        "guards": ["second"]}]
+    (tmp_path / f"{name}.json").write_text(json.dumps(intent))
+    report = geometry.check_cell(gds, tmp_path / f"{name}.ext",
+                                 tmp_path / f"{name}.json", name)
+    verdicts = {ring.name: ring for ring in report.ring_results}
+    assert verdicts["guard"].passed
+    assert not verdicts["second"].passed
+    assert verdicts["second"].problems == ["ring untied"]

@@ -8,7 +8,7 @@ import pytest
 from eldgrain import build
 from eldgrain.cells import CELLS
 from eldgrain.magic import LayoutError, Script
-from eldgrain.primitives import diff_pair, mirror
+from eldgrain.primitives import cascode, diff_pair, mirror, rings
 from eldgrain.primitives.rows import Array, Row
 
 
@@ -76,10 +76,25 @@ def test_script_refuses_off_grid_coordinates():
 # ------------------------------------------------------------------
 # Sizes of the test cells
 # ------------------------------------------------------------------
+def fingers_of(netlist: dict) -> list:
+    """Fingers of each device a netlist draws, dummies aside."""
+    if "inner" in netlist:
+        return fingers_of(netlist["inner"])
+    if netlist["template"] == "mirror.spice.j2":
+        return [device["fingers"] for device in netlist["devices"]]
+    if netlist["template"] == "cascode.spice.j2":
+        return [netlist["fingers"]] * 4
+    return [netlist["fingers"]] * 2
+
+
+def dummies_of(netlist: dict) -> int:
+    return dummies_of(netlist["inner"]) if "inner" in netlist else netlist["dummies"]
+
+
 def gate_area_um2(cell, device_index):
     _, _, parameters, _, _, netlist = build.generate(cell)
-    device = netlist["devices"][device_index]
-    return device["fingers"] * parameters["width"] * parameters["length"] / 1e6
+    fingers = fingers_of(netlist)[device_index]
+    return fingers * parameters["width"] * parameters["length"] / 1e6
 
 
 def test_ota_pairs_hold_400_um2_per_device_in_two_rows():
@@ -117,10 +132,49 @@ def test_netlists_have_their_ports_and_no_multiplier(tmp_path):
         path.write_text("* " + cell + "\n" + "\n".join(body) + "\n.end\n")
         editor = SpiceEditor(str(path))
         names = editor.get_components("X")
-        fingers = sum(device["fingers"] for device in netlist["devices"])
-        assert len(names) == fingers + netlist["dummies"]["count"]
+        assert len(names) == sum(fingers_of(netlist)) + dummies_of(netlist)
 
 
 def test_unknown_cell_fails():
     with pytest.raises(LayoutError, match="unknown cell"):
         build.generate("nokit_cell")
+
+
+# ------------------------------------------------------------------
+# Cascode stacks and rings
+# ------------------------------------------------------------------
+def test_cascode_unit_is_in_line_and_symmetric():
+    row = cascode.build_row(["A"], 1, 4000, 1000, "B")
+    assert row.gates == ["B", "G", "GC", "GC", "G", "B"]
+    assert row.regions == ["S", "S", "XA", "DA", "XA", "S", "S"]
+    assert row.lengths == [4000, 4000, 1000, 1000, 4000, 4000]
+
+
+def test_cascode_fingers_must_fill_the_rows():
+    with pytest.raises(LayoutError):
+        cascode.generate("nfet_01v8", 1000, 500, 500, fingers=6, rows=1)
+    with pytest.raises(LayoutError):
+        cascode.generate("nfet_01v8", 1000, 500, 500, fingers=8, rows=0)
+
+
+def test_row_needs_one_length_per_gate():
+    with pytest.raises(LayoutError, match="one length per gate"):
+        Row(gates=["G", "G"], regions=["S", "D", "S"], lengths=[500])
+
+
+def test_ring_adds_only_a_new_port():
+    ringed, intent, _ = rings.generate("nfet_01v8", "dnwell", "diff_pair", "VDD",
+                                       width=2000, length=500, fingers=4, rows=1)
+    assert ringed.ports == ["GA", "GB", "DA", "DB", "S", "B", "VDD"]
+    assert [ring["layer"] for ring in intent["rings"]] == ["nwell", "ntap"]
+    ringed, _, _ = rings.generate("pfet_01v8_lvt", "ntap", "diff_pair", "S", bulk="S",
+                                  width=2000, length=500, fingers=4, rows=1)
+    assert ringed.ports == ["GA", "GB", "DA", "DB", "S"]
+
+
+def test_ring_refuses_unknown_kinds():
+    with pytest.raises(LayoutError, match="ring kind"):
+        rings.generate("nfet_01v8", "nokit_ring", "diff_pair", "VSS",
+                       width=2000, length=500, fingers=4, rows=1)
+    with pytest.raises(LayoutError, match="no primitive"):
+        rings.generate("nfet_01v8", "ptap", "nokit_cell", "VSS")

@@ -42,37 +42,39 @@ def unit(device: str, count: int):
     return gates, regions
 
 
-def build_row(units: list, per_unit: int) -> Row:
-    # a dummy at each end, its diffusion on S and its gate on B
-    gates, regions = ["B"], ["S", "S"]
+def build_row(units: list, per_unit: int, bulk: str = "B") -> Row:
+    # a dummy at each end, its diffusion on S and its gate on the bulk
+    gates, regions = [bulk], ["S", "S"]
     for device in units:
         unit_gates, unit_regions = unit(device, per_unit)
         gates += unit_gates
         regions += unit_regions[1:]
-    gates.append("B")
+    gates.append(bulk)
     regions.append("S")
     return Row(gates=gates, regions=regions)
+
+
+def ports(bulk: str) -> list:
+    """Ports in netlist order; a bulk on S joins the well to the source."""
+    return PORTS[:4] + ["S"] + ([] if bulk == "S" else [bulk])
 
 
 # ------------------------------------------------------------------
 # Generator
 # ------------------------------------------------------------------
-def generate(device: str, width: int, length: int, fingers: int, rows: int):
+def generate(device: str, width: int, length: int, fingers: int, rows: int,
+             bulk: str = "B"):
     per_unit = unit_fingers(fingers, rows)
     array = Array(device=device, width=width, length=length,
-                  rows=[build_row(row_units(index), per_unit)
+                  rows=[build_row(row_units(index), per_unit, bulk)
                         for index in range(rows)],
-                  bulk="B", ports=PORTS)
+                  bulk=bulk, ports=ports(bulk))
     intent = {"groups": [INTENT]}
     netlist = {
-        "ports": PORTS,
-        "devices": [
-            {"name": "A", "drain": "DA", "gate": "GA", "source": "S",
-             "fingers": fingers},
-            {"name": "B", "drain": "DB", "gate": "GB", "source": "S",
-             "fingers": fingers},
-        ],
-        "dummies": {"drain": "S", "gate": "B", "source": "S",
-                    "count": 2 * rows},
+        "template": "diff_pair.spice.j2",
+        "ports": ports(bulk),
+        "bulk": bulk,
+        "fingers": fingers,
+        "dummies": 2 * rows,
     }
     return array, intent, netlist

@@ -42,18 +42,20 @@ def row_counts(ratio: list, units: int, rows: int) -> list:
     return counts
 
 
-def ports(ratio: list) -> list:
-    return ["G", "S", "B"] + [f"D{index + 1}" for index in range(len(ratio))]
+def ports(ratio: list, bulk: str = "B") -> list:
+    """Ports in netlist order; a bulk on S joins the well to the source."""
+    return (["G", "S"] + ([] if bulk == "S" else [bulk])
+            + [f"D{index + 1}" for index in range(len(ratio))])
 
 
-def build_row(order: list, per_unit: int) -> Row:
-    # a dummy at each end, its diffusion on S and its gate on B
-    gates, regions = ["B"], ["S", "S"]
+def build_row(order: list, per_unit: int, bulk: str = "B") -> Row:
+    # a dummy at each end, its diffusion on S and its gate on the bulk
+    gates, regions = [bulk], ["S", "S"]
     for device in order:
         drain = f"D{device + 1}"
         gates += ["G"] * per_unit
         regions += [drain if index % 2 == 0 else "S" for index in range(per_unit)]
-    gates.append("B")
+    gates.append(bulk)
     regions.append("S")
     return Row(gates=gates, regions=regions)
 
@@ -62,26 +64,27 @@ def build_row(order: list, per_unit: int) -> Row:
 # Generator
 # ------------------------------------------------------------------
 def generate(device: str, width: int, length: int, ratio: list, units: int,
-             rows: int, per_unit: int = 2):
+             rows: int, per_unit: int = 2, bulk: str = "B"):
     if len(ratio) < 2 or min(ratio) < 1:
         raise LayoutError(f"a mirror needs two or more devices, not {ratio}")
     if per_unit < 2 or per_unit % 2:
         raise LayoutError("a unit has an even finger count, drain in the middle")
     order = palindrome(row_counts(ratio, units, rows))
     array = Array(device=device, width=width, length=length,
-                  rows=[build_row(order, per_unit) for _ in range(rows)],
-                  bulk="B", ports=ports(ratio))
+                  rows=[build_row(order, per_unit, bulk) for _ in range(rows)],
+                  bulk=bulk, ports=ports(ratio, bulk))
     members = {f"D{index + 1}": {"gate": "G", "diffusion": f"D{index + 1}"}
                for index in range(len(ratio))}
     intent = {"groups": [{"name": "mirror", "rows": True, "members": members}]}
     netlist = {
-        "ports": ports(ratio),
+        "template": "mirror.spice.j2",
+        "ports": ports(ratio, bulk),
+        "bulk": bulk,
         "devices": [
-            {"name": f"M{index + 1}", "drain": f"D{index + 1}", "gate": "G",
-             "source": "S", "fingers": part * units * per_unit}
+            {"name": f"M{index + 1}", "drain": f"D{index + 1}",
+             "fingers": part * units * per_unit}
             for index, part in enumerate(ratio)
         ],
-        "dummies": {"drain": "S", "gate": "B", "source": "S",
-                    "count": 2 * rows},
+        "dummies": 2 * rows,
     }
     return array, intent, netlist

@@ -46,10 +46,26 @@ class Row:
     """One row: a gate net per finger, a diffusion net per region."""
     gates: list
     regions: list
+    lengths: list = None       # gate lengths, nm, where they differ
 
     def __post_init__(self):
         if len(self.regions) != len(self.gates) + 1:
             raise LayoutError("a row needs one more region than gates")
+        if self.lengths is not None and len(self.lengths) != len(self.gates):
+            raise LayoutError("a row needs one length per gate")
+
+    def gate_lengths(self, default: int) -> list:
+        return self.lengths or [default] * len(self.gates)
+
+    def span(self, default: int) -> int:
+        return (len(self.gates) + 1) * REGION + sum(self.gate_lengths(default))
+
+    def region_starts(self, default: int) -> list:
+        starts, x = [], 0
+        for length in self.gate_lengths(default) + [0]:
+            starts.append(x)
+            x += REGION + length
+        return starts
 
 
 @dataclass
@@ -66,8 +82,9 @@ class Array:
         if self.device not in FLAVOURS:
             raise LayoutError(f"unknown device {self.device}")
         flavour = FLAVOURS[self.device]
-        if self.length < max(flavour["min_length"], CONTACT + 2 * POLY_OVER_PC):
-            raise LayoutError(f"gate length {self.length} nm is below what the row draws")
+        shortest = min(min(row.gate_lengths(self.length)) for row in self.rows)
+        if shortest < max(flavour["min_length"], CONTACT + 2 * POLY_OVER_PC):
+            raise LayoutError(f"gate length {shortest} nm is below what the row draws")
         if self.width < CONTACT + 2 * CONTACT_INSET:
             raise LayoutError(f"finger width {self.width} nm is below one contact")
         for net in self.nets():
@@ -99,8 +116,7 @@ class Array:
     def draw(self, script: Script):
         flavour = FLAVOURS[self.device]
         W, L = self.width, self.length
-        span = max(len(row.gates) for row in self.rows)
-        right = (span + 1) * REGION + span * L
+        right = max(row.span(L) for row in self.rows)
         strap_x = {net: right + STRAP_FIRST + index * STRAP_PITCH
                    for index, net in enumerate(self.ports)}
         reach = {net: [] for net in self.ports}   # bus centres y per net
@@ -121,6 +137,7 @@ class Array:
             base = top
 
         # straps, one per port, labelled
+        straps = {}
         for net in self.ports:
             if not reach[net]:
                 raise LayoutError(f"port {net} reaches no bus")
@@ -133,12 +150,15 @@ class Array:
                              x + VIA2 // 2, y + VIA2 // 2)
             script.port(self.labels.get(net, net), "m3",
                         x - STRAP // 2, low, x + STRAP // 2, high)
+            straps[net] = (x, low, high)
+        return straps
 
     def draw_row(self, script, flavour, row, base, diffusion_nets,
                  gate_nets, strap_x, reach):
-        W, L = self.width, self.length
-        count = len(row.gates)
-        right = (count + 1) * REGION + count * L
+        W = self.width
+        right = row.span(self.length)
+        starts = row.region_starts(self.length)
+        lengths = row.gate_lengths(self.length)
 
         def bus_y(position):
             return base - BUS_FIRST - position * BUS_PITCH
@@ -155,8 +175,7 @@ class Array:
 
         # source and drain regions
         for index, net in enumerate(row.regions):
-            x0 = index * (REGION + L)
-            centre = x0 + REGION // 2
+            centre = starts[index] + REGION // 2
             c0, c1 = centre - CONTACT // 2, centre + CONTACT // 2
             y0, y1 = base + CONTACT_INSET, base + W - CONTACT_INSET
             script.paint(flavour["contact"], c0, y0, c1, y1)
@@ -172,8 +191,8 @@ class Array:
         pc0 = base + W + GATE_CONTACT
         pc1 = pc0 + CONTACT
         for index, net in enumerate(row.gates):
-            x0 = index * (REGION + L) + REGION
-            x1 = x0 + L
+            x0 = starts[index] + REGION
+            x1 = x0 + lengths[index]
             centre = (x0 + x1) // 2
             centre -= centre % 5
             script.paint("poly", x0, base - ENDCAP, x1, pc1 + POLY_OVER_PC)

@@ -7,7 +7,7 @@
 
 Eldgrain is a Python library of SKY130 layout primitives and the microwatt amplifiers built from them. Each primitive renders its netlist from a Jinja2 template, writes a Magic Tcl script that draws it, and states its matching intent: the groups of devices that must share a centroid. The geometric check proves that intent from the drawn GDS and Magic's extraction of it. The self-biased complementary folded-cascode OTA, the biopotential front end, the gain-boosted OTA and the stimulator driver come in later releases.
 
-Release 0.1 holds the primitives. This version has the common-centroid differential pair and the ratioed current mirror. The cascode stack, the guard rings and the passive arrays are on the pending list (signoff/pending).
+Release 0.1 holds the primitives. This version has the common-centroid differential pair, the ratioed current mirror, the cascode stack and the p-tap, n-well and deep n-well guard rings. The passive arrays are on the pending list (signoff/pending).
 
 ## 2 Commands
 
@@ -46,8 +46,16 @@ Table 1. Test cells
 | mirror3_p_small | pfet_01v8_lvt | 1 / 1 | 2:3:3, 1 row of 16 units | 8, 12, 12 |
 | mirror3_n_ota | nfet_01v8 | 8 / 4 | 2:3:3, 1 row of 16 units | 256, 384, 384 |
 | mirror3_p_ota | pfet_01v8_lvt | 3 / 2 | 2:3:3, 1 row of 16 units | 48, 72, 72 |
+| cascode_n_small | nfet_01v8 | 1 / 0.5, cascode 1 / 0.5 | 1 row ABBA of stacks, 4 fingers per device | 2 |
+| cascode_p_small | pfet_01v8_lvt | 1 / 0.5, cascode 1 / 0.5 | 1 row ABBA of stacks, 4 fingers per device | 2 |
+| cascode_n_ota | nfet_01v8 | 4 / 8, cascode 4 / 1 | 2 rows ABBA over BAAB, 8 fingers per device | 256, cascode 32 |
+| cascode_p_ota | pfet_01v8_lvt | 3 / 3, cascode 3 / 1 | 2 rows ABBA over BAAB, 8 fingers per device | 72, cascode 24 |
+| ring_ptap_pair_n | nfet_01v8 | 2 / 0.5 | pair_n_small in a p-tap ring on VSS, the pair's bulk | 4 |
+| ring_nwell_pair_p | pfet_01v8_lvt | 2 / 0.5 | pair_p_small in its own n-well with an n-tap ring, tied to its common source S | 4 |
+| ring_nwell_mirror_p | pfet_01v8_lvt | 2 / 1 | mirror_p_small in an n-well with an n-tap ring on VDD, the mirror's bulk | 8, 12 |
+| ring_dnwell_pair_n | nfet_01v8 | 2 / 0.5 | pair_n_small in a deep n-well, its n-well ring and n-tap ring on VDD, bulk B the isolated p-well | 4 |
 
-A unit is two fingers around a shared drain, with the sources outside and shared with the next unit. Every mirror row is symmetric about its centre, so each device keeps the row's centroid. A row can hold at most one device with an odd unit count, which takes the centre unit, so the 2:3:3 mirror draws 4, 6 and 6 units in each row. Every row ends in a dummy finger whose gate is on the bulk port and whose diffusion is on the common source. The dummies are listed in the template netlists.
+A cascode stack unit stands on one diffusion as S, current gate, X, cascode gate, D, cascode gate, X, current gate, S, so each cascode sits in line with its current device. Elsewhere a unit is two fingers around a shared drain, with the sources outside and shared with the next unit. Every mirror row is symmetric about its centre, so each device keeps the row's centroid. A row can hold at most one device with an odd unit count, which takes the centre unit, so the 2:3:3 mirror draws 4, 6 and 6 units in each row. Every row ends in a dummy finger whose gate is on the bulk port and whose diffusion is on the common source. The dummies are listed in the template netlists.
 
 ## 5 Ports
 
@@ -65,14 +73,24 @@ Table 2. Ports
 | | S | common source |
 | | B | bulk, and the gates of the dummies |
 | | D1, D2, D3 | drains in the order of the ratio (2:3 has D1 and D2) |
+| cascode stack | G | gates of the current devices |
+| | GC | gates of the cascodes |
+| | S | common source |
+| | XA, XB | the node between each current device and its cascode |
+| | DA, DB | drains of the cascodes |
+| | B | bulk, and the gates of the dummies |
+| guard ring | the primitive's ports | a bulk renamed to the ring's net (VSS, VDD, or S where the well is tied to the source) |
+| | VDD | the deep n-well ring's port, added after the primitive's ports |
 
 ## 6 Layout
 
-Python writes build/tcl/CELL.tcl, and `magic -dnull -noconsole` with the kit's start-up file draws it from drawn layers into build/mag/CELL.mag and build/gds/CELL.gds. Fingers stand in rows on one diffusion strip. Sources and drains reach metal2 buses below the row on metal1, gates reach metal2 buses above it, and a tap strip above the gate buses carries the bulk. Metal3 straps at the right join each net's buses across rows and carry the port labels. PMOS rows sit in one n-well. The poly contact lies within the gate's own length, so the rows draw gates of 0.33 um and longer (0.35 um and longer for pfet_01v8_lvt) and fingers of 0.29 um and wider. Magic warns that each dummy misses a terminal, because both its diffusions are on S, and joins them as LVS expects.
+Python writes build/tcl/CELL.tcl, and `magic -dnull -noconsole` with the kit's start-up file draws it from drawn layers into build/mag/CELL.mag and build/gds/CELL.gds. Fingers stand in rows on one diffusion strip. Sources and drains reach metal2 buses below the row on metal1, gates reach metal2 buses above it, and a tap strip above the gate buses carries the bulk. Metal3 straps at the right join each net's buses across rows and carry the port labels. PMOS rows sit in one n-well. A guard ring stands 1 um outside everything the primitive draws, straps included. Tap rings are 0.41 um wide, contacted and strapped in metal1 all round, and tied by metal to the strap of their port (the deep n-well ring carries its own VDD label). The deep n-well's n-well ring overlaps the deep n-well by 1.03 um inside and 0.4 um outside, with the n-tap ring in its middle. The poly contact lies within the gate's own length, so the rows draw gates of 0.33 um and longer (0.35 um and longer for pfet_01v8_lvt) and fingers of 0.29 um and wider. Magic warns that each dummy misses a terminal, because both its diffusions are on S, and joins them as LVS expects.
 
 ## 7 Geometric check
 
 `python -m eldgrain.geometry CELL` reads build/gds/CELL.gds with klayout.db, build/ext/CELL.ext from Magic's extraction of the same layout, and build/intent/CELL.json. It takes each gate area (poly over diffusion) from the GDS and its nets from the extraction. A group passes when its members' area-weighted gate centroids agree to less than one grid step (5 nm) in x and in y. Every row is checked as its own group as well as the whole array, because mirrored rows such as AABB over BBAA keep the array's centroid. A member without a gate area fails. The report goes to build/geometry/CELL.txt.
+
+The same command checks each guard ring that the intent names. A ring is closed when its merged shape on its layer (p-tap, n-tap or n-well) has one hole that holds every gate it guards. A ring is tied when drawn conductors alone (tap, licon, li1, mcon, metal and vias, traced with klayout.db) join it to the label of its port. The trace never passes through the substrate or a well, because Magic's extraction puts every p-tap on one substrate node and would show an untied ring as tied. An n-well ring is tied through an n-tap that lies on it. The report ends with `ring: PASS` or `ring: FAIL`, and a failing line names `ring open`, `ring untied`, `device outside ring`, `ring missing` or `ring ambiguous`.
 
 The MiM array, the resistor string and the PNP array have no gate area. Their unit centres will come from each device's own layer (the MiM top plate, the resistor body, the PNP emitter), each with an off-centre test case, when those primitives are drawn. Until then a group with such a member fails with `has no position`, and the pending row checks:centroid_passives stands.
 
@@ -86,14 +104,24 @@ Table 3. Rows of the primitive library
 |---|---|---|---|
 | pair_offset | benches/pair.sp | -50 to 50 uV | systematic input offset of each pair, 1 uA tail, drains held, from the current difference over the gm of a 1 mV step |
 | mirror_ratio | benches/mirror.sp | -1 to 1 % | each output current against the drawn ratio, D1 diode-connected at 1 uA, outputs held at D1's voltage |
+| cascode_match | benches/cascode.sp | -1 to 1 % | stack B's current against stack A's, A diode-connected through its cascode at 1 uA, DB held at DA's voltage |
 
-The ABBA-to-AABB fault (tests/faults/abba_to_aabb.patch) is planted by signoff in a copy of the project, and `make geometry` must fail there with `centroid off`.
+The guard-ring cells carry no bench. Their rows are DRC, LVS and the ring check.
+
+Signoff plants each fault of the specification in a copy of the project, and `make geometry` must fail there. Table 4 lists them.
+
+Table 4. Faults
+
+| Fault | Patch | Changes | Fails with |
+|---|---|---|---|
+| abba_to_aabb | tests/faults/abba_to_aabb.patch | the differential-pair generator draws AABB, and BBAA in odd rows | `centroid off` |
+| ring_segment | tests/faults/ring_segment.patch | the guard-ring generator leaves out one side of every ring | `ring open` |
 
 ## 9 Folders
 
-Table 4 gives the folders.
+Table 5 gives the folders.
 
-Table 4. Folders
+Table 5. Folders
 
 | Folder | Contents |
 |---|---|
