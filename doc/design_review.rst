@@ -100,5 +100,5 @@ Table 2 lists the cases of the second reading. Each case names the part it conce
    * - 1
      - The centroid check takes positions from gate areas only, so a MiM array with all Cf units along one edge, a resistor string or a PNP array would have no positions to compare.
      - high
-     - A member whose devices have no gate area fails with ``has no position``, so such a group can never pass silently. Unit centres from each device's own layer (MiM top plate, resistor body, PNP emitter) come with those primitives, each with an off-centre case.
-     - tests/test_geometry.py holds a member that selects only a resistor device line, which fails. Pending row checks:centroid_passives until the passive primitives and their cases exist.
+     - The check takes each passive unit's centre from the device's own layer: the MiM top plate (capm), the resistor body (the poly resistor marker) and the one emitter inside a PNP's n-well base. A member with a device that has no such shape fails with ``has no position``, so such a group can never pass silently.
+     - tests/test_passive_positions.py: a Cf unit on the edge of the Cin units fails and the centred one passes, resistor halves AABB fail and ABBA pass, a corner PNP emitter fails and the centre one passes, a MiM unit without a top plate has no position. The built arrays mim_1_10, mim_1_100, res_small, res_rb and pnp_3x3 pass ``make geometry``.

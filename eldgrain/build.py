@@ -10,11 +10,13 @@ import jinja2
 
 from eldgrain import magic
 from eldgrain.cells import CELLS
-from eldgrain.primitives import cascode, diff_pair, mirror, rings
+from eldgrain.primitives import cascode, diff_pair, mim, mirror, pnp, resistor, rings
 from eldgrain.primitives.rows import FLAVOURS
 
 GENERATORS = {"diff_pair": diff_pair.generate, "mirror": mirror.generate,
-              "cascode": cascode.generate, "ring": rings.generate}
+              "cascode": cascode.generate, "ring": rings.generate,
+              "mim": mim.generate, "resistor": resistor.generate,
+              "pnp": pnp.generate}
 TEMPLATES = Path(__file__).parent / "templates"
 
 
@@ -45,14 +47,19 @@ def render(cell: str, device: str, netlist: dict, sizes: dict) -> str:
         start = next(index for index, line in enumerate(inner)
                      if line.startswith(".subckt"))
         values["body"] = "\n".join(inner[start + 1:-1])
+    if device in FLAVOURS:
+        values.setdefault("model", FLAVOURS[device]["model"])
     return environment.get_template(netlist["template"]).render(
-        cell=cell, model=FLAVOURS[device]["model"], **sizes, **values)
+        cell=cell, **sizes, **values)
 
 
 def render_netlist(cell: str) -> str:
+    """MOS sizes come from the cell table, passives bring their own."""
     _, device, parameters, _, _, netlist = generate(cell)
-    sizes = {key: um(value) for key, value in parameters.items()
-             if key in ("width", "length", "cascode_length")}
+    sizes = {}
+    if device in FLAVOURS:
+        sizes = {key: um(value) for key, value in parameters.items()
+                 if key in ("width", "length", "cascode_length")}
     return render(cell, device, netlist, sizes).rstrip() + "\n"
 
 

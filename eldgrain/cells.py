@@ -28,4 +28,10 @@ CELLS = {
     "ring_nwell_pair_p":  ("ring",      "pfet_01v8_lvt", dict(kind="ntap",   inner="diff_pair", net="S",   bulk="S",   width=2000, length=500, fingers=4, rows=1)),
     "ring_nwell_mirror_p": ("ring",     "pfet_01v8_lvt", dict(kind="ntap",   inner="mirror",    net="VDD", bulk="VDD", width=2000, length=1000, ratio=[2, 3], units=1, rows=1)),
     "ring_dnwell_pair_n": ("ring",      "nfet_01v8",     dict(kind="dnwell", inner="diff_pair", net="VDD", bulk="B",   width=2000, length=500, fingers=4, rows=1)),
+    # passives: MiM units of one size, a tapped string, a 3x3 PNP array
+    "mim_1_10":           ("mim",       "cap_mim_m3_1",  dict(unit=4000, ratio=[1, 10])),
+    "mim_1_100":          ("mim",       "cap_mim_m3_1",  dict(unit=2000, ratio=[1, 100])),
+    "res_small":          ("resistor",  "res_xhigh_po_0p35", dict(width=350, segment=5000, segments=4, taps=[1, 3])),
+    "res_rb":             ("resistor",  "res_xhigh_po_0p35", dict(width=350, segment=5000, segments=18, taps=[6, 14])),
+    "pnp_3x3":            ("pnp",       "pnp_05v5_W3p40L3p40", dict()),
 }

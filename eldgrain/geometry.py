@@ -19,9 +19,21 @@ GRID_NM       = 5               # spread of one grid step fails
 ROW_NM        = 1               # y centres this close share a row
 DIFF_LAYER    = (65, 20)        # tap 65/44 is not a gate diffusion
 POLY_LAYER    = (66, 20)
-SELECTOR_KEYS = ("gate", "diffusion")
+SELECTOR_KEYS = ("gate", "diffusion", "terminal")
 GROUP_KEYS    = ("name", "rows", "members")
 RING_KEYS     = ("name", "layer", "net", "guards")
+
+CAPM_LAYER    = (89, 44)        # MiM top plate
+POLYRES_LAYER = (66, 13)        # poly resistor body
+# Passive devices take their position from their own layer: the MiM
+# top plate, the resistor body, or the one emitter inside a PNP's base.
+POSITION_LAYERS = (
+    # model part      shape layer      emitter layers
+    ("cap_mim_m3_1",  CAPM_LAYER,      None),
+    ("res_xhigh_po",  POLYRES_LAYER,   None),
+    ("res_high_po",   POLYRES_LAYER,   None),
+    ("pnp_05v5",      (64, 20),        (DIFF_LAYER, (94, 20))),
+)
 
 TAP_LAYER     = (65, 44)        # p and n taps alike
 PSDM_LAYER    = (94, 20)
@@ -207,6 +219,8 @@ class Gate:
 class GateMap:
     gates:   list
     dbu_nm:  Fraction               # one database unit in nm
+    layout:  Optional[db.Layout] = None
+    top:     Optional[db.Cell] = None
 
 
 def open_layout(path: Path, cell: str) -> tuple:
@@ -245,14 +259,11 @@ def gate_areas(layout: db.Layout, top: db.Cell, path: Path, cell: str) -> GateMa
     def region(pair):
         return layer_region(layout, top, pair)
 
+    # a cell of passives alone has no gate area
     merged = (region(POLY_LAYER) & region(DIFF_LAYER)).merged()
     gates = [Gate.from_polygon(polygon) for polygon in merged.each()]
-    if not gates:
-        raise GeometryError(
-            f"{path} has no gate area (poly {POLY_LAYER[0]}/{POLY_LAYER[1]} "
-            f"over diffusion {DIFF_LAYER[0]}/{DIFF_LAYER[1]}) in cell {cell}")
     gates.sort(key=lambda gate: (gate.centre_y, gate.centre_x))
-    return GateMap(gates, Fraction(str(layout.dbu)) * 1000)
+    return GateMap(gates, Fraction(str(layout.dbu)) * 1000, layout, top)
 
 
 # ------------------------------------------------------------------
@@ -279,6 +290,7 @@ class Device:
 class Extraction:
     unit_nm:  Fraction
     devices:  list
+    aliases:  dict = field(default_factory=dict)   # label to the node's own name
 
 
 def tokenize(text: str) -> list:
@@ -345,6 +357,7 @@ def read_extraction(path: Path) -> Extraction:
         raise GeometryError(f"no .ext file at {path}")
     unit_nm = None
     devices = []
+    aliases = {}
     for number, line in enumerate(path.read_text(errors="replace").splitlines(), 1):
         keyword = line.split(maxsplit=1)[0] if line.strip() else ""
         where = f"{path}:{number}"
@@ -367,6 +380,15 @@ def read_extraction(path: Path) -> Extraction:
             except ValueError as error:
                 raise GeometryError(
                     f"{where}: device line does not parse, {error}: {line.strip()[:120]}") from None
+        elif keyword == "equiv":
+            # a node with two labels: device lines use the first name
+            try:
+                names = [text for text, _ in tokenize(line)[1:]]
+            except ValueError as error:
+                raise GeometryError(f"{where}: equiv line does not parse, {error}") from None
+            if len(names) != 2:
+                raise GeometryError(f"{where}: equiv line does not name two nets: {line.strip()}")
+            aliases[names[1]] = names[0]
         elif keyword == "use":
             raise GeometryError(
                 f"{where}: the extraction has subcells, the check needs a flat cell")
@@ -375,9 +397,15 @@ def read_extraction(path: Path) -> Extraction:
 
     if unit_nm is None:
         raise GeometryError(f"{path} has no scale line")
-    if not any(device.is_mos for device in devices):
-        raise GeometryError(f"{path} has no MOS device")
-    return Extraction(unit_nm, devices)
+    if not devices:
+        raise GeometryError(f"{path} has no device")
+    # follow chains of labels to the name the device lines use
+    for alias in list(aliases):
+        seen = {alias}
+        while aliases[alias] in aliases and aliases[alias] not in seen:
+            seen.add(aliases[alias])
+            aliases[alias] = aliases[aliases[alias]]
+    return Extraction(unit_nm, devices, aliases)
 
 
 # ------------------------------------------------------------------
@@ -414,12 +442,54 @@ def place_devices(extraction: Extraction, gate_map: GateMap, ext_path: Path):
         if device.is_mos:
             device.gate = gate
 
+    place_passives(extraction, gate_map, ext_path)
     for gate in gate_map.gates:
         if id(gate) not in named:
             raise GeometryError(
                 f"gate area at ({float(gate.centre_x * to_um):.4f}, "
                 f"{float(gate.centre_y * to_um):.4f}) um is named by no device line "
                 f"of {ext_path}, the GDS and the .ext are not of the same layout")
+
+
+def place_passives(extraction: Extraction, gate_map: GateMap, ext_path: Path):
+    """Give capacitors, resistors and PNPs a position from their own layer."""
+    if gate_map.layout is None:
+        return
+    to_dbu = extraction.unit_nm / gate_map.dbu_nm
+    for part, layer, emitter in POSITION_LAYERS:
+        devices = [device for device in extraction.devices
+                   if not device.is_mos and part in device.model]
+        if not devices:
+            continue
+        shapes = layer_region(gate_map.layout, gate_map.top, layer).merged()
+        if emitter is not None:
+            emitters = (layer_region(gate_map.layout, gate_map.top, emitter[0])
+                        & layer_region(gate_map.layout, gate_map.top, emitter[1])).merged()
+        named = {}
+        for device in devices:
+            x = (device.x + Fraction(1, 2)) * to_dbu
+            y = (device.y + Fraction(1, 2)) * to_dbu
+            hits = [polygon for polygon in shapes.each()
+                    if polygon.to_dtype(1.0).inside(db.DPoint(float(x), float(y)))]
+            where = f"{ext_path}:{device.line}"
+            if len(hits) != 1:
+                # no shape leaves the device without a position, so its member fails
+                if hits:
+                    raise GeometryError(f"{where}: device point lies in {len(hits)} shapes of {layer}")
+                continue
+            shape = hits[0]
+            if emitter is not None:
+                inside = [polygon for polygon in
+                          (emitters & db.Region(shape)).merged().each()]
+                if len(inside) != 1:
+                    raise GeometryError(
+                        f"{where}: PNP base holds {len(inside)} emitters, expected one")
+                shape = inside[0]
+            key = (shape.bbox().left, shape.bbox().bottom, shape.bbox().right, shape.bbox().top)
+            if key in named:
+                raise GeometryError(f"{where}: device shares its {layer} shape with line {named[key]}")
+            named[key] = device.line
+            device.gate = Gate.from_polygon(shape)
 
 
 # ------------------------------------------------------------------
@@ -495,7 +565,13 @@ def read_groups(entries: list, path: Path) -> list:
             unknown = sorted(set(selector) - set(SELECTOR_KEYS))
             if unknown:
                 raise GeometryError(f"group {name} member {member} has unknown selector keys {unknown}")
-            if not all(isinstance(value, str) and value for value in selector.values()):
+            # a terminal selector may list nets, any of which will do
+            def net_names(key, value):
+                if key == "terminal" and isinstance(value, list) and value:
+                    return value
+                return [value]
+            if not all(isinstance(net, str) and net
+                       for key, value in selector.items() for net in net_names(key, value)):
                 raise GeometryError(f"group {name} member {member} has a selector value that is not a net name")
         groups.append(Group(name, rows, dict(members)))
     return groups
@@ -544,11 +620,27 @@ def read_rings(entries: list, path: Path, groups: list) -> list:
     return rings
 
 
+def canonical(group: Group, aliases: dict) -> Group:
+    """Selectors renamed to the node names that device lines use."""
+    def rename(value):
+        if isinstance(value, list):
+            return [aliases.get(net, net) for net in value]
+        return aliases.get(value, value)
+    members = {member: {key: rename(value) for key, value in selector.items()}
+               for member, selector in group.members.items()}
+    return Group(group.name, group.rows, members)
+
+
 def selects(selector: dict, device: Device) -> bool:
     if "gate" in selector and device.gate_net != selector["gate"]:
         return False
     if "diffusion" in selector and selector["diffusion"] not in device.terminals:
         return False
+    if "terminal" in selector:
+        wanted = selector["terminal"]
+        wanted = [wanted] if isinstance(wanted, str) else wanted
+        if not set(wanted) & set([device.gate_net] + device.terminals):
+            return False
     return True
 
 
@@ -779,6 +871,8 @@ def run_checks(gds_path, ext_path, intent_path, cell: str,
         extraction = read_extraction(ext_path)
         place_devices(extraction, gate_map, ext_path)
         devices = extraction.devices
+        groups = [canonical(group, extraction.aliases) for group in groups]
+        intent.groups = [canonical(group, extraction.aliases) for group in intent.groups]
 
     report = Report(cell, [group.name for group in groups],
                     rings=[ring.name for ring in ring_list])

@@ -166,3 +166,41 @@ def test_cascode_bench_reads_a_planted_stack(tmp_path, fingers, expected):
     assert len(values) == 4
     assert values[0] == pytest.approx(expected, abs=0.05)
     assert all(abs(value) < 0.01 for value in values[1:])
+
+
+# ------------------------------------------------------------------
+# Resistor taps and PNP delta VBE
+# ------------------------------------------------------------------
+def test_resistor_bench_reads_a_doubled_segment(tmp_path):
+    # hand values: segment 2 of res_small drawn twice as long makes the
+    # string five segments long, so T1 sits at 4/5 V and T2 at 1/5 V,
+    # 50 mV from the 3/4 and 1/4 V of equal segments
+    cells = netlists("resistor")
+    cells["res_small"] = cells["res_small"].replace("XR2 T1 N2 SUB sky130_fd_pr__res_xhigh_po_0p35 L=5",
+                                                    "XR2 T1 N2 SUB sky130_fd_pr__res_xhigh_po_0p35 L=10")
+    assert "L=10" in cells["res_small"]
+    values = figures(run_deck((BENCHES / "resistor.sp").read_text(), cells, tmp_path),
+                     "tap_error_mv")
+    assert len(values) == 4
+    assert values[0] == pytest.approx(50, abs=1)
+    assert values[1] == pytest.approx(-50, abs=1)
+    assert all(abs(value) < 0.2 for value in values[2:])
+
+
+def test_pnp_bench_reads_half_the_e2_devices(tmp_path):
+    # hand value: four E2 devices in place of eight give ln 4 / ln 8,
+    # two thirds of the delta VBE, so about -33 %
+    cells = netlists("pnp")
+    kept = [line for line in cells["pnp_3x3"].splitlines()
+            if not line.startswith(("XQ6 ", "XQ7 ", "XQ8 ", "XQ9 "))]
+    cells["pnp_3x3"] = "\n".join(kept) + "\n"
+    values = figures(run_deck((BENCHES / "pnp.sp").read_text(), cells, tmp_path),
+                     "delta_vbe_error_pct")
+    assert len(values) == 1
+    assert values[0] == pytest.approx(-100 / 3, abs=2)
+
+
+def test_pnp_bench_on_the_drawn_array_is_near_log_eight(tmp_path):
+    values = figures(run_deck((BENCHES / "pnp.sp").read_text(), netlists("pnp"), tmp_path),
+                     "delta_vbe_error_pct")
+    assert len(values) == 1 and abs(values[0]) < 5

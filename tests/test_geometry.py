@@ -327,3 +327,22 @@ def test_command_line_default_report_path(tmp_path):
         env=dict(os.environ, PYTHONPATH=str(ROOT)))
     assert run.returncode == 0, run.stderr
     assert (build / "geometry" / f"{CELL}.txt").read_text() == run.stdout
+
+
+# ------------------------------------------------------------------
+# Nets with two labels
+# ------------------------------------------------------------------
+def test_member_selects_by_a_second_label(tmp_path):
+    # Magic names the node after one label and lists the other in an equiv line
+    build = write_case(tmp_path, row("ABBA"), [], extra=['equiv "NB" "D1"'])
+    intent = {"cell": CELL, "groups": [{"name": "pair", "rows": False, "members": {
+        "A": {"gate": "NA"}, "B": {"gate": "D1"}}}]}
+    paths(build)[2].write_text(json.dumps(intent))
+    report, _ = check(build)
+    assert report.passed
+
+
+def test_garbled_equiv_line_fails(tmp_path):
+    build = write_case(tmp_path, row("ABBA"), [group()], extra=['equiv "NB"'])
+    with pytest.raises(GeometryError, match="equiv line"):
+        check(build)

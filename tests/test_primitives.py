@@ -9,7 +9,7 @@ from eldgrain import build
 from eldgrain.cells import CELLS
 from eldgrain.magic import LayoutError, Script
 from eldgrain.primitives import cascode, diff_pair, mirror, rings
-from eldgrain.primitives.rows import Array, Row
+from eldgrain.primitives.rows import FLAVOURS, Array, Row
 
 
 # ------------------------------------------------------------------
@@ -132,7 +132,10 @@ def test_netlists_have_their_ports_and_no_multiplier(tmp_path):
         path.write_text("* " + cell + "\n" + "\n".join(body) + "\n.end\n")
         editor = SpiceEditor(str(path))
         names = editor.get_components("X")
-        assert len(names) == sum(fingers_of(netlist)) + dummies_of(netlist)
+        if CELLS[cell][1] in FLAVOURS:
+            assert len(names) == sum(fingers_of(netlist)) + dummies_of(netlist)
+        else:
+            assert names
 
 
 def test_unknown_cell_fails():

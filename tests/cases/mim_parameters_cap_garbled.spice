@@ -1,0 +1,5 @@
+* ------------------------------------------------------------------
+* mim_parameters_cap_garbled.spice: an area value in words
+* ------------------------------------------------------------------
+.param sw_cap_mim_ca = {two femtofarads per square micron}
+.param sw_cap_mim_dw = {1.5e-07+corner_factor*0.0} + process_mc_factor*MC_PR_SWITCH*AGAUSS(0,2.4e-08,1)

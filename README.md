@@ -7,7 +7,7 @@
 
 Eldgrain is a Python library of SKY130 layout primitives and the microwatt amplifiers built from them. Each primitive renders its netlist from a Jinja2 template, writes a Magic Tcl script that draws it, and states its matching intent: the groups of devices that must share a centroid. The geometric check proves that intent from the drawn GDS and Magic's extraction of it. The self-biased complementary folded-cascode OTA, the biopotential front end, the gain-boosted OTA and the stimulator driver come in later releases.
 
-Release 0.1 holds the primitives. This version has the common-centroid differential pair, the ratioed current mirror, the cascode stack and the p-tap, n-well and deep n-well guard rings. The passive arrays are on the pending list (signoff/pending).
+Release 0.1 holds the primitives: the common-centroid differential pair, the ratioed current mirror, the cascode stack, the p-tap, n-well and deep n-well guard rings, the unit-cell MiM array, the res_xhigh_po string and the 3x3 PNP array.
 
 ## 2 Commands
 
@@ -55,13 +55,27 @@ Table 1. Test cells
 | ring_nwell_mirror_p | pfet_01v8_lvt | 2 / 1 | mirror_p_small in an n-well with an n-tap ring on VDD, the mirror's bulk | 8, 12 |
 | ring_dnwell_pair_n | nfet_01v8 | 2 / 0.5 | pair_n_small in a deep n-well, its n-well ring and n-tap ring on VDD, bulk B the isolated p-well | 4 |
 
+The passive test cells stand in the same cell table. Table 2 gives their sizes.
+
+Table 2. Passive test cells
+
+| Cell | Device | Unit | Arrangement | Drawn value |
+|---|---|---|---|---|
+| mim_1_10 | cap_mim_m3_1 | 4 x 4 um | C1:C2 = 1:10 in a 3 x 5 grid with 4 filler dummies, in a ring of dummy units | 34.4 fF and 344 fF |
+| mim_1_100 | cap_mim_m3_1 | 2 x 2 um | C1:C2 = 1:100 in a 9 x 13 grid with 16 filler dummies, in a ring of dummy units | 9.2 fF and 920 fF |
+| res_small | res_xhigh_po_0p35 | 0.35 x 5 um | 4 segments, taps after 1 and 3, halves ABBA, a dummy bar at each end | 146.7 kohm |
+| res_rb | res_xhigh_po_0p35 | 0.35 x 5 um | 18 segments (RB of the OTA plan, 90 um), taps after 6 and 14, halves interleaved about a centre dummy | 660 kohm |
+| pnp_3x3 | pnp_05v5_W3p40L3p40 | 3.4 x 3.4 um emitter | E1 in the centre, E2 the eight around it, each in its own n-well base | emitter ratio 8 |
+
+The drawn values are the hand calculations of the tests (tests/test_mim.py, tests/test_resistor.py, tests/test_pnp.py), which compare them with ngspice runs of the rendered netlists at tt.
+
 A cascode stack unit stands on one diffusion as S, current gate, X, cascode gate, D, cascode gate, X, current gate, S, so each cascode sits in line with its current device. Elsewhere a unit is two fingers around a shared drain, with the sources outside and shared with the next unit. Every mirror row is symmetric about its centre, so each device keeps the row's centroid. A row can hold at most one device with an odd unit count, which takes the centre unit, so the 2:3:3 mirror draws 4, 6 and 6 units in each row. Every row ends in a dummy finger whose gate is on the bulk port and whose diffusion is on the common source. The dummies are listed in the template netlists.
 
 ## 5 Ports
 
-Every port is labelled on a metal3 strap in the top cell. Table 2 lists the ports of each primitive in the order of its netlist.
+Every port is labelled on metal in the top cell: on a metal3 strap for the MOS primitives and the PNP array, on metal4 (top plates) and metal3 (bottom plate) for the MiM array, on metal2 tracks and the p-tap ring's metal1 for the resistor string. Table 3 lists the ports of each primitive in the order of its netlist.
 
-Table 2. Ports
+Table 3. Ports
 
 | Primitive | Port | Net |
 |---|---|---|
@@ -81,6 +95,15 @@ Table 2. Ports
 | | B | bulk, and the gates of the dummies |
 | guard ring | the primitive's ports | a bulk renamed to the ring's net (VSS, VDD, or S where the well is tied to the source) |
 | | VDD | the deep n-well ring's port, added after the primitive's ports |
+| MiM array | C1, C2 | top plates, in the order of the ratio |
+| | B | the common bottom plate |
+| resistor string | A, B | the two ends |
+| | T1, T2 | the taps, in the order of their segment counts |
+| | SUB | the resistor body, tied through the p-tap ring |
+| PNP array | E1 | emitter of the centre device |
+| | E2 | emitters of the eight devices around it |
+| | B | the bases |
+| | C | the collector, the substrate through its p-tap |
 
 ## 6 Layout
 
@@ -96,21 +119,26 @@ The MiM array, the resistor string and the PNP array have no gate area. Their un
 
 ## 8 Sign-off rows
 
-signoff/primitives.toml adds two benches and two rows of the library's own to the locked corners (tt, ss with resistors and capacitors high, ff with them low). Both run on the extracted test cells. Table 3 gives them.
+signoff/primitives.toml adds benches and rows of the library's own to the locked corners (tt, ss with resistors and capacitors high, ff with them low). They run on the extracted test cells. Table 4 gives them.
 
-Table 3. Rows of the primitive library
+Table 4. Rows of the primitive library
 
 | Row | Bench | Limit | Measures |
 |---|---|---|---|
 | pair_offset | benches/pair.sp | -50 to 50 uV | systematic input offset of each pair, 1 uA tail, drains held, from the current difference over the gm of a 1 mV step |
 | mirror_ratio | benches/mirror.sp | -1 to 1 % | each output current against the drawn ratio, D1 diode-connected at 1 uA, outputs held at D1's voltage |
 | cascode_match | benches/cascode.sp | -1 to 1 % | stack B's current against stack A's, A diode-connected through its cascode at 1 uA, DB held at DA's voltage |
+| resistor_taps | benches/resistor.sp | -1 to 1 mV | each tap of both strings with 1 V across A to B, against 1 - k/N volts for a tap after k of N segments |
+| pnp_delta_vbe | benches/pnp.sp | -5 to 5 % | VBE of E1 less VBE of E2 at 1 uA into each, against (kT/q) ln 8 at the run's temperature |
+| mim_ratio (stretch) | benches/mim.sp | -1 to 1 % | C2 over C1 seen from the common bottom plate, wiring included, against the drawn ratio |
+
+The mim_ratio row is printed and gates nothing. It is not met. In `signoff sim signoff/primitives.toml mim` of this version the 1:10 array reads -2.5 % at tt (-2.1 % at ss, -2.8 % at ff) and the 1:100 array -13.5 % at tt (-11.5 % at ss, -15.8 % at ff). In Magic's extraction C1's wiring to the bottom plate is 3.8 fF in the 1:10 array and 2.5 fF in the 1:100 array, 0.9 and 1.6 fF above C1's share of the array's wiring, mostly from C1's track between the centre unit and its trunk. Against 9.2 fF of C1 in the 1:100 array, that excess makes the 13.5 %. A front end that puts its summing node on B sizes Cf with this figure. The miss stands in signoff/pending as misses:mim_ratio.
 
 The guard-ring cells carry no bench. Their rows are DRC, LVS and the ring check.
 
-Signoff plants each fault of the specification in a copy of the project, and `make geometry` must fail there. Table 4 lists them.
+Signoff plants each fault of the specification in a copy of the project, and `make geometry` must fail there. Table 5 lists them.
 
-Table 4. Faults
+Table 5. Faults
 
 | Fault | Patch | Changes | Fails with |
 |---|---|---|---|
@@ -119,9 +147,9 @@ Table 4. Faults
 
 ## 9 Folders
 
-Table 5 gives the folders.
+Table 6 gives the folders.
 
-Table 5. Folders
+Table 6. Folders
 
 | Folder | Contents |
 |---|---|
