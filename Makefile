@@ -8,7 +8,8 @@ BUILD    := build
 MAGICRC  := $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
 MAGIC    := magic -dnull -noconsole -rcfile $(MAGICRC)
 CONFIGS  := signoff/primitives.toml
-SOURCES  := $(wildcard eldgrain/*.py eldgrain/primitives/*.py)
+# the check itself is no source of the drawings
+SOURCES  := $(filter-out eldgrain/geometry.py,$(wildcard eldgrain/*.py eldgrain/primitives/*.py))
 TEMPLATES := $(wildcard eldgrain/templates/*.j2)
 
 # cell list from the package, once the environment exists

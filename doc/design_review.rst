@@ -102,3 +102,48 @@ Table 2 lists the cases of the second reading. Each case names the part it conce
      - high
      - The check takes each passive unit's centre from the device's own layer: the MiM top plate (capm), the resistor body (the poly resistor marker) and the one emitter inside a PNP's n-well base. A member with a device that has no such shape fails with ``has no position``, so such a group can never pass silently.
      - tests/test_passive_positions.py: a Cf unit on the edge of the Cin units fails and the centred one passes, resistor halves AABB fail and ABBA pass, a corner PNP emitter fails and the centre one passes, a MiM unit without a top plate has no position. The built arrays mim_1_10, mim_1_100, res_small, res_rb and pnp_3x3 pass ``make geometry``.
+
+4 Review of the passive positions
+=================================
+
+The change that gives passive units a position (second reading, case 1) alters the geometric check of the plan's Section 3.1, so it went to one fresh reviewer who saw only the issue, the plan and the change, and wrote failing cases. Table 3 lists the findings and what was done with each.
+
+.. list-table:: Table 3. Findings on the passive positions
+   :header-rows: 1
+   :widths: 6 34 8 28 24
+
+   * - Finding
+     - Failing case
+     - Severity
+     - Fix
+     - Test
+   * - 1
+     - The resistor body was the 66/13 marker alone. Bars moved inside wide markers passed with their real centroids 300 nm apart, and one marker over four bars raised an error.
+     - high
+     - The body is the poly (66/20) under the marker, as Magic's resistor type is.
+     - test_resistor_body_is_the_poly_under_the_marker, test_one_marker_over_four_bars_passes
+   * - 2
+     - The PNP base was the whole merged n-well, so bases in one well held several emitters and a good array raised an error.
+     - high
+     - The base is the n-well under the PNP marker (82/44), one per device. A base with several emitters stays an error.
+     - test_pnp_bases_in_one_well_take_their_markers, test_pnp_base_with_two_emitters_is_an_error
+   * - 3
+     - A MiM unit whose extraction point lay over a transistor gate was refused as a gate named twice.
+     - high
+     - Passive devices skip the gate-area lookup.
+     - test_mim_unit_over_a_gate_keeps_its_plate
+   * - 4
+     - A top plate that no device line named, or an .ext of another scale, passed or read as a centroid miss.
+     - high
+     - Every passive shape must name exactly one device and every passive device exactly one shape, else the GDS and the .ext are refused as not of one layout.
+     - test_top_plate_named_by_no_device_is_an_error, test_mim_unit_without_a_top_plate_is_an_error, test_resistor_without_a_body_is_an_error
+   * - 5
+     - Two equiv lines naming each other renamed the selector away from the device's name.
+     - low
+     - All names of a joined node map to one name, for selectors and device nets alike.
+     - test_equiv_cycle_keeps_one_name, test_member_selects_by_a_second_label
+   * - 6
+     - Two resistor models on one body were both placed there.
+     - low
+     - Shapes are recorded per shape layer, not per model.
+     - test_two_resistor_models_on_one_body_are_an_error

@@ -23,17 +23,30 @@ SELECTOR_KEYS = ("gate", "diffusion", "terminal")
 GROUP_KEYS    = ("name", "rows", "members")
 RING_KEYS     = ("name", "layer", "net", "guards")
 
-CAPM_LAYER    = (89, 44)        # MiM top plate
-POLYRES_LAYER = (66, 13)        # poly resistor body
 # Passive devices take their position from their own layer: the MiM
-# top plate, the resistor body, or the one emitter inside a PNP's base.
-POSITION_LAYERS = (
-    # model part      shape layer      emitter layers
-    ("cap_mim_m3_1",  CAPM_LAYER,      None),
-    ("res_xhigh_po",  POLYRES_LAYER,   None),
-    ("res_high_po",   POLYRES_LAYER,   None),
-    ("pnp_05v5",      (64, 20),        (DIFF_LAYER, (94, 20))),
+# top plate, the poly under the resistor marker, or the one emitter
+# inside a PNP's marked base. Every such shape must name one device.
+POSITION_SHAPES = {
+    # shape          drawn layers anded             emitter layers anded
+    "capm":         (((89, 44),),                   None),
+    "poly body":    (((66, 13), (66, 20)),          None),
+    "pnp base":     (((64, 20), (82, 44)),          (DIFF_LAYER, (94, 20))),
+}
+POSITION_MODELS = (
+    # model part      shape
+    ("cap_mim_m3_1",  "capm"),
+    ("res_xhigh_po",  "poly body"),
+    ("res_high_po",   "poly body"),
+    ("pnp_05v5",      "pnp base"),
 )
+
+
+def position_shape(model: str) -> Optional[str]:
+    for part, shape in POSITION_MODELS:
+        if part in model:
+            return shape
+    return None
+
 
 TAP_LAYER     = (65, 44)        # p and n taps alike
 PSDM_LAYER    = (94, 20)
@@ -290,7 +303,7 @@ class Device:
 class Extraction:
     unit_nm:  Fraction
     devices:  list
-    aliases:  dict = field(default_factory=dict)   # label to the node's own name
+    aliases:  dict = field(default_factory=dict)   # every label to one name of its node
 
 
 def tokenize(text: str) -> list:
@@ -352,12 +365,28 @@ def parse_device(tokens: list, number: int) -> Device:
     return device
 
 
+def join_names(joins: list) -> dict:
+    """Every name of a joined node to its least name, in any order."""
+    parent = {}
+
+    def root(name):
+        while parent.setdefault(name, name) != name:
+            name = parent[name]
+        return name
+
+    for first, second in joins:
+        a, b = root(first), root(second)
+        if a != b:
+            parent[max(a, b)] = min(a, b)
+    return {name: root(name) for name in parent}
+
+
 def read_extraction(path: Path) -> Extraction:
     if not path.is_file():
         raise GeometryError(f"no .ext file at {path}")
     unit_nm = None
     devices = []
-    aliases = {}
+    joins   = []
     for number, line in enumerate(path.read_text(errors="replace").splitlines(), 1):
         keyword = line.split(maxsplit=1)[0] if line.strip() else ""
         where = f"{path}:{number}"
@@ -388,7 +417,7 @@ def read_extraction(path: Path) -> Extraction:
                 raise GeometryError(f"{where}: equiv line does not parse, {error}") from None
             if len(names) != 2:
                 raise GeometryError(f"{where}: equiv line does not name two nets: {line.strip()}")
-            aliases[names[1]] = names[0]
+            joins.append(names)
         elif keyword == "use":
             raise GeometryError(
                 f"{where}: the extraction has subcells, the check needs a flat cell")
@@ -399,13 +428,7 @@ def read_extraction(path: Path) -> Extraction:
         raise GeometryError(f"{path} has no scale line")
     if not devices:
         raise GeometryError(f"{path} has no device")
-    # follow chains of labels to the name the device lines use
-    for alias in list(aliases):
-        seen = {alias}
-        while aliases[alias] in aliases and aliases[alias] not in seen:
-            seen.add(aliases[alias])
-            aliases[alias] = aliases[aliases[alias]]
-    return Extraction(unit_nm, devices, aliases)
+    return Extraction(unit_nm, devices, join_names(joins))
 
 
 # ------------------------------------------------------------------
@@ -417,6 +440,9 @@ def place_devices(extraction: Extraction, gate_map: GateMap, ext_path: Path):
     to_um  = gate_map.dbu_nm / 1000
     named  = {}
     for device in extraction.devices:
+        # a passive over a gate area takes its own layer's position
+        if position_shape(device.model) is not None:
+            continue
         x = (device.x + Fraction(1, 2)) * to_dbu
         y = (device.y + Fraction(1, 2)) * to_dbu
         hits = [gate for gate in gate_map.gates if gate.contains(x, y)]
@@ -456,40 +482,53 @@ def place_passives(extraction: Extraction, gate_map: GateMap, ext_path: Path):
     if gate_map.layout is None:
         return
     to_dbu = extraction.unit_nm / gate_map.dbu_nm
-    for part, layer, emitter in POSITION_LAYERS:
-        devices = [device for device in extraction.devices
-                   if not device.is_mos and part in device.model]
-        if not devices:
-            continue
-        shapes = layer_region(gate_map.layout, gate_map.top, layer).merged()
-        if emitter is not None:
-            emitters = (layer_region(gate_map.layout, gate_map.top, emitter[0])
-                        & layer_region(gate_map.layout, gate_map.top, emitter[1])).merged()
+    to_um  = gate_map.dbu_nm / 1000
+
+    def region(layers):
+        result = layer_region(gate_map.layout, gate_map.top, layers[0])
+        for layer in layers[1:]:
+            result &= layer_region(gate_map.layout, gate_map.top, layer)
+        return result.merged()
+
+    def where_um(x, y):
+        return f"({float(x * to_um):.4f}, {float(y * to_um):.4f}) um"
+
+    for name, (layers, emitter_layers) in POSITION_SHAPES.items():
+        shapes = list(region(layers).each())
+        emitters = region(emitter_layers) if emitter_layers else None
         named = {}
-        for device in devices:
+        for device in extraction.devices:
+            if position_shape(device.model) != name:
+                continue
             x = (device.x + Fraction(1, 2)) * to_dbu
             y = (device.y + Fraction(1, 2)) * to_dbu
-            hits = [polygon for polygon in shapes.each()
-                    if polygon.to_dtype(1.0).inside(db.DPoint(float(x), float(y)))]
+            hits = [index for index, shape in enumerate(shapes)
+                    if shape.to_dtype(1.0).inside(db.DPoint(float(x), float(y)))]
             where = f"{ext_path}:{device.line}"
             if len(hits) != 1:
-                # no shape leaves the device without a position, so its member fails
-                if hits:
-                    raise GeometryError(f"{where}: device point lies in {len(hits)} shapes of {layer}")
-                continue
-            shape = hits[0]
-            if emitter is not None:
-                inside = [polygon for polygon in
-                          (emitters & db.Region(shape)).merged().each()]
+                raise GeometryError(
+                    f"{where}: device {device.model} at {where_um(x, y)} lies in "
+                    f"{len(hits)} {name} shapes of the GDS, expected one, the GDS "
+                    f"and the .ext are not of the same layout")
+            if hits[0] in named:
+                raise GeometryError(
+                    f"{where}: device shares its {name} shape with line {named[hits[0]]}")
+            named[hits[0]] = device.line
+            shape = shapes[hits[0]]
+            if emitters is not None:
+                inside = list((emitters & db.Region(shape)).merged().each())
                 if len(inside) != 1:
                     raise GeometryError(
                         f"{where}: PNP base holds {len(inside)} emitters, expected one")
                 shape = inside[0]
-            key = (shape.bbox().left, shape.bbox().bottom, shape.bbox().right, shape.bbox().top)
-            if key in named:
-                raise GeometryError(f"{where}: device shares its {layer} shape with line {named[key]}")
-            named[key] = device.line
             device.gate = Gate.from_polygon(shape)
+        for index, shape in enumerate(shapes):
+            if index not in named:
+                centre = shape.bbox().center()
+                raise GeometryError(
+                    f"{name} shape at {where_um(Fraction(centre.x), Fraction(centre.y))} "
+                    f"is named by no device line of {ext_path}, the GDS and the .ext "
+                    f"are not of the same layout")
 
 
 # ------------------------------------------------------------------
@@ -621,7 +660,7 @@ def read_rings(entries: list, path: Path, groups: list) -> list:
 
 
 def canonical(group: Group, aliases: dict) -> Group:
-    """Selectors renamed to the node names that device lines use."""
+    """Selectors renamed to one name of each joined node."""
     def rename(value):
         if isinstance(value, list):
             return [aliases.get(net, net) for net in value]
@@ -871,8 +910,12 @@ def run_checks(gds_path, ext_path, intent_path, cell: str,
         extraction = read_extraction(ext_path)
         place_devices(extraction, gate_map, ext_path)
         devices = extraction.devices
-        groups = [canonical(group, extraction.aliases) for group in groups]
-        intent.groups = [canonical(group, extraction.aliases) for group in intent.groups]
+        aliases = extraction.aliases
+        for device in devices:
+            device.gate_net  = aliases.get(device.gate_net, device.gate_net)
+            device.terminals = [aliases.get(net, net) for net in device.terminals]
+        groups = [canonical(group, aliases) for group in groups]
+        intent.groups = [canonical(group, aliases) for group in intent.groups]
 
     report = Report(cell, [group.name for group in groups],
                     rings=[ring.name for ring in ring_list])

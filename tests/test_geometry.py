@@ -204,11 +204,11 @@ def test_member_without_device_has_no_position(tmp_path):
     assert "FAIL centroid off (member C has no position)" in text
 
 
-def test_member_on_resistor_has_no_position(tmp_path):
+def test_resistor_without_a_body_is_an_error(tmp_path):
+    # a resistor takes its place from its body, and this one has none
     intent = {"name": "pair", "members": {"A": {"gate": "NA"}, "R": {"diffusion": "R1"}}}
-    report, text = check(write_case(tmp_path, row("ABBA"), [intent], extra=[RESISTOR]))
-    assert not report.passed
-    assert "member R has no position" in text
+    with pytest.raises(GeometryError, match="lies in 0 poly body shapes"):
+        check(write_case(tmp_path, row("ABBA"), [intent], extra=[RESISTOR]))
 
 
 # ------------------------------------------------------------------

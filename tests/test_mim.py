@@ -385,6 +385,94 @@ def test_generator_refuses_what_it_cannot_draw():
 
 
 # ------------------------------------------------------------------
+# Wiring plan
+# ------------------------------------------------------------------
+def cell_array(cell):
+    return build.generate(cell)[3]
+
+
+def painted(script, layer):
+    """Boxes painted on one layer, nm"""
+    boxes, box = [], None
+    for line in script.lines:
+        if line.startswith("box "):
+            box = [round(float(value[:-2]) * 1000) for value in line.split()[1:]]
+        elif line == f"paint {layer}":
+            boxes.append(box)
+    return boxes
+
+
+def overlap(first, second):
+    width = min(first[2], second[2]) - max(first[0], second[0])
+    height = min(first[3], second[3]) - max(first[1], second[1])
+    return max(width, 0) * max(height, 0)
+
+
+@pytest.mark.parametrize("cell", MIM_CELLS)
+def test_every_unit_owns_a_piece_on_each_side(cell):
+    array = cell_array(cell)
+    half = (array.pitch_x - mim.SPACE) // 2
+    for row, cells in enumerate(array.grid):
+        for column, index in enumerate(cells):
+            if index is mim.DUMMY:
+                continue
+            centre = array.centre_x(column)
+            for key in ((row, "lower"), (row - 1, "upper")):
+                found = [piece for piece in array.wiring.lines[key] if (row, column) in piece.cells]
+                assert len(found) == 1 and found[0].index == index
+                assert found[0].x0 <= centre - half and found[0].x1 >= centre + half
+                # first capacitor, no more than its own
+                if index == 0:
+                    assert (found[0].x0, found[0].x1) == (centre - half, centre + half)
+
+
+@pytest.mark.parametrize("cell", MIM_CELLS)
+def test_route_runs_between_guard_lines(cell):
+    array = cell_array(cell)
+    wiring = array.wiring
+    (channel, last), = wiring.routes.items()
+    start = -mim.SIDE_STRAP - mim.TRUNK_OFFSET
+    end = array.centre_x(last) + mim.TRACK // 2
+    upper = [piece for piece in wiring.lines[channel, "upper"] if piece.x0 < end]
+    assert [piece.index for piece in upper] == [1]
+    assert upper[0].x0 <= start and upper[0].x1 >= end
+    lower = [piece for piece in wiring.lines[channel, "lower"] if piece.x0 < end]
+    assert [piece.index for piece in lower] == [1, 0]
+    assert lower[0].x0 <= start and lower[1].x0 - lower[0].x1 == mim.SPACE
+
+
+@pytest.mark.parametrize("cell, shielded", [("mim_1_10", False), ("mim_1_100", True)])
+def test_route_shield_only_where_the_ratio_pays(cell, shielded):
+    wiring = cell_array(cell).wiring
+    assert bool(wiring.taps) == shielded
+    assert wiring.height >= 2 * mim.SHIELD_SPACE + mim.TRACK
+
+
+@pytest.mark.parametrize("cell", MIM_CELLS)
+def test_dummies_keep_their_metal4_off_the_plates(cell):
+    array = cell_array(cell)
+    script = magic.Script(cell)
+    array.draw(script)
+    metal = painted(script, "m4")
+    U = array.unit
+    plate = (U - 2 * mim.PLATE_INSET) ** 2
+    for row, cells in enumerate(array.grid):
+        for column, index in enumerate(cells):
+            x, y = array.origin(row, column)
+            covered = sum(overlap(box, (x, y, x + U, y + U)) for box in metal)
+            if index is mim.DUMMY:
+                assert covered < U * U // 8
+            else:
+                assert covered >= plate
+
+
+def test_drawing_needs_the_dummy_ring():
+    array = mim.MimArray(unit=2000, grid=mim.arrange([2, 3]), names=["C1", "C2"])
+    with pytest.raises(LayoutError, match="ring of dummy units"):
+        array.units()
+
+
+# ------------------------------------------------------------------
 # Drawn by Magic
 # ------------------------------------------------------------------
 def draw_grid(name, unit, grid, folder):
@@ -410,6 +498,15 @@ def draw_grid(name, unit, grid, folder):
 def test_drawn_two_to_three_is_clean_and_centred(tmp_path):
     grid = mim.with_ring(mim.arrange([2, 3]))
     count, report = draw_grid("mim_two_three", 2000, grid, tmp_path)
+    assert count == 0
+    assert report.passed
+
+
+@pytest.mark.parametrize("ratio", [[1, 20], [12, 4]])
+def test_drawn_shield_and_exits_are_clean_and_centred(ratio, tmp_path):
+    # [1, 20] draws the route shield, [12, 4] several routes and exits
+    grid = mim.with_ring(mim.arrange(ratio))
+    count, report = draw_grid(f"mim_{ratio[0]}_{ratio[1]}", 2000, grid, tmp_path)
     assert count == 0
     assert report.passed
 

@@ -81,9 +81,17 @@ def test_mim_feedback_unit_on_an_edge_fails(tmp_path):
     assert "centroid off (in y)" in format_report(report)
 
 
-def test_mim_unit_without_a_top_plate_has_no_position(tmp_path):
+def test_mim_unit_without_a_top_plate_is_an_error(tmp_path):
     shapes = [((89, 44), (0, 0, 4000, 4000))]
     lines = [mim_line(1000, 1000, "CIN"), mim_line(9000, 9000, "CF")]
+    with pytest.raises(GeometryError, match="lies in 0 capm shapes"):
+        write_case(tmp_path, shapes, lines, {"Cf": "CF", "Cin": "CIN"})
+
+
+def test_member_on_a_unit_of_no_listed_kind_has_no_position(tmp_path):
+    shapes = [((89, 44), (0, 0, 4000, 4000))]
+    lines = [mim_line(1000, 1000, "CIN"),
+             mim_line(9000, 9000, "CF").replace("cap_mim_m3_1", "cap_var_lvt")]
     report = write_case(tmp_path, shapes, lines, {"Cf": "CF", "Cin": "CIN"})
     assert "member Cf has no position" in format_report(report)
 
@@ -96,6 +104,7 @@ def resistor_case(tmp_path, order):
     for slot, half in enumerate(order):
         x = slot * 2000
         shapes.append(((66, 13), (x, 0, x + 350, 5000)))
+        shapes.append(((66, 20), (x, -500, x + 350, 5500)))
         ends = ("A", f"M{slot}") if half == "A" else ("B", f"M{slot}")
         lines.append(resistor_line(x + 100, 1000, ends))
     return write_case(tmp_path, shapes, lines, {"first": "A", "second": "B"})
@@ -120,6 +129,7 @@ def pnp_case(tmp_path, centre_slot):
     for slot in range(9):
         x, y = (slot % 3) * 12000, (slot // 3) * 12000
         shapes.append(((64, 20), (x, y, x + 10000, y + 10000)))
+        shapes.append(((82, 44), (x, y, x + 10000, y + 10000)))
         shapes.append(((65, 20), (x + 3300, y + 3300, x + 6700, y + 6700)))
         shapes.append(((94, 20), (x + 3000, y + 3000, x + 7000, y + 7000)))
         lines.append(pnp_line(x + 500, y + 500, "E1" if slot == centre_slot else "E2"))
@@ -140,9 +150,85 @@ def test_pnp_corner_emitter_fails(tmp_path):
 
 
 def test_pnp_base_with_two_emitters_is_an_error(tmp_path):
-    shapes = [((64, 20), (0, 0, 10000, 10000)),
+    shapes = [((64, 20), (0, 0, 10000, 10000)), ((82, 44), (0, 0, 10000, 10000)),
               ((65, 20), (1000, 1000, 3000, 3000)), ((65, 20), (5000, 5000, 7000, 7000)),
               ((94, 20), (0, 0, 10000, 10000))]
     with pytest.raises(GeometryError, match="2 emitters"):
-        write_case(tmp_path, shapes, [pnp_line(500, 500, "E1"), pnp_line(500, 600, "E2")],
-                   {"E1": "E1", "E2": "E2"})
+        write_case(tmp_path, shapes, [pnp_line(500, 500, "E1")], {"E1": "E1", "E2": "E2"})
+
+
+# ------------------------------------------------------------------
+# Cases of the fresh review of this change
+# ------------------------------------------------------------------
+def test_resistor_body_is_the_poly_under_the_marker(tmp_path):
+    # wide markers at ABBA slots with the B bars 300 nm inside theirs
+    shapes, lines = [], []
+    for slot, half in enumerate("ABBA"):
+        x = slot * 2000
+        shift = 300 if half == "B" else 0
+        shapes.append(((66, 13), (x, 0, x + 1000, 5000)))
+        shapes.append(((66, 20), (x + shift, -500, x + shift + 350, 5500)))
+        lines.append(resistor_line(x + shift, 1000, (half, f"M{slot}")))
+    report = write_case(tmp_path, shapes, lines, {"first": "A", "second": "B"})
+    assert report.results[0].spread_x_nm == pytest.approx(300)
+
+
+def test_one_marker_over_four_bars_passes(tmp_path):
+    shapes, lines = [((66, 13), (0, 0, 6350, 5000))], []
+    for slot, half in enumerate("ABBA"):
+        x = slot * 2000
+        shapes.append(((66, 20), (x, -500, x + 350, 5500)))
+        lines.append(resistor_line(x, 1000, (half, f"M{slot}")))
+    assert write_case(tmp_path, shapes, lines, {"first": "A", "second": "B"}).passed
+
+
+def test_two_resistor_models_on_one_body_are_an_error(tmp_path):
+    shapes = [((66, 13), (0, 0, 350, 5000)), ((66, 20), (0, -500, 350, 5500))]
+    lines = [resistor_line(0, 1000, ("A", "M0")),
+             resistor_line(100, 2000, ("B", "M1")).replace("res_xhigh_po", "res_high_po")]
+    with pytest.raises(GeometryError, match="shares its poly body"):
+        write_case(tmp_path, shapes, lines, {"first": "A", "second": "B"})
+
+
+def test_pnp_bases_in_one_well_take_their_markers(tmp_path):
+    shapes, lines = [((64, 20), (0, 0, 34000, 34000))], []
+    for slot in range(9):
+        x, y = (slot % 3) * 12000, (slot // 3) * 12000
+        shapes.append(((82, 44), (x, y, x + 10000, y + 10000)))
+        shapes.append(((65, 20), (x + 3300, y + 3300, x + 6700, y + 6700)))
+        shapes.append(((94, 20), (x + 3000, y + 3000, x + 7000, y + 7000)))
+        lines.append(pnp_line(x + 500, y + 500, "E1" if slot == 4 else "E2"))
+    assert write_case(tmp_path, shapes, lines, {"E1": "E1", "E2": "E2"}).passed
+
+
+def test_mim_unit_over_a_gate_keeps_its_plate(tmp_path):
+    shapes, lines = [], []
+    for slot in range(9):
+        x, y = (slot % 3) * 6000, (slot // 3) * 6000
+        shapes.append(((89, 44), (x, y, x + 4000, y + 4000)))
+        lines.append(mim_line(x, y, "CF" if slot == 4 else "CIN"))
+    shapes += [((66, 20), (-50, -500, 50, 500)), ((65, 20), (-300, -200, 300, 200))]
+    lines.append('device msubckt sky130_fd_pr__nfet_01v8 -10 -40 -9 -39 l=20 w=80 "VSS" "G" 40 0 '
+                 '"S0" 80 0 "D0" 80 0')
+    assert write_case(tmp_path, shapes, lines, {"Cf": "CF", "Cin": "CIN"}).passed
+
+
+def test_top_plate_named_by_no_device_is_an_error(tmp_path):
+    shapes, lines = [], []
+    for slot in range(9):
+        x, y = (slot % 3) * 6000, (slot // 3) * 6000
+        shapes.append(((89, 44), (x, y, x + 4000, y + 4000)))
+        lines.append(mim_line(x + 1000, y + 1000, "CF" if slot == 4 else "CIN"))
+    shapes.append(((89, 44), (18000, 6000, 22000, 10000)))
+    with pytest.raises(GeometryError, match="named by no device line"):
+        write_case(tmp_path, shapes, lines, {"Cf": "CF", "Cin": "CIN"})
+
+
+def test_equiv_cycle_keeps_one_name(tmp_path):
+    shapes, lines = [], []
+    for slot in range(9):
+        x, y = (slot % 3) * 6000, (slot // 3) * 6000
+        shapes.append(((89, 44), (x, y, x + 4000, y + 4000)))
+        lines.append(mim_line(x + 1000, y + 1000, "CF" if slot == 4 else "CIN"))
+    lines += ['equiv "CF" "FB"', 'equiv "FB" "CF"']
+    assert write_case(tmp_path, shapes, lines, {"Cf": "CF", "Cin": "CIN"}).passed

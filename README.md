@@ -7,7 +7,7 @@
 
 Eldgrain is a Python library of SKY130 layout primitives and the microwatt amplifiers built from them. Each primitive renders its netlist from a Jinja2 template, writes a Magic Tcl script that draws it, and states its matching intent: the groups of devices that must share a centroid. The geometric check proves that intent from the drawn GDS and Magic's extraction of it. The self-biased complementary folded-cascode OTA, the biopotential front end, the gain-boosted OTA and the stimulator driver come in later releases.
 
-Release 0.1 holds the primitives: the common-centroid differential pair, the ratioed current mirror, the cascode stack, the p-tap, n-well and deep n-well guard rings, the unit-cell MiM array, the res_xhigh_po string and the 3x3 PNP array.
+Release 0.1.0 holds the primitives (doc/releases.rst): the common-centroid differential pair, the ratioed current mirror, the cascode stack, the p-tap, n-well and deep n-well guard rings, the unit-cell MiM array, the res_xhigh_po string and the 3x3 PNP array.
 
 ## 2 Commands
 
@@ -115,7 +115,7 @@ Python writes build/tcl/CELL.tcl, and `magic -dnull -noconsole` with the kit's s
 
 The same command checks each guard ring that the intent names. A ring is closed when its merged shape on its layer (p-tap, n-tap or n-well) has one hole that holds every gate it guards. A ring is tied when drawn conductors alone (tap, licon, li1, mcon, metal and vias, traced with klayout.db) join it to the label of its port. The trace never passes through the substrate or a well, because Magic's extraction puts every p-tap on one substrate node and would show an untied ring as tied. An n-well ring is tied through an n-tap that lies on it. The report ends with `ring: PASS` or `ring: FAIL`, and a failing line names `ring open`, `ring untied`, `device outside ring`, `ring missing` or `ring ambiguous`.
 
-The MiM array, the resistor string and the PNP array have no gate area. Their unit centres will come from each device's own layer (the MiM top plate, the resistor body, the PNP emitter), each with an off-centre test case, when those primitives are drawn. Until then a group with such a member fails with `has no position`, and the pending row checks:centroid_passives stands.
+The MiM array, the resistor string and the PNP array have no gate area. Their units take their centres from their own layers: the MiM top plate (capm), the poly under the resistor marker, and the one emitter inside a PNP's marked n-well base. Every such shape must name exactly one device of the extraction, and every such device one shape. A member whose devices have no position fails with `has no position`. A net with two labels is matched under either.
 
 ## 8 Sign-off rows
 
@@ -130,9 +130,9 @@ Table 4. Rows of the primitive library
 | cascode_match | benches/cascode.sp | -1 to 1 % | stack B's current against stack A's, A diode-connected through its cascode at 1 uA, DB held at DA's voltage |
 | resistor_taps | benches/resistor.sp | -1 to 1 mV | each tap of both strings with 1 V across A to B, against 1 - k/N volts for a tap after k of N segments |
 | pnp_delta_vbe | benches/pnp.sp | -5 to 5 % | VBE of E1 less VBE of E2 at 1 uA into each, against (kT/q) ln 8 at the run's temperature |
-| mim_ratio (stretch) | benches/mim.sp | -1 to 1 % | C2 over C1 seen from the common bottom plate, wiring included, against the drawn ratio |
+| mim_ratio | benches/mim.sp | -1 to 1 % | C2 over C1 seen from the common bottom plate, wiring included, against the drawn ratio |
 
-The mim_ratio row is printed and gates nothing. It is not met. In `signoff sim signoff/primitives.toml mim` of this version the 1:10 array reads -2.5 % at tt (-2.1 % at ss, -2.8 % at ff) and the 1:100 array -13.5 % at tt (-11.5 % at ss, -15.8 % at ff). In Magic's extraction C1's wiring to the bottom plate is 3.8 fF in the 1:10 array and 2.5 fF in the 1:100 array, 0.9 and 1.6 fF above C1's share of the array's wiring, mostly from C1's track between the centre unit and its trunk. Against 9.2 fF of C1 in the 1:100 array, that excess makes the 13.5 %. A front end that puts its summing node on B sizes Cf with this figure. The miss stands in signoff/pending as misses:mim_ratio.
+The mim_ratio row holds the ratio that a summing node on B sees. Every unit, C1 included, has the same stubs and the same piece of metal4 line, so that its wiring sees B in proportion to its unit count. C1's route to its trunk runs between two C2 guard lines, and over a C2 metal3 shield where C2 has 18 or more times C1's units. That threshold comes from Magic's extraction of test draws and falls between the two test cells, so a ratio near it should be checked with the bench. Before this routing the row read -2.5 % (1:10) and -13.5 % (1:100) at tt. Table 4's figures are in the report of `signoff run signoff/primitives.toml` of this version.
 
 The guard-ring cells carry no bench. Their rows are DRC, LVS and the ring check.
 
