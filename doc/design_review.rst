@@ -41,7 +41,7 @@ Table 1 lists the findings of the design review made before design work (R1 to R
      - One finger less in M3 lowers the gain by only 2 to 3.5 dB, so the gain row may miss the tail fault.
      - high
      - The schematic study computes both readings of the fault at all 15 points, and lvs and the sizing check's drawn q catch either.
-     - Not made yet. Pending row review:R3.
+     - tests/test_sizing.py reads both readings from a flat netlist: one M3 unit less gives q = 1/3 and fails the drawn q, one M4 unit less gives q = 1 and fails the drawn q and constraint (9). The gain study over the 15 points is not made yet. Pending row review:R3.
    * - R4
      - Views built after sign-off cannot be compared by [[rebuilt]] in the same run.
      - high

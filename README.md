@@ -145,7 +145,22 @@ Table 5. Faults
 | abba_to_aabb | tests/faults/abba_to_aabb.patch | the differential-pair generator draws AABB, and BBAA in odd rows | `centroid off` |
 | ring_segment | tests/faults/ring_segment.patch | the guard-ring generator leaves out one side of every ring | `ring open` |
 
-## 9 Folders
+## 9 Sizing code
+
+eldgrain/sizing.py holds the first part of the OTA's sizing code. It reproduces equations (14) and (15) of "A Self-Biased High Performance Folded Cascode CMOS Op-Amp" (Section 2), finds the q that maximises (15), and enforces constraint (9), beta6/beta1 at most 2/q - 1. `python -m eldgrain.sizing NETLIST` reads the drawn sizes back from a flat netlist, such as Magic's extraction, and checks the drawn q of both tails (M3 to M4 and M3a to M10, within 1 % of 2/3), equal lengths of each tail and its mirror, and constraint (9) on both sides with the drawn q. It finds each device by its gate and one diffusion net, so the OTA's netlist keeps the names that Table 7 lists.
+
+Table 7. OTA nets that the sizing check reads
+
+| Device | Gate | Diffusion |
+|---|---|---|
+| M1, M1a | inp | tail_n, tail_p |
+| M3, M4 | n6 | tail_n, fold_n1 |
+| M3a, M10 | n10 | tail_p, fold_p1 |
+| M6, M8 | bias_n, bias_p | fold_n1, fold_p1 |
+
+The device sizes, the PMOS tail's headroom check and the choice of the string taps come with the OTA schematic.
+
+## 10 Folders
 
 Table 6 gives the folders.
 
