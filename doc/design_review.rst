@@ -147,3 +147,63 @@ The change that gives passive units a position (second reading, case 1) alters t
      - low
      - Shapes are recorded per shape layer, not per model.
      - test_two_resistor_models_on_one_body_are_an_error
+
+5 Fault hunt in the ring check
+==============================
+
+The ring check is the only check that sees an open or untied ring (design review R5), so it went to one fresh reviewer who saw the issue, the plan, the design review and the code, and wrote failing cases. tests/test_ring_cases.py keeps every case. Table 4 lists the findings and what was done with each.
+
+.. list-table:: Table 4. Findings on the ring check
+   :header-rows: 1
+   :widths: 6 34 8 28 24
+
+   * - Finding
+     - Failing case
+     - Severity
+     - Fix
+     - Test
+   * - 1
+     - A ring strapped to its own piece of metal with a VSS text passed as tied, while the VSS port sat on a separate rail.
+     - high
+     - The port's label text must sit on exactly one net, and the ring must reach that net.
+     - test_local_label_without_port_connection_is_untied
+   * - 2
+     - A ring nested inside a second ring of the same layer could not pass, as both were candidates.
+     - high
+     - The ring is the innermost free hole that holds every guarded device, and each intent entry takes its own hole.
+     - test_nested_ring_of_same_layer_passes, test_nested_rings_each_named_in_intent
+   * - 3
+     - Two rings sharing one wall failed with two holes.
+     - medium
+     - One hole that holds every guarded device is enough.
+     - test_two_rings_sharing_one_wall
+   * - 4
+     - A guarded device outside the ring's bounding box read as ring missing.
+     - medium
+     - A ring whose hole holds some of the guarded devices is reported with the devices outside.
+     - test_gate_outside_ring_bbox_says_device_outside
+   * - 5
+     - Ring bars meeting at one corner point counted as closed.
+     - medium
+     - Shapes are merged with minimum coherence, so a corner point joins nothing.
+     - test_ring_bars_meeting_at_one_point_are_open
+   * - 6
+     - A licon or via that only touched a tap or a metal edge tied the ring.
+     - medium
+     - Cuts are shrunk by one database unit before they join layers.
+     - test_licon_abutting_tap_does_not_tie, test_via2_abutting_met3_does_not_tie
+   * - 7
+     - A licon on poly over the tap tied the ring.
+     - low
+     - A licon over poly joins nothing in the trace.
+     - test_licon_on_poly_over_tap_does_not_tie
+   * - 8
+     - A ring around a resistor string or a PNP array could not pass, as guards held gate areas only.
+     - medium
+     - Guards take each device's position, so passive units count.
+     - test_ring_around_resistors_passes, test_ring_guarding_all_around_passives_passes
+   * - 9
+     - Guards of all ignored a passive unit outside the ring.
+     - medium
+     - All means every device with a position, read from the extraction.
+     - test_guards_all_counts_a_passive_outside_the_ring

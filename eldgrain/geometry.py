@@ -79,6 +79,8 @@ CONDUCTORS = (
     ("met5",   (72, 20)),
 )
 
+CUTS = ("licon", "mcon", "via", "via2", "via3", "via4")
+
 # label text layers as Magic writes them
 LABEL_LAYERS = (
     ("li1",   (67, 5)),
@@ -781,10 +783,19 @@ class NetTrace:
         # a flat top cell keeps every net in the top circuit
         top.flatten(-1, True)
         extractor = db.LayoutToNetlist(db.RecursiveShapeIterator(layout, top, []))
+        poly = extractor.make_layer(layout.layer(*POLY_LAYER), "poly")
         layers = {}
         for name, pair in CONDUCTORS:
-            layers[name] = extractor.make_layer(layout.layer(*pair), name)
-            extractor.connect(layers[name])
+            drawn = extractor.make_layer(layout.layer(*pair), name)
+            if name in CUTS:
+                # a cut joins what it lies inside, not what it only touches
+                core = drawn.sized(-1)
+                if name == "licon":
+                    core -= poly
+                extractor.register(core, f"{name}_core")
+                drawn = core
+            layers[name] = drawn
+            extractor.connect(drawn)
         for (lower, _), (upper, _) in zip(CONDUCTORS, CONDUCTORS[1:]):
             extractor.connect(layers[lower], layers[upper])
         texts = []
@@ -797,17 +808,19 @@ class NetTrace:
         # Labels are read as text shapes of the net. The net name
         # joins several label texts with commas and is not parsed.
         self.nets = []          # (tap region, label texts) per net
+        self.carriers = {}      # label text to the count of nets that carry it
         circuit = extractor.netlist().circuit_by_name(top.name)
         for net in circuit.each_net() if circuit is not None else []:
-            taps = extractor.shapes_of_net(net, layers["tap"], True)
-            if taps.is_empty():
-                continue
             labels = set()
             for text_layer in texts:
                 shapes = db.Shapes()
                 extractor.shapes_of_net(net, text_layer, True, shapes)
                 labels.update(shape.text_string for shape in shapes.each() if shape.is_text())
-            self.nets.append((taps, labels))
+            for label in labels:
+                self.carriers[label] = self.carriers.get(label, 0) + 1
+            taps = extractor.shapes_of_net(net, layers["tap"], True)
+            if not taps.is_empty():
+                self.nets.append((taps, labels))
 
     def labels_on(self, region: db.Region) -> set:
         """Label texts of every net whose tap overlaps the region."""
@@ -826,64 +839,98 @@ def ring_shapes(layout: db.Layout, top: db.Cell, layer: str) -> db.Region:
     region = layer_region(layout, top, pairs[0])
     for pair in pairs[1:]:
         region &= layer_region(layout, top, pair)
-    return region.merged()
+    # shapes that meet at a corner point alone stay apart
+    return region.merged(True, 0)
+
+
+def position(device: Device) -> Optional[Gate]:
+    return device.gate if device.gate is not None else device.area
 
 
 def guarded_gates(ring: Ring, groups: dict, gate_map: GateMap, devices: list) -> list:
-    if ring.guards is None:
-        return list(gate_map.gates)
+    """Gate areas and passive units the ring must hold."""
     chosen = {}
-    for name in ring.guards:
-        for selector in groups[name].members.values():
-            for device in devices:
-                if device.area is not None and selects(selector, device):
-                    chosen[id(device.area)] = device.area
+    if ring.guards is None:
+        for gate in gate_map.gates:
+            chosen[id(gate)] = gate
+        for device in devices:
+            if position(device) is not None:
+                chosen[id(position(device))] = position(device)
+    else:
+        for name in ring.guards:
+            for selector in groups[name].members.values():
+                for device in devices:
+                    if position(device) is not None and selects(selector, device):
+                        chosen[id(position(device))] = position(device)
     if not chosen:
         raise GeometryError(
-            f"ring {ring.name} guards {', '.join(ring.guards)}, whose members select no gate area")
+            f"ring {ring.name} guards {ring.guards or 'all'}, which holds no device with a position")
     return list(chosen.values())
 
 
+def holes_of(polygon: db.Polygon) -> list:
+    return [db.Region(db.Polygon(list(polygon.each_point_hole(index))))
+            for index in range(polygon.holes())]
+
+
+def outside(gates: list, hole: db.Region) -> int:
+    return sum(1 for gate in gates if not (db.Region(gate.polygon) - hole).is_empty())
+
+
 def check_ring(ring: Ring, gates: list, layout: db.Layout, top: db.Cell,
-               trace: NetTrace) -> RingResult:
+               trace: NetTrace, taken: set) -> RingResult:
+    """Closed and tied; TAKEN holds the holes that other entries used."""
     frame = db.Box()
     for gate in gates:
         frame += gate.polygon.bbox()
-    shapes = ring_shapes(layout, top, ring.layer)
-    candidates = [polygon for polygon in shapes.each() if frame.inside(polygon.bbox())]
+    shapes = list(ring_shapes(layout, top, ring.layer).each())
 
     def result(closure, tied, problems):
         return RingResult(ring.name, ring.layer, ring.net, closure, tied, not problems, problems)
 
-    if not candidates:
-        return result("missing", None, ["ring missing"])
-    if len(candidates) > 1:
-        return result("ambiguous", None, [f"ring ambiguous ({len(candidates)} candidates)"])
-
-    # closed
-    polygon  = candidates[0]
+    # one hole holding every guarded gate, the innermost free one first
+    holding = [(hole.area(), polygon, hole.bbox().to_s())
+               for polygon in shapes for hole in holes_of(polygon)
+               if outside(gates, hole) == 0 and hole.bbox().to_s() not in taken]
     problems = []
-    holes    = polygon.holes()
-    if holes == 0:
-        closure = "open"
-        problems.append("ring open")
-    elif holes > 1:
-        closure = f"{holes} holes"
-        problems.append(f"ring has {holes} holes")
-    else:
+    if holding:
+        _, polygon, key = min(holding, key=lambda entry: entry[0])
+        taken.add(key)
         closure = "closed"
-        hole = db.Region(db.Polygon(list(polygon.each_point_hole(0))))
-        outside = sum(1 for gate in gates if not (db.Region(gate.polygon) - hole).is_empty())
-        if outside:
-            problems.append(f"device outside ring ({outside} of {len(gates)} gates)")
+    else:
+        around = [polygon for polygon in shapes if frame.inside(polygon.bbox())]
+        partial = [polygon for polygon in shapes
+                   if any(outside(gates, hole) < len(gates) for hole in holes_of(polygon))]
+        if len(around) > 1:
+            return result("ambiguous", None, [f"ring ambiguous ({len(around)} candidates)"])
+        if around:
+            polygon = around[0]
+        elif partial:
+            polygon = min(partial, key=lambda shape: shape.area())
+        else:
+            return result("missing", None, ["ring missing"])
+        holes = holes_of(polygon)
+        if not holes:
+            closure = "open"
+            problems.append("ring open")
+        elif len(holes) > 1 and all(outside(gates, hole) for hole in holes) and polygon in around:
+            closure = f"{len(holes)} holes"
+            problems.append(f"ring has {len(holes)} holes")
+        else:
+            closure = "closed"
+            least = min(outside(gates, hole) for hole in holes)
+            problems.append(f"device outside ring ({least} of {len(gates)} gates)")
 
     # tied
     body = db.Region(polygon)
     if ring.layer == "nwell":
         # the well is no conductor, its n-taps carry the tie
         body = ring_shapes(layout, top, "ntap").overlapping(body)
-    tied = ring.net in trace.labels_on(body)
-    if not tied:
+    labels = trace.labels_on(body)
+    tied = ring.net in labels and trace.carriers.get(ring.net, 0) == 1
+    if ring.net in labels and not tied:
+        problems.append(f"ring untied (label {ring.net} on {trace.carriers[ring.net]} unconnected nets)")
+    elif not tied:
         problems.append("ring untied")
     return result(closure, tied, problems)
 
@@ -906,7 +953,7 @@ def run_checks(gds_path, ext_path, intent_path, cell: str,
 
     # the .ext is needed only to name devices
     devices = []
-    if groups or any(ring.guards is not None for ring in ring_list):
+    if groups or ring_list:
         extraction = read_extraction(ext_path)
         place_devices(extraction, gate_map, ext_path)
         devices = extraction.devices
@@ -925,8 +972,9 @@ def run_checks(gds_path, ext_path, intent_path, cell: str,
         by_name = {group.name: group for group in intent.groups}
         gates   = [guarded_gates(ring, by_name, gate_map, devices) for ring in ring_list]
         trace   = NetTrace(layout, top)
+        taken   = set()
         for ring, guarded in zip(ring_list, gates):
-            report.ring_results.append(check_ring(ring, guarded, layout, top, trace))
+            report.ring_results.append(check_ring(ring, guarded, layout, top, trace, taken))
     return report
 
 

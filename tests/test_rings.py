@@ -242,7 +242,7 @@ def test_nwell_ring_tied_through_ntap(tmp_path, metal):
 # ------------------------------------------------------------------
 # Guards
 # ------------------------------------------------------------------
-@pytest.mark.parametrize("guards, problems", [(["pair"], []), ("all", ["ring missing"])])
+@pytest.mark.parametrize("guards, problems", [(["pair"], []), ("all", ["device outside ring (4 of 8 gates)"])])
 def test_guards_by_group(tmp_path, guards, problems):
     outside = [[x0 + 5000, y0, x1 + 5000, y1] for x0, y0, x1, y1 in GATES]
     case = ptap_case()

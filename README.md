@@ -113,7 +113,7 @@ Python writes build/tcl/CELL.tcl, and `magic -dnull -noconsole` with the kit's s
 
 `python -m eldgrain.geometry CELL` reads build/gds/CELL.gds with klayout.db, build/ext/CELL.ext from Magic's extraction of the same layout, and build/intent/CELL.json. It takes each gate area (poly over diffusion) from the GDS and its nets from the extraction. A group passes when its members' area-weighted gate centroids agree to less than one grid step (5 nm) in x and in y. Every row is checked as its own group as well as the whole array, because mirrored rows such as AABB over BBAA keep the array's centroid. A member without a gate area fails. The report goes to build/geometry/CELL.txt.
 
-The same command checks each guard ring that the intent names. A ring is closed when its merged shape on its layer (p-tap, n-tap or n-well) has one hole that holds every gate it guards. A ring is tied when drawn conductors alone (tap, licon, li1, mcon, metal and vias, traced with klayout.db) join it to the label of its port. The trace never passes through the substrate or a well, because Magic's extraction puts every p-tap on one substrate node and would show an untied ring as tied. An n-well ring is tied through an n-tap that lies on it. The report ends with `ring: PASS` or `ring: FAIL`, and a failing line names `ring open`, `ring untied`, `device outside ring`, `ring missing` or `ring ambiguous`.
+The same command checks each guard ring that the intent names. A ring is closed when its merged shape on its layer (p-tap, n-tap or n-well) has one hole that holds every gate it guards. A ring is tied when drawn conductors alone (tap, licon, li1, mcon, metal and vias, traced with klayout.db) join it to the label of its port. The trace never passes through the substrate or a well, because Magic's extraction puts every p-tap on one substrate node and would show an untied ring as tied. A contact or via joins only what it lies inside, not what it merely touches, a licon on poly joins nothing, and shapes that meet at a corner point stay apart. The port's label must sit on one net only, so a second label of the same text on an unconnected piece does not tie a ring. An n-well ring is tied through an n-tap that lies on it. A ring is the innermost free hole that holds every device it guards, so nested rings and rings that share a wall are told apart. Guards are gate areas and, where the intent names them or says all, the passive units too. The report ends with `ring: PASS` or `ring: FAIL`, and a failing line names `ring open`, `ring untied`, `device outside ring`, `ring missing` or `ring ambiguous`.
 
 The MiM array, the resistor string and the PNP array have no gate area. Their units take their centres from their own layers: the MiM top plate (capm), the poly under the resistor marker, and the one emitter inside a PNP's marked n-well base. Every such shape must name exactly one device of the extraction, and every such device one shape. A member whose devices have no position fails with `has no position`. A net with two labels is matched under either.
 
