@@ -71,7 +71,7 @@ Release 0.1 holds the layout primitives on which the amplifiers stand. Each prim
      - 2 of 2
      - abba_to_aabb caught by the centroid check, ring_segment caught by the ring check
 
-``make test`` on a clean build also ran pytest (274 tests passed) and the geometric check on all 25 cells (every centroid and ring passed).
+``make test`` on a clean build also ran pytest (337 tests passed) and the geometric check on all 25 cells (every centroid and ring passed).
 
 1.2 Checks that did not run
 ---------------------------

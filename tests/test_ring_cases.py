@@ -302,7 +302,7 @@ def test_label_shape_box_on_text_layer(tmp_path):
 
 
 # ------------------------------------------------------------------
-# Cases the check should already handle
+# Cases the check handled from the start
 # ------------------------------------------------------------------
 def test_good_ring_passes(tmp_path):
     stack, labels = strap()
