@@ -19,7 +19,6 @@ from eldgrain.primitives import pnp
 
 CELL  = "pnp_3x3"
 MODEL = "sky130_fd_pr__pnp_05v5_W3p40L3p40"
-CASES = Path(__file__).parent / "cases"
 
 # ------------------------------------------------------------------
 # Hand values
@@ -340,19 +339,38 @@ def test_missing_ext_fails(tmp_path):
         read_pnps(tmp_path / f"{CELL}.ext")
 
 
-def test_ext_without_pnp_fails():
+# Short extraction texts written here, in Magic's form
+EXT_HEAD = "timestamp 0\nversion 8.3\ntech sky130A\nstyle ngspice()\n"
+EXT_SCALE = "scale 1000 1 500000\n"
+PNP_LINE = ('device msubckt sky130_fd_pr__pnp_05v5_W3p40L3p40 {x} 0 {end} 1 "None" "B" 0 0 '
+            '"{emitter}" 0 {area} "C" 0 0\n')
+
+
+def written(tmp_path, text):
+    path = tmp_path / f"{CELL}.ext"
+    path.write_text(text)
+    return path
+
+
+def test_ext_without_pnp_fails(tmp_path):
+    nfet = ('device msubckt sky130_fd_pr__nfet_01v8 1700 0 1701 1 l=100 w=400 "C" "B" 200 0 '
+            '"E1" 400 20000,500 "E2" 400 20000,500\n')
     with pytest.raises(ReadError, match="no pnp_05v5 device"):
-        read_pnps(CASES / "pnp_no_pnp.ext")
+        read_pnps(written(tmp_path, EXT_HEAD + EXT_SCALE + nfet))
 
 
-def test_ext_with_a_garbled_area_fails():
+def test_ext_with_a_garbled_area_fails(tmp_path):
+    lines = (PNP_LINE.format(x=0, end=1, emitter="E1", area="462400,2720")
+             + PNP_LINE.format(x=1320, end=1321, emitter="E2", area="11.56um2"))
     with pytest.raises(ReadError, match="do not parse"):
-        read_pnps(CASES / "pnp_garbled.ext")
+        read_pnps(written(tmp_path, EXT_HEAD + EXT_SCALE + lines))
 
 
-def test_ext_without_scale_fails():
+def test_ext_without_scale_fails(tmp_path):
+    lines = (PNP_LINE.format(x=0, end=1, emitter="E1", area="462400,2720")
+             + PNP_LINE.format(x=1320, end=1321, emitter="E2", area="462400,2720"))
     with pytest.raises(ReadError, match="before any scale"):
-        read_pnps(CASES / "pnp_no_scale.ext")
+        read_pnps(written(tmp_path, EXT_HEAD + lines))
 
 
 def test_missing_gds_fails(tmp_path, drawn):
