@@ -132,7 +132,7 @@ Table 4. Rows of the primitive library
 | pnp_delta_vbe | benches/pnp.sp | -5 to 5 % | VBE of E1 less VBE of E2 at 1 uA into each, against (kT/q) ln 8 at the run's temperature |
 | mim_ratio | benches/mim.sp | -1 to 1 % | C2 over C1 seen from the common bottom plate, wiring included, against the drawn ratio |
 
-The mim_ratio row holds the ratio that a summing node on B sees. Every unit, C1 included, has the same stubs and the same piece of metal4 line, so that its wiring sees B in proportion to its unit count. C1's route to its trunk runs between two C2 guard lines, and over a C2 metal3 shield where C2 has 18 or more times C1's units. That threshold comes from Magic's extraction of test draws and falls between the two test cells, so a ratio near it should be checked with the bench. Before this routing the row read -2.5 % (1:10) and -13.5 % (1:100) at tt. Table 4's figures are in the report of `signoff run signoff/primitives.toml` of this version.
+The mim_ratio row holds the ratio that a summing node on B sees. Every unit, C1 included, has the same stubs and the same piece of metal4 line, so that its wiring sees B in proportion to its unit count. C1's route to its trunk runs between two C2 guard lines, and over a C2 metal3 shield where C2 has 18 or more times C1's units. That threshold comes from Magic's extraction of test draws and falls between the two test cells, so a ratio near it should be checked with the bench. Before this routing the row read -2.5 % (1:10) and -13.5 % (1:100) at tt in `signoff sim signoff/primitives.toml mim` on commit 1f719ab. Table 4's figures are in the report of `signoff run signoff/primitives.toml` of this version.
 
 The guard-ring cells carry no bench. Their rows are DRC, LVS and the ring check.
 
@@ -147,9 +147,9 @@ Table 5. Faults
 
 ## 9 Sizing code
 
-eldgrain/sizing.py holds the first part of the OTA's sizing code. It reproduces equations (14) and (15) of "A Self-Biased High Performance Folded Cascode CMOS Op-Amp" (Section 2), finds the q that maximises (15), and enforces constraint (9), beta6/beta1 at most 2/q - 1. `python -m eldgrain.sizing NETLIST` reads the drawn sizes back from a flat netlist, such as Magic's extraction, and checks the drawn q of both tails (M3 to M4 and M3a to M10, within 1 % of 2/3), equal lengths of each tail and its mirror, and constraint (9) on both sides with the drawn q. It finds each device by its gate and one diffusion net, so the OTA's netlist keeps the names that Table 7 lists.
+eldgrain/sizing.py holds the first part of the OTA's sizing code. It reproduces equations (14) and (15) of "A Self-Biased High Performance Folded Cascode CMOS Op-Amp" (Section 2), finds the q that maximises (15), and enforces constraint (9), beta6/beta1 at most 2/q - 1. `python -m eldgrain.sizing NETLIST` reads the drawn sizes back from a flat netlist, such as Magic's extraction, and checks the drawn q of both tails (M3 to M4 and M3a to M10, within 1 % of 2/3), equal lengths of each tail and its mirror, and constraint (9) on both sides with the drawn q. It finds each device by its gate and one diffusion net, so the OTA's netlist keeps the names that Table 6 lists.
 
-Table 7. OTA nets that the sizing check reads
+Table 6. OTA nets that the sizing check reads
 
 | Device | Gate | Diffusion |
 |---|---|---|
@@ -162,9 +162,9 @@ The device sizes, the PMOS tail's headroom check and the choice of the string ta
 
 ## 10 Folders
 
-Table 6 gives the folders.
+Table 7 gives the folders.
 
-Table 6. Folders
+Table 7. Folders
 
 | Folder | Contents |
 |---|---|
