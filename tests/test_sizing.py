@@ -152,3 +152,17 @@ def test_command_line_exit_codes(tmp_path, capsys):
     assert sizing.main([str(planted(tmp_path, drop=("X20", "X21")))]) == 1
     assert "sizing: FAIL" in capsys.readouterr().out
     assert sizing.main([str(tmp_path / "absent.spice")]) == 2
+
+
+@pytest.mark.parametrize("scale, passed", [(1.009, True), (1.011, False)])
+def test_drawn_q_just_inside_and_just_past_one_percent(tmp_path, scale, passed):
+    # hand: M3 fingers widened by SCALE move q from 2/3 by the same factor
+    width = f"w={8 * scale:.4f} l=4"
+    lines = [(f"{name} {nets} sky130_fd_pr__nfet_01v8 ad=1 pd=2 as=1 ps=2 w=8 l=4",
+              f"{name} {nets} sky130_fd_pr__nfet_01v8 ad=1 pd=2 as=1 ps=2 {width}")
+             for name, nets in (("X20", "tail_n n6 vss vss"), ("X21", "tail_n n6 vss vss"),
+                                ("X22", "vss n6 tail_n vss"), ("X23", "vss n6 tail_n vss"))]
+    found = verdicts(planted(tmp_path, replace=lines))
+    assert found["q M3/M4"].value == pytest.approx(2 / 3 * scale, rel=1e-6)
+    assert found["q M3/M4"].passed is passed
+    assert found["q M3a/M10"].passed
