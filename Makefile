@@ -13,7 +13,7 @@ SOURCES  := $(filter-out eldgrain/geometry.py,$(wildcard eldgrain/*.py eldgrain/
 TEMPLATES := $(wildcard eldgrain/templates/*.j2)
 
 # cell list from the package, once the environment exists
-CELLS     = $(shell $(PY) -m eldgrain.build cells)
+CELLS     = $(if $(wildcard $(PY)),$(shell $(PY) -m eldgrain.build cells))
 
 .DELETE_ON_ERROR:
 .SECONDARY:
@@ -36,9 +36,13 @@ test: environment
 
 environment: $(VENV)/.installed
 
-$(VENV)/.installed: requirements.txt
+# The package goes in editable through setuptools' develop command,
+# which needs no wheel package from the registry. Its deprecation
+# warnings are silenced.
+$(VENV)/.installed: requirements.txt pyproject.toml
 	test -x $(PY) || $(PYTHON) -m venv $(VENV)
 	$(PY) -m pip install --quiet --disable-pip-version-check -r requirements.txt
+	$(PY) -W ignore -c "import setuptools; setuptools.setup()" --quiet develop --no-deps
 	touch $@
 
 # ------------------------------------------------------------------

@@ -13,6 +13,8 @@ The plan of the library has two sets of findings: the design review made before 
 
 Severity high means that a binding row, a required check or a release fails. Medium means that a stretch row, a margin or the CI time is at real risk.
 
+The figures in the failing cases of Table 1 are estimates of "Design review of the plan" (Section 1, under the finding's number), made there by hand calculation and short ngspice runs before any design work. None of them is a run of this project. Each is replaced by the project's own run, with its name, when the study that covers the finding is made.
+
 2 Design review
 ===============
 
@@ -38,7 +40,7 @@ Table 1 lists the findings of the design review made before design work (R1 to R
      - The sat bench skips devices whose drain and source are one net and counts cut-off devices as failing.
      - Not written yet. Pending row review:R2.
    * - R3
-     - One finger less in M3 lowers the gain by only 2 to 3.5 dB, so the gain row may miss the tail fault.
+     - One finger less in M3 lowers the gain by only 2.1 to 3.4 dB (estimate of the plan's review, Section 1, R3), so the gain row may miss the tail fault.
      - high
      - The schematic study computes both readings of the fault at all 15 points, and lvs and the sizing check's drawn q catch either.
      - tests/test_sizing.py reads both readings from a flat netlist: one M3 unit less gives q = 1/3 and fails the drawn q, one M4 unit less gives q = 1 and fails the drawn q and constraint (9). The gain study over the 15 points is not made yet. Pending row review:R3.
@@ -53,12 +55,12 @@ Table 1 lists the findings of the design review made before design work (R1 to R
      - The tie is traced through drawn conductors only, never through the substrate or a well.
      - tests/cases/ring_untied_beside_tied.json in tests/test_rings.py (the untied ring fails, the tied one passes), the same case drawn by Magic in tests/test_drawn_cases.py (the extraction has one substrate node, the ring check fails the untied ring), and the ring_segment fault of signoff/primitives.toml, caught by ``make geometry``.
    * - R6
-     - The PMOS tail has 0.14 to 0.18 V at sf and ss, -40 C, against a VDSAT of 0.11 to 0.19 V.
+     - The PMOS tail has 0.14 to 0.18 V at sf and ss, -40 C, against a VDSAT of 0.11 to 0.19 V (estimate of the plan's review, Section 1, R6).
      - high
      - The sizing code checks the tail's headroom, and the PMOS pair sits in its own n-well, wide and short.
      - Not written yet. Pending row review:R6.
    * - R7
-     - The test branch's taps give 51.6 to 54.5 dB and M10 out of saturation at ff, 85 C.
+     - The test branch's taps give 51.6 to 54.5 dB and M10 out of saturation at ff, 85 C (estimate of the plan's review, Section 1, R7).
      - high
      - Taps are chosen from simulated margins at both extreme points together.
      - Not made yet. Pending row review:R7.
@@ -68,12 +70,12 @@ Table 1 lists the findings of the design review made before design work (R1 to R
      - Mirror gate areas are set from a per-device noise table.
      - Not made yet. Pending row review:R8. The mirror test cells already draw 256 to 384 um2 NMOS devices and 48 to 72 um2 PMOS devices.
    * - R9
-     - The weakest-point Gm of about 12 uS puts the front end's upper corner near 3.8 kHz.
+     - The weakest-point Gm of about 12 uS puts the front end's upper corner near 3.8 kHz (estimate of the plan's review, Section 1, R9).
      - medium
      - The PMOS pair moves toward weak inversion, and current is set with the upper-corner and typical-current rows side by side.
      - Not simulated yet. Pending row review:R9.
    * - R10
-     - Cin/Cf of 100 gives 39.2 dB and band noise of 7.5 to 11.8 uVrms on the planned OTA.
+     - Cin/Cf of 100 gives 39.2 to 39.3 dB and band noise of 7.5 to 11.8 uVrms on the planned OTA (estimate of the plan's review, Section 1, R10).
      - medium
      - Cin/Cf comes from the closed-loop formula with the simulated A0 range, and band noise from the simulated spectrum.
      - Not made yet. Pending row review:R10.
@@ -118,7 +120,7 @@ The change that gives passive units a position (second reading, case 1) alters t
      - Fix
      - Test
    * - 1
-     - The resistor body was the 66/13 marker alone. Bars moved inside wide markers passed with their real centroids 300 nm apart, and one marker over four bars raised an error.
+     - The resistor body was the 66/13 marker alone. Bars moved inside wide markers passed with their real centroids 300 nm apart (the drawn case of test_resistor_body_is_the_poly_under_the_marker, whose B bars sit 300 nm inside their markers), and one marker over four bars raised an error.
      - high
      - The body is the poly (66/20) under the marker, as Magic's resistor type is.
      - test_resistor_body_is_the_poly_under_the_marker, test_one_marker_over_four_bars_passes

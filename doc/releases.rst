@@ -43,7 +43,7 @@ Release 0.1 holds the layout primitives on which the amplifiers stand. Each prim
 1.1 Checks that ran
 -------------------
 
-``signoff run signoff/primitives.toml --release`` on the release commit ended SIGNOFF PASS. Table 2 gives its checks.
+``signoff run signoff/primitives.toml --release`` on the release commit 0f031fa ended SIGNOFF PASS. Table 2 gives its checks. The same run ended SIGNOFF PASS again on 1f41949, after the ring check's repairs of 7271ea9.
 
 .. list-table:: Table 2. Sign-off of release 0.1
    :header-rows: 1
@@ -71,7 +71,7 @@ Release 0.1 holds the layout primitives on which the amplifiers stand. Each prim
      - 2 of 2
      - abba_to_aabb caught by the centroid check, ring_segment caught by the ring check
 
-``make test`` on a clean build also ran pytest (337 tests passed) and the geometric check on all 25 cells (every centroid and ring passed).
+``.ci/run`` on a clean clone of 0f031fa ran ``make test``, with pytest (274 tests passed) and the geometric check on all 25 cells (every centroid and ring passed). On 1f41949, with the ring check's new cases, pytest held 337 tests.
 
 1.2 Checks that did not run
 ---------------------------

@@ -92,8 +92,12 @@ def main(argv=None):
     parser.add_argument("--build", default="build", type=Path)
     arguments = parser.parse_args(argv)
     if arguments.stage == "cells":
+        if arguments.cells:
+            parser.error(f"cells takes no cell names, got {' '.join(arguments.cells)}")
         print(" ".join(CELLS))
         return 0
+    if not arguments.cells:
+        parser.error(f"{arguments.stage} needs at least one cell name")
     try:
         for cell in arguments.cells:
             if arguments.stage == "netlist":

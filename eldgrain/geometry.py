@@ -151,6 +151,8 @@ class Report:
     results:       list = field(default_factory=list)
     rings:         list = field(default_factory=list)    # ring names in intent order
     ring_results:  list = field(default_factory=list)
+    unlisted:      list = field(default_factory=list)    # drawn rings no entry names
+    rings_checked: bool = False
 
     @property
     def centroids_passed(self) -> bool:
@@ -158,16 +160,16 @@ class Report:
 
     @property
     def rings_passed(self) -> bool:
-        return (len(self.ring_results) == len(self.rings)
+        return (len(self.ring_results) == len(self.rings) and not self.unlisted
                 and all(result.passed for result in self.ring_results))
 
     @property
     def passed(self) -> bool:
         # a report with neither part has checked nothing
         parts = []
-        if self.groups or not self.rings:
+        if self.groups or not (self.rings or self.unlisted):
             parts.append(self.centroids_passed)
-        if self.rings:
+        if self.rings or self.unlisted:
             parts.append(self.rings_passed)
         return all(parts)
 
@@ -176,7 +178,8 @@ class Report:
         return [name for name in self.groups if name in failed]
 
     def failed_rings(self) -> list:
-        return [result.name for result in self.ring_results if not result.passed]
+        return ([result.name for result in self.ring_results if not result.passed]
+                + [result.name for result in self.unlisted])
 
 
 # ------------------------------------------------------------------
@@ -306,6 +309,7 @@ class Extraction:
     unit_nm:  Fraction
     devices:  list
     aliases:  dict = field(default_factory=dict)   # every label to one name of its node
+    split:    dict = field(default_factory=dict)   # a name on several nodes to their count
 
 
 def tokenize(text: str) -> list:
@@ -389,6 +393,7 @@ def read_extraction(path: Path) -> Extraction:
     unit_nm = None
     devices = []
     joins   = []
+    nodes   = {}
     for number, line in enumerate(path.read_text(errors="replace").splitlines(), 1):
         keyword = line.split(maxsplit=1)[0] if line.strip() else ""
         where = f"{path}:{number}"
@@ -411,6 +416,13 @@ def read_extraction(path: Path) -> Extraction:
             except ValueError as error:
                 raise GeometryError(
                     f"{where}: device line does not parse, {error}: {line.strip()[:120]}") from None
+        elif keyword == "node":
+            # one label on unconnected pieces gives two nodes of one name
+            try:
+                name = tokenize(line)[1][0]
+            except (IndexError, ValueError) as error:
+                raise GeometryError(f"{where}: node line does not parse, {error}") from None
+            nodes[name] = nodes.get(name, 0) + 1
         elif keyword == "equiv":
             # a node with two labels: device lines use the first name
             try:
@@ -430,7 +442,8 @@ def read_extraction(path: Path) -> Extraction:
         raise GeometryError(f"{path} has no scale line")
     if not devices:
         raise GeometryError(f"{path} has no device")
-    return Extraction(unit_nm, devices, join_names(joins))
+    split = {name: count for name, count in nodes.items() if count > 1}
+    return Extraction(unit_nm, devices, join_names(joins), split)
 
 
 # ------------------------------------------------------------------
@@ -741,7 +754,23 @@ def split_rows(gates: list, dbu_nm: Fraction) -> list:
     return rows
 
 
-def check_group(group: Group, devices: list, dbu_nm: Fraction) -> list:
+def selector_nets(selector: dict) -> set:
+    nets = set()
+    for value in selector.values():
+        nets.update(value if isinstance(value, list) else [value])
+    return nets
+
+
+def check_group(group: Group, devices: list, dbu_nm: Fraction, split: dict = None) -> list:
+    # A device on either piece of a split net names the same node,
+    # so the members cannot be told from the floating piece.
+    split = split or {}
+    broken = sorted(net for selector in group.members.values()
+                    for net in selector_nets(selector) if net in split)
+    if broken:
+        problems = [f"label {net} on {split[net]} unconnected nets" for net in dict.fromkeys(broken)]
+        return [Result(group.name, None, {member: None for member in group.members},
+                       None, None, False, problems)]
     owner = {}
     member_gates = {}
     for member, selector in group.members.items():
@@ -889,9 +918,9 @@ def check_ring(ring: Ring, gates: list, layout: db.Layout, top: db.Cell,
         return RingResult(ring.name, ring.layer, ring.net, closure, tied, not problems, problems)
 
     # one hole holding every guarded gate, the innermost free one first
-    holding = [(hole.area(), polygon, hole.bbox().to_s())
+    holding = [(hole.area(), polygon, (ring.layer, hole.bbox().to_s()))
                for polygon in shapes for hole in holes_of(polygon)
-               if outside(gates, hole) == 0 and hole.bbox().to_s() not in taken]
+               if outside(gates, hole) == 0 and (ring.layer, hole.bbox().to_s()) not in taken]
     problems = []
     if holding:
         _, polygon, key = min(holding, key=lambda entry: entry[0])
@@ -910,6 +939,7 @@ def check_ring(ring: Ring, gates: list, layout: db.Layout, top: db.Cell,
         else:
             return result("missing", None, ["ring missing"])
         holes = holes_of(polygon)
+        taken.update((ring.layer, hole.bbox().to_s()) for hole in holes)
         if not holes:
             closure = "open"
             problems.append("ring open")
@@ -935,6 +965,17 @@ def check_ring(ring: Ring, gates: list, layout: db.Layout, top: db.Cell,
     return result(closure, tied, problems)
 
 
+def drawn_rings(layout: db.Layout, top: db.Cell, positions: list) -> list:
+    """Holes of ring layers that hold a gate or passive unit."""
+    found = []
+    for layer in RING_LAYERS:
+        for polygon in ring_shapes(layout, top, layer).each():
+            for hole in holes_of(polygon):
+                if outside(positions, hole) < len(positions):
+                    found.append((layer, hole.bbox().to_s()))
+    return found
+
+
 # ------------------------------------------------------------------
 # Checks of one cell
 # ------------------------------------------------------------------
@@ -951,9 +992,9 @@ def run_checks(gds_path, ext_path, intent_path, cell: str,
     if rings and not centroids and not ring_list:
         raise GeometryError(f"intent {intent_path} names no ring for the ring check")
 
-    # the .ext is needed only to name devices
-    devices = []
-    if groups or ring_list:
+    # the .ext names devices and places the passives of drawn rings
+    devices, split = [], {}
+    if groups or rings:
         extraction = read_extraction(ext_path)
         place_devices(extraction, gate_map, ext_path)
         devices = extraction.devices
@@ -963,18 +1004,30 @@ def run_checks(gds_path, ext_path, intent_path, cell: str,
             device.terminals = [aliases.get(net, net) for net in device.terminals]
         groups = [canonical(group, aliases) for group in groups]
         intent.groups = [canonical(group, aliases) for group in intent.groups]
+        for name, count in extraction.split.items():
+            split[aliases.get(name, name)] = count
 
     report = Report(cell, [group.name for group in groups],
                     rings=[ring.name for ring in ring_list])
     for group in groups:
-        report.results.extend(check_group(group, devices, gate_map.dbu_nm))
+        report.results.extend(check_group(group, devices, gate_map.dbu_nm, split))
+    taken = set()
     if ring_list:
         by_name = {group.name: group for group in intent.groups}
         gates   = [guarded_gates(ring, by_name, gate_map, devices) for ring in ring_list]
         trace   = NetTrace(layout, top)
-        taken   = set()
         for ring, guarded in zip(ring_list, gates):
             report.ring_results.append(check_ring(ring, guarded, layout, top, trace, taken))
+    if rings:
+        # a ring drawn round devices must be named, or nobody checks it
+        positions = list(gate_map.gates) + [position(device) for device in devices
+                                            if device.gate is None and position(device)]
+        report.rings_checked = True
+        for layer, key in drawn_rings(layout, top, positions):
+            if (layer, key) not in taken:
+                report.unlisted.append(RingResult(
+                    "unlisted", layer, "-", "closed", None, False,
+                    [f"drawn ring at {key} not in intent"]))
     return report
 
 
@@ -1024,7 +1077,7 @@ def format_report(report: Report) -> str:
                      verdict))
 
     ring_rows = []
-    for result in report.ring_results:
+    for result in report.ring_results + report.unlisted:
         tie = "-" if result.tied is None else "tied" if result.tied else "untied"
         verdict = "pass" if result.passed else f"FAIL {', '.join(result.problems)}"
         ring_rows.append((result.name, result.layer, result.net, result.closure, tie, verdict))
@@ -1054,12 +1107,15 @@ def format_report(report: Report) -> str:
         f"{closure:<{closure_width}}  {tie:<{tie_width}}  {verdict}"
         for name, layer, net, closure, tie, verdict in ring_rows
     ]
-    if report.rings:
+    checked = len(report.rings) + len(report.unlisted)
+    if checked:
         failed = report.failed_rings()
         if report.rings_passed:
-            lines.append("ring: PASS")
+            lines.append(f"ring: PASS ({checked} of {checked} rings)")
         else:
-            lines.append(f"ring: FAIL ({len(failed)} of {len(report.rings)} rings)")
+            lines.append(f"ring: FAIL ({len(failed)} of {checked} rings)")
+    elif report.rings_checked:
+        lines.append("ring: none drawn, none listed")
     return "\n".join(lines) + "\n"
 
 

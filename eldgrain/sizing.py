@@ -112,14 +112,28 @@ class Device:
     line:    int
     nets:    tuple              # drain, gate, source, bulk
     model:   str
-    width:   float              # um
+    width:   float              # um, multipliers included
     length:  float              # um
 
 
 # ------------------------------------------------------------------
 # Flat netlist
 # ------------------------------------------------------------------
-SIZE = re.compile(r"^(w|l)=(.+)$", re.IGNORECASE)
+PARAMETER   = re.compile(r"^([a-z]+)=(.+)$", re.IGNORECASE)
+MULTIPLIERS = ("m", "mult")     # ngspice's instance m, the kit's mult
+FINGERS     = "nf"
+
+
+def parameter_value(path, number, field, text) -> float:
+    # plain um, as Magic writes them, or with a u suffix
+    value = text[:-1] if text[-1:] in "uU" else text
+    try:
+        value = float(value)
+    except ValueError:
+        raise SizingError(f"{path}:{number}: {field} is not a number") from None
+    if not value > 0 or math.isinf(value):
+        raise SizingError(f"{path}:{number}: {field} is not a positive number")
+    return value
 
 
 def read_devices(path: Path) -> list:
@@ -134,30 +148,44 @@ def read_devices(path: Path) -> list:
         else:
             lines.append(text)
             numbers.append(number)
-    devices = []
+    devices, names = [], {}
     for number, text in zip(numbers, lines):
         fields = text.split()
         if not fields or not fields[0][0] in "xX" or not any("fet" in field for field in fields):
             continue
+        # one flat cell, so a repeated name is a netlist read twice
+        name = fields[0].lower()
+        if name in names:
+            raise SizingError(f"{path}:{number}: device {fields[0]} is named twice "
+                              f"(first at line {names[name]})")
+        names[name] = number
         if len(fields) < 6:
             raise SizingError(f"{path}:{number}: device line does not parse: {text.strip()}")
         model = fields[5]
         if "fet" not in model:
             raise SizingError(f"{path}:{number}: the sixth field {model} is no MOS model")
-        sizes = {}
+        sizes, multiplier = {}, 1
         for field in fields[6:]:
-            match = SIZE.match(field)
-            if match:
-                # plain um, as Magic writes them, or with a u suffix
-                value = match.group(2)
-                value = value[:-1] if value[-1:] in "uU" else value
-                try:
-                    sizes[match.group(1).lower()] = float(value)
-                except ValueError:
-                    raise SizingError(f"{path}:{number}: size {field} is not a number") from None
-        if set(sizes) != {"w", "l"} or min(sizes.values()) <= 0:
+            match = PARAMETER.match(field)
+            if not match:
+                continue
+            key, value = match.group(1).lower(), match.group(2)
+            if key in ("w", "l"):
+                sizes[key] = parameter_value(path, number, field, value)
+            elif key in MULTIPLIERS:
+                count = parameter_value(path, number, field, value)
+                if count != int(count):
+                    raise SizingError(f"{path}:{number}: {field} is not a whole count")
+                multiplier *= int(count)
+            elif key == FINGERS and parameter_value(path, number, field, value) != 1:
+                # The kit's models read W as the sum of nf fingers, netgen
+                # may split it; the drawn q must not hang on either reading.
+                raise SizingError(f"{path}:{number}: {field} is refused, "
+                                  f"write one line a finger")
+        if set(sizes) != {"w", "l"}:
             raise SizingError(f"{path}:{number}: device has no positive W and L: {text.strip()}")
-        devices.append(Device(number, tuple(fields[1:5]), model, sizes["w"], sizes["l"]))
+        devices.append(Device(number, tuple(fields[1:5]), model,
+                              sizes["w"] * multiplier, sizes["l"]))
     if not devices:
         raise SizingError(f"{path} holds no MOS device")
     return devices

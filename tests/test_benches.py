@@ -1,6 +1,7 @@
 # ------------------------------------------------------------------
 # test_benches.py: bench measurements against planted netlists
 # ------------------------------------------------------------------
+import math
 import os
 import re
 import shutil
@@ -25,13 +26,17 @@ def kit() -> Path:
     return Path(os.environ["PDK_ROOT"]) / "sky130A" / "libs.tech" / "combined"
 
 
-def run_deck(body: str, netlists: dict, folder: Path) -> str:
-    """Run a deck at tt, 27 C with the given cell netlists."""
+def run_deck(body: str, netlists: dict, folder: Path, section: str = "tt",
+             seed: int = None) -> str:
+    """Run a deck at 27 C with the given cell netlists, tt unless told."""
     shutil.copy(kit() / "spinit", folder / ".spiceinit")
+    if seed is not None:
+        with open(folder / ".spiceinit", "a") as spiceinit:
+            spiceinit.write(f"\nset rndseed = {seed}\n")
     for cell, text in netlists.items():
         (folder / f"{cell}.spice").write_text(text)
     title, rest = body.split("\n", 1)
-    header = [title, f".lib {kit() / 'sky130.lib.spice'} tt", ".param vdd = 1.8",
+    header = [title, f".lib {kit() / 'sky130.lib.spice'} {section}", ".param vdd = 1.8",
               ".option temp = 27"]
     header += [f".include {cell}.spice" for cell in netlists]
     (folder / "run.sp").write_text("\n".join(header) + "\n" + rest)
@@ -204,3 +209,69 @@ def test_pnp_bench_on_the_drawn_array_is_near_log_eight(tmp_path):
     values = figures(run_deck((BENCHES / "pnp.sp").read_text(), netlists("pnp"), tmp_path),
                      "delta_vbe_error_pct")
     assert len(values) == 1 and abs(values[0]) < 5
+
+
+# ------------------------------------------------------------------
+# Mismatch sigma against Pelgrom
+# ------------------------------------------------------------------
+def kit_parameter(name: str) -> float:
+    text = (kit() / "continuous" / "models_global.spice").read_text()
+    match = re.search(rf"^\+ {name} = (\S+)", text, re.MULTILINE)
+    assert match, f"{name} not found in the kit"
+    return float(match.group(1))
+
+
+PAIRS = """* thirty pairs at one common mode
+Vcm   cm   0  0.9
+Vstep cmp  cm 0
+{pairs}
+.control
+op
+set reference = $curplot
+foreach index 0 1 2 3 4 5 6 7 8 9 10 11 12 13 14 15 16 17 18 19 20 21 22 23 24 25 26 27 28 29
+  let balance{$index} = i(vna{$index}) - i(vnb{$index})
+end
+alter vstep dc = 1m
+op
+foreach index 0 1 2 3 4 5 6 7 8 9 10 11 12 13 14 15 16 17 18 19 20 21 22 23 24 25 26 27 28 29
+  let driven = i(vna{$index}) - i(vnb{$index})
+  let offset = 1e3 * {$reference}.balance{$index} / (driven - {$reference}.balance{$index})
+  echo "offset_uv = $&offset"
+end
+.endc
+.end
+"""
+
+
+def test_pair_offset_sigma_agrees_with_pelgrom(tmp_path):
+    # hand: the kit draws one Vth offset per finger,
+    #   sigma = A_VT x k(w, l) / sqrt(w l), A_VT = sw_mm_vth0 in V um,
+    # with k the nfet's length and width factor of delvto. Eight
+    # fingers of 5/10 a side give sigma_device = sigma_finger / sqrt 8,
+    # and the input offset is sqrt 2 times that:
+    #   3.356 mV um x 1.0125 / sqrt 50 / sqrt 8 x sqrt 2 = 240 uV
+    a_vt = kit_parameter("sw_mm_vth0_sky130_fd_pr__nfet_01v8")
+    w, l = 5.0, 10.0
+    k = (0.008 * 8 / l + 0.992) * (0.035 * 7 / w + 0.965) * (0.001 * 56 / (w * l) + 0.999)
+    hand_uv = 1e6 * a_vt * k / math.sqrt(w * l) / math.sqrt(8) * math.sqrt(2)
+    assert hand_uv == pytest.approx(240, abs=1)
+
+    # second simulation: thirty pairs in one deck, each with its own draw
+    pairs = "\n".join(f"Xn{index} cmp cm na{index} nb{index} ns{index} 0 pair_n_ota\n"
+                      f"In{index} ns{index} 0 1u\n"
+                      f"Vna{index} na{index} 0 1.2\n"
+                      f"Vnb{index} nb{index} 0 1.2" for index in range(30))
+    deck = PAIRS.replace("{pairs}", pairs)
+    output = run_deck(deck, {"pair_n_ota": build.render_netlist("pair_n_ota")},
+                      tmp_path, section="tt_mm", seed=11)
+    offsets = figures(output, "offset_uv")
+    assert len(offsets) == 30 and len(set(offsets)) == 30
+    sigma = numpy.std(offsets, ddof=1)
+    # a 30-sample sigma lies within 25 % of the true one at about 2 sigma
+    assert sigma == pytest.approx(hand_uv, rel=0.25)
+
+
+def test_without_mismatch_the_samples_agree(tmp_path):
+    deck = (BENCHES / "pair_mismatch.sp").read_text()
+    values = figures(run_deck(deck, netlists("diff_pair"), tmp_path, seed=7), "pair_n_offset_uv")
+    assert len(values) == 1 and abs(values[0]) < 1

@@ -92,3 +92,65 @@ def test_drawn_untied_ring_fails_where_extraction_sees_one_substrate(tmp_path):
     assert verdicts["guard"].passed
     assert not verdicts["second"].passed
     assert verdicts["second"].problems == ["ring untied"]
+
+
+# ------------------------------------------------------------------
+# Cases of the review of release 0.1, drawn by Magic
+# ------------------------------------------------------------------
+def draw_cell(cell: str, folder: Path, case: str = None) -> tuple:
+    """Draw a library cell, apply a case's Magic lines, extract it."""
+    from eldgrain import build
+
+    build.write_layout_script(cell, folder)
+    for part in ("mag", "gds", "ext"):
+        (folder / part).mkdir(exist_ok=True)
+    magic.run(folder / "tcl" / f"{cell}.tcl", folder / "draw.log", cwd=folder)
+    mag, gds = folder / "mag" / f"{cell}.mag", folder / "gds" / f"{cell}.gds"
+    if case:
+        # Magic names the GDS cell after the path that it loaded
+        lines = ["drc off", f"cd {mag.parent.resolve()}", f"load {cell}",
+                 (CASES / case).read_text(), f"save {cell}",
+                 f"gds write {gds.resolve()}", "quit -noprompt"]
+        (folder / "case.tcl").write_text("\n".join(lines) + "\n")
+        magic.run(folder / "case.tcl", folder / "case.log", cwd=folder)
+    magic.run(folder / "extract" / f"{cell}.tcl", folder / "extract.log", cwd=folder)
+    return gds, folder / "ext" / f"{cell}.ext", folder / "intent" / f"{cell}.json"
+
+
+def test_label_on_two_unconnected_pieces_fails_the_group(tmp_path):
+    gds, ext, intent = draw_cell("mirror_p_small", tmp_path, "mirror_p_small_split_gate.tcl")
+    # the mutation took: two nodes carry the name G
+    assert [line.split()[1] for line in ext.read_text().splitlines()
+            if line.startswith("node ")].count('"G"') == 2
+    report = geometry.check_cell(gds, ext, intent, "mirror_p_small")
+    assert not report.passed
+    assert report.results[0].problems == ["label G on 2 unconnected nets"]
+    text = geometry.format_report(report)
+    assert "centroid off (label G on 2 unconnected nets)" in text
+    assert "centroid: FAIL (1 of 1 groups)" in text
+
+
+def test_ring_cell_with_no_ring_in_its_intent_fails(tmp_path):
+    gds, ext, intent = draw_cell("ring_ptap_pair_n", tmp_path)
+    assert geometry.check_cell(gds, ext, intent, "ring_ptap_pair_n").passed
+    data = json.loads(intent.read_text())
+    data["rings"] = []
+    intent.write_text(json.dumps(data))
+    report = geometry.check_cell(gds, ext, intent, "ring_ptap_pair_n")
+    assert report.centroids_passed
+    assert not report.passed
+    assert [ring.layer for ring in report.unlisted] == ["ptap"]
+    text = geometry.format_report(report)
+    assert "not in intent" in text
+    assert text.endswith("ring: FAIL (1 of 1 rings)\n")
+
+
+def test_dnwell_cell_missing_one_of_its_two_rings_fails(tmp_path):
+    gds, ext, intent = draw_cell("ring_dnwell_pair_n", tmp_path)
+    data = json.loads(intent.read_text())
+    data["rings"] = [ring for ring in data["rings"] if ring["layer"] != "nwell"]
+    intent.write_text(json.dumps(data))
+    report = geometry.check_cell(gds, ext, intent, "ring_dnwell_pair_n")
+    assert not report.passed
+    assert [ring.layer for ring in report.unlisted] == ["nwell"]
+    assert geometry.format_report(report).endswith("ring: FAIL (1 of 2 rings)\n")

@@ -316,7 +316,9 @@ def test_command_line(tmp_path, fingers, damage, code):
         assert out.read_text() == run.stderr
     else:
         assert out.read_text() == run.stdout
-        assert run.stdout.splitlines()[-1] == ("centroid: PASS" if code == 0 else "centroid: FAIL (1 of 1 groups)")
+        assert run.stdout.splitlines()[-2:] == [
+            "centroid: PASS" if code == 0 else "centroid: FAIL (1 of 1 groups)",
+            "ring: none drawn, none listed"]
 
 
 def test_command_line_default_report_path(tmp_path):
@@ -346,3 +348,20 @@ def test_garbled_equiv_line_fails(tmp_path):
     build = write_case(tmp_path, row("ABBA"), [group()], extra=['equiv "NB"'])
     with pytest.raises(GeometryError, match="equiv line"):
         check(build)
+
+
+# ------------------------------------------------------------------
+# One label on unconnected pieces
+# ------------------------------------------------------------------
+@pytest.mark.parametrize("name, passed", [("NA", False), ("NC", True)])
+def test_split_net_fails_only_the_groups_that_select_it(tmp_path, name, passed):
+    nodes = [f'node "{name}" 10 1.0 {x} 0 m1 0 0' for x in (0, 100)]
+    report, text = check(write_case(tmp_path, row("ABBA"), [group()], extra=nodes))
+    assert report.passed is passed
+    if not passed:
+        assert "centroid off (label NA on 2 unconnected nets)" in text
+
+
+def test_garbled_node_line_fails(tmp_path):
+    with pytest.raises(GeometryError, match="node line does not parse"):
+        check(write_case(tmp_path, row("ABBA"), [group()], extra=['node "NA']))

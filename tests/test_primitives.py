@@ -143,6 +143,23 @@ def test_unknown_cell_fails():
         build.generate("nokit_cell")
 
 
+@pytest.mark.parametrize("argv, message", [
+    (["netlist"], "netlist needs at least one cell name"),
+    (["layout"], "layout needs at least one cell name"),
+    (["cells", "pair_n_small"], "cells takes no cell names"),
+])
+def test_command_line_refuses_calls_that_do_nothing(argv, message, capsys):
+    with pytest.raises(SystemExit) as exit:
+        build.main(argv)
+    assert exit.value.code == 2
+    assert message in capsys.readouterr().err
+
+
+def test_command_line_lists_every_cell(capsys):
+    assert build.main(["cells"]) == 0
+    assert capsys.readouterr().out.split() == list(build.CELLS)
+
+
 # ------------------------------------------------------------------
 # Cascode stacks and rings
 # ------------------------------------------------------------------

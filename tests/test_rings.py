@@ -142,7 +142,7 @@ def ring(report, name="guard"):
 def test_closed_tied_ring_passes(tmp_path):
     report, text = check(write_case(tmp_path, ptap_case()))
     assert report.passed
-    assert text == "guard  ring ptap   VSS  closed  tied    pass\nring: PASS\n"
+    assert text == "guard  ring ptap   VSS  closed  tied    pass\nring: PASS (1 of 1 rings)\n"
     assert [result.name for result in check_rings(*paths(tmp_path), CELL)] == ["guard"]
 
 
@@ -317,7 +317,7 @@ def run_command(build, out):
 
 
 @pytest.mark.parametrize("ring_bars, code, last", [
-    (bars(), 0, "ring: PASS"),
+    (bars(), 0, "ring: PASS (1 of 1 rings)"),
     (bars()[:3], 1, "ring: FAIL (1 of 1 rings)"),
 ])
 def test_command_line(tmp_path, ring_bars, code, last):

@@ -166,3 +166,54 @@ def test_drawn_q_just_inside_and_just_past_one_percent(tmp_path, scale, passed):
     assert found["q M3/M4"].value == pytest.approx(2 / 3 * scale, rel=1e-6)
     assert found["q M3/M4"].passed is passed
     assert found["q M3a/M10"].passed
+
+
+# ------------------------------------------------------------------
+# Multipliers and repeated names
+# ------------------------------------------------------------------
+# Cases of the review of release 0.1, each passed by the check of
+# that release with drawn q = 0.6667.
+M3_LINE = "X20 tail_n n6 vss vss sky130_fd_pr__nfet_01v8 ad=1 pd=2 as=1 ps=2 w=8 l=4"
+M4_LINE = "X24 fold_n1 n6 vss vss sky130_fd_pr__nfet_01v8 ad=1 pd=2 as=1 ps=2 w=8 l=4"
+
+
+@pytest.mark.parametrize("line, extra, q", [
+    # hand: M3 reads 5 x 2 = 10 against 12
+    (M3_LINE, "m=2", 10 / 12),
+    # hand: M4 reads 8 x 2 = 16, M3 stays 8
+    (M4_LINE, "m=3", 8 / 16),
+    (M3_LINE, "mult=2", 10 / 12),
+    (M3_LINE, "M=2 mult=2", 14 / 12),
+])
+def test_a_multiplied_finger_counts_its_multiplier(tmp_path, line, extra, q):
+    found = verdicts(planted(tmp_path, replace=[(line, f"{line} {extra}")]))
+    assert found["q M3/M4"].value == pytest.approx(q)
+    assert not found["q M3/M4"].passed
+
+
+def test_unit_multipliers_leave_the_case_passing(tmp_path):
+    found = verdicts(planted(tmp_path, replace=[(M3_LINE, f"{M3_LINE} m=1 mult=1 nf=1")]))
+    assert all(finding.passed for finding in found.values())
+
+
+@pytest.mark.parametrize("extra, message", [
+    ("nf=2", "nf=2"),
+    ("m=two", "not a number"),
+    ("m=0", "not a positive"),
+    ("m=1.5", "not a whole"),
+])
+def test_fingers_or_garbled_multipliers_are_refused(tmp_path, extra, message):
+    with pytest.raises(SizingError, match=message):
+        sizing.check_drawn(planted(tmp_path, replace=[(M3_LINE, f"{M3_LINE} {extra}")]))
+
+
+def test_a_netlist_written_twice_is_refused(tmp_path):
+    path = tmp_path / "twice.spice"
+    path.write_text(CASE.read_text() * 2)
+    with pytest.raises(SizingError, match="named twice"):
+        sizing.check_drawn(path)
+
+
+def test_command_line_refuses_a_multiplied_device(tmp_path, capsys):
+    assert sizing.main([str(planted(tmp_path, replace=[(M3_LINE, f"{M3_LINE} m=2")]))]) == 1
+    assert "sizing: FAIL" in capsys.readouterr().out
