@@ -82,3 +82,5 @@ Signoff did not run antenna rules or density rules, as no cell is a finished til
 ----------------
 
 The MiM array's ratio as seen from its bottom plate depends on a routing rule fitted to Magic's extraction. C1's route runs over a C2 shield where C2 has 18 or more times C1's units, and the two test cells lie on either side of that threshold. A ratio near it should be checked with benches/mim.sp.
+
+After the release, tests/test_mim_shield.py put the crossing between 1:48 and 1:76, so the threshold of 18 drew a losing shield at 1:24 and 1:48. The threshold is now 60. Neither test cell of the release changes its routing.

@@ -27,11 +27,11 @@ TRUNK_OFFSET    = 300     # strap to trunk gap, clear of ring ties
 TRUNK_MIN       = 1200    # trunk length, label room
 SHIELD_SPACE    = 1340    # capm to unrelated metal3, capm.11
 
-# In Magic's extraction a route shield couples about 0.1 fF/um to B and
-# a bare route between guards about 5.4 aF/um. The shield moves its
-# share onto the second capacitor, so it pays only where that capacitor
-# holds this many times the first's units or more.
-SHIELD_RATIO    = 18
+# The shield moves the route's coupling to B onto the second
+# capacitor, which pays only where that capacitor is large. In
+# tests/test_mim_shield.py the bare route won at 1:12, 1:24 and 1:48
+# and the shield at 1:76, so the threshold lies between 48 and 76.
+SHIELD_RATIO    = 60
 
 # A channel between two rows holds a lower line for the row below and
 # an upper line for the row above, with room for a route and an exit

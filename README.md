@@ -20,9 +20,11 @@ Two commands build and test the library on a fresh machine.
 
 `make clean` removes build/. The build runs in parallel with `make -j N`.
 
+The first `make` creates `.venv` with the packages of requirements.txt and installs the package itself into it in editable form, through setuptools' develop command, so that no wheel package is asked of the registry. The project's own commands run with `.venv/bin/python`, from any folder, for example `.venv/bin/python -m eldgrain.geometry CELL` or `.venv/bin/python -m eldgrain.sizing NETLIST`. The system's python3 lacks SciPy and Jinja2 and does not run them.
+
 ## 3 Tools
 
-The build needs Magic 8.3, netgen, ngspice 45, KLayout and the sky130A kit under `$PDK_ROOT`. Python packages go into `.venv` from requirements.txt (Jinja2, NumPy, SciPy, pytest, spicelib and the klayout module).
+The build needs Magic 8.3, netgen, ngspice 45, KLayout and the sky130A kit under `$PDK_ROOT`. pyproject.toml requires Python 3.11 or newer, and `python3` makes the environment (3.11.7 here). Python packages go into `.venv` from requirements.txt (Jinja2, NumPy, SciPy, pytest, spicelib and the klayout module).
 
 Sign-off is the installed `signoff` command, which the project needs and does not contain. It judges what the build has made (DRC, LVS, extraction and the specification rows over corners) and ends with one verdict line. Only SIGNOFF PASS is signed off. SIGNOFF OPEN means that every failing item stands in signoff/pending. SIGNOFF FAIL and SIGNOFF ERROR stop `make test`.
 
@@ -111,15 +113,15 @@ Python writes build/tcl/CELL.tcl, and `magic -dnull -noconsole` with the kit's s
 
 ## 7 Geometric check
 
-`python -m eldgrain.geometry CELL` reads build/gds/CELL.gds with klayout.db, build/ext/CELL.ext from Magic's extraction of the same layout, and build/intent/CELL.json. It takes each gate area (poly over diffusion) from the GDS and its nets from the extraction. A group passes when its members' area-weighted gate centroids agree to less than one grid step (5 nm) in x and in y. Every row is checked as its own group as well as the whole array, because mirrored rows such as AABB over BBAA keep the array's centroid. A member without a gate area fails. The report goes to build/geometry/CELL.txt.
+`python -m eldgrain.geometry CELL` reads build/gds/CELL.gds with klayout.db, build/ext/CELL.ext from Magic's extraction of the same layout, and build/intent/CELL.json. It takes each gate area (poly over diffusion) from the GDS and its nets from the extraction. A group passes when its members' area-weighted gate centroids agree to less than one grid step (5 nm) in x and in y. Every row is checked as its own group as well as the whole array, because mirrored rows such as AABB over BBAA keep the array's centroid. A member without a gate area fails. A group also fails when one of its selector nets is a label that stands on two or more unconnected pieces (Magic then writes two nodes of one name), because a device on the floating piece cannot be told from one on the connected net. The report goes to build/geometry/CELL.txt.
 
-The same command checks each guard ring that the intent names. A ring is closed when its merged shape on its layer (p-tap, n-tap or n-well) has one hole that holds every gate it guards. A ring is tied when drawn conductors alone (tap, licon, li1, mcon, metal and vias, traced with klayout.db) join it to the label of its port. The trace never passes through the substrate or a well, because Magic's extraction puts every p-tap on one substrate node and would show an untied ring as tied. A contact or via joins only what it lies inside, not what it merely touches, a licon on poly joins nothing, and shapes that meet at a corner point stay apart. The port's label must sit on one net only, so a second label of the same text on an unconnected piece does not tie a ring. An n-well ring is tied through an n-tap that lies on it. A ring is the innermost free hole that holds every device it guards, so nested rings and rings that share a wall are told apart. Guards are gate areas and, where the intent names them or says all, the passive units too. The report ends with `ring: PASS` or `ring: FAIL`, and a failing line names `ring open`, `ring untied`, `device outside ring`, `ring missing` or `ring ambiguous`.
+The same command checks each guard ring that the intent names. A ring is closed when its merged shape on its layer (p-tap, n-tap or n-well) has one hole that holds every gate it guards. A ring is tied when drawn conductors alone (tap, licon, li1, mcon, metal and vias, traced with klayout.db) join it to the label of its port. The trace never passes through the substrate or a well, because Magic's extraction puts every p-tap on one substrate node and would show an untied ring as tied. A contact or via joins only what it lies inside, not what it merely touches, a licon on poly joins nothing, and shapes that meet at a corner point stay apart. The port's label must sit on one net only, so a second label of the same text on an unconnected piece does not tie a ring. An n-well ring is tied through an n-tap that lies on it. A ring is the innermost free hole that holds every device it guards, so nested rings and rings that share a wall are told apart. Guards are gate areas and, where the intent names them or says all, the passive units too. Every hole of a p-tap, n-tap or n-well shape that holds a gate or a passive unit is a drawn ring, and a drawn ring that no intent entry takes fails as `not in intent`, so a ring cell whose intent lists no ring cannot pass. The report ends with `ring: PASS (N of N rings)`, `ring: FAIL (K of N rings)` or, for a cell that draws and lists no ring, `ring: none drawn, none listed`. A failing line names `ring open`, `ring untied`, `device outside ring`, `ring missing`, `ring ambiguous` or `not in intent`.
 
 The MiM array, the resistor string and the PNP array have no gate area. Their units take their centres from their own layers: the MiM top plate (capm), the poly under the resistor marker, and the one emitter inside a PNP's marked n-well base. Every such shape must name exactly one device of the extraction, and every such device one shape. A member whose devices have no position fails with `has no position`. A net with two labels is matched under either.
 
 ## 8 Sign-off rows
 
-signoff/primitives.toml adds benches and rows of the library's own to the locked corners (tt, ss with resistors and capacitors high, ff with them low). They run on the extracted test cells. Table 4 gives them.
+signoff/primitives.toml adds benches and rows of the library's own to the locked corners (tt, ss with resistors and capacitors high, ff with them low). They run on the extracted test cells. The MOS cells are extracted with `parasitics = "rc"`, so the rows see the resistance of the source and drain buses as well as the wiring capacitance. The MiM arrays, the resistor strings and the PNP array keep `"c"`, because Magic's resistance extraction needs a MOS device in the cell. Table 4 gives the systematic rows.
 
 Table 4. Rows of the primitive library
 
@@ -132,13 +134,43 @@ Table 4. Rows of the primitive library
 | pnp_delta_vbe | benches/pnp.sp | -5 to 5 % | VBE of E1 less VBE of E2 at 1 uA into each, against (kT/q) ln 8 at the run's temperature |
 | mim_ratio | benches/mim.sp | -1 to 1 % | C2 over C1 seen from the common bottom plate, wiring included, against the drawn ratio |
 
-The mim_ratio row holds the ratio that a summing node on B sees. Every unit, C1 included, has the same stubs and the same piece of metal4 line, so that its wiring sees B in proportion to its unit count. C1's route to its trunk runs between two C2 guard lines, and over a C2 metal3 shield where C2 has 18 or more times C1's units. That threshold comes from Magic's extraction of test draws and falls between the two test cells, so a ratio near it should be checked with the bench. Before this routing the row read -2.5 % (1:10) and -13.5 % (1:100) at tt in `signoff sim signoff/primitives.toml mim` on commit 1f719ab. Table 4's figures are in the report of `signoff run signoff/primitives.toml` of this version.
+The mim_ratio row holds the ratio that a summing node on B sees. Every unit, C1 included, has the same stubs and the same piece of metal4 line, so that its wiring sees B in proportion to its unit count. C1's route to its trunk runs between two C2 guard lines, and over a C2 metal3 shield where C2 has 60 or more times C1's units. Release 0.1 drew the shield from 18 times, a threshold that no recorded run showed. tests/test_mim_shield.py now draws arrays of 2 um units with the shield forced on and off and runs benches/mim.sp on Magic's extraction at tt, 27 C. Table 5 gives its figures, which put the crossing between 1:48 and 1:76. Both test cells keep their routing (1:10 bare, 1:100 shielded), and a ratio near the threshold should be checked with the bench.
+
+Table 5. Ratio error of the C1 route, shielded and bare (tests/test_mim_shield.py)
+
+| Ratio | Shielded | Bare | Better |
+|---|---|---|---|
+| 1:12 | +2.27 % | +0.40 % | bare |
+| 1:24 | +1.21 % | -0.08 % | bare |
+| 1:48 | +0.77 % | -0.49 % | bare |
+| 1:76 | +0.63 % | -0.96 % | shielded |
+
+With the threshold at 18 the same test failed at 1:24 and 1:48, where the shield was drawn and lost. Before this routing the row read -2.5 % (1:10) and -13.5 % (1:100) at tt in `signoff sim signoff/primitives.toml mim` on commit 1f719ab. `signoff run signoff/primitives.toml` on dbcaba7 gave the worst figures of Table 4 as -10.0 uV (pair_offset, ss), 0.022 % (mirror_ratio, ss), -0.060 % (cascode_match, ss), 0.066 mV (resistor_taps, ss), 1.23 % (pnp_delta_vbe, ss) and 0.68 % (mim_ratio, ff). The review of release 0.1 found the three MOS rows at about 2e-6 uV and 1e-8 % with the capacitance-only extraction of that release, because a symmetric layout has no systematic error without wire resistance.
+
+The systematic rows see the drawn netlist, the wire resistance of the MOS cells, and the wiring capacitance. They cannot see random mismatch, gradients across the die, stress, or well proximity, none of which the kit models in its netlists.
+
+Random mismatch has rows of its own, on the OTA-size cells. Each run of benches/pair_mismatch.sp and benches/mirror_mismatch.sp is one draw of the kit's mismatch models, and signoff runs 30 fixed-seed draws at tt and takes the sigma. The kit gives each finger its own threshold offset, sw_mm_vth0 x mismatch_factor / sqrt(W L), with A_VT of 3.356 mV um for nfet_01v8 (times a length and width factor near 1.01) and 10.89 mV um for pfet_01v8_lvt. The Pelgrom figure of a pair's input offset is sqrt 2 times A_VT over the root of the drawn gate area of one device. A mirror output's ratio error is gm/ID times the root sum of the squares of the D1 and output threshold sigmas, with gm/ID from the operating point at 1 uA into D1 (23.6 /V for the NMOS mirror, 16.1 /V for the PMOS one, tt, 27 C). Each limit is 1.3 times the Pelgrom figure, the 99 % point of a 30-sample sigma. Table 6 gives the rows and their figures.
+
+Table 6. Mismatch rows, 30 samples at tt
+
+| Row | Cell | Drawn gate | Pelgrom figure | Limit | Schematic | Extracted |
+|---|---|---|---|---|---|---|
+| pair_n_offset_sigma | pair_n_ota | 8 x 5/10 um a device | 240 uV | 310 uV | 245 uV | 305 uV |
+| pair_p_offset_sigma | pair_p_ota | 8 x 10/5 um a device | 770 uV | 1000 uV | 815 uV | 695 uV |
+| mirror3_n_d2_sigma | mirror3_n_ota | D1 8, D2 12 x 8/4 um | 0.64 % | 0.85 % | 0.66 % | 0.59 % |
+| mirror3_n_d3_sigma | mirror3_n_ota | D1 8, D3 12 x 8/4 um | 0.64 % | 0.85 % | 0.70 % | 0.61 % |
+| mirror3_p_d2_sigma | mirror3_p_ota | D1 8, D2 12 x 3/2 um | 3.3 % | 4.3 % | 3.17 % | 2.60 % |
+| mirror3_p_d3_sigma | mirror3_p_ota | D1 8, D3 12 x 3/2 um | 3.3 % | 4.3 % | 3.41 % | 3.45 % |
+
+The schematic column is `signoff sim signoff/primitives.toml BENCH --schematic --samples 30` and the extracted column `signoff run signoff/primitives.toml`, both on dbcaba7. The two columns draw different samples, because the extracted netlist numbers its devices in another order. The extracted pair_n_ota figure lies at 1.27 times its Pelgrom figure, near its limit, by the draw of these seeds. tests/test_benches.py compares one draw of 30 pair_n_ota copies in one deck (seed 11) with the hand figure: 266 uV against 240 uV. The mismatch rows see only the kit's threshold mismatch per finger. They cannot see a layout gradient, which the geometric check's centroids cover, and the kit models no current-factor mismatch for these devices.
+
+
 
 The guard-ring cells carry no bench. Their rows are DRC, LVS and the ring check.
 
-Signoff plants each fault of the specification in a copy of the project, and `make geometry` must fail there. Table 5 lists them.
+Signoff plants each fault of the specification in a copy of the project, and `make geometry` must fail there. Table 7 lists them.
 
-Table 5. Faults
+Table 7. Faults
 
 | Fault | Patch | Changes | Fails with |
 |---|---|---|---|
@@ -147,9 +179,9 @@ Table 5. Faults
 
 ## 9 Sizing code
 
-eldgrain/sizing.py holds the first part of the OTA's sizing code. It reproduces equations (14) and (15) of "A Self-Biased High Performance Folded Cascode CMOS Op-Amp" (Section 2), finds the q that maximises (15), and enforces constraint (9), beta6/beta1 at most 2/q - 1. `python -m eldgrain.sizing NETLIST` reads the drawn sizes back from a flat netlist, such as Magic's extraction, and checks the drawn q of both tails (M3 to M4 and M3a to M10, within 1 % of 2/3), equal lengths of each tail and its mirror, and constraint (9) on both sides with the drawn q. It finds each device by its gate and one diffusion net, so the OTA's netlist keeps the names that Table 6 lists.
+eldgrain/sizing.py holds the first part of the OTA's sizing code. It reproduces equations (14) and (15) of "A Self-Biased High Performance Folded Cascode CMOS Op-Amp" (Section 2), finds the q that maximises (15), and enforces constraint (9), beta6/beta1 at most 2/q - 1. `python -m eldgrain.sizing NETLIST` reads the drawn sizes back from a flat netlist, such as Magic's extraction, and checks the drawn q of both tails (M3 to M4 and M3a to M10, within 1 % of 2/3), equal lengths of each tail and its mirror, and constraint (9) on both sides with the drawn q. It finds each device by its gate and one diffusion net, so the OTA's netlist keeps the names that Table 8 lists. Every multiplier on a device line counts (ngspice's m and the kit's mult), a line with nf other than 1 is refused, and so is a netlist that names a device twice.
 
-Table 6. OTA nets that the sizing check reads
+Table 8. OTA nets that the sizing check reads
 
 | Device | Gate | Diffusion |
 |---|---|---|
@@ -162,9 +194,9 @@ The device sizes, the PMOS tail's headroom check and the choice of the string ta
 
 ## 10 Folders
 
-Table 7 gives the folders.
+Table 9 gives the folders.
 
-Table 7. Folders
+Table 9. Folders
 
 | Folder | Contents |
 |---|---|
