@@ -7,10 +7,12 @@ PY       := $(VENV)/bin/python
 BUILD    := build
 MAGICRC  := $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
 MAGIC    := magic -dnull -noconsole -rcfile $(MAGICRC)
-CONFIGS  := signoff/primitives.toml
-# the check itself is no source of the drawings
-SOURCES  := $(filter-out eldgrain/geometry.py,$(wildcard eldgrain/*.py eldgrain/primitives/*.py))
-TEMPLATES := $(wildcard eldgrain/templates/*.j2)
+CONFIGS  := signoff/primitives.toml signoff/ota.toml
+# neither the check nor the OTA's sizes draw a primitive
+SOURCES  := $(filter-out eldgrain/geometry.py eldgrain/sizing.py,\
+              $(wildcard eldgrain/*.py eldgrain/primitives/*.py))
+TEMPLATES := $(filter-out eldgrain/templates/ota.spice.j2,$(wildcard eldgrain/templates/*.j2))
+SIZES    := $(BUILD)/size/ota.json
 
 # cell list from the package, once the environment exists
 CELLS     = $(if $(wildcard $(PY)),$(shell $(PY) -m eldgrain.build cells))
@@ -18,7 +20,7 @@ CELLS     = $(if $(wildcard $(PY)),$(shell $(PY) -m eldgrain.build cells))
 .DELETE_ON_ERROR:
 .SECONDARY:
 .PHONY: all test environment build cells netlists scripts draw extract geometry \
-        views signoff pending clean
+        sizes blocks views signoff pending clean
 
 # ------------------------------------------------------------------
 # Entry points
@@ -48,9 +50,9 @@ $(VENV)/.installed: requirements.txt pyproject.toml
 # ------------------------------------------------------------------
 # Stages, in the plan's order
 # ------------------------------------------------------------------
-# 1 sizing comes with the OTA; 7 views and 9 datasheet come later
+# 7 views and 9 datasheet come later. The OTA has a schematic only.
 # The geometric check runs on every call, as its fault command.
-build: netlists scripts draw extract geometry views
+build: sizes netlists blocks scripts draw extract geometry views
 
 # An empty cell list means a missing environment, never a pass.
 cells:
@@ -69,6 +71,17 @@ geometry: cells extract
 	done; \
 	exit $$status
 views:
+
+# 1 sizing, and the OTA's netlist from its sizes
+sizes: $(SIZES)
+blocks: $(BUILD)/spice/ota.spice
+
+$(SIZES): eldgrain/sizing.py
+	$(PY) -m eldgrain.sizing write $@
+
+$(BUILD)/spice/ota.spice: $(SIZES) eldgrain/blocks/ota.py eldgrain/templates/ota.spice.j2 \
+                          eldgrain/build.py
+	$(PY) -m eldgrain.build netlist ota --build $(BUILD)
 
 $(BUILD)/spice/%.spice: $(SOURCES) $(TEMPLATES)
 	$(PY) -m eldgrain.build netlist $* --build $(BUILD)

@@ -8,7 +8,8 @@ from pathlib import Path
 
 import jinja2
 
-from eldgrain import magic
+from eldgrain import magic, sizing
+from eldgrain.blocks import ota
 from eldgrain.cells import CELLS
 from eldgrain.primitives import cascode, diff_pair, mim, mirror, pnp, resistor, rings
 from eldgrain.primitives.rows import FLAVOURS
@@ -17,6 +18,7 @@ GENERATORS = {"diff_pair": diff_pair.generate, "mirror": mirror.generate,
               "cascode": cascode.generate, "ring": rings.generate,
               "mim": mim.generate, "resistor": resistor.generate,
               "pnp": pnp.generate}
+BLOCKS = {"ota": ota.netlist_values}
 TEMPLATES = Path(__file__).parent / "templates"
 
 
@@ -53,6 +55,16 @@ def render(cell: str, device: str, netlist: dict, sizes: dict) -> str:
         cell=cell, **sizes, **values)
 
 
+def render_block(cell: str, build: Path) -> str:
+    """A block's netlist from the sizing code's output."""
+    sizes = ota.read_sizes(build / "size" / f"{cell}.json")
+    environment = jinja2.Environment(
+        loader=jinja2.FileSystemLoader(TEMPLATES),
+        undefined=jinja2.StrictUndefined, keep_trailing_newline=True)
+    return environment.get_template(f"{cell}.spice.j2").render(
+        **BLOCKS[cell](sizes)).rstrip() + "\n"
+
+
 def render_netlist(cell: str) -> str:
     """MOS sizes come from the cell table, passives bring their own."""
     _, device, parameters, _, _, netlist = generate(cell)
@@ -87,14 +99,14 @@ def write_layout_script(cell: str, build: Path):
 # ------------------------------------------------------------------
 def main(argv=None):
     parser = argparse.ArgumentParser(prog="eldgrain.build")
-    parser.add_argument("stage", choices=["cells", "netlist", "layout"])
+    parser.add_argument("stage", choices=["cells", "blocks", "netlist", "layout"])
     parser.add_argument("cells", nargs="*")
     parser.add_argument("--build", default="build", type=Path)
     arguments = parser.parse_args(argv)
-    if arguments.stage == "cells":
+    if arguments.stage in ("cells", "blocks"):
         if arguments.cells:
-            parser.error(f"cells takes no cell names, got {' '.join(arguments.cells)}")
-        print(" ".join(CELLS))
+            parser.error(f"{arguments.stage} takes no cell names, got {' '.join(arguments.cells)}")
+        print(" ".join(CELLS if arguments.stage == "cells" else BLOCKS))
         return 0
     if not arguments.cells:
         parser.error(f"{arguments.stage} needs at least one cell name")
@@ -103,10 +115,14 @@ def main(argv=None):
             if arguments.stage == "netlist":
                 path = arguments.build / "spice" / f"{cell}.spice"
                 path.parent.mkdir(parents=True, exist_ok=True)
-                path.write_text(render_netlist(cell))
+                text = (render_block(cell, arguments.build) if cell in BLOCKS
+                        else render_netlist(cell))
+                path.write_text(text)
+            elif cell in BLOCKS:
+                raise magic.LayoutError(f"block {cell} has no layout yet")
             else:
                 write_layout_script(cell, arguments.build)
-    except (magic.LayoutError, jinja2.TemplateError) as error:
+    except (magic.LayoutError, sizing.SizingError, jinja2.TemplateError) as error:
         print(f"build: ERROR {error}", file=sys.stderr)
         return 2
     return 0

@@ -2,6 +2,7 @@
 # sizing.py: self-biasing equations and the drawn-size check
 # ------------------------------------------------------------------
 import argparse
+import json
 import math
 import re
 import sys
@@ -86,6 +87,76 @@ def constraint_9_margin(beta6, beta1, q) -> float:
     beta6 = checked_positive("beta6", beta6)
     beta1 = checked_positive("beta1", beta1)
     return constraint_9_bound(q) - beta6 / beta1
+
+
+# ------------------------------------------------------------------
+# Design point of the OTA
+# ------------------------------------------------------------------
+# Sizes in um. Matched devices of the paper's (1) and (2) share one
+# entry. M3 and M3a take Q_DESIGN times the fingers of M4 and M10, so
+# the 2:3 ratio is drawn in unit fingers of one size.
+DEVICES = {
+    # role         kind    width  length  fingers  matched
+    "M1":         ("nfet",  5.0,   10.0,    8,      "M2"),
+    "M1a":        ("pfet",  14.0,  3.5,     8,      "M2a"),
+    "M4":         ("nfet",  8.0,   12.0,    12,     "M5"),
+    "M10":        ("pfet",  3.0,   6.0,     12,     "M11"),
+    "M6":         ("nfet",  1.5,   1.0,     4,      "M7"),
+    "M8":         ("pfet",  12.0,  1.0,     4,      "M9"),
+}
+TAILS = {"M3": "M4", "M3a": "M10"}
+
+# RB of the left branch, counted in segments from node 6. At fs,
+# 85 C the PMOS side has only VSG10 for VSD8 + VSD10, so the bias_p
+# tap sits three half-length segments below node 10. The taps are
+# those that python -m eldgrain.sizing taps chooses.
+STRING = {
+    "segment":    2.5,      # um of res_xhigh_po_0p35 a segment
+    "segments":   48,
+    "tap_n":      20,       # bias of M6 and M7, above node 6
+    "tap_p":      45,       # bias of M8 and M9, 3 below node 10
+}
+
+MODELS = {"nfet": "sky130_fd_pr__nfet_01v8", "pfet": "sky130_fd_pr__pfet_01v8_lvt"}
+RESISTOR_MODEL = "sky130_fd_pr__res_xhigh_po_0p35"
+
+
+def design_sizes(devices: dict = None, string: dict = None, q: float = Q_DESIGN) -> dict:
+    """Every device of the OTA with its drawn size, checked."""
+    devices = DEVICES if devices is None else devices
+    string = STRING if string is None else string
+    q = checked_q(q)
+    sizes = {}
+    for role, (kind, width, length, fingers, matched) in devices.items():
+        if kind not in MODELS:
+            raise SizingError(f"{role} has an unknown kind {kind!r}")
+        entry = dict(model=MODELS[kind], width=checked_positive(f"{role} width", width),
+                     length=checked_positive(f"{role} length", length), fingers=fingers)
+        if not isinstance(fingers, int) or fingers < 1:
+            raise SizingError(f"{role} needs a whole positive finger count, got {fingers!r}")
+        sizes[role] = entry
+        sizes[matched] = dict(entry)
+    for tail, mirror in TAILS.items():
+        if mirror not in sizes:
+            raise SizingError(f"tail {tail} needs its mirror {mirror}")
+        fingers = q * sizes[mirror]["fingers"]
+        if abs(fingers - round(fingers)) > 1e-9 or round(fingers) < 1:
+            raise SizingError(f"q {q:.4f} of {sizes[mirror]['fingers']} {mirror} fingers "
+                              f"is no whole finger count for {tail}")
+        sizes[tail] = dict(sizes[mirror], fingers=int(round(fingers)))
+    for cascode, input_device in (("M6", "M1"), ("M8", "M1a")):
+        beta6 = sizes[cascode]["fingers"] * sizes[cascode]["width"] / sizes[cascode]["length"]
+        beta1 = sizes[input_device]["fingers"] * sizes[input_device]["width"] / sizes[input_device]["length"]
+        if constraint_9_margin(beta6, beta1, q) < 0:
+            raise SizingError(f"{cascode}/{input_device} = {beta6 / beta1:.4f} breaks constraint (9), "
+                              f"bound {constraint_9_bound(q):.4f}")
+    segments = string["segments"]
+    if not (isinstance(segments, int) and 0 < string["tap_n"] < string["tap_p"] < segments):
+        raise SizingError(f"string taps {string['tap_n']} and {string['tap_p']} do not lie "
+                          f"in order inside {segments} segments")
+    return {"q": q, "devices": sizes,
+            "string": dict(string, model=RESISTOR_MODEL,
+                           length=checked_positive("segment", string["segment"]))}
 
 
 # ------------------------------------------------------------------
@@ -184,7 +255,8 @@ def read_devices(path: Path) -> list:
                                   f"write one line a finger")
         if set(sizes) != {"w", "l"}:
             raise SizingError(f"{path}:{number}: device has no positive W and L: {text.strip()}")
-        devices.append(Device(number, tuple(fields[1:5]), model,
+        # SPICE names are case-blind, Magic keeps the labels' case
+        devices.append(Device(number, tuple(net.lower() for net in fields[1:5]), model,
                               sizes["w"] * multiplier, sizes["l"]))
     if not devices:
         raise SizingError(f"{path} holds no MOS device")
@@ -262,12 +334,118 @@ def format_findings(findings: list) -> str:
 # ------------------------------------------------------------------
 # Command line
 # ------------------------------------------------------------------
+# ------------------------------------------------------------------
+# Tap choice from simulated margins
+# ------------------------------------------------------------------
+# benches/taps.py prints, for every pair of taps near the drawn one,
+# the worst saturation margin of the NMOS and of the PMOS devices at
+# one point, and signoff sim keeps each point's output in a folder of
+# its own (command.log). tap_n trades M4 against M6 and tap_p M8
+# against M10, so each side's worst over every point is kept apart.
+# The best pair has the greatest lesser side, and among pairs within
+# TAP_TIE_MV of it the greatest other side (R7, R12). Without the tie
+# a few uV of coupling from tap_n into the PMOS side would pick tap_n.
+TAP_TIE_MV = 1.0
+TAP_FIGURE = re.compile(r"^taps_n(\d+)_p(\d+)_(nfet|pfet)_mv = (\S+)$")
+SIDES      = ("nfet", "pfet")
+
+
+def read_tap_margins(folder: Path) -> dict:
+    """Point name to {(tap_n, tap_p): {side: margin in mV}}."""
+    folder = Path(folder)
+    logs = sorted(folder.glob("*/command.log"))
+    if not logs:
+        raise SizingError(f"no point of the taps bench under {folder}")
+    points = {}
+    for log in logs:
+        margins = {}
+        for number, line in enumerate(log.read_text(errors="replace").splitlines(), 1):
+            if not line.startswith("taps_"):
+                continue
+            match = TAP_FIGURE.match(line.strip())
+            if not match:
+                raise SizingError(f"{log}:{number}: line does not parse: {line.strip()}")
+            try:
+                value = float(match.group(4))
+            except ValueError:
+                raise SizingError(f"{log}:{number}: margin {match.group(4)} is not a number") from None
+            taps = (int(match.group(1)), int(match.group(2)))
+            margins.setdefault(taps, {})[match.group(3)] = value
+        if not margins:
+            raise SizingError(f"{log} holds no tap margin")
+        lacking = [taps for taps, sides in margins.items() if set(sides) != set(SIDES)]
+        if lacking:
+            raise SizingError(f"{log}: taps {lacking[0]} lack a side")
+        points[log.parent.name] = margins
+    candidates = {frozenset(margins) for margins in points.values()}
+    if len(candidates) != 1:
+        raise SizingError("the points do not share one set of candidate taps")
+    return points
+
+
+def choose_taps(points: dict) -> list:
+    """(lesser side, greater side, taps, worst point), best first."""
+    candidates = next(iter(points.values())).keys()
+    ranked = []
+    for taps in candidates:
+        worst = {side: min(((margins[taps][side], name) for name, margins in points.items()))
+                 for side in SIDES}
+        low, high = sorted(worst.values())
+        ranked.append((low[0], high[0], taps, low[1]))
+    best = max(entry[0] for entry in ranked)
+
+    def order(entry):
+        low, high, taps, _ = entry
+        tied = low >= best - TAP_TIE_MV
+        # ties go to the greater other side, then the lower taps
+        return (not tied, -high if tied else -low, taps)
+
+    return sorted(ranked, key=order)
+
+
+def format_taps(ranked: list, drawn: tuple, shown: int = 5) -> str:
+    lines = [f"{'taps':<9} {'lesser mV':>9} {'greater mV':>10}  point"]
+    for low, high, taps, point in ranked[:shown]:
+        lines.append(f"{taps[0]:>3} {taps[1]:>3}   {low:9.3f} {high:10.3f}  {point}")
+    held = {entry[2]: entry for entry in ranked}
+    if drawn not in held:
+        raise SizingError(f"the drawn taps {drawn} are not among the candidates")
+    verdict = "PASS" if held[drawn] == ranked[0] else "FAIL"
+    lines.append(f"drawn {drawn[0]} {drawn[1]}: lesser {held[drawn][0]:.3f} mV, "
+                 f"best {ranked[0][2][0]} {ranked[0][2][1]} at {ranked[0][0]:.3f} mV")
+    lines.append(f"taps: {verdict}")
+    return "\n".join(lines) + "\n"
+
+
+def write_sizes(path: Path) -> dict:
+    sizes = design_sizes()
+    path = Path(path)
+    path.parent.mkdir(parents=True, exist_ok=True)
+    path.write_text(json.dumps(sizes, indent=2) + "\n")
+    return sizes
+
+
 def main(argv=None) -> int:
     parser = argparse.ArgumentParser(prog="python -m eldgrain.sizing")
-    parser.add_argument("netlist", type=Path)
-    parser.add_argument("--q", type=float, default=Q_DESIGN)
+    commands = parser.add_subparsers(dest="command", required=True)
+    check = commands.add_parser("check", help="drawn q and (9) of a flat netlist")
+    check.add_argument("netlist", type=Path)
+    check.add_argument("--q", type=float, default=Q_DESIGN)
+    write = commands.add_parser("write", help="device sizes of the design point")
+    write.add_argument("out", type=Path)
+    taps = commands.add_parser("taps", help="the drawn taps against the taps bench's runs")
+    taps.add_argument("folder", type=Path)
     arguments = parser.parse_args(argv)
     try:
+        if arguments.command == "taps":
+            text = format_taps(choose_taps(read_tap_margins(arguments.folder)),
+                               (STRING["tap_n"], STRING["tap_p"]))
+            sys.stdout.write(text)
+            return 0 if text.endswith("taps: PASS\n") else 1
+        if arguments.command == "write":
+            write_sizes(arguments.out)
+            print(f"sizing: wrote {arguments.out}")
+            return 0
         findings = check_drawn(arguments.netlist, arguments.q)
     except SizingError as error:
         print(f"sizing: ERROR {error}", file=sys.stderr)

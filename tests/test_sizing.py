@@ -148,10 +148,10 @@ def test_missing_netlist_fails(tmp_path):
 
 
 def test_command_line_exit_codes(tmp_path, capsys):
-    assert sizing.main([str(CASE)]) == 0
-    assert sizing.main([str(planted(tmp_path, drop=("X20", "X21")))]) == 1
+    assert sizing.main(["check", str(CASE)]) == 0
+    assert sizing.main(["check", str(planted(tmp_path, drop=("X20", "X21")))]) == 1
     assert "sizing: FAIL" in capsys.readouterr().out
-    assert sizing.main([str(tmp_path / "absent.spice")]) == 2
+    assert sizing.main(["check", str(tmp_path / "absent.spice")]) == 2
 
 
 @pytest.mark.parametrize("scale, passed", [(1.009, True), (1.011, False)])
@@ -215,5 +215,5 @@ def test_a_netlist_written_twice_is_refused(tmp_path):
 
 
 def test_command_line_refuses_a_multiplied_device(tmp_path, capsys):
-    assert sizing.main([str(planted(tmp_path, replace=[(M3_LINE, f"{M3_LINE} m=2")]))]) == 1
+    assert sizing.main(["check", str(planted(tmp_path, replace=[(M3_LINE, f"{M3_LINE} m=2")]))]) == 1
     assert "sizing: FAIL" in capsys.readouterr().out

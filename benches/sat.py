@@ -1,0 +1,260 @@
+# ------------------------------------------------------------------
+# sat.py: saturation count of every MOS device of the OTA
+# ------------------------------------------------------------------
+import os
+import re
+import subprocess
+import sys
+from dataclasses import dataclass
+from pathlib import Path
+
+MARGIN_V        = 0.025     # VDS past VDSAT, one kT/q at 27 C
+CUTOFF_FRACTION = 0.01      # of the supply current, R2 and R13
+CELL            = "ota"
+PORTS           = "vdd 0 inp out out"     # VDD VSS INP INN OUT, follower
+TIMEOUT_S       = 600
+
+
+class SatError(Exception):
+    pass
+
+
+@dataclass
+class Device:
+    name:    str
+    model:   str
+    nets:    tuple          # drain, gate, source, bulk
+
+
+@dataclass
+class Verdict:
+    name:      str
+    margin_v:  float        # |VDS| - |VDSAT| - MARGIN_V
+    current:   float        # |ID|, A
+    state:     str          # saturated, triode or cut off
+
+
+# ------------------------------------------------------------------
+# Netlist
+# ------------------------------------------------------------------
+def logical_lines(text: str) -> list:
+    lines = []
+    for number, line in enumerate(text.splitlines(), 1):
+        if line.startswith("+"):
+            if not lines:
+                raise SatError(f"line {number}: continuation before any line")
+            lines[-1] = (lines[-1][0], lines[-1][1] + " " + line[1:])
+        else:
+            lines.append((number, line))
+    return lines
+
+
+def read_devices(path: Path, cell: str = CELL) -> list:
+    """MOS instances of the cell's subcircuit, in netlist order."""
+    path = Path(path)
+    if not path.is_file():
+        raise SatError(f"no netlist at {path}")
+    inside, found, devices = False, False, []
+    for number, line in logical_lines(path.read_text(errors="replace")):
+        fields = line.split()
+        if not fields or fields[0].startswith("*"):
+            continue
+        keyword = fields[0].lower()
+        if keyword == ".subckt" and len(fields) > 1 and fields[1].lower() == cell:
+            inside, found = True, True
+            continue
+        if keyword == ".ends" and inside:
+            inside = False
+            continue
+        if not inside or keyword[0] != "x":
+            continue
+        positional = []
+        for field in fields:
+            if "=" in field:
+                break
+            positional.append(field)
+        model, nets = positional[-1].lower(), positional[1:-1]
+        if "fet" in model:
+            if len(nets) != 4:
+                raise SatError(f"{path}:{number}: MOS instance does not parse: {line.strip()}")
+            devices.append(Device(fields[0].lower(), model, tuple(net.lower() for net in nets)))
+        elif not (re.search(r"__(res|cap)_", model) and nets):
+            # a subcircuit of our own inside the cell would hide devices
+            raise SatError(f"{path}:{number}: {model} is neither a MOS device nor a passive")
+    if not found:
+        raise SatError(f"{path} has no subcircuit {cell}")
+    if inside:
+        raise SatError(f"{path}: subcircuit {cell} has no .ends")
+    if not devices:
+        raise SatError(f"{path}: subcircuit {cell} holds no MOS device")
+    return devices
+
+
+def split_dummies(devices: list) -> tuple:
+    """Devices to judge, and the count whose drain and source are one net."""
+    judged = [device for device in devices if device.nets[0] != device.nets[2]]
+    return judged, len(devices) - len(judged)
+
+
+# ------------------------------------------------------------------
+# Operating point
+# ------------------------------------------------------------------
+def probe(device: Device, parameter: str) -> str:
+    return f"@m.xdut.{device.name}.m{device.model}[{parameter}]"
+
+
+def write_deck(header: str, netlist: str, devices: list, folder: Path) -> Path:
+    lines = ["* sat: operating point of every MOS device",
+             f".include {header}", f".include {netlist}",
+             "Vdd   vdd   0   {vdd}",
+             "Vcm   inp   0   {vdd/2}",
+             f"Xdut  {PORTS}  {CELL}",
+             "Cl    out   0   {cload}",
+             ".control", "op",
+             "let idd = -i(vdd)", "print idd"]
+    for device in devices:
+        lines.append("print " + " ".join(probe(device, parameter)
+                                         for parameter in ("vds", "vdsat", "id")))
+    lines += [".endc", ".end"]
+    deck = folder / "sat_run.sp"
+    deck.write_text("\n".join(lines) + "\n")
+    return deck
+
+
+VALUE = re.compile(r"^(\S+)\s*=\s*(\S+)\s*$", re.MULTILINE)
+
+
+def read_values(output: str, devices: list) -> tuple:
+    """Supply current and (vds, vdsat, id) of each device."""
+    printed = {}
+    for key, value in VALUE.findall(output):
+        try:
+            printed[key.lower()] = float(value)
+        except ValueError:
+            raise SatError(f"value {value} of {key} is not a number") from None
+    if "idd" not in printed:
+        raise SatError("the run printed no supply current")
+    values = {}
+    for device in devices:
+        keys = [probe(device, parameter).lower() for parameter in ("vds", "vdsat", "id")]
+        missing = [key for key in keys if key not in printed]
+        if missing:
+            raise SatError(f"the run printed no {', '.join(missing)}")
+        values[device.name] = tuple(printed[key] for key in keys)
+    return printed["idd"], values
+
+
+def parallel_groups(devices: list) -> dict:
+    """Fingers on the same drain, gate and source form one device."""
+    return {device.name: (device.model,) + device.nets[:3] for device in devices}
+
+
+def judge(values: dict, idd: float, margin: float = MARGIN_V, groups: dict = None) -> list:
+    """One verdict a finger; cut-off is judged by current alone.
+
+    A device drawn as many fingers carries its current in parallel, so
+    the cut-off rule reads the current of the whole device, as LVS
+    merges parallel fingers. Eight input fingers at 1.5 % each are a
+    device at 12 % of the supply current, not eight cut-off devices.
+    """
+    if not idd > 0:
+        raise SatError(f"supply current {idd} A is not positive")
+    groups = groups or {name: name for name in values}
+    totals = {}
+    for name, (_, _, current) in values.items():
+        totals[groups[name]] = totals.get(groups[name], 0.0) + abs(current)
+    verdicts = []
+    for name, (vds, vdsat, current) in values.items():
+        excess = abs(vds) - abs(vdsat) - margin
+        if totals[groups[name]] < CUTOFF_FRACTION * idd:
+            state = "cut off"
+        elif excess < 0:
+            state = "triode"
+        else:
+            state = "saturated"
+        verdicts.append(Verdict(name, excess, abs(current), state))
+    return verdicts
+
+
+def worst(verdicts: list) -> Verdict:
+    # a cut-off device is worse than any conducting one
+    return min(verdicts, key=lambda verdict: (verdict.state != "cut off", verdict.margin_v))
+
+
+# ------------------------------------------------------------------
+# Tails
+# ------------------------------------------------------------------
+# A tail is found by structure, not by name: the device of the input
+# pair's kind whose drain is the pair's common source and whose
+# source is a supply port. Extraction keeps the port names only.
+INPUTS   = ("inp", "inn")
+SUPPLIES = {"nfet": "vss", "pfet": "vdd"}
+
+
+def tail_devices(devices: list, kind: str) -> list:
+    pair = {device.nets[2] for device in devices
+            if kind in device.model and device.nets[1] in INPUTS}
+    if len(pair) != 1:
+        raise SatError(f"the {kind} input pair has {len(pair)} common sources, expected one")
+    common = pair.pop()
+    tails = [device.name for device in devices
+             if kind in device.model and device.nets[0] == common
+             and device.nets[2] == SUPPLIES[kind]]
+    if not tails:
+        raise SatError(f"no {kind} tail from {common} to {SUPPLIES[kind]}")
+    return tails
+
+
+# ------------------------------------------------------------------
+# Report
+# ------------------------------------------------------------------
+def report(verdicts: list, dummies: int, tails: dict = None) -> str:
+    failing = [verdict for verdict in verdicts if verdict.state != "saturated"]
+    binding = worst(verdicts)
+    lines = [f"* {verdict.name} {verdict.state}, margin {1e3 * verdict.margin_v:.1f} mV, "
+             f"id {verdict.current:.3e} A" for verdict in failing]
+    lines += [f"* worst {binding.name} ({binding.state})",
+              f"unsaturated = {len(failing)}",
+              f"dummies = {dummies}",
+              f"worst_margin_mv = {1e3 * binding.margin_v:.3f}"]
+    by_name = {verdict.name: verdict for verdict in verdicts}
+    for label, names in (tails or {}).items():
+        margin = min(by_name[name].margin_v for name in names)
+        lines.append(f"{label}_margin_mv = {1e3 * margin:.3f}")
+    return "\n".join(lines) + "\n"
+
+
+def run(netlist: Path, header: Path, folder: Path) -> str:
+    judged, dummies = split_dummies(read_devices(netlist))
+    if not judged:
+        raise SatError(f"{netlist}: every MOS device is a dummy")
+    deck = write_deck(str(header), str(netlist), judged, folder)
+    result = subprocess.run(["ngspice", "-b", deck.name], cwd=folder, capture_output=True,
+                            text=True, timeout=TIMEOUT_S, stdin=subprocess.DEVNULL,
+                            env=dict(os.environ, OMP_NUM_THREADS="1"))
+    output = result.stdout + result.stderr
+    (folder / "sat_run.log").write_text(output)
+    if result.returncode != 0 or re.search(r"^(Error|.*error:)", output, re.MULTILINE | re.IGNORECASE):
+        raise SatError(f"ngspice failed, see {folder / 'sat_run.log'}")
+    idd, values = read_values(output, judged)
+    tails = {"tail_n": tail_devices(judged, "nfet"), "tail_p": tail_devices(judged, "pfet")}
+    return report(judge(values, idd, groups=parallel_groups(judged)), dummies, tails)
+
+
+def main() -> int:
+    try:
+        names = ("SIGNOFF_NETLIST", "SIGNOFF_HEADER", "SIGNOFF_DIR")
+        missing = [name for name in names if not os.environ.get(name)]
+        if missing:
+            raise SatError(f"{', '.join(missing)} not set")
+        sys.stdout.write(run(Path(os.environ["SIGNOFF_NETLIST"]),
+                             Path(os.environ["SIGNOFF_HEADER"]),
+                             Path(os.environ["SIGNOFF_DIR"])))
+        return 0
+    except (SatError, subprocess.TimeoutExpired, OSError) as error:
+        print(f"sat: ERROR {error}", file=sys.stderr)
+        return 2
+
+
+if __name__ == "__main__":
+    sys.exit(main())

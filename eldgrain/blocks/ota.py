@@ -1,0 +1,84 @@
+# ------------------------------------------------------------------
+# ota.py: self-biased folded-cascode OTA netlist from the sizes
+# ------------------------------------------------------------------
+import json
+from pathlib import Path
+
+from eldgrain import sizing
+
+PORTS = ["VDD", "VSS", "INP", "INN", "OUT"]
+
+# ------------------------------------------------------------------
+# Connections
+# ------------------------------------------------------------------
+# Nets follow sizing.ROLES. The NMOS pair folds into the PMOS side
+# (fold_p1, fold_p2) and the PMOS pair into the NMOS side. M4 and M10
+# are diode-connected through their cascodes, and RB joins node 6 to
+# node 10 with the two cascode biases on its taps.
+CONNECTIONS = {
+    # role    drain      gate     source    bulk
+    "M1":   ("fold_p1", "INP",   "tail_n", "VSS"),
+    "M2":   ("fold_p2", "INN",   "tail_n", "VSS"),
+    "M1a":  ("fold_n1", "INP",   "tail_p", "tail_p"),
+    "M2a":  ("fold_n2", "INN",   "tail_p", "tail_p"),
+    "M3":   ("tail_n",  "n6",    "VSS",    "VSS"),
+    "M4":   ("fold_n1", "n6",    "VSS",    "VSS"),
+    "M5":   ("fold_n2", "n6",    "VSS",    "VSS"),
+    "M6":   ("n6",      "bias_n", "fold_n1", "VSS"),
+    "M7":   ("OUT",     "bias_n", "fold_n2", "VSS"),
+    "M3a":  ("tail_p",  "n10",   "VDD",    "VDD"),
+    "M10":  ("fold_p1", "n10",   "VDD",    "VDD"),
+    "M11":  ("fold_p2", "n10",   "VDD",    "VDD"),
+    "M8":   ("n10",     "bias_p", "fold_p1", "VDD"),
+    "M9":   ("OUT",     "bias_p", "fold_p2", "VDD"),
+}
+
+# Dummies at the row ends of each matched group, gate on the bulk
+# and both diffusions on the group's source, as the primitives draw
+# them. The layout sets the final counts.
+DUMMIES = {
+    # group          like    net       bulk      count
+    "pair_n":      ("M1",   "tail_n", "VSS",    4),
+    "pair_p":      ("M1a",  "tail_p", "tail_p", 4),
+    "mirror_n":    ("M4",   "VSS",    "VSS",    2),
+    "mirror_p":    ("M10",  "VDD",    "VDD",    2),
+}
+STRING_DUMMIES = 3
+
+
+def read_sizes(path: Path) -> dict:
+    path = Path(path)
+    if not path.is_file():
+        raise sizing.SizingError(f"no sizes at {path}, run python -m eldgrain.sizing write")
+    try:
+        return json.loads(path.read_text())
+    except json.JSONDecodeError as error:
+        raise sizing.SizingError(f"sizes {path} are not valid JSON, {error}") from None
+
+
+def string_nodes(string: dict) -> list:
+    """Node names along RB from node 6 to node 10."""
+    names = {0: "n6", string["tap_n"]: "bias_n", string["tap_p"]: "bias_p",
+             string["segments"]: "n10"}
+    return [names.get(index, f"rb{index}") for index in range(string["segments"] + 1)]
+
+
+def netlist_values(sizes: dict) -> dict:
+    """Values of templates/ota.spice.j2."""
+    devices = sizes["devices"]
+    missing = sorted(set(CONNECTIONS) - set(devices))
+    if missing:
+        raise sizing.SizingError(f"sizes lack {', '.join(missing)}")
+    lines = []
+    for role, (drain, gate, source, bulk) in CONNECTIONS.items():
+        size = devices[role]
+        lines += [dict(name=f"{role}_{finger}", nets=(drain, gate, source, bulk), **size)
+                  for finger in range(size["fingers"])]
+    dummies = []
+    for group, (like, net, bulk, count) in DUMMIES.items():
+        size = devices[like]
+        dummies += [dict(name=f"DUMMY_{group}_{index}", nets=(net, bulk, net, bulk), **size)
+                    for index in range(count)]
+    return dict(cell="ota", ports=PORTS, devices=lines, dummies=dummies,
+                string=sizes["string"], nodes=string_nodes(sizes["string"]),
+                string_dummies=STRING_DUMMIES)
