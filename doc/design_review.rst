@@ -37,13 +37,13 @@ Table 1 lists the findings of the design review made before design work (R1 to R
    * - R2
      - The saturation bench counts a dead tail as saturated and counts shorted dummies as unsaturated.
      - high
-     - The sat bench skips devices whose drain and source are one net and counts cut-off devices as failing.
-     - Not written yet. Pending row review:R2.
+     - The sat bench skips devices whose drain and source are one net and counts cut-off devices as failing, judged by the current of all of a device's parallel fingers together.
+     - tests/test_sat.py: the OTA's 12 dummies skipped (test_healthy_ota_has_every_device_saturated_and_skips_its_dummies), a cut-off tail failing M3 and the pair it feeds (test_cut_off_tail_fails_the_tail_and_the_pair_it_feeds), margins just inside and just past (test_margin_just_inside_and_just_past), current just above and below 1 % (test_cut_off_is_judged_by_current_alone, test_cut_off_reads_the_current_of_all_parallel_fingers), and missing or garbled netlists. The per-finger reading of the rule, first written, called the eight input fingers of the M3 fault cut off at 0.91 % each, 7.3 % as a device; the rule now reads the device, and test_cut_off_reads_the_current_of_all_parallel_fingers holds that case.
    * - R3
      - One finger less in M3 lowers the gain by only 2.1 to 3.4 dB (estimate of the plan's review, Section 1, R3), so the gain row may miss the tail fault.
      - high
      - The schematic study computes both readings of the fault at all 15 points, and lvs and the sizing check's drawn q catch either.
-     - tests/test_sizing.py reads both readings from a flat netlist: one M3 unit less gives q = 1/3 and fails the drawn q, one M4 unit less gives q = 1 and fails the drawn q and constraint (9). The gain study over the 15 points is not made yet. Pending row review:R3.
+     - tests/test_sizing.py reads both readings from a flat netlist: one M3 unit less gives q = 1/3 and fails the drawn q, one M4 unit less gives q = 1 and fails the drawn q and constraint (9). benches/m3_fault.py (tests/test_m3_fault.py) ran four readings at all 15 points on b6eb132 (doc/ota_design.rst, section 9): q = 1/3 drops the gain by up to 2.9 dB to 56.6 dB, one M3 finger less by 0.6 dB, and no reading fails the gain or saturation row. The sizing check fails every reading.
    * - R4
      - Views built after sign-off cannot be compared by [[rebuilt]] in the same run.
      - high
@@ -58,17 +58,17 @@ Table 1 lists the findings of the design review made before design work (R1 to R
      - The PMOS tail has 0.14 to 0.18 V at sf and ss, -40 C, against a VDSAT of 0.11 to 0.19 V (estimate of the plan's review, Section 1, R6).
      - high
      - The sizing code checks the tail's headroom, and the PMOS pair sits in its own n-well, wide and short.
-     - Not written yet. Pending row review:R6.
+     - The own row tail_p_headroom holds M3a's VDS past VDSAT plus 25 mV at ss and sf, -40 C, and the sat bench holds every device at all 15 points. On the schematic (b6eb132) M3a keeps 183.8 mV at sf, -40 C (doc/ota_design.rst, section 4); tests/test_sat.py compares the tail margins with the node voltages. The extracted run is not made yet. Pending row review:R6.
    * - R7
      - The test branch's taps give 51.6 to 54.5 dB and M10 out of saturation at ff, 85 C (estimate of the plan's review, Section 1, R7).
      - high
      - Taps are chosen from simulated margins at both extreme points together.
-     - Not made yet. Pending row review:R7.
+     - benches/taps.py and ``python -m eldgrain.sizing taps`` choose the taps from margins at all 15 points together (R12), tested in tests/test_taps.py. On the schematic (b6eb132) the drawn taps are the best pair, with 20.9 mV past VDSAT plus 25 mV at fs, 85 C (doc/ota_design.rst, section 4). The extracted run is not made yet. Pending row review:R7.
    * - R8
      - The folding mirrors dominate the input noise with the branch's 4/2 sizes.
      - high
      - Mirror gate areas are set from a per-device noise table.
-     - Not made yet. Pending row review:R8. The mirror test cells already draw 256 to 384 um2 NMOS devices and 48 to 72 um2 PMOS devices.
+     - benches/noise_table.py gives each device's share at all 15 points on b6eb132 (doc/ota_design.rst, section 6). M4 and M5 give three fifths of the noise power and carry 1152 um2 each, and the worst point is 128.6 nV/rtHz at ss, 85 C. The extracted run is not made yet. Pending row review:R8.
    * - R9
      - The weakest-point Gm of about 12 uS puts the front end's upper corner near 3.8 kHz (estimate of the plan's review, Section 1, R9).
      - medium
@@ -83,7 +83,7 @@ Table 1 lists the findings of the design review made before design work (R1 to R
      - Mismatch samples would run at the typical corner only.
      - medium
      - The locked offset row lists all five corners.
-     - The locked limits carry the fix. The row has not run, as the OTA is not built. Pending row review:R11.
+     - The locked limits carry the fix. On the schematic the row ran 30 samples at all 15 points (b6eb132), worst 0.92 mV at sf, -40 C. The extracted run is not made yet. Pending row review:R11.
 
 3 Second reading
 ================

@@ -9,18 +9,20 @@ Eldgrain is a Python library of SKY130 layout primitives and the microwatt ampli
 
 Release 0.1.0 holds the primitives (doc/releases.rst): the common-centroid differential pair, the ratioed current mirror, the cascode stack, the p-tap, n-well and deep n-well guard rings, the unit-cell MiM array, the res_xhigh_po string and the 3x3 PNP array.
 
+Release 0.2 brings the self-biased OTA. Its sizing code, schematic and benches exist and meet every binding row on the schematic at the 15 points of the locked table (doc/ota_design.rst). Its layout does not exist yet, so signoff/ota.toml ends SIGNOFF OPEN with each row in signoff/pending.
+
 ## 2 Commands
 
 Two commands build and test the library on a fresh machine.
 
 | Command | Does |
 |---|---|
-| `make` | creates the virtual environment if it is missing, renders every netlist, writes and runs every layout script, extracts each layout, runs the geometric check, and runs `signoff run` on every configuration |
+| `make` | creates the virtual environment if it is missing, writes the OTA's sizes, renders every netlist, writes and runs every layout script, extracts each layout, runs the geometric check, and runs `signoff run` on every configuration |
 | `make test` | the same build, then pytest, every `signoff run`, and the pending list; fails when a run ends in SIGNOFF FAIL or ERROR |
 
 `make clean` removes build/. The build runs in parallel with `make -j N`.
 
-The first `make` creates `.venv` with the packages of requirements.txt and installs the package itself into it in editable form, through setuptools' develop command, so that no wheel package is asked of the registry. The project's own commands run with `.venv/bin/python`, from any folder, for example `.venv/bin/python -m eldgrain.geometry CELL` or `.venv/bin/python -m eldgrain.sizing NETLIST`. The system's python3 lacks SciPy and Jinja2 and does not run them.
+The first `make` creates `.venv` with the packages of requirements.txt and installs the package itself into it in editable form, through setuptools' develop command, so that no wheel package is asked of the registry. The project's own commands run with `.venv/bin/python`, from any folder, for example `.venv/bin/python -m eldgrain.geometry CELL` or `.venv/bin/python -m eldgrain.sizing check NETLIST`. The system's python3 lacks SciPy and Jinja2 and does not run them.
 
 ## 3 Tools
 
@@ -179,9 +181,19 @@ Table 7. Faults
 
 ## 9 Sizing code
 
-eldgrain/sizing.py holds the first part of the OTA's sizing code. It reproduces equations (14) and (15) of "A Self-Biased High Performance Folded Cascode CMOS Op-Amp" (Section 2), finds the q that maximises (15), and enforces constraint (9), beta6/beta1 at most 2/q - 1. `python -m eldgrain.sizing NETLIST` reads the drawn sizes back from a flat netlist, such as Magic's extraction, and checks the drawn q of both tails (M3 to M4 and M3a to M10, within 1 % of 2/3), equal lengths of each tail and its mirror, and constraint (9) on both sides with the drawn q. It finds each device by its gate and one diffusion net, so the OTA's netlist keeps the names that Table 8 lists. Every multiplier on a device line counts (ngspice's m and the kit's mult), a line with nf other than 1 is refused, and so is a netlist that names a device twice.
+eldgrain/sizing.py holds the OTA's sizing code. It reproduces equations (14) and (15) of "A Self-Biased High Performance Folded Cascode CMOS Op-Amp" (Section 2), finds the q that maximises (15), and enforces constraint (9), beta6/beta1 at most 2/q - 1. It holds the design point and has three commands, which Table 8 lists.
 
-Table 8. OTA nets that the sizing check reads
+Table 8. Commands of the sizing code
+
+| Command | Does |
+|---|---|
+| `python -m eldgrain.sizing write build/size/ota.json` | writes every device's size and the string's taps, checked against the 2:3 unit fingers and constraint (9); `make` runs it, and eldgrain/blocks/ota.py renders the OTA's netlist from it |
+| `python -m eldgrain.sizing check NETLIST` | reads the drawn sizes back from a flat netlist and checks q and (9), as below |
+| `python -m eldgrain.sizing taps FOLDER` | reads the runs of the taps bench (`signoff sim signoff/ota.toml taps --schematic --at temp=-40,27,85`, FOLDER build/signoff/ota.sim.taps/spec/taps) and passes where the drawn taps give the greatest worst margin over every point |
+
+`python -m eldgrain.sizing check NETLIST` reads the drawn sizes back from a flat netlist, such as Magic's extraction, and checks the drawn q of both tails (M3 to M4 and M3a to M10, within 1 % of 2/3), equal lengths of each tail and its mirror, and constraint (9) on both sides with the drawn q. It finds each device by its gate and one diffusion net, so the OTA's netlist keeps the names that Table 9 lists. Every multiplier on a device line counts (ngspice's m and the kit's mult), a line with nf other than 1 is refused, and so is a netlist that names a device twice.
+
+Table 9. OTA nets that the sizing check reads
 
 | Device | Gate | Diffusion |
 |---|---|---|
@@ -190,19 +202,23 @@ Table 8. OTA nets that the sizing check reads
 | M3a, M10 | n10 | tail_p, fold_p1 |
 | M6, M8 | bias_n, bias_p | fold_n1, fold_p1 |
 
-The device sizes, the PMOS tail's headroom check and the choice of the string taps come with the OTA schematic.
+## 10 OTA schematic
 
-## 10 Folders
+The OTA's netlist is build/spice/ota.spice, one line for each finger, with ports VDD, VSS, INP, INN and OUT and no bias pin. signoff/ota.toml includes the locked limits with `layout = ""`, so every row holds the schematic until the layout exists. Its benches are those of the plan's Table 9: op, ac, rejection, noise, offset, sat and slew. benches/sat.py is a command that reads the device names from the netlist that signoff gives it. It counts a device as out of saturation where VDS falls below VDSAT plus 25 mV (one kT/q at 27 C) or where all its parallel fingers carry less than 1 % of the supply current, and it skips devices whose drain and source are one net. The own row tail_p_headroom holds M3a's margin at ss and sf, -40 C.
 
-Table 9 gives the folders.
+The studies of the sizing issue are further benches in the same file, which no row reads, so `signoff run` leaves them out and `signoff sim signoff/ota.toml STUDY --schematic --at temp=-40,27,85` runs them: reference, noise_table, taps, startup, loop_gain and m3_fault. doc/ota_design.rst gives their figures with the runs that made them.
 
-Table 9. Folders
+## 11 Folders
+
+Table 10 gives the folders.
+
+Table 10. Folders
 
 | Folder | Contents |
 |---|---|
-| eldgrain/ | the package: cell table, generators, templates, the Magic Tcl writer, the geometric check |
-| benches/ | ngspice decks that signoff runs on the extracted cells |
-| signoff/ | primitives.toml, the locked limits and the pending list |
+| eldgrain/ | the package: cell table, generators, templates, the Magic Tcl writer, the geometric check, the sizing code; blocks/ for assembled blocks |
+| benches/ | ngspice decks that signoff runs on the extracted cells, and the commands that write their own decks (sat.py and the studies) |
+| signoff/ | primitives.toml, ota.toml, the locked limits and the pending list |
 | tests/ | pytest; cases/ for inputs written here, fixtures/ for files taken from elsewhere, faults/ for deliberate-bug patches |
 | views/ | hand-over views, from release 0.3 |
-| doc/ | the design review table and datasheets |
+| doc/ | the design review table, the release notes and the OTA's schematic datasheet |
