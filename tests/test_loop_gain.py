@@ -10,13 +10,13 @@ from pathlib import Path
 
 import pytest
 
-from eldgrain import build, sizing
+from eldgrain import sizing
 
-ROOT = Path(__file__).resolve().parents[1]
+from ota_runner import ROOT, kit, ota_netlist, run_command, write_header
+
 sys.path.insert(0, str(ROOT / "benches"))
 import loop_gain  # noqa: E402
 
-FIGURE = re.compile(r"^(\w+) = (\S+)\s*$", re.MULTILINE)
 NFET   = "sky130_fd_pr__nfet_01v8"
 PFET   = "sky130_fd_pr__pfet_01v8_lvt"
 
@@ -24,38 +24,15 @@ PFET   = "sky130_fd_pr__pfet_01v8_lvt"
 # ------------------------------------------------------------------
 # Runner
 # ------------------------------------------------------------------
-def kit() -> Path:
-    return Path(os.environ["PDK_ROOT"]) / "sky130A" / "libs.tech" / "combined"
-
-
-def ota_netlist(tmp_path: Path) -> str:
-    sizing.write_sizes(tmp_path / "size" / "ota.json")
-    return build.render_block("ota", tmp_path)
-
-
-def write_header(tmp_path: Path) -> Path:
-    header = tmp_path / "header.spice"
-    header.write_text(f".lib {kit() / 'sky130.lib.spice'} tt\n.temp 27\n"
-                      ".param vdd=1.8\n.param cload=5e-12\n")
-    return header
-
-
 def write(tmp_path: Path, text: str, name: str = "cells.spice") -> Path:
     path = tmp_path / name
     path.write_text(text)
     return path
 
 
-def run_bench(tmp_path: Path, netlist: str) -> dict:
+def run_bench(folder: Path, netlist: str) -> dict:
     """loop_gain.py as signoff runs it, at tt, 27 C."""
-    header, cells = write_header(tmp_path), write(tmp_path, netlist)
-    result = subprocess.run(
-        [sys.executable, str(ROOT / "benches" / "loop_gain.py")], cwd=ROOT,
-        capture_output=True, text=True, timeout=300, stdin=subprocess.DEVNULL,
-        env=dict(os.environ, SIGNOFF_NETLIST=str(cells), SIGNOFF_HEADER=str(header),
-                 SIGNOFF_DIR=str(tmp_path)))
-    figures = {key: float(value) for key, value in FIGURE.findall(result.stdout)}
-    return dict(code=result.returncode, out=result.stdout, err=result.stderr, **figures)
+    return run_command("loop_gain.py", folder, netlist)
 
 
 def cell_of(tmp_path: Path, text: str) -> tuple:

@@ -10,41 +10,20 @@ from pathlib import Path
 
 import pytest
 
-from eldgrain import build, sizing
+from eldgrain import sizing
 
-ROOT = Path(__file__).resolve().parents[1]
+from ota_runner import ROOT, kit, ota_netlist, run_command
+
 sys.path.insert(0, str(ROOT / "benches"))
 import m3_fault  # noqa: E402
-
-FIGURE = re.compile(r"^(\w+) = (\S+)\s*$", re.MULTILINE)
 
 
 # ------------------------------------------------------------------
 # Runner
 # ------------------------------------------------------------------
-def kit() -> Path:
-    return Path(os.environ["PDK_ROOT"]) / "sky130A" / "libs.tech" / "combined"
-
-
-def ota_netlist(folder: Path) -> str:
-    sizing.write_sizes(folder / "size" / "ota.json")
-    return build.render_block("ota", folder)
-
-
 def run_bench(folder: Path, netlist: str) -> dict:
     """m3_fault.py as signoff runs it, at tt, 27 C."""
-    header = folder / "header.spice"
-    header.write_text(f".lib {kit() / 'sky130.lib.spice'} tt\n.temp 27\n"
-                      ".param vdd=1.8\n.param cload=5e-12\n")
-    cells = folder / "cells.spice"
-    cells.write_text(netlist)
-    result = subprocess.run(
-        [sys.executable, str(ROOT / "benches" / "m3_fault.py")], cwd=ROOT,
-        capture_output=True, text=True, timeout=600, stdin=subprocess.DEVNULL,
-        env=dict(os.environ, SIGNOFF_NETLIST=str(cells), SIGNOFF_HEADER=str(header),
-                 SIGNOFF_DIR=str(folder / "runs")))
-    figures = {key: float(value) for key, value in FIGURE.findall(result.stdout)}
-    return dict(code=result.returncode, out=result.stdout, err=result.stderr, **figures)
+    return run_command("m3_fault.py", folder, netlist, work=folder / "runs")
 
 
 def count(text: str, prefix: str) -> int:

@@ -1,26 +1,23 @@
 # ------------------------------------------------------------------
 # test_ota_benches.py: OTA decks against hand figures
 # ------------------------------------------------------------------
-import os
 import re
 import subprocess
 from pathlib import Path
 
 import pytest
 
-from eldgrain import build, sizing
+from ota_runner import ROOT, kit, ota_netlist
 
-ROOT    = Path(__file__).resolve().parents[1]
 BENCHES = ROOT / "benches"
 FIGURE  = re.compile(r"^(\w+)\s*=\s*(\S+)", re.MULTILINE)
 
 
 def run_deck(tmp_path: Path, deck: str, netlist: str) -> dict:
     """One deck at tt, 27 C, as signoff would feed it."""
-    kit = Path(os.environ["PDK_ROOT"]) / "sky130A" / "libs.tech" / "combined"
     (tmp_path / "ota.spice").write_text(netlist)
     title, rest = deck.split("\n", 1)
-    header = [title, f".lib {kit / 'sky130.lib.spice'} tt", ".temp 27",
+    header = [title, f".lib {kit() / 'sky130.lib.spice'} tt", ".temp 27",
               ".param vdd=1.8", ".param cload=5e-12", ".include ota.spice"]
     (tmp_path / "run.sp").write_text("\n".join(header) + "\n" + rest)
     result = subprocess.run(["ngspice", "-b", "run.sp"], cwd=tmp_path, capture_output=True,
@@ -33,11 +30,6 @@ def run_deck(tmp_path: Path, deck: str, netlist: str) -> dict:
         except ValueError:
             pass
     return figures
-
-
-def ota_netlist(tmp_path: Path) -> str:
-    sizing.write_sizes(tmp_path / "size" / "ota.json")
-    return build.render_block("ota", tmp_path)
 
 
 def test_slew_current_agrees_with_the_load_times_the_slew_rate(tmp_path):

@@ -1,7 +1,6 @@
 # ------------------------------------------------------------------
 # test_sat.py: saturation bench on the OTA and planted cases
 # ------------------------------------------------------------------
-import os
 import re
 import subprocess
 import sys
@@ -9,41 +8,19 @@ from pathlib import Path
 
 import pytest
 
-from eldgrain import build, sizing
 
-ROOT = Path(__file__).resolve().parents[1]
+from ota_runner import ROOT, kit, ota_netlist, run_command
+
 sys.path.insert(0, str(ROOT / "benches"))
 import sat  # noqa: E402
-
-FIGURE = re.compile(r"^(\w+) = (\S+)\s*$", re.MULTILINE)
 
 
 # ------------------------------------------------------------------
 # Runner
 # ------------------------------------------------------------------
-def kit() -> Path:
-    return Path(os.environ["PDK_ROOT"]) / "sky130A" / "libs.tech" / "combined"
-
-
-def ota_netlist(tmp_path: Path) -> str:
-    sizing.write_sizes(tmp_path / "size" / "ota.json")
-    return build.render_block("ota", tmp_path)
-
-
-def run_bench(tmp_path: Path, netlist: str) -> dict:
+def run_bench(folder: Path, netlist: str) -> dict:
     """sat.py as signoff runs it, at tt, 27 C."""
-    header = tmp_path / "header.spice"
-    header.write_text(f".lib {kit() / 'sky130.lib.spice'} tt\n.temp 27\n"
-                      ".param vdd=1.8\n.param cload=5e-12\n")
-    cells = tmp_path / "cells.spice"
-    cells.write_text(netlist)
-    result = subprocess.run(
-        [sys.executable, str(ROOT / "benches" / "sat.py")], cwd=ROOT,
-        capture_output=True, text=True, timeout=300, stdin=subprocess.DEVNULL,
-        env=dict(os.environ, SIGNOFF_NETLIST=str(cells), SIGNOFF_HEADER=str(header),
-                 SIGNOFF_DIR=str(tmp_path)))
-    figures = {key: float(value) for key, value in FIGURE.findall(result.stdout)}
-    return dict(code=result.returncode, out=result.stdout, err=result.stderr, **figures)
+    return run_command("sat.py", folder, netlist)
 
 
 def regate(netlist: str, role: str, gate: str) -> str:

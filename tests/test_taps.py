@@ -6,17 +6,13 @@ from pathlib import Path
 
 import pytest
 
-from eldgrain import build, sizing
+from eldgrain import sizing
 from eldgrain.sizing import SizingError
 
-ROOT = Path(__file__).resolve().parents[1]
+from ota_runner import ROOT, ota_netlist
+
 sys.path.insert(0, str(ROOT / "benches"))
 import taps  # noqa: E402
-
-
-def ota_netlist(tmp_path: Path) -> str:
-    sizing.write_sizes(tmp_path / "size" / "ota.json")
-    return build.render_block("ota", tmp_path)
 
 
 # ------------------------------------------------------------------
