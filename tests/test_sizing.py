@@ -1,6 +1,7 @@
 # ------------------------------------------------------------------
 # test_sizing.py: self-biasing equations and drawn-size check
 # ------------------------------------------------------------------
+import json
 import math
 from pathlib import Path
 
@@ -217,3 +218,45 @@ def test_a_netlist_written_twice_is_refused(tmp_path):
 def test_command_line_refuses_a_multiplied_device(tmp_path, capsys):
     assert sizing.main(["check", str(planted(tmp_path, replace=[(M3_LINE, f"{M3_LINE} m=2")]))]) == 1
     assert "sizing: FAIL" in capsys.readouterr().out
+
+
+# ------------------------------------------------------------------
+# Design point
+# ------------------------------------------------------------------
+def test_design_point_draws_two_thirds_in_whole_fingers():
+    sizes = sizing.design_sizes()["devices"]
+    # hand: 2/3 of 12 mirror fingers is 8 tail fingers on both sides
+    assert sizes["M3"]["fingers"] == 8 and sizes["M4"]["fingers"] == 12
+    assert sizes["M3a"]["fingers"] == 8 and sizes["M10"]["fingers"] == 12
+    assert sizes["M3"]["length"] == sizes["M4"]["length"]
+    assert sizes["M5"] == sizes["M4"] and sizes["M9"] == sizes["M8"]
+
+
+@pytest.mark.parametrize("ratio, passes", [(1.99, True), (2.01, False)])
+def test_design_point_just_inside_and_just_past_constraint_9(ratio, passes):
+    # hand: beta1 = 8 x 5/10 = 4, so M6 of 4 fingers at L = 1 needs W = ratio
+    devices = dict(sizing.DEVICES, M6=("nfet", ratio, 1.0, 4, "M7"))
+    if passes:
+        sizing.design_sizes(devices)
+    else:
+        with pytest.raises(SizingError, match="constraint \\(9\\)"):
+            sizing.design_sizes(devices)
+
+
+@pytest.mark.parametrize("change, message", [
+    (dict(q=0.6), "no whole finger count"),
+    (dict(devices=dict(sizing.DEVICES, M4=("jfet", 8.0, 12.0, 12, "M5"))), "unknown kind"),
+    (dict(devices=dict(sizing.DEVICES, M4=("nfet", 8.0, 12.0, 0, "M5"))), "whole positive finger"),
+    (dict(devices=dict(sizing.DEVICES, M4=("nfet", "eight", 12.0, 12, "M5"))), "not a number"),
+    (dict(string=dict(sizing.STRING, tap_n=46)), "do not lie in order"),
+    (dict(string=dict(sizing.STRING, tap_p=48)), "do not lie in order"),
+])
+def test_garbled_design_points_fail(change, message):
+    with pytest.raises(SizingError, match=message):
+        sizing.design_sizes(**change)
+
+
+def test_write_command_writes_the_sizes(tmp_path, capsys):
+    out = tmp_path / "size" / "ota.json"
+    assert sizing.main(["write", str(out)]) == 0
+    assert json.loads(out.read_text())["string"]["tap_p"] == sizing.STRING["tap_p"]
