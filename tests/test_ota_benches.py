@@ -50,3 +50,13 @@ def test_supply_current_is_four_reference_currents(tmp_path):
     assert figures["supply_over_iref"] == pytest.approx(4.0, rel=0.05)
     assert figures["supply_ua"] == pytest.approx(
         run_deck(tmp_path, (BENCHES / "op.sp").read_text(), ota_netlist(tmp_path))["idd_ua"], rel=1e-6)
+
+
+def test_start_up_settles_on_the_operating_point(tmp_path):
+    # second simulation: both ramps end at op.sp's supply current
+    netlist = ota_netlist(tmp_path)
+    figures = run_deck(tmp_path, (BENCHES / "startup.sp").read_text(), netlist)
+    idd = run_deck(tmp_path, (BENCHES / "op.sp").read_text(), netlist)["idd_ua"]
+    assert figures["startup_slow_idd_ua"] == pytest.approx(idd, rel=1e-3)
+    assert figures["startup_fast_idd_ua"] == pytest.approx(idd, rel=1e-3)
+    assert 0 < figures["startup_fast_settle_us"] < 50
