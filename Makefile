@@ -9,18 +9,21 @@ MAGICRC  := $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
 MAGIC    := magic -dnull -noconsole -rcfile $(MAGICRC)
 CONFIGS  := signoff/primitives.toml signoff/ota.toml
 # neither the check nor the OTA's sizes draw a primitive
-SOURCES  := $(filter-out eldgrain/geometry.py eldgrain/sizing.py,\
+SOURCES  := $(filter-out eldgrain/sizing.py,\
               $(wildcard eldgrain/*.py eldgrain/primitives/*.py))
+BLOCK_SOURCES := $(wildcard eldgrain/blocks/*.py)
 TEMPLATES := $(filter-out eldgrain/templates/ota.spice.j2,$(wildcard eldgrain/templates/*.j2))
 SIZES    := $(BUILD)/size/ota.json
 
 # cell list from the package, once the environment exists
 CELLS     = $(if $(wildcard $(PY)),$(shell $(PY) -m eldgrain.build cells))
+BLOCKS   := ota
+DRAWN     = $(CELLS) $(BLOCKS)
 
 .DELETE_ON_ERROR:
 .SECONDARY:
 .PHONY: all test environment build cells netlists scripts draw extract geometry \
-        sizes blocks views signoff pending clean
+        sizes blocks sizing sizing-drawn views signoff pending clean
 
 # ------------------------------------------------------------------
 # Entry points
@@ -32,6 +35,7 @@ all: environment
 
 test: environment
 	$(MAKE) build
+	$(MAKE) sizing
 	$(PY) -m pytest -q tests
 	$(MAKE) signoff
 	$(MAKE) pending
@@ -50,7 +54,7 @@ $(VENV)/.installed: requirements.txt pyproject.toml
 # ------------------------------------------------------------------
 # Stages, in the plan's order
 # ------------------------------------------------------------------
-# 7 views and 9 datasheet come later. The OTA has a schematic only.
+# 7 views and 9 datasheet come later.
 # The geometric check runs on every call, as its fault command.
 build: sizes netlists blocks scripts draw extract geometry views
 
@@ -59,12 +63,12 @@ cells:
 	@test -n "$(strip $(CELLS))" || { echo "make: no cell list, run make environment first"; exit 1; }
 
 netlists: cells $(foreach cell,$(CELLS),$(BUILD)/spice/$(cell).spice)
-scripts:  cells $(foreach cell,$(CELLS),$(BUILD)/tcl/$(cell).tcl)
-draw:     cells $(foreach cell,$(CELLS),$(BUILD)/gds/$(cell).gds)
-extract:  cells $(foreach cell,$(CELLS),$(BUILD)/ext/$(cell).ext)
+scripts:  cells $(foreach cell,$(DRAWN),$(BUILD)/tcl/$(cell).tcl)
+draw:     cells $(foreach cell,$(DRAWN),$(BUILD)/gds/$(cell).gds)
+extract:  cells $(foreach cell,$(DRAWN),$(BUILD)/ext/$(cell).ext)
 geometry: cells extract
 	@status=0; \
-	for cell in $(CELLS); do \
+	for cell in $(DRAWN); do \
 	  $(PY) -m eldgrain.geometry $$cell --build $(BUILD) \
 	    --out $(BUILD)/geometry/$$cell.txt > /dev/null || status=1; \
 	  grep -H -E 'centroid: |centroid off|ring: |FAIL ring|ERROR' $(BUILD)/geometry/$$cell.txt; \
@@ -89,6 +93,9 @@ $(BUILD)/spice/%.spice: $(SOURCES) $(TEMPLATES)
 $(BUILD)/tcl/%.tcl $(BUILD)/extract/%.tcl $(BUILD)/intent/%.json: $(SOURCES)
 	$(PY) -m eldgrain.build layout $* --build $(BUILD)
 
+# a block's layout also reads the sizes and its own generator
+$(BUILD)/tcl/ota.tcl $(BUILD)/extract/ota.tcl $(BUILD)/intent/ota.json: $(SIZES) $(BLOCK_SOURCES)
+
 $(BUILD)/gds/%.gds $(BUILD)/mag/%.mag: $(BUILD)/tcl/%.tcl
 	@mkdir -p $(BUILD)/gds $(BUILD)/mag $(BUILD)/log
 	rm -f $(BUILD)/gds/$*.gds $(BUILD)/mag/$*.mag
@@ -98,9 +105,20 @@ $(BUILD)/gds/%.gds $(BUILD)/mag/%.mag: $(BUILD)/tcl/%.tcl
 
 $(BUILD)/ext/%.ext: $(BUILD)/mag/%.mag $(BUILD)/extract/%.tcl
 	@mkdir -p $(BUILD)/ext $(BUILD)/log
-	rm -f $@
+	rm -f $@ $(BUILD)/ext/$*.spice
 	$(MAGIC) $(BUILD)/extract/$*.tcl > $(BUILD)/log/$*.extract.log 2>&1 < /dev/null
 	@test -s $@ || { echo "extract: no .ext for $*, see $(BUILD)/log/$*.extract.log"; exit 1; }
+	@test -s $(BUILD)/ext/$*.spice || { echo "extract: no netlist for $*, see $(BUILD)/log/$*.extract.log"; exit 1; }
+
+# Drawn q of both tails and constraint (9), read back from signoff's
+# extraction of the OTA. sizing-drawn reads Magic's own netlist of
+# the drawn top, which stands where LVS refuses a faulted layout.
+sizing: $(BUILD)/gds/ota.gds
+	signoff extract signoff/ota.toml ota
+	$(PY) -m eldgrain.sizing check $(BUILD)/extracted/ota.spice
+
+sizing-drawn: $(BUILD)/ext/ota.ext
+	$(PY) -m eldgrain.sizing check $(BUILD)/ext/ota.spice
 
 # ------------------------------------------------------------------
 # Sign-off and lists

@@ -144,9 +144,15 @@ def read_values(output: str, devices: list) -> tuple:
     return printed["idd"], values
 
 
+def diffusions(device: Device) -> tuple:
+    # extraction writes either diffusion first
+    return tuple(sorted((device.nets[0], device.nets[2])))
+
+
 def parallel_groups(devices: list) -> dict:
-    """Fingers on the same drain, gate and source form one device."""
-    return {device.name: (device.model,) + device.nets[:3] for device in devices}
+    """Fingers on the same gate and the same two diffusions form one device."""
+    return {device.name: (device.model, device.nets[1]) + diffusions(device)
+            for device in devices}
 
 
 def judge(values: dict, idd: float, margin: float = MARGIN_V, groups: dict = None) -> list:
@@ -185,21 +191,23 @@ def worst(verdicts: list) -> Verdict:
 # Tails
 # ------------------------------------------------------------------
 # A tail is found by structure, not by name: the device of the input
-# pair's kind whose drain is the pair's common source and whose
-# source is a supply port. Extraction keeps the port names only.
+# pair's kind with one diffusion on the pair's common source and the
+# other on a supply port. Extraction keeps the port names only, and
+# writes drain and source in either order.
 INPUTS   = ("inp", "inn")
 SUPPLIES = {"nfet": "vss", "pfet": "vdd"}
 
 
 def tail_devices(devices: list, kind: str) -> list:
-    pair = {device.nets[2] for device in devices
-            if kind in device.model and device.nets[1] in INPUTS}
-    if len(pair) != 1:
-        raise SatError(f"the {kind} input pair has {len(pair)} common sources, expected one")
-    common = pair.pop()
+    fingers = [set(diffusions(device)) for device in devices
+               if kind in device.model and device.nets[1] in INPUTS]
+    common = set.intersection(*fingers) if fingers else set()
+    if len(common) != 1:
+        raise SatError(f"the {kind} input pair has {len(common)} nets common to all its "
+                       f"fingers, expected one")
+    common = common.pop()
     tails = [device.name for device in devices
-             if kind in device.model and device.nets[0] == common
-             and device.nets[2] == SUPPLIES[kind]]
+             if kind in device.model and set(diffusions(device)) == {common, SUPPLIES[kind]}]
     if not tails:
         raise SatError(f"no {kind} tail from {common} to {SUPPLIES[kind]}")
     return tails

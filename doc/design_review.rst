@@ -209,3 +209,103 @@ The ring check is the only check that sees an open or untied ring (design review
      - medium
      - All means every device with a position, read from the extraction.
      - test_guards_all_counts_a_passive_outside_the_ring
+
+6 Findings of the schematic probe
+=================================
+
+"Design review of the plan" (Section 2) adds three findings of a schematic probe of the whole OTA, made apart from the project's own work. Table 5 gives each with the run or test that covers it here.
+
+.. list-table:: Table 5. Findings of the schematic probe
+   :header-rows: 1
+   :widths: 6 30 8 30 26
+
+   * - Finding
+     - Failing case
+     - Severity
+     - Fix
+     - Test or run
+   * - R12
+     - Taps chosen at two extreme points left M8 20 mV out of saturation at fs, 85 C (figure of the probe, "Design review of the plan", Section 2).
+     - high
+     - The taps are chosen from simulated margins at all 15 points together, after the sizes.
+     - benches/taps.py and ``python -m eldgrain.sizing taps`` rank every pair of taps near the drawn one over all 15 points (tests/test_taps.py); on the schematic (b6eb132) the drawn taps 20 and 45 are the best pair. On the extracted OTA the saturation row reads 0 devices at all 15 points (RUN_EXTRACTED).
+   * - R13
+     - A rule calling VGS more than 0.2 V below VTH cut off fails a working weak-inversion PMOS pair.
+     - high
+     - Cut-off is judged by drain current alone, below 1 % of the supply current, over all of a device's parallel fingers.
+     - tests/test_sat.py: test_weak_inversion_device_carrying_its_current_is_saturated, test_cut_off_is_judged_by_current_alone and test_cut_off_reads_the_current_of_all_parallel_fingers. On the extracted OTA, whose PMOS pair runs in weak inversion, the saturation row reads 0 at all 15 points (RUN_EXTRACTED).
+   * - R14
+     - The plan named M3a as the binding headroom; the probe found other devices binding.
+     - low
+     - The headroom row of M3a stays, and the sat bench reports the worst margin over every device and point.
+     - benches/sat.py prints worst_margin_mv and the binding device at each point. On the extracted OTA the least margin is WORST_SAT, and M3a keeps WORST_TAIL_P at ss and sf, -40 C (RUN_EXTRACTED).
+
+7 Review of the OTA floorplan
+=============================
+
+The floorplan of the OTA's layout (doc/ota_layout.rst) went to one fresh reviewer before drawing, who saw only the layout issue, the plan and the floorplan, and hunted faults with failing cases, by hand and with short ngspice, netgen and Magic runs of the reviewer's own. Table 6 lists the findings and what was done with each. The reviewer's figures are marked as such.
+
+.. list-table:: Table 6. Findings on the OTA floorplan
+   :header-rows: 1
+   :widths: 6 32 8 30 24
+
+   * - Finding
+     - Failing case
+     - Severity
+     - Fix
+     - Test or run
+   * - 1
+     - A dummy gate between the A and B units of a cascode row is a device from fold_n1 to fold_n2 (fold_p1 to fold_p2). It carries picoamperes, so the sat bench counts four cut-off devices at every point, and a template without them fails LVS.
+     - high
+     - The cascode row breaks its diffusion where an A unit meets a B unit (a BREAK gate of rows.py draws no poly and cuts the diffusion). No device lies between the two sources.
+     - tests/test_primitives.py: test_cascode_pair_breaks_between_the_two_sources, test_break_cuts_the_diffusion_and_draws_no_gate, test_break_narrower_than_the_diffusion_spacing_is_refused. LVS matches 190 devices and the saturation row reads 0 at all 15 points (RUN_EXTRACTED).
+   * - 2
+     - netgen keeps a dummy whose pins are all on one net, so a template that leaves out dummies fails LVS.
+     - medium
+     - The template lists every dummy with its nets: 28 MOS dummies (row ends of the pairs, mirrors and cascode rows, and the centre unit of each mirror row) and the string's 2.
+     - LVS matches (RUN_EXTRACTED). tests/test_sat.py counts the 28 dummies that the sat bench skips.
+   * - 3
+     - The n-tap ring of pair_p is on tail_p, which carries no port label, so the tie cannot be traced to a label.
+     - medium
+     - tail_p, like every net of the channel, is labelled on its trunk. The ring check traces the tie to that label.
+     - build/geometry/ota.txt: ring_pair_p closed and tied. No drawn case of an untied tail_p ring was added; the untied case of R5 covers the trace.
+   * - 4
+     - One M3 finger less gives q = 7/12 and about 0.6 dB, not the plan's 2 to 3.5 dB for q = 1/3, and cutting a finger out of its unit would short tail_n to VSS.
+     - medium
+     - tests/faults/m3_finger.patch ties the gate of one M3 finger to VSS over the whole diffusion, the reading "one M3 finger less" of the sizing issue's fault study.
+     - Faults m3_finger_lvs and m3_finger_sizing catch it; m3_finger_gain gives 58.9 dB at sf, -40 C and is a listed miss (RUN_EXTRACTED).
+   * - 5
+     - One 430 um row of 2:3:3 units puts the area row out of reach, and a row of nine units with a dummy unit at its centre does hold two odd counts on one centroid.
+     - medium
+     - Each tail mirror is two rows of 2:3:3 units round a centre dummy unit, the second row back to front (mirror.centred). The OTA's box went from 435 x 103 um to 260 x 127 um. The mirror lengths were not shortened.
+     - tests/test_primitives.py: test_centred_order_puts_every_device_on_the_centre and its refusals; build/geometry/ota.txt passes every row. The stretch row area still misses at 33132 um2 (misses:ota_area).
+   * - 6
+     - With the PMOS pair's 14 um fingers and one ring, p-diffusion could lie more than about 14.8 um from an n-tap (LU.3, the reviewer's estimate).
+     - medium
+     - Each row of the library's arrays carries its own tap strip on the bulk, so every finger has a tap at its end.
+     - signoff's drc, with Magic's full rules and the kit's KLayout deck, finds nothing on the OTA (RUN_EXTRACTED).
+   * - 7
+     - The floorplan did not say how the mirror bands reach the channel.
+     - low
+     - The trunks run down over the NMOS mirror and up over the PMOS mirror, whose straps send metal4 lines to them. doc/ota_layout.rst says so.
+     - build/geometry/ota.txt and LVS (RUN_EXTRACTED).
+   * - 8
+     - Lines of node 6, node 10 and both inputs cross the output trunk, about 0.08 fF each (the reviewer's estimate).
+     - low
+     - Section 3.3 of doc/ota_layout.rst now gives the crossings and the extracted coupling.
+     - The extraction gives 0.44 fF from OUT to n6, 0.33 fF to n10, 0.29 fF to INP and 0.07 fF to INN (doc/ota_layout.rst, section 5).
+   * - 9
+     - The two halves' lines end on neighbouring trunks with different neighbours, so their coupling differs.
+     - low
+     - Not changed. The extraction of each pair of halves is given instead.
+     - doc/ota_layout.rst, section 5: INP 113.9 fF against INN 114.7 fF, fold_n1 168.0 against fold_n2 169.2, fold_p1 131.2 against fold_p2 131.3.
+   * - 10
+     - The string's intent checks its two halves, while the biases hang on the sections between its taps.
+     - low
+     - Not changed. The string keeps the plan's intent (Table 6 of the plan, interleaved halves).
+     - Left as found; named in doc/ota_layout.rst, section 2.4.
+   * - 11
+     - The node capacitances quoted in the floorplan mixed full oxide and simulated gate loads.
+     - low
+     - The floorplan no longer quotes gate loads. It gives the extracted wiring on nodes 6 and 10.
+     - doc/ota_layout.rst, section 3.3.

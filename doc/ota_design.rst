@@ -9,7 +9,7 @@ Self-biased folded-cascode OTA, schematic datasheet
 1 Design
 ========
 
-The OTA is the self-biased fully complementary folded-cascode op-amp of "A Self-Biased High Performance Folded Cascode CMOS Op-Amp" (Section 2, Fig. 2), with the left branch of the plan for 1.8 V. M4 and M10 are diode-connected through their cascodes, and RB, a string of res_xhigh_po_0p35 segments, joins node 6 to node 10. Its taps bias the cascode gates, so the reference current is (VDD - VGS4 - |VGS10|) / RB. The block has a single-ended output, VDD = 1.8 V, VSS = 0 V and no bias pin. This datasheet covers the schematic only. No layout exists yet, so no figure here includes wiring.
+The OTA is the self-biased fully complementary folded-cascode op-amp of "A Self-Biased High Performance Folded Cascode CMOS Op-Amp" (Section 2, Fig. 2), with the left branch of the plan for 1.8 V. M4 and M10 are diode-connected through their cascodes, and RB, a string of res_xhigh_po_0p35 segments, joins node 6 to node 10. Its taps bias the cascode gates, so the reference current is (VDD - VGS4 - |VGS10|) / RB. The block has a single-ended output, VDD = 1.8 V, VSS = 0 V and no bias pin. This datasheet covers the schematic, and its figures include no wiring. doc/ota_layout.rst covers the layout and its extraction.
 
 eldgrain/sizing.py holds the design point and writes build/size/ota.json. The template eldgrain/templates/ota.spice.j2 renders it into build/spice/ota.spice, one line for each finger and each string segment. Table 1 gives the devices.
 
@@ -78,7 +78,7 @@ eldgrain/sizing.py holds the design point and writes build/size/ota.json. The te
      - 
      - bias_n after 20 segments, bias_p after 45, counted from node 6
 
-The netlist also holds the dummies that the primitives draw: four for each input pair, two for each 2:3:3 mirror group and three string segments. The layout issue sets their final counts.
+The netlist also holds the dummies that the layout draws, with their nets: four for each input pair, eight for each 2:3:3 mirror group (the row ends and the centre unit of each of its two rows), two for each cascode row and two string segments. The schematic figures below were run with the earlier counts (two for each mirror group, none in the cascode rows, three string segments); a dummy whose pins are all on one net carries no current.
 
 The sizing code draws q = 2/3 as 8 against 12 unit fingers of one size on both sides. Constraint (9) allows beta6/beta1 up to 2/q - 1 = 2. The drawn ratios are 6/4 = 1.5 for M6 over M1 and 48/32 = 1.5 for M8 over M1a, and theta = beta4/beta6 = 8/6. ``python -m eldgrain.sizing check build/spice/ota.spice`` reads both back from the netlist and passes.
 
@@ -152,7 +152,7 @@ Every bench runs the inputs at VDD/2 = 0.9 V, where both pairs conduct, with CL 
      - 183.8 mV
      - sf, -40 C; at ss and sf, -40 C
 
-The stretch rows gate nothing. The typical supply current is 3.56 uA at tt, 27 C (limit 4 uA). PSRR is 60.7 dB at worst (sf, -40 C, limit 50 dB) and CMRR 88.8 dB (fs, 85 C, limit 70 dB). The area row waits for the layout.
+The stretch rows gate nothing. The typical supply current is 3.56 uA at tt, 27 C (limit 4 uA). PSRR is 60.7 dB at worst (sf, -40 C, limit 50 dB) and CMRR 88.8 dB (fs, 85 C, limit 70 dB). The area row is measured on the layout (doc/ota_layout.rst).
 
 Table 4 gives every figure at every point. The saturation margin is the least VDS - VDSAT - 25 mV of any device.
 
@@ -379,7 +379,7 @@ The sizing code chooses the taps from simulated margins at all 15 points togethe
      - 57.6
      - fs, 85 C
 
-A margin here is VDS - VDSAT - 25 mV, as the saturation bench counts it, so the binding device, M10 at fs, 85 C, has 46 mV past its VDSAT. The bench reads VDSAT from the kit's BSIM4 model. It skips the 12 dummies, whose drain and source are one net, and calls a device cut off when all its parallel fingers together carry less than 1 % of the supply current (R2, R13).
+A margin here is VDS - VDSAT - 25 mV, as the saturation bench counts it, so the binding device, M10 at fs, 85 C, has 46 mV past its VDSAT. The bench reads VDSAT from the kit's BSIM4 model. It skipped the 12 dummies of b6eb132, whose drain and source are one net, and calls a device cut off when all its parallel fingers together carry less than 1 % of the supply current (R2, R13).
 
 The PMOS tail's headroom (R6) is the own row tail_p_headroom: M3a keeps 183.8 mV past VDSAT plus 25 mV at sf, -40 C and more at ss, -40 C. The wide, short PMOS pair leaves M3a far from binding, as the plan's later probe found (R14).
 
@@ -651,4 +651,4 @@ No reading falls below the dc_gain row's 55 dB at any point, and no device leave
 10 What was not run
 ===================
 
-Nothing here is extracted. The rows hold the schematic only, and each stands in signoff/pending until the layout exists. The crossing run, the 200-sample Monte Carlo run and the rows' runs after extraction are later work. The slew, start-up, loop-gain, noise-table, tap and fault studies run only under ``signoff sim``, because no row reads them, and they read the schematic's instance and net names.
+Nothing here is extracted. doc/ota_layout.rst gives the rows after extraction. The crossing run, the 200-sample Monte Carlo run and the rows' runs after extraction are later work. The slew, start-up, loop-gain, noise-table, tap and fault studies run only under ``signoff sim``, because no row reads them, and they read the schematic's instance and net names.

@@ -9,7 +9,7 @@ from pathlib import Path
 import jinja2
 
 from eldgrain import magic, sizing
-from eldgrain.blocks import ota
+from eldgrain.blocks import ota, ota_layout
 from eldgrain.cells import CELLS
 from eldgrain.primitives import cascode, diff_pair, mim, mirror, pnp, resistor, rings
 from eldgrain.primitives.rows import FLAVOURS
@@ -19,6 +19,7 @@ GENERATORS = {"diff_pair": diff_pair.generate, "mirror": mirror.generate,
               "mim": mim.generate, "resistor": resistor.generate,
               "pnp": pnp.generate}
 BLOCKS = {"ota": ota.netlist_values}
+BLOCK_LAYOUTS = {"ota": ota_layout.draw}
 TEMPLATES = Path(__file__).parent / "templates"
 
 
@@ -76,11 +77,15 @@ def render_netlist(cell: str) -> str:
 
 
 def write_layout_script(cell: str, build: Path):
-    _, _, _, array, intent, _ = generate(cell)
-    script = magic.Script(cell)
-    array.draw(script)
-    if script.ports != array.ports:
-        raise magic.LayoutError(f"{cell}: ports {script.ports} differ from {array.ports}")
+    if cell in BLOCK_LAYOUTS:
+        # a block's sizes come from the sizing code's output, never retyped
+        script, intent = BLOCK_LAYOUTS[cell](ota.read_sizes(build / "size" / f"{cell}.json"))
+    else:
+        _, _, _, array, intent, _ = generate(cell)
+        script = magic.Script(cell)
+        array.draw(script)
+        if script.ports != array.ports:
+            raise magic.LayoutError(f"{cell}: ports {script.ports} differ from {array.ports}")
     tcl = build / "tcl" / f"{cell}.tcl"
     tcl.parent.mkdir(parents=True, exist_ok=True)
     tcl.write_text(script.finish((build / "mag" / cell).resolve().with_suffix(".mag"),
@@ -118,7 +123,7 @@ def main(argv=None):
                 text = (render_block(cell, arguments.build) if cell in BLOCKS
                         else render_netlist(cell))
                 path.write_text(text)
-            elif cell in BLOCKS:
+            elif cell in BLOCKS and cell not in BLOCK_LAYOUTS:
                 raise magic.LayoutError(f"block {cell} has no layout yet")
             else:
                 write_layout_script(cell, arguments.build)

@@ -112,7 +112,7 @@ def run(script: Path, log: Path, cwd: Path | None = None) -> str:
 
 
 def extract_script(cell: str, mag: Path, ext_dir: Path) -> str:
-    """Extraction for the geometric check only."""
+    """Extraction for the geometric check, and a flat netlist of it."""
     return "\n".join([
         "drc off",
         f"path search +{mag.parent}",
@@ -120,5 +120,8 @@ def extract_script(cell: str, mag: Path, ext_dir: Path) -> str:
         f"select top cell",
         f"extract path {ext_dir}",
         "extract all",
+        # the netlist stands where signoff's extraction refuses a mismatch
+        "ext2spice lvs",
+        f"ext2spice -p {ext_dir} -o {ext_dir / (cell + '.spice')}",
         "quit -noprompt",
     ]) + "\n"

@@ -365,3 +365,35 @@ def test_split_net_fails_only_the_groups_that_select_it(tmp_path, name, passed):
 def test_garbled_node_line_fails(tmp_path):
     with pytest.raises(GeometryError, match="node line does not parse"):
         check(write_case(tmp_path, row("ABBA"), [group()], extra=['node "NA']))
+
+
+# ------------------------------------------------------------------
+# Model selector
+# ------------------------------------------------------------------
+# A string's segments share their nets with MOS gates in a block, so
+# a member may narrow its devices by model.
+def model_group(model_a, model_b):
+    return {"name": "pair", "rows": True, "members": {
+        "A": {"gate": "NA", "model": model_a}, "B": {"gate": "NB", "model": model_b}}}
+
+
+def test_model_selector_keeps_matching_devices(tmp_path):
+    report, text = check(write_case(tmp_path, row("ABBA"), [model_group("nfet_01v8", "nfet")]))
+    assert report.passed, text
+
+
+@pytest.mark.parametrize("model_a, model_b, missing", [
+    ("res_xhigh_po", "nfet_01v8", "A"),
+    ("nfet_01v8", "pfet_01v8", "B"),
+])
+def test_model_selector_drops_other_models(tmp_path, model_a, model_b, missing):
+    report, text = check(write_case(tmp_path, row("ABBA"), [model_group(model_a, model_b)]))
+    assert not report.passed
+    assert f"member {missing} has no position" in text
+
+
+@pytest.mark.parametrize("model", [["nfet_01v8"], "", 3])
+def test_garbled_model_selector_fails(tmp_path, model):
+    build = write_case(tmp_path, row("ABBA"), [model_group(model, "nfet_01v8")])
+    with pytest.raises(GeometryError, match="not a net name"):
+        check(build)

@@ -198,3 +198,92 @@ def test_ring_refuses_unknown_kinds():
                        width=2000, length=500, fingers=4, rows=1)
     with pytest.raises(LayoutError, match="no primitive"):
         rings.generate("nfet_01v8", "ptap", "nokit_cell", "VSS")
+
+
+# ------------------------------------------------------------------
+# Centred mirrors, own gate buses and cascode pairs
+# ------------------------------------------------------------------
+def positions(order: list) -> dict:
+    """Unit positions of each device about the row's centre."""
+    half = len(order) // 2
+    return {device: [index - half for index, unit in enumerate(order) if unit == device]
+            for device in set(order) if device != mirror.DUMMY_UNIT}
+
+
+@pytest.mark.parametrize("counts", [[2, 3, 3], [3, 3, 2], [3, 2, 3], [2, 2], [2, 2, 4]])
+def test_centred_order_puts_every_device_on_the_centre(counts):
+    order = mirror.centred(counts)
+    assert order[len(order) // 2] == mirror.DUMMY_UNIT
+    assert order.count(mirror.DUMMY_UNIT) == 1
+    for device, places in positions(order).items():
+        assert len(places) == counts[device]
+        assert sum(places) == 0
+
+
+def test_centred_order_of_the_ota_mirror_interleaves_every_unit():
+    # positions -4 to 4: M4 at -4, 1, 3, M5 at -3, -1, 4, M3 at -2, 2
+    assert mirror.centred([2, 3, 3]) == [1, 2, 0, 2, mirror.DUMMY_UNIT, 1, 0, 1, 2]
+
+
+@pytest.mark.parametrize("counts, message", [
+    ([2, 3], "do not centre"),               # odd total
+    ([4, 5, 5], "do not centre"),            # 14 units, past the search
+    ([1, 3], "no centred order"),            # 1 at one side cannot balance 3
+])
+def test_centred_order_refuses(counts, message):
+    with pytest.raises(LayoutError, match=message):
+        mirror.centred(counts)
+
+
+def test_centred_mirror_rows_run_back_to_front_with_dummy_units():
+    array, intent, netlist = mirror.generate("nfet_01v8", 2000, 1000, [4, 6, 6], 1, 2,
+                                             bulk="S", own_gates=(1,), centre_dummy=True)
+    first, second = array.rows
+    assert first.gates == second.gates[::-1]
+    assert first.gates.count("S") == 4 and first.gates.count("G1") == 4
+    assert netlist["dummies"] == 8
+    assert netlist["ports"] == ["G", "G1", "S", "D1", "D2", "D3"]
+    assert intent["groups"][0]["members"]["D1"]["gate"] == "G1"
+
+
+def test_own_gate_must_name_a_device():
+    for own in ((0,), (4,), ("1",)):
+        with pytest.raises(LayoutError, match="names no device"):
+            mirror.generate("nfet_01v8", 2000, 1000, [2, 3, 3], 2, 1, own_gates=own)
+
+
+def test_cascode_pair_breaks_between_the_two_sources():
+    row = cascode.pair_row(["A", "B", "B", "A"], 2, "B")
+    assert row.gates == ["B", "GC", "GC", "|", "GC", "GC", "GC", "GC", "|", "GC", "GC", "B"]
+    assert row.regions == ["XA", "XA", "DA", "XA", "XB", "DB", "XB", "DB", "XB",
+                           "XA", "DA", "XA", "XA"]
+
+
+def test_cascode_pair_fingers_must_fill_the_rows():
+    array, intent = cascode.generate_pair("nfet_01v8", 1500, 1000, 4)
+    assert array.ports == ["GC", "XA", "XB", "DA", "DB", "B"]
+    assert intent["groups"][0]["rows"] is True
+    for fingers, rows in ((6, 1), (4, 2), (4, 0)):
+        with pytest.raises(LayoutError):
+            cascode.generate_pair("nfet_01v8", 1500, 1000, fingers, rows=rows)
+
+
+def diffusion_boxes(script: Script) -> list:
+    lines = script.lines
+    return [lines[index - 1] for index, line in enumerate(lines) if line == "paint ndiff"]
+
+
+def test_break_cuts_the_diffusion_and_draws_no_gate():
+    array, _ = cascode.generate_pair("nfet_01v8", 1500, 1000, 4)
+    script = Script("case")
+    array.draw(script)
+    assert len(diffusion_boxes(script)) == 3
+    assert sum(line == "paint nfet" for line in script.lines) == 10
+
+
+def test_break_narrower_than_the_diffusion_spacing_is_refused():
+    row = Row(gates=["G", "|", "G"], regions=["S", "D", "X", "S"], lengths=[500, 265, 500])
+    with pytest.raises(LayoutError, match="diffusion break"):
+        Array("nfet_01v8", 1000, 500, [row], "B", ["G", "S", "D", "X", "B"])
+    row = Row(gates=["G", "|", "G"], regions=["S", "D", "X", "S"], lengths=[500, 270, 500])
+    Array("nfet_01v8", 1000, 500, [row], "B", ["G", "S", "D", "X", "B"])

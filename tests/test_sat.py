@@ -42,8 +42,9 @@ def test_healthy_ota_has_every_device_saturated_and_skips_its_dummies(tmp_path):
     result = run_bench(tmp_path, ota_netlist(tmp_path))
     assert result["code"] == 0, result["err"]
     assert result["unsaturated"] == 0
-    # hand: 4 + 4 pair dummies and 2 + 2 mirror dummies
-    assert result["dummies"] == 12
+    # hand: 4 + 4 pair dummies, 8 + 8 mirror dummies (row ends and the
+    # centre unit of each row) and 2 + 2 cascode row ends
+    assert result["dummies"] == 28
     assert result["worst_margin_mv"] > 0
 
 
@@ -64,7 +65,7 @@ def test_a_shorted_active_device_counts_as_a_dummy(tmp_path):
                                             "XM6_0 fold_n1 bias_n fold_n1 VSS")
     assert "XM6_0 fold_n1 bias_n fold_n1 VSS" in netlist
     devices = sat.read_devices(_write(tmp_path, netlist))
-    assert sat.split_dummies(devices)[1] == 13
+    assert sat.split_dummies(devices)[1] == 29
 
 
 def _write(tmp_path: Path, text: str) -> Path:
@@ -211,15 +212,35 @@ def test_tail_margins_agree_with_the_node_voltages(tmp_path):
 @pytest.mark.parametrize("kind, damage, message", [
     ("pfet", lambda devices: [device for device in devices if device.name != "t"], "no pfet tail"),
     ("pfet", lambda devices: devices + [sat.Device("x", "pfet", ("o", "inn", "other", "vdd"))],
-     "2 common sources"),
+     "0 nets common"),
+    ("pfet", lambda devices: devices[:1] + devices[2:], "2 nets common"),
+    ("nfet", lambda devices: devices, "0 nets common"),
 ])
 def test_tail_without_a_single_source_fails(kind, damage, message):
     devices = [sat.Device("a", "pfet", ("d", "inp", "s", "s")),
                sat.Device("b", "pfet", ("e", "inn", "s", "s")),
                sat.Device("t", "pfet", ("s", "g", "vdd", "vdd"))]
-    assert sat.tail_devices(devices, kind) == ["t"]
+    assert sat.tail_devices(devices, "pfet") == ["t"]
     with pytest.raises(sat.SatError, match=message):
         sat.tail_devices(damage(devices), kind)
+
+
+@pytest.mark.parametrize("flip_pair, flip_tail", [(False, True), (True, False), (True, True)])
+def test_tail_is_found_with_diffusions_in_either_order(flip_pair, flip_tail):
+    # extraction may write a finger's source first
+    def device(name, drain, gate, source, flip):
+        return sat.Device(name, "nfet", (source, gate, drain, "vss") if flip
+                          else (drain, gate, source, "vss"))
+    devices = [device("a", "d", "inp", "s", flip_pair), device("b", "e", "inn", "s", not flip_pair),
+               device("t", "s", "g", "vss", flip_tail), device("m", "d", "g", "vss", False)]
+    assert sat.tail_devices(devices, "nfet") == ["t"]
+
+
+def test_fingers_in_either_order_form_one_device():
+    forward = sat.Device("xm1_0", "nfet", ("d", "inp", "s", "vss"))
+    backward = sat.Device("xm1_1", "nfet", ("s", "inp", "d", "vss"))
+    groups = sat.parallel_groups([forward, backward])
+    assert groups["xm1_0"] == groups["xm1_1"]
 
 
 # ------------------------------------------------------------------

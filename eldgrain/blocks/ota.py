@@ -33,17 +33,21 @@ CONNECTIONS = {
     "M9":   ("OUT",     "bias_p", "fold_p2", "VDD"),
 }
 
-# Dummies at the row ends of each matched group, gate on the bulk
-# and both diffusions on the group's source, as the primitives draw
-# them. The layout sets the final counts.
+# Dummies of each matched group, gate on the bulk and both diffusions
+# on one net, as the layout draws them: at every row end, and the two
+# fingers of the dummy unit at the centre of each tail mirror row.
+# These counts are the schematic's own, so that LVS compares them with
+# the drawing.
 DUMMIES = {
-    # group          like    net       bulk      count
-    "pair_n":      ("M1",   "tail_n", "VSS",    4),
-    "pair_p":      ("M1a",  "tail_p", "tail_p", 4),
-    "mirror_n":    ("M4",   "VSS",    "VSS",    2),
-    "mirror_p":    ("M10",  "VDD",    "VDD",    2),
+    # group         like    drain      source     bulk      count
+    "pair_n":     ("M1",   "tail_n",  "tail_n",  "VSS",    4),
+    "pair_p":     ("M1a",  "tail_p",  "tail_p",  "tail_p", 4),
+    "mirror_n":   ("M4",   "VSS",     "VSS",     "VSS",    8),
+    "mirror_p":   ("M10",  "VDD",     "VDD",     "VDD",    8),
+    "cascode_n":  ("M6",   "fold_n1", "fold_n1", "VSS",    2),
+    "cascode_p":  ("M8",   "fold_p1", "fold_p1", "VDD",    2),
 }
-STRING_DUMMIES = 3
+STRING_DUMMIES = 2
 
 
 def read_sizes(path: Path) -> dict:
@@ -75,9 +79,9 @@ def netlist_values(sizes: dict) -> dict:
         lines += [dict(name=f"{role}_{finger}", nets=(drain, gate, source, bulk), **size)
                   for finger in range(size["fingers"])]
     dummies = []
-    for group, (like, net, bulk, count) in DUMMIES.items():
+    for group, (like, drain, source, bulk, count) in DUMMIES.items():
         size = devices[like]
-        dummies += [dict(name=f"DUMMY_{group}_{index}", nets=(net, bulk, net, bulk), **size)
+        dummies += [dict(name=f"DUMMY_{group}_{index}", nets=(drain, bulk, source, bulk), **size)
                     for index in range(count)]
     return dict(cell="ota", ports=PORTS, devices=lines, dummies=dummies,
                 string=sizes["string"], nodes=string_nodes(sizes["string"]),

@@ -1,6 +1,8 @@
 # ------------------------------------------------------------------
 # mirror.py: ratioed current mirror from unit fingers
 # ------------------------------------------------------------------
+from itertools import permutations
+
 from eldgrain.magic import LayoutError
 from eldgrain.primitives.rows import Array, Row
 
@@ -29,6 +31,40 @@ def palindrome(counts: list) -> list:
     return half + centre + half[::-1]
 
 
+CENTRED_UNITS = 12          # most units a centred row is searched over
+DUMMY_UNIT    = -1
+
+
+def centred(counts: list) -> list:
+    """Unit order round a dummy unit at the row's centre.
+
+    A dummy at the centre lets two or more devices with odd unit
+    counts share the centroid, as 2:3:3 in one row does. Every order
+    whose positions sum to zero for each device is a candidate; the
+    one with the fewest neighbouring units of one device is drawn,
+    the first in sorted order among equals.
+    """
+    units = [index for index, count in enumerate(counts) for _ in range(count)]
+    if len(units) % 2 or len(units) > CENTRED_UNITS:
+        raise LayoutError(f"unit counts {counts} do not centre round one dummy unit "
+                          f"(an even total of at most {CENTRED_UNITS})")
+    half = len(units) // 2
+    positions = [position for position in range(-half, half + 1) if position]
+    best = None
+    for order in sorted(set(permutations(units))):
+        sums = [0] * len(counts)
+        for position, device in zip(positions, order):
+            sums[device] += position
+        if any(sums):
+            continue
+        repeats = sum(first == second for first, second in zip(order, order[1:]))
+        if best is None or repeats < best[0]:
+            best = (repeats, list(order))
+    if best is None:
+        raise LayoutError(f"unit counts {counts} have no centred order")
+    return best[1][:half] + [DUMMY_UNIT] + best[1][half:]
+
+
 def row_counts(ratio: list, units: int, rows: int) -> list:
     """Units per row of each device: ratio times units, over rows."""
     if rows < 1 or units < 1:
@@ -42,18 +78,31 @@ def row_counts(ratio: list, units: int, rows: int) -> list:
     return counts
 
 
-def ports(ratio: list, bulk: str = "B") -> list:
+def gate_names(count: int, own_gates: tuple = ()) -> list:
+    """Gate net of each device; a device in OWN_GATES gets a bus of its own."""
+    for device in own_gates:
+        if not isinstance(device, int) or not 1 <= device <= count:
+            raise LayoutError(f"own gate {device!r} names no device of {count}")
+    return [f"G{index + 1}" if index + 1 in own_gates else "G" for index in range(count)]
+
+
+def ports(ratio: list, bulk: str = "B", own_gates: tuple = ()) -> list:
     """Ports in netlist order; a bulk on S joins the well to the source."""
-    return (["G", "S"] + ([] if bulk == "S" else [bulk])
+    extra = [net for net in gate_names(len(ratio), own_gates) if net != "G"]
+    return (["G"] + extra + ["S"] + ([] if bulk == "S" else [bulk])
             + [f"D{index + 1}" for index in range(len(ratio))])
 
 
-def build_row(order: list, per_unit: int, bulk: str = "B") -> Row:
+def build_row(order: list, per_unit: int, bulk: str = "B", gates_of: list = None) -> Row:
     # a dummy at each end, its diffusion on S and its gate on the bulk
     gates, regions = [bulk], ["S", "S"]
     for device in order:
+        if device == DUMMY_UNIT:
+            gates += [bulk] * per_unit
+            regions += ["S"] * per_unit
+            continue
         drain = f"D{device + 1}"
-        gates += ["G"] * per_unit
+        gates += [gates_of[device] if gates_of else "G"] * per_unit
         regions += [drain if index % 2 == 0 else "S" for index in range(per_unit)]
     gates.append(bulk)
     regions.append("S")
@@ -63,28 +112,36 @@ def build_row(order: list, per_unit: int, bulk: str = "B") -> Row:
 # ------------------------------------------------------------------
 # Generator
 # ------------------------------------------------------------------
+# A device named in own_gates (counted from 1) has its gate bus and
+# strap apart from G, for a block that joins it to G by one wire. A
+# centred mirror puts a dummy unit at each row's centre, and odd rows
+# run back to front.
 def generate(device: str, width: int, length: int, ratio: list, units: int,
-             rows: int, per_unit: int = 2, bulk: str = "B"):
+             rows: int, per_unit: int = 2, bulk: str = "B", own_gates: tuple = (),
+             centre_dummy: bool = False):
     if len(ratio) < 2 or min(ratio) < 1:
         raise LayoutError(f"a mirror needs two or more devices, not {ratio}")
     if per_unit < 2 or per_unit % 2:
         raise LayoutError("a unit has an even finger count, drain in the middle")
-    order = palindrome(row_counts(ratio, units, rows))
+    counts = row_counts(ratio, units, rows)
+    order = centred(counts) if centre_dummy else palindrome(counts)
+    orders = [order[::-1] if index % 2 else order for index in range(rows)]
+    gates_of = gate_names(len(ratio), tuple(own_gates))
     array = Array(device=device, width=width, length=length,
-                  rows=[build_row(order, per_unit, bulk) for _ in range(rows)],
-                  bulk=bulk, ports=ports(ratio, bulk))
-    members = {f"D{index + 1}": {"gate": "G", "diffusion": f"D{index + 1}"}
+                  rows=[build_row(row_order, per_unit, bulk, gates_of) for row_order in orders],
+                  bulk=bulk, ports=ports(ratio, bulk, tuple(own_gates)))
+    members = {f"D{index + 1}": {"gate": gates_of[index], "diffusion": f"D{index + 1}"}
                for index in range(len(ratio))}
     intent = {"groups": [{"name": "mirror", "rows": True, "members": members}]}
     netlist = {
         "template": "mirror.spice.j2",
-        "ports": ports(ratio, bulk),
+        "ports": ports(ratio, bulk, tuple(own_gates)),
         "bulk": bulk,
         "devices": [
-            {"name": f"M{index + 1}", "drain": f"D{index + 1}",
+            {"name": f"M{index + 1}", "drain": f"D{index + 1}", "gate": gates_of[index],
              "fingers": part * units * per_unit}
             for index, part in enumerate(ratio)
         ],
-        "dummies": 2 * rows,
+        "dummies": (2 + (per_unit if centre_dummy else 0)) * rows,
     }
     return array, intent, netlist

@@ -203,6 +203,8 @@ class String:
         for x in dummies["top"]:
             script.paint("m1", x - STUB // 2, high, x + STUB // 2, inner[3] + BAND)
         script.port(BODY, "m1", *ring_top)
+        # tracks and the ring's top band, for a block that wires them
+        return {**tracks, BODY: ring_top}
 
 
 # ------------------------------------------------------------------

@@ -27,6 +27,10 @@ STRAP_PITCH     = 1000
 STRAP_FIRST     = 1500    # last diffusion to first strap centre
 VIA1            = 260     # Magic's via1 with its border
 VIA2            = 280     # Magic's via2 with its border
+DIFF_SPACING    = 270     # diffusion to diffusion, one type
+
+# A gate named BREAK draws no poly and cuts the diffusion instead.
+BREAK = "|"
 
 # ------------------------------------------------------------------
 # Device flavours
@@ -82,7 +86,13 @@ class Array:
         if self.device not in FLAVOURS:
             raise LayoutError(f"unknown device {self.device}")
         flavour = FLAVOURS[self.device]
-        shortest = min(min(row.gate_lengths(self.length)) for row in self.rows)
+        shortest = min(length for row in self.rows
+                       for gate, length in zip(row.gates, row.gate_lengths(self.length))
+                       if gate != BREAK)
+        for row in self.rows:
+            for gate, length in zip(row.gates, row.gate_lengths(self.length)):
+                if gate == BREAK and length < DIFF_SPACING:
+                    raise LayoutError(f"a diffusion break of {length} nm is below {DIFF_SPACING} nm")
         if shortest < max(flavour["min_length"], CONTACT + 2 * POLY_OVER_PC):
             raise LayoutError(f"gate length {shortest} nm is below what the row draws")
         if self.width < CONTACT + 2 * CONTACT_INSET:
@@ -98,7 +108,7 @@ class Array:
         seen = []
         for row in self.rows:
             for net in row.regions + row.gates + [self.bulk]:
-                if net not in seen:
+                if net not in seen and net != BREAK:
                     seen.append(net)
         return seen
 
@@ -124,7 +134,7 @@ class Array:
         base = 0
         for index, row in enumerate(self.rows):
             diffusion_nets = self.ordered(row.regions)
-            gate_nets = [n for n in self.ordered(row.gates) if n != self.bulk]
+            gate_nets = [n for n in self.ordered(row.gates) if n not in (self.bulk, BREAK)]
             below = BUS_FIRST + (len(diffusion_nets) - 1) * BUS_PITCH + BUS // 2
             if index:
                 base += below + WELL_MARGIN
@@ -170,8 +180,14 @@ class Array:
 
         tap_y = gate_bus_y(len(gate_nets))
 
-        # diffusion
-        script.paint(flavour["diffusion"], 0, base, right, base + W)
+        # diffusion, cut at each break
+        edges = [0]
+        for index, net in enumerate(row.gates):
+            if net == BREAK:
+                edges += [starts[index] + REGION, starts[index + 1]]
+        edges.append(right)
+        for x0, x1 in zip(edges[::2], edges[1::2]):
+            script.paint(flavour["diffusion"], x0, base, x1, base + W)
 
         # source and drain regions
         for index, net in enumerate(row.regions):
@@ -191,6 +207,8 @@ class Array:
         pc0 = base + W + GATE_CONTACT
         pc1 = pc0 + CONTACT
         for index, net in enumerate(row.gates):
+            if net == BREAK:
+                continue
             x0 = starts[index] + REGION
             x1 = x0 + lengths[index]
             centre = (x0 + x1) // 2

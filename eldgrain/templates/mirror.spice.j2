@@ -5,7 +5,7 @@
 .subckt {{ cell }} {{ ports | join(" ") }}
 {%- for device in devices %}
 {%- for finger in range(device.fingers) %}
-X{{ device.name }}_{{ finger }} {{ device.drain }} G S {{ bulk }} {{ model }} W={{ width }} L={{ length }}
+X{{ device.name }}_{{ finger }} {{ device.drain }} {{ device.gate }} S {{ bulk }} {{ model }} W={{ width }} L={{ length }}
 {%- endfor %}
 {%- endfor %}
 * dummies, off and shorted to the common source

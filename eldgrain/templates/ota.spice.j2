@@ -11,7 +11,7 @@ X{{ device.name }} {{ device.nets | join(" ") }} {{ device.model }} W={{ device.
 {%- for index in range(1, nodes | length) %}
 XRB_{{ index }} {{ nodes[index - 1] }} {{ nodes[index] }} VSS {{ string.model }} L={{ string.length }}
 {%- endfor %}
-* dummies, off and shorted to their group's source
+* dummies, off, at row ends and between the cascodes' sources
 {%- for device in dummies %}
 X{{ device.name }} {{ device.nets | join(" ") }} {{ device.model }} W={{ device.width }} L={{ device.length }}
 {%- endfor %}

@@ -1,0 +1,77 @@
+# ------------------------------------------------------------------
+# checks.py: centroid and ring checks of one cell
+# ------------------------------------------------------------------
+from pathlib import Path
+
+from eldgrain.geometry.centroids import check_group
+from eldgrain.geometry.intent import canonical, read_intent_file
+from eldgrain.geometry.layout import (GeometryError, gate_areas, open_layout, place_devices,
+                                      read_extraction)
+from eldgrain.geometry.report import Report, RingResult
+from eldgrain.geometry.rings import NetTrace, check_ring, drawn_rings, guarded_gates, position
+
+# ------------------------------------------------------------------
+# Checks of one cell
+# ------------------------------------------------------------------
+def run_checks(gds_path, ext_path, intent_path, cell: str,
+               centroids: bool = True, rings: bool = True) -> Report:
+    gds_path, ext_path, intent_path = Path(gds_path), Path(ext_path), Path(intent_path)
+    layout, top = open_layout(gds_path, cell)
+    gate_map    = gate_areas(layout, top, gds_path, cell)
+    intent      = read_intent_file(intent_path, cell)
+    groups      = intent.groups if centroids else []
+    ring_list   = intent.rings if rings else []
+    if centroids and not rings and not groups:
+        raise GeometryError(f"intent {intent_path} names no group for the centroid check")
+    if rings and not centroids and not ring_list:
+        raise GeometryError(f"intent {intent_path} names no ring for the ring check")
+
+    # the .ext names devices and places the passives of drawn rings
+    devices, split = [], {}
+    if groups or rings:
+        extraction = read_extraction(ext_path)
+        place_devices(extraction, gate_map, ext_path)
+        devices = extraction.devices
+        aliases = extraction.aliases
+        for device in devices:
+            device.gate_net  = aliases.get(device.gate_net, device.gate_net)
+            device.terminals = [aliases.get(net, net) for net in device.terminals]
+        groups = [canonical(group, aliases) for group in groups]
+        intent.groups = [canonical(group, aliases) for group in intent.groups]
+        for name, count in extraction.split.items():
+            split[aliases.get(name, name)] = count
+
+    report = Report(cell, [group.name for group in groups],
+                    rings=[ring.name for ring in ring_list])
+    for group in groups:
+        report.results.extend(check_group(group, devices, gate_map.dbu_nm, split))
+    taken = set()
+    if ring_list:
+        by_name = {group.name: group for group in intent.groups}
+        gates   = [guarded_gates(ring, by_name, gate_map, devices) for ring in ring_list]
+        trace   = NetTrace(layout, top)
+        for ring, guarded in zip(ring_list, gates):
+            report.ring_results.append(check_ring(ring, guarded, layout, top, trace, taken))
+    if rings:
+        # a ring drawn round devices must be named, or nobody checks it
+        positions = list(gate_map.gates) + [position(device) for device in devices
+                                            if device.gate is None and position(device)]
+        report.rings_checked = True
+        for layer, key in drawn_rings(layout, top, positions):
+            if (layer, key) not in taken:
+                report.unlisted.append(RingResult(
+                    "unlisted", layer, "-", "closed", None, False,
+                    [f"drawn ring at {key} not in intent"]))
+    return report
+
+
+def check_cell(gds_path, ext_path, intent_path, cell: str) -> Report:
+    return run_checks(gds_path, ext_path, intent_path, cell)
+
+
+def check_centroids(gds_path, ext_path, intent_path, cell: str) -> Report:
+    return run_checks(gds_path, ext_path, intent_path, cell, rings=False)
+
+
+def check_rings(gds_path, ext_path, intent_path, cell: str) -> list:
+    return run_checks(gds_path, ext_path, intent_path, cell, centroids=False).ring_results

@@ -9,7 +9,7 @@ Eldgrain is a Python library of SKY130 layout primitives and the microwatt ampli
 
 Release 0.1.0 holds the primitives (doc/releases.rst): the common-centroid differential pair, the ratioed current mirror, the cascode stack, the p-tap, n-well and deep n-well guard rings, the unit-cell MiM array, the res_xhigh_po string and the 3x3 PNP array.
 
-Release 0.2 brings the self-biased OTA. Its sizing code, schematic and benches exist and meet every binding row on the schematic at the 15 points of the locked table (doc/ota_design.rst). Its layout does not exist yet, so signoff/ota.toml ends SIGNOFF OPEN with each row in signoff/pending.
+Release 0.2 brings the self-biased OTA. Its sizing code, schematic and benches (doc/ota_design.rst) and its layout, drawn whole from the primitives (doc/ota_layout.rst), exist. The top cell passes DRC, LVS, extraction and the geometric check, and meets every binding row of the locked table after extraction at the 15 points. signoff/ota.toml ends SIGNOFF OPEN: the gain row does not catch the M3-finger fault, and the remaining items of the specification stand in signoff/pending.
 
 ## 2 Commands
 
@@ -18,9 +18,9 @@ Two commands build and test the library on a fresh machine.
 | Command | Does |
 |---|---|
 | `make` | creates the virtual environment if it is missing, writes the OTA's sizes, renders every netlist, writes and runs every layout script, extracts each layout, runs the geometric check, and runs `signoff run` on every configuration |
-| `make test` | the same build, then pytest, every `signoff run`, and the pending list; fails when a run ends in SIGNOFF FAIL or ERROR |
+| `make test` | the same build, then the sizing check on signoff's extraction of the OTA, pytest, every `signoff run`, and the pending list; fails when a run ends in SIGNOFF FAIL or ERROR |
 
-`make clean` removes build/. The build runs in parallel with `make -j N`.
+`make clean` removes build/. The build runs in parallel with `make -j N`. `make sizing` runs `signoff extract signoff/ota.toml ota` and the sizing check on build/extracted/ota.spice. `make sizing-drawn` runs the same check on build/ext/ota.spice, Magic's own netlist of the drawn top, which the M3-finger fault reads because signoff's extraction stops at an LVS mismatch.
 
 The first `make` creates `.venv` with the packages of requirements.txt and installs the package itself into it in editable form, through setuptools' develop command, so that no wheel package is asked of the registry. The project's own commands run with `.venv/bin/python`, from any folder, for example `.venv/bin/python -m eldgrain.geometry CELL` or `.venv/bin/python -m eldgrain.sizing check NETLIST`. The system's python3 lacks SciPy and Jinja2 and does not run them.
 
@@ -113,13 +113,17 @@ Table 3. Ports
 
 Python writes build/tcl/CELL.tcl, and `magic -dnull -noconsole` with the kit's start-up file draws it from drawn layers into build/mag/CELL.mag and build/gds/CELL.gds. Fingers stand in rows on one diffusion strip. Sources and drains reach metal2 buses below the row on metal1, gates reach metal2 buses above it, and a tap strip above the gate buses carries the bulk. Metal3 straps at the right join each net's buses across rows and carry the port labels. PMOS rows sit in one n-well. A guard ring stands 1 um outside everything the primitive draws, straps included. Tap rings are 0.41 um wide, contacted and strapped in metal1 all round, and tied by metal to the strap of their port (the deep n-well ring carries its own VDD label). The deep n-well's n-well ring overlaps the deep n-well by 1.03 um inside and 0.4 um outside, with the n-tap ring in its middle. The poly contact lies within the gate's own length, so the rows draw gates of 0.33 um and longer (0.35 um and longer for pfet_01v8_lvt) and fingers of 0.29 um and wider. Magic warns that each dummy misses a terminal, because both its diffusions are on S, and joins them as LVS expects.
 
+A row may break its diffusion: a gate named `|` in a row draws no poly and leaves a gap of its length between two diffusions, each with its own contacted region. The cascode pair of the OTA (eldgrain/primitives/cascode.py, `generate_pair`) uses it where its two cascodes' sources meet. A mirror may put a dummy unit at the centre of each row (`centre_dummy`), so that a row holds two odd unit counts, 2:3:3 among them, on one centroid, and a device may have a gate bus of its own (`own_gates`) that a block joins to the mirror's gate by one wire.
+
+The OTA's top cell is one flat cell that eldgrain/blocks/ota_layout.py draws from the primitives, with the sizes read from build/size/ota.json. Its groups stand in three bands round a vertical channel of metal3 trunks, one for each net between groups, and each strap reaches its trunk by one metal4 line. doc/ota_layout.rst gives the floorplan, the checks and the extraction.
+
 ## 7 Geometric check
 
 `python -m eldgrain.geometry CELL` reads build/gds/CELL.gds with klayout.db, build/ext/CELL.ext from Magic's extraction of the same layout, and build/intent/CELL.json. It takes each gate area (poly over diffusion) from the GDS and its nets from the extraction. A group passes when its members' area-weighted gate centroids agree to less than one grid step (5 nm) in x and in y. Every row is checked as its own group as well as the whole array, because mirrored rows such as AABB over BBAA keep the array's centroid. A member without a gate area fails. A group also fails when one of its selector nets is a label that stands on two or more unconnected pieces (Magic then writes two nodes of one name), because a device on the floating piece cannot be told from one on the connected net. The report goes to build/geometry/CELL.txt.
 
 The same command checks each guard ring that the intent names. A ring is closed when its merged shape on its layer (p-tap, n-tap or n-well) has one hole that holds every gate it guards. A ring is tied when drawn conductors alone (tap, licon, li1, mcon, metal and vias, traced with klayout.db) join it to the label of its port. The trace never passes through the substrate or a well, because Magic's extraction puts every p-tap on one substrate node and would show an untied ring as tied. A contact or via joins only what it lies inside, not what it merely touches, a licon on poly joins nothing, and shapes that meet at a corner point stay apart. The port's label must sit on one net only, so a second label of the same text on an unconnected piece does not tie a ring. An n-well ring is tied through an n-tap that lies on it. A ring is the innermost free hole that holds every device it guards, so nested rings and rings that share a wall are told apart. Guards are gate areas and, where the intent names them or says all, the passive units too. Every hole of a p-tap, n-tap or n-well shape that holds a gate or a passive unit is a drawn ring, and a drawn ring that no intent entry takes fails as `not in intent`, so a ring cell whose intent lists no ring cannot pass. The report ends with `ring: PASS (N of N rings)`, `ring: FAIL (K of N rings)` or, for a cell that draws and lists no ring, `ring: none drawn, none listed`. A failing line names `ring open`, `ring untied`, `device outside ring`, `ring missing`, `ring ambiguous` or `not in intent`.
 
-The MiM array, the resistor string and the PNP array have no gate area. Their units take their centres from their own layers: the MiM top plate (capm), the poly under the resistor marker, and the one emitter inside a PNP's marked n-well base. Every such shape must name exactly one device of the extraction, and every such device one shape. A member whose devices have no position fails with `has no position`. A net with two labels is matched under either.
+The MiM array, the resistor string and the PNP array have no gate area. Their units take their centres from their own layers: the MiM top plate (capm), the poly under the resistor marker, and the one emitter inside a PNP's marked n-well base. Every such shape must name exactly one device of the extraction, and every such device one shape. A member whose devices have no position fails with `has no position`. A net with two labels is matched under either. A selector may also name a model, or part of one (`"model": "res_xhigh_po_0p35"`), where a block's resistor segments share their nets with MOS gates. The check reads a flat cell, such as the OTA's top, and refuses an extraction with subcells. Its code is the package eldgrain/geometry/: layout.py reads the GDS and the extraction, intent.py the intent, centroids.py and rings.py hold the two checks, report.py writes the report and checks.py runs them.
 
 ## 8 Sign-off rows
 
@@ -179,6 +183,18 @@ Table 7. Faults
 | abba_to_aabb | tests/faults/abba_to_aabb.patch | the differential-pair generator draws AABB, and BBAA in odd rows | `centroid off` |
 | ring_segment | tests/faults/ring_segment.patch | the guard-ring generator leaves out one side of every ring | `ring open` |
 
+signoff/ota.toml plants the same two patches and checks the OTA's top cell alone (`python -m eldgrain.geometry ota`), and plants the M3-finger fault of the specification, tests/faults/m3_finger.patch, which ties the gate of one M3 finger to VSS in the OTA layout generator. Table 7a lists its entries.
+
+Table 7a. Faults of the OTA
+
+| Entry | Patch | Must fail | Result |
+|---|---|---|---|
+| abba_to_aabb_ota | abba_to_aabb.patch | the geometric check on the OTA | caught, `centroid off` |
+| ring_segment_ota | ring_segment.patch | the geometric check on the OTA | caught, `ring open` |
+| m3_finger_lvs | m3_finger.patch | lvs | caught |
+| m3_finger_sizing | m3_finger.patch | `make sizing-drawn`, which prints the drawn q | caught, q M3/M4 = 0.5833 |
+| m3_finger_gain | m3_finger.patch | spec:dc_gain | missed: 58.9 dB at sf, -40 C against 55 dB, listed in signoff/pending |
+
 ## 9 Sizing code
 
 eldgrain/sizing.py holds the OTA's sizing code. It reproduces equations (14) and (15) of "A Self-Biased High Performance Folded Cascode CMOS Op-Amp" (Section 2), finds the q that maximises (15), and enforces constraint (9), beta6/beta1 at most 2/q - 1. It holds the design point and has three commands, which Table 8 lists.
@@ -204,7 +220,7 @@ Table 9. OTA nets that the sizing check reads
 
 ## 10 OTA schematic
 
-The OTA's netlist is build/spice/ota.spice, one line for each finger, with ports VDD, VSS, INP, INN and OUT and no bias pin. signoff/ota.toml includes the locked limits with `layout = ""`, so every row holds the schematic until the layout exists. Its benches are those of the plan's Table 9: op, ac, rejection, noise, offset, sat and slew. benches/sat.py is a command that reads the device names from the netlist that signoff gives it. It counts a device as out of saturation where VDS falls below VDSAT plus 25 mV (one kT/q at 27 C) or where all its parallel fingers carry less than 1 % of the supply current, and it skips devices whose drain and source are one net. The own row tail_p_headroom holds M3a's margin at ss and sf, -40 C.
+The OTA's netlist is build/spice/ota.spice, one line for each finger, with ports VDD, VSS, INP, INN and OUT and no bias pin. It lists every dummy that the layout draws, with its nets, so that LVS compares their counts. signoff/ota.toml includes the locked limits and signs off the drawn top, build/gds/ota.gds, extracted with `parasitics = "c"` (doc/ota_layout.rst, section 5.1, gives the reason). Its benches are those of the plan's Table 9: op, ac, rejection, noise, offset, sat and slew. benches/sat.py is a command that reads the device names from the netlist that signoff gives it. It counts a device as out of saturation where VDS falls below VDSAT plus 25 mV (one kT/q at 27 C) or where all its parallel fingers carry less than 1 % of the supply current, and it skips devices whose drain and source are one net. Extraction writes a finger's drain and source in either order, so fingers are grouped, and the tails found, by their two diffusion nets in either order. The own row tail_p_headroom holds M3a's margin at ss and sf, -40 C.
 
 The studies of the sizing issue are further benches in the same file, which no row reads, so `signoff run` leaves them out and `signoff sim signoff/ota.toml STUDY --schematic --at temp=-40,27,85` runs them: reference, noise_table, taps, startup, loop_gain and m3_fault. doc/ota_design.rst gives their figures with the runs that made them.
 
@@ -216,9 +232,9 @@ Table 10. Folders
 
 | Folder | Contents |
 |---|---|
-| eldgrain/ | the package: cell table, generators, templates, the Magic Tcl writer, the geometric check, the sizing code; blocks/ for assembled blocks |
+| eldgrain/ | the package: cell table, generators, templates, the Magic Tcl writer, the sizing code; geometry/ for the geometric check; blocks/ for assembled blocks, their netlists and layouts |
 | benches/ | ngspice decks that signoff runs on the extracted cells, and the commands that write their own decks (sat.py and the studies) |
 | signoff/ | primitives.toml, ota.toml, the locked limits and the pending list |
 | tests/ | pytest; cases/ for inputs written here, fixtures/ for files taken from elsewhere, faults/ for deliberate-bug patches |
 | views/ | hand-over views, from release 0.3 |
-| doc/ | the design review table, the release notes and the OTA's schematic datasheet |
+| doc/ | the design review table, the release notes, the OTA's schematic datasheet and its layout datasheet |
