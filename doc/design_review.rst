@@ -38,12 +38,12 @@ Table 1 lists the findings of the design review made before design work (R1 to R
      - The saturation bench counts a dead tail as saturated and counts shorted dummies as unsaturated.
      - high
      - The sat bench skips devices whose drain and source are one net and counts cut-off devices as failing, judged by the current of all of a device's parallel fingers together.
-     - tests/test_sat.py: the OTA's 12 dummies skipped (test_healthy_ota_has_every_device_saturated_and_skips_its_dummies), a cut-off tail failing M3 and the pair it feeds (test_cut_off_tail_fails_the_tail_and_the_pair_it_feeds), margins just inside and just past (test_margin_just_inside_and_just_past), current just above and below 1 % (test_cut_off_is_judged_by_current_alone, test_cut_off_reads_the_current_of_all_parallel_fingers), and missing or garbled netlists. The per-finger reading of the rule, first written, called the eight input fingers of the M3 fault cut off at 0.91 % each, 7.3 % as a device; the rule now reads the device, and test_cut_off_reads_the_current_of_all_parallel_fingers holds that case.
+     - tests/test_sat.py: the OTA's 28 dummies skipped (test_healthy_ota_has_every_device_saturated_and_skips_its_dummies), a cut-off tail failing M3 and the pair it feeds (test_cut_off_tail_fails_the_tail_and_the_pair_it_feeds), margins just inside and just past (test_margin_just_inside_and_just_past), current just above and below 1 % (test_cut_off_is_judged_by_current_alone, test_cut_off_reads_the_current_of_all_parallel_fingers), and missing or garbled netlists. The per-finger reading of the rule, first written, called the eight input fingers of the M3 fault cut off at 0.91 % each, 7.3 % as a device; the rule now reads the device, and test_cut_off_reads_the_current_of_all_parallel_fingers holds that case.
    * - R3
      - One finger less in M3 lowers the gain by only 2.1 to 3.4 dB (estimate of the plan's review, Section 1, R3), so the gain row may miss the tail fault.
      - high
      - The schematic study computes both readings of the fault at all 15 points, and lvs and the sizing check's drawn q catch either.
-     - tests/test_sizing.py reads both readings from a flat netlist: one M3 unit less gives q = 1/3 and fails the drawn q, one M4 unit less gives q = 1 and fails the drawn q and constraint (9). benches/m3_fault.py (tests/test_m3_fault.py) ran four readings at all 15 points on b6eb132 (doc/ota_design.rst, section 9): q = 1/3 drops the gain by up to 2.9 dB to 56.6 dB, one M3 finger less by 0.6 dB, and no reading fails the gain or saturation row. The sizing check fails every reading.
+     - tests/test_sizing.py reads both readings from a flat netlist: one M3 unit less gives q = 1/3 and fails the drawn q, one M4 unit less gives q = 1 and fails the drawn q and constraint (9). benches/m3_fault.py (tests/test_m3_fault.py) ran four readings at all 15 points on b6eb132 (doc/ota_design.rst, section 9): q = 1/3 drops the gain by up to 2.9 dB to 56.6 dB, one M3 finger less by 0.6 dB, and no reading fails the gain or saturation row. The sizing check fails every reading. On the layout, tests/faults/m3_finger.patch takes one M3 finger out: lvs and the sizing check catch it, and the gain row reads 58.9 dB at sf, -40 C, a listed miss (signoff run signoff/ota.toml on f1c1986).
    * - R4
      - Views built after sign-off cannot be compared by [[rebuilt]] in the same run.
      - high
@@ -58,7 +58,7 @@ Table 1 lists the findings of the design review made before design work (R1 to R
      - The PMOS tail has 0.14 to 0.18 V at sf and ss, -40 C, against a VDSAT of 0.11 to 0.19 V (estimate of the plan's review, Section 1, R6).
      - high
      - The sizing code checks the tail's headroom, and the PMOS pair sits in its own n-well, wide and short.
-     - The own row tail_p_headroom holds M3a's VDS past VDSAT plus 25 mV at ss and sf, -40 C, and the sat bench holds every device at all 15 points. On the schematic (b6eb132) M3a keeps 183.8 mV at sf, -40 C (doc/ota_design.rst, section 4); tests/test_sat.py compares the tail margins with the node voltages. The extracted run is not made yet. Pending row review:R6.
+     - The own row tail_p_headroom holds M3a's VDS past VDSAT plus 25 mV at ss and sf, -40 C, and the sat bench holds every device at all 15 points. On the schematic (b6eb132) M3a keeps 183.8 mV at sf, -40 C (doc/ota_design.rst, section 4), and after extraction the same 183.8 mV, with the saturation row at 0 devices at all 15 points (signoff run signoff/ota.toml on f1c1986); tests/test_sat.py compares the tail margins with the node voltages.
    * - R7
      - The test branch's taps give 51.6 to 54.5 dB and M10 out of saturation at ff, 85 C (estimate of the plan's review, Section 1, R7).
      - high
@@ -83,7 +83,7 @@ Table 1 lists the findings of the design review made before design work (R1 to R
      - Mismatch samples would run at the typical corner only.
      - medium
      - The locked offset row lists all five corners.
-     - The locked limits carry the fix. On the schematic the row ran 30 samples at all 15 points (b6eb132), worst 0.92 mV at sf, -40 C. The extracted run is not made yet. Pending row review:R11.
+     - The locked limits carry the fix. On the schematic the row ran 30 samples at all 15 points (b6eb132), worst 0.92 mV at sf, -40 C. After extraction it ran 30 samples at all 15 points, worst 1.12 mV at sf, -40 C (signoff run signoff/ota.toml on f1c1986); the two runs draw different samples, as the extracted netlist numbers its devices in another order.
 
 3 Second reading
 ================
@@ -228,17 +228,17 @@ The ring check is the only check that sees an open or untied ring (design review
      - Taps chosen at two extreme points left M8 20 mV out of saturation at fs, 85 C (figure of the probe, "Design review of the plan", Section 2).
      - high
      - The taps are chosen from simulated margins at all 15 points together, after the sizes.
-     - benches/taps.py and ``python -m eldgrain.sizing taps`` rank every pair of taps near the drawn one over all 15 points (tests/test_taps.py); on the schematic (b6eb132) the drawn taps 20 and 45 are the best pair. On the extracted OTA the saturation row reads 0 devices at all 15 points (RUN_EXTRACTED).
+     - benches/taps.py and ``python -m eldgrain.sizing taps`` rank every pair of taps near the drawn one over all 15 points (tests/test_taps.py); on the schematic (b6eb132) the drawn taps 20 and 45 are the best pair. On the extracted OTA the saturation row reads 0 devices at all 15 points (signoff run signoff/ota.toml on f1c1986).
    * - R13
      - A rule calling VGS more than 0.2 V below VTH cut off fails a working weak-inversion PMOS pair.
      - high
      - Cut-off is judged by drain current alone, below 1 % of the supply current, over all of a device's parallel fingers.
-     - tests/test_sat.py: test_weak_inversion_device_carrying_its_current_is_saturated, test_cut_off_is_judged_by_current_alone and test_cut_off_reads_the_current_of_all_parallel_fingers. On the extracted OTA, whose PMOS pair runs in weak inversion, the saturation row reads 0 at all 15 points (RUN_EXTRACTED).
+     - tests/test_sat.py: test_weak_inversion_device_carrying_its_current_is_saturated, test_cut_off_is_judged_by_current_alone and test_cut_off_reads_the_current_of_all_parallel_fingers. On the extracted OTA, whose PMOS pair runs in weak inversion, the saturation row reads 0 at all 15 points (signoff run signoff/ota.toml on f1c1986).
    * - R14
      - The plan named M3a as the binding headroom; the probe found other devices binding.
      - low
      - The headroom row of M3a stays, and the sat bench reports the worst margin over every device and point.
-     - benches/sat.py prints worst_margin_mv and the binding device at each point. On the extracted OTA the least margin is WORST_SAT, and M3a keeps WORST_TAIL_P at ss and sf, -40 C (RUN_EXTRACTED).
+     - benches/sat.py prints worst_margin_mv and the binding device at each point. On the extracted OTA the least margin is 20.9 mV past VDSAT plus 25 mV, on M10 at fs, 85 C, as on the schematic, and M3a keeps 183.8 mV at sf, -40 C at ss and sf, -40 C (signoff run signoff/ota.toml on f1c1986).
 
 7 Review of the OTA floorplan
 =============================
@@ -258,12 +258,12 @@ The floorplan of the OTA's layout (doc/ota_layout.rst) went to one fresh reviewe
      - A dummy gate between the A and B units of a cascode row is a device from fold_n1 to fold_n2 (fold_p1 to fold_p2). It carries picoamperes, so the sat bench counts four cut-off devices at every point, and a template without them fails LVS.
      - high
      - The cascode row breaks its diffusion where an A unit meets a B unit (a BREAK gate of rows.py draws no poly and cuts the diffusion). No device lies between the two sources.
-     - tests/test_primitives.py: test_cascode_pair_breaks_between_the_two_sources, test_break_cuts_the_diffusion_and_draws_no_gate, test_break_narrower_than_the_diffusion_spacing_is_refused. LVS matches 190 devices and the saturation row reads 0 at all 15 points (RUN_EXTRACTED).
+     - tests/test_primitives.py: test_cascode_pair_breaks_between_the_two_sources, test_break_cuts_the_diffusion_and_draws_no_gate, test_break_narrower_than_the_diffusion_spacing_is_refused. LVS matches 190 devices and the saturation row reads 0 at all 15 points (signoff run signoff/ota.toml on f1c1986).
    * - 2
      - netgen keeps a dummy whose pins are all on one net, so a template that leaves out dummies fails LVS.
      - medium
      - The template lists every dummy with its nets: 28 MOS dummies (row ends of the pairs, mirrors and cascode rows, and the centre unit of each mirror row) and the string's 2.
-     - LVS matches (RUN_EXTRACTED). tests/test_sat.py counts the 28 dummies that the sat bench skips.
+     - LVS matches (signoff run signoff/ota.toml on f1c1986). tests/test_sat.py counts the 28 dummies that the sat bench skips.
    * - 3
      - The n-tap ring of pair_p is on tail_p, which carries no port label, so the tie cannot be traced to a label.
      - medium
@@ -273,7 +273,7 @@ The floorplan of the OTA's layout (doc/ota_layout.rst) went to one fresh reviewe
      - One M3 finger less gives q = 7/12 and about 0.6 dB, not the plan's 2 to 3.5 dB for q = 1/3, and cutting a finger out of its unit would short tail_n to VSS.
      - medium
      - tests/faults/m3_finger.patch ties the gate of one M3 finger to VSS over the whole diffusion, the reading "one M3 finger less" of the sizing issue's fault study.
-     - Faults m3_finger_lvs and m3_finger_sizing catch it; m3_finger_gain gives 58.9 dB at sf, -40 C and is a listed miss (RUN_EXTRACTED).
+     - Faults m3_finger_lvs and m3_finger_sizing catch it; m3_finger_gain gives 58.9 dB at sf, -40 C and is a listed miss (signoff run signoff/ota.toml on f1c1986).
    * - 5
      - One 430 um row of 2:3:3 units puts the area row out of reach, and a row of nine units with a dummy unit at its centre does hold two odd counts on one centroid.
      - medium
@@ -283,12 +283,12 @@ The floorplan of the OTA's layout (doc/ota_layout.rst) went to one fresh reviewe
      - With the PMOS pair's 14 um fingers and one ring, p-diffusion could lie more than about 14.8 um from an n-tap (LU.3, the reviewer's estimate).
      - medium
      - Each row of the library's arrays carries its own tap strip on the bulk, so every finger has a tap at its end.
-     - signoff's drc, with Magic's full rules and the kit's KLayout deck, finds nothing on the OTA (RUN_EXTRACTED).
+     - signoff's drc, with Magic's full rules and the kit's KLayout deck, finds nothing on the OTA (signoff run signoff/ota.toml on f1c1986).
    * - 7
      - The floorplan did not say how the mirror bands reach the channel.
      - low
      - The trunks run down over the NMOS mirror and up over the PMOS mirror, whose straps send metal4 lines to them. doc/ota_layout.rst says so.
-     - build/geometry/ota.txt and LVS (RUN_EXTRACTED).
+     - build/geometry/ota.txt and LVS (signoff run signoff/ota.toml on f1c1986).
    * - 8
      - Lines of node 6, node 10 and both inputs cross the output trunk, about 0.08 fF each (the reviewer's estimate).
      - low

@@ -58,7 +58,7 @@ The floorplan has three bands. The NMOS tail mirror lies along the bottom, the P
      - n-well and n-tap ring on VDD
      - 141.4 x 23.1
 
-The whole cell is 260.4 x 127.2 um, 33132 um2 (RUN_EXTRACTED). The stretch row of 15000 um2 is missed. The tail mirrors' 12 um and 6 um lengths, set by the noise budget, take most of the width.
+The whole cell is 260.4 x 127.2 um, 33132 um2 (signoff run signoff/ota.toml on f1c1986). The stretch row of 15000 um2 is missed. The tail mirrors' 12 um and 6 um lengths, set by the noise budget, take most of the width.
 
 2 Groups
 ========
@@ -127,9 +127,9 @@ The inputs INP and INN run as two neighbouring trunks of one length. The output 
 4 Checks on the drawn top
 =========================
 
-The geometric check reads the flat top cell with its intent, build/intent/ota.json. Each group of Table 1 is a matched group in which every row and the whole array share one centroid, the string's halves share one centroid, and each ring must be closed round its group and tied by drawn conductors to its net's label. In ``make geometry`` every group and all 7 rings pass. The cascodes' centroids lie at x = 214.28 um with the NMOS mirror's and at x = 113.08 um with the PMOS mirror's (build/geometry/ota.txt on RUN_COMMIT).
+The geometric check reads the flat top cell with its intent, build/intent/ota.json. Each group of Table 1 is a matched group in which every row and the whole array share one centroid, the string's halves share one centroid, and each ring must be closed round its group and tied by drawn conductors to its net's label. In ``make geometry`` every group and all 7 rings pass. The cascodes' centroids lie at x = 214.28 um with the NMOS mirror's and at x = 113.08 um with the PMOS mirror's (build/geometry/ota.txt, ``make geometry`` on f1c1986).
 
-The sizing check reads the drawn q of both tails and constraint (9) from signoff's extraction of the top cell (``make sizing``): q is 0.6667 on both sides and beta6/beta1 is 1.5 against 2 on both (RUN_COMMIT). signoff's drc (Magic's full rules and the kit's KLayout deck), lvs (190 devices and 5 ports) and pex pass (RUN_EXTRACTED).
+The sizing check reads the drawn q of both tails and constraint (9) from signoff's extraction of the top cell (``make sizing``): q is 0.6667 on both sides and beta6/beta1 is 1.5 against 2 on both (``make sizing`` on f1c1986). signoff's drc (Magic's full rules and the kit's KLayout deck), lvs (190 devices and 5 ports) and pex pass (signoff run signoff/ota.toml on f1c1986).
 
 5 Extraction
 ============
@@ -137,12 +137,12 @@ The sizing check reads the drawn q of both tails and constraint (9) from signoff
 5.1 Mode
 --------
 
-The OTA is extracted with parasitics = "c". With "rc", Magic's extraction gave 49445 resistors, 44834 of them in the p-tap rings and strips of VSS, and one operating point took about 60 s against about 1.3 s. The 450 runs of the offset row would then take about 3.75 hours on two cores. At tt the two modes agreed within 0.4 % on the supply current (3.545 against 3.558 uA at 27 C), within 0.02 dB on the gain and within 0.4 % on the unity-gain frequency (RUN_RC). At 6 uA of supply current a wire of 100 ohm drops 0.6 uV, so the choice leaves out no figure of the specification.
+The OTA is extracted with parasitics = "c". With "rc", Magic's extraction gave 66914 resistors, 63086 of them in the p-tap rings and strips of VSS, and ``signoff sim signoff/ota.toml op --corner tt --at temp=27`` took 75 s against 3.3 s with "c". The 450 runs of the offset row would then take some 4.5 hours on two cores. At tt the two modes agreed within 0.31 % on the supply current (3.547 against 3.558 uA at 27 C), within 0.01 dB on the gain, within 0.4 % on the unity-gain frequency and within 0.2 degrees on the phase margin at -40, 27 and 85 C (``signoff sim`` of op and ac at tt with each mode, on f1c1986). At 6 uA of supply current a wire of 100 ohm drops 0.6 uV, so the choice leaves out no figure of the specification.
 
 5.2 The two halves
 ------------------
 
-Table 3 gives the wiring capacitance of each half of the matched nets, from the extraction of the top cell, coupling included (RUN_COMMIT).
+Table 3 gives the wiring capacitance of each half of the matched nets, from the extraction of the top cell, coupling included (build/extracted/ota.spice of ``make sizing`` on f1c1986).
 
 .. list-table:: Table 3. Wiring capacitance of the two halves
    :header-rows: 1
@@ -165,9 +165,66 @@ Table 3 gives the wiring capacitance of each half of the matched nets, from the 
      - 131.3
      - 0.1 %
 
-The totals match, but the coupling between inputs and folding nodes does not. INN couples 4.09 fF into fold_p1 where INP couples 0.35 fF into fold_p2, while INP to fold_p1 (3.65 fF) and INN to fold_p2 (3.58 fF) agree. The difference lies in pair_n, where the upper row's drain buses run beside the lower row's gate buses. It acts only at high frequency. The output couples 0.44 fF to node 6, 0.33 fF to node 10, 0.29 fF to INP and 0.07 fF to INN.
+The totals match, but the coupling between inputs and folding nodes does not. INN couples 4.09 fF into fold_p1 where INP couples 0.35 fF into fold_p2, while INP to fold_p1 (3.65 fF) and INN to fold_p2 (3.58 fF) agree. On the PMOS side INN couples 1.86 fF into fold_n1 where INP couples 0.21 fF into fold_n2. The difference lies inside the pairs, where one row's drain buses run beside the other row's gate buses, and it acts only at high frequency. The output couples 0.44 fF to node 6, 0.33 fF to node 10, 0.29 fF to INP and 0.07 fF to INN.
 
 6 Faults
 ========
 
-tests/faults/m3_finger.patch ties the gate of one M3 finger to VSS in the OTA layout generator, the reading "one M3 finger less" of the sizing issue's fault study (doc/ota_design.rst). The finger stays on the row's diffusion, since a finger cut out of its two-finger unit would join tail_n to VSS. LVS fails on the extra device, the sizing check reads q = 0.5833 from Magic's netlist of the drawn top, and the gain row gives 58.9 dB at sf, -40 C, the least of the 15 points, which passes the 55 dB row (RUN_EXTRACTED). That miss stands in signoff/pending. The faults abba_to_aabb and ring_segment are caught on the OTA's top cell as well ("centroid off", "ring open").
+tests/faults/m3_finger.patch ties the gate of one M3 finger to VSS in the OTA layout generator, the reading "one M3 finger less" of the sizing issue's fault study (doc/ota_design.rst). The finger stays on the row's diffusion, since a finger cut out of its two-finger unit would join tail_n to VSS. LVS fails on the extra device, the sizing check reads q = 0.5833 from Magic's netlist of the drawn top, and the gain row gives 58.9 dB at sf, -40 C, the least of the 15 points, which passes the 55 dB row (signoff run signoff/ota.toml on f1c1986). That miss stands in signoff/pending. The faults abba_to_aabb and ring_segment are caught on the OTA's top cell as well ("centroid off", "ring open").
+
+7 Rows after extraction
+=======================
+
+Every binding row holds on the extracted top cell at all 15 points. Table 4 gives each row's worst figure beside the schematic's (doc/ota_design.rst, on b6eb132) and the point where it falls.
+
+.. list-table:: Table 4. Worst figures of the binding rows (signoff run signoff/ota.toml on f1c1986)
+   :header-rows: 1
+   :widths: 26 16 16 16 26
+
+   * - Row
+     - Limit
+     - Schematic
+     - Extracted
+     - Point
+   * - dc_gain
+     - at least 55 dB
+     - 59.52 dB
+     - 59.52 dB
+     - sf, -40 C
+   * - unity_gain_frequency
+     - at least 100 kHz
+     - 395.2 kHz
+     - 392.5 kHz
+     - ss, -40 C
+   * - phase_margin
+     - at least 55 deg
+     - 65.6 deg
+     - 61.9 deg
+     - ff, 85 C
+   * - supply_current
+     - at most 15 uA
+     - 5.23 uA
+     - 5.23 uA
+     - ff, 85 C
+   * - offset_sigma
+     - at most 3 mV
+     - 0.92 mV
+     - 1.12 mV
+     - sf, -40 C
+   * - input_noise
+     - at most 150 nV/rtHz
+     - 128.6 nV/rtHz
+     - 128.6 nV/rtHz
+     - ss, 85 C
+   * - saturation
+     - 0 devices
+     - 0
+     - 0
+     - every point
+   * - tail_p_headroom
+     - at least 0 mV
+     - 183.8 mV
+     - 183.8 mV
+     - sf, -40 C
+
+The wiring takes 3.7 degrees of phase margin at the worst point and 0.7 % of the unity-gain frequency. The offset runs draw other samples after extraction, because the extracted netlist numbers its devices in another order, so the two offset figures differ by their draw. The least saturation margin is 20.9 mV past VDSAT plus 25 mV, on M10 at fs, 85 C, as on the schematic. The stretch rows give 3.56 uA typical current, 60.7 dB PSRR (sf, -40 C) and 88.8 dB CMRR (fs, 85 C), all met, and the area of 33132 um2, missed.

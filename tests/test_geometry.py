@@ -270,6 +270,9 @@ def second_top_cell(build):
     (move_device_off_gate, "lies in no gate area"),
     (drop_device, "is named by no device line"),
     (second_top_cell, "2 top cells"),
+    (lambda build: paths(build)[1].write_text(paths(build)[1].read_text()
+                                              + "use pair_n pair_n_0 1 0 0 0 1 0\n"),
+     "has subcells, the check needs a flat cell"),
     (edit_intent(lambda data: dict(data, cell="other")), "is for cell 'other'"),
     (edit_intent(lambda data: {"cell": CELL}), "has no groups list"),
     (edit_intent(lambda data: dict(data, groups=[group(members="A")])), "at least two members"),
