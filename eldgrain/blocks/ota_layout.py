@@ -36,7 +36,6 @@ TRUNKS = ["OUT", "VDD", "fold_p1", "fold_p2", "n10", "bias_p",
 STRING_MODEL = "res_xhigh_po_0p35"
 ROLES        = ("M1", "M2", "M1a", "M2a", "M3", "M4", "M5", "M6", "M7",
                 "M3a", "M10", "M11", "M8", "M9")
-RING_LAYERS  = {"ptap": "ptap", "ntap": "ntap"}
 
 
 # ------------------------------------------------------------------
@@ -93,17 +92,17 @@ class GroupScript(Script):
 # ------------------------------------------------------------------
 @dataclass
 class Group:
-    name:      str
-    drawable:  object
-    nets:      dict                # primitive net to top net
-    unlabelled: tuple = ()         # primitive nets joined by one wire, no label
-    intent:    dict = None         # members in top nets
-    ring:      tuple = None        # (layer, top net)
+    name:        str
+    drawable:    object
+    nets:        dict               # primitive net to top net
+    unlabelled:  tuple = ()         # primitive nets joined by one wire, no label
+    intent:      dict = None        # members in top nets
+    ring:        tuple = None       # (layer, top net)
     # filled by placement
-    origin:    tuple = (0, 0)
-    flip:      bool = False
-    extent:    list = None
-    straps:    dict = field(default_factory=dict)
+    origin:      tuple = (0, 0)
+    flip:        bool = False
+    extent:      list = None
+    straps:      dict = field(default_factory=dict)
 
     def labels(self) -> dict:
         labels = dict(self.nets)
@@ -144,7 +143,7 @@ def fingers_of(devices: dict, role: str) -> int:
 
 def tail_mirror(devices: dict, flavour: str, tail: str, first: str, second: str,
                 nets: dict, bulk_net: str, kind: str) -> Group:
-    """Tail and folding devices as one 2:3:3 row with the tail's own gate bus."""
+    """Tail and folding devices as one 2:3:3 array, the tail on its own gate bus."""
     size = devices[first]
     for role in (tail, second):
         if (devices[role]["width"], devices[role]["length"]) != (size["width"], size["length"]):
@@ -249,7 +248,7 @@ def groups(sizes: dict) -> dict:
 # Placement
 # ------------------------------------------------------------------
 def axis(group: Group) -> int:
-    """Centre of the group's first row, in its own coordinates."""
+    """Centre of the group's rows, in its own coordinates."""
     array = group.drawable.array
     return max(row.span(array.length) for row in array.rows) // 2
 
@@ -490,6 +489,6 @@ def intent(placed: dict) -> dict:
     for group in placed.values():
         groups_.append({"name": group.name, **group.intent})
         layer, net = group.ring
-        rings.append({"name": f"ring_{group.name}", "layer": RING_LAYERS[layer],
+        rings.append({"name": f"ring_{group.name}", "layer": layer,
                       "net": net, "guards": [group.name]})
     return {"cell": "ota", "primitive": "block", "groups": groups_, "rings": rings}
