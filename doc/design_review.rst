@@ -309,3 +309,24 @@ The floorplan of the OTA's layout (doc/ota_layout.rst) went to one fresh reviewe
      - low
      - The floorplan no longer quotes gate loads. It gives the extracted wiring on nodes 6 and 10.
      - doc/ota_layout.rst, section 3.3.
+
+8 Findings of the fault runs
+============================
+
+Planting the node-6 fault of the specification on the extracted OTA contradicted one line of the plan. Table 7 gives the finding.
+
+.. list-table:: Table 7. Findings of the fault runs
+   :header-rows: 1
+   :widths: 6 32 8 30 24
+
+   * - Finding
+     - Failing case
+     - Severity
+     - Fix
+     - Test or run
+   * - F1
+     - The plan's Table 11 gives the node-6 fault a shunt option in [spice], so that the floating gate is defined. In signoff's HSPICE-compatible ngspice, rshunt of 1e10, 1e11, 1e12 and 1e15 ohm each put the healthy offset sigma past 3 mV at 1 to 5 of the 15 points, through samples that settle on false operating points, and 1e10 also lowers the gain by 0.6 dB.
+     - high
+     - No shunt option is given. ngspice finds the floating gate's operating point through its transient start, and the fault is caught by the saturation and noise rows. The gain, UGF and phase-margin rows give no value under the fault, and the missing option stands in signoff/pending (faults:node6_shunt).
+     - doc/ota_layout.rst, section 6, Table 4 (``signoff run signoff/ota.toml --only spec`` on copies of 8f36054); faults node6_saturation and node6_noise of signoff/ota.toml.
+

@@ -648,7 +648,257 @@ The specification's fault removes one finger of the M3 tail mirror. benches/m3_f
 
 No reading falls below the dc_gain row's 55 dB at any point, and no device leaves saturation, so neither row catches the fault. The drop of 2.9 dB for q = 1/3 agrees with the plan's 2.1 to 3.4 dB. The sizing check catches every reading, through the drawn q, and LVS will catch a missing finger against the schematic. The layout issue therefore plants the drawn fault, one M3 finger less, which is the specification's own wording. Its dc_gain entry is expected to be a listed miss, and the design is not made weaker to keep a catch.
 
-10 What was not run
+10 After extraction
 ===================
 
-Nothing here is extracted. doc/ota_layout.rst gives the rows after extraction. The crossing run, the 200-sample Monte Carlo run and the rows' runs after extraction are later work. The slew, start-up, loop-gain, noise-table, tap and fault studies run only under ``signoff sim``, because no row reads them, and they read the schematic's instance and net names.
+The drawn top cell (doc/ota_layout.rst) was extracted with its wiring capacitance and run through every bench of the plan's Table 9 at the 15 points. Table 10 gives each point, with the figure of merit of section 11 in the last column (signoff run signoff/ota.toml on 8f36054, the layout of f1c1986).
+
+.. list-table:: Table 10. Extracted figures at each point
+   :header-rows: 1
+   :widths: 12 8 8 8 8 9 8 7 8 8 8 8
+
+   * - Point
+     - IDD (uA)
+     - Gain (dB)
+     - UGF (kHz)
+     - PM (deg)
+     - Noise (nV/rtHz)
+     - Offset sigma (mV)
+     - Out of sat.
+     - Sat. margin (mV)
+     - PSRR (dB)
+     - CMRR (dB)
+     - FoM
+   * - tt, -40 C
+     - 2.85
+     - 60.0
+     - 505
+     - 64.9
+     - 106.6
+     - 1.04
+     - 0
+     - 34.5
+     - 62.6
+     - 98.7
+     - 887
+   * - tt, 27 C
+     - 3.56
+     - 60.8
+     - 534
+     - 63.8
+     - 114.4
+     - 0.98
+     - 0
+     - 33.3
+     - 64.5
+     - 96.0
+     - 750
+   * - tt, 85 C
+     - 4.15
+     - 60.9
+     - 544
+     - 63.1
+     - 121.4
+     - 0.96
+     - 0
+     - 28.3
+     - 65.7
+     - 94.2
+     - 656
+   * - ss, -40 C
+     - 2.17
+     - 59.8
+     - 392
+     - 65.6
+     - 113.3
+     - 1.11
+     - 0
+     - 38.4
+     - 61.4
+     - 98.3
+     - 903
+   * - ss, 27 C
+     - 2.81
+     - 60.7
+     - 430
+     - 64.7
+     - 121.1
+     - 1.04
+     - 0
+     - 37.0
+     - 63.5
+     - 96.8
+     - 765
+   * - ss, 85 C
+     - 3.33
+     - 60.8
+     - 445
+     - 64.1
+     - 128.6
+     - 1.03
+     - 0
+     - 32.7
+     - 64.6
+     - 95.2
+     - 668
+   * - ff, -40 C
+     - 3.74
+     - 60.2
+     - 649
+     - 63.6
+     - 100.1
+     - 0.95
+     - 0
+     - 29.3
+     - 63.9
+     - 98.1
+     - 868
+   * - ff, 27 C
+     - 4.55
+     - 60.9
+     - 665
+     - 62.7
+     - 107.9
+     - 0.90
+     - 0
+     - 27.9
+     - 65.5
+     - 94.9
+     - 731
+   * - ff, 85 C
+     - 5.23
+     - 60.9
+     - 670
+     - 61.9
+     - 114.5
+     - 0.88
+     - 0
+     - 21.7
+     - 67.2
+     - 92.6
+     - 640
+   * - sf, -40 C
+     - 2.40
+     - 59.5
+     - 431
+     - 65.7
+     - 110.3
+     - 1.12
+     - 0
+     - 38.0
+     - 60.7
+     - 99.3
+     - 899
+   * - sf, 27 C
+     - 3.12
+     - 60.4
+     - 475
+     - 64.8
+     - 117.4
+     - 1.04
+     - 0
+     - 36.2
+     - 62.7
+     - 99.2
+     - 762
+   * - sf, 85 C
+     - 3.71
+     - 60.4
+     - 494
+     - 64.1
+     - 124.4
+     - 1.02
+     - 0
+     - 31.6
+     - 63.7
+     - 97.5
+     - 665
+   * - fs, -40 C
+     - 3.31
+     - 60.5
+     - 578
+     - 63.6
+     - 103.1
+     - 0.95
+     - 0
+     - 29.6
+     - 65.0
+     - 95.1
+     - 873
+   * - fs, 27 C
+     - 4.01
+     - 61.2
+     - 590
+     - 62.6
+     - 111.8
+     - 0.90
+     - 0
+     - 28.7
+     - 66.9
+     - 92.4
+     - 735
+   * - fs, 85 C
+     - 4.61
+     - 61.2
+     - 594
+     - 61.9
+     - 118.8
+     - 0.89
+     - 0
+     - 20.9
+     - 70.9
+     - 88.8
+     - 644
+
+Against Table 4 of the schematic at the same points, the wiring moves the supply current by at most 0.19 % (ss, -40 C), the gain by no more than the schematic table's rounding, the unity-gain frequency by -0.86 % at most (ff, 27 C), the noise by 0.05 %, the least saturation margin by 0.05 mV, PSRR by 0.09 dB and CMRR by 0.06 dB. The phase margin falls by 3.9 degrees at most (fs, -40 C), from the wiring on the folding nodes and the output, and stays 6.9 degrees above its row at the worst point. No figure moves by 1 dB, 5 degrees or 10 %, except the offset sigma.
+
+The offset sigma reads 0.88 to 1.12 mV after extraction against 0.72 to 0.92 mV on the schematic, up to 23 % more at ff, 85 C. The extracted netlist numbers its devices in another order, so the same seeds draw other mismatch samples, and all 15 points share each sample's draw. With 200 samples at ff, 85 C the two agree within 1.5 %: 0.835 mV extracted and 0.848 mV on the schematic (``signoff sim signoff/ota.toml offset --corner ff --at temp=85 --samples 200``, with and without ``--schematic``, on 8f36054). The move is therefore the draw of 30 samples, not the wiring.
+
+The stretch rows hold at every point but the area: the typical current is 3.56 uA (limit 4 uA), PSRR 60.7 dB at worst (sf, -40 C, limit 50 dB), CMRR 88.8 dB at worst (fs, 85 C, limit 70 dB), and the area 33132 um2 against 15000 um2.
+
+11 Figure of merit
+==================
+
+The goal fom_mhz_pf_per_ma of signoff/ota.toml computes UGF x CL / supply current in MHz pF/mA, with CL = 5 pF, from the lowest unity-gain frequency and the highest supply current of the run. Those two come from different points (ss, -40 C and ff, 85 C), so the figure, 375.1, is a pessimistic bound (signoff run signoff/ota.toml on 8f36054). At each single point the FoM runs from 640 (ff, 85 C) to 903 (ss, -40 C), as Table 10 gives. Table 11 sets the worst figure beside the published ones, each with its supply and load.
+
+.. list-table:: Table 11. Figure of merit beside the reference documents
+   :header-rows: 1
+   :widths: 40 16 14 14 16
+
+   * - Amplifier
+     - Supply
+     - Load
+     - FoM (MHz pF/mA)
+     - Source
+   * - this OTA, lowest UGF over highest current
+     - 1.8 V
+     - 5 pF
+     - 375
+     - signoff run on 8f36054
+   * - this OTA, worst single point (ff, 85 C)
+     - 1.8 V
+     - 5 pF
+     - 640
+     - Table 10
+   * - self-biased folded cascode op-amp
+     - plus and minus 3 V
+     - 1 pF
+     - 163
+     - "A Self-Biased High Performance Folded Cascode CMOS Op-Amp", Table 2
+   * - conventional folded cascode
+     - 1.2 V
+     - 1 pF
+     - 395
+     - "Enhancing general performance of folded cascode amplifier by recycling current", Table 1
+   * - recycling folded cascode
+     - 1.2 V
+     - 1 pF
+     - 889
+     - "Enhancing general performance of folded cascode amplifier by recycling current", Table 1
+
+The published amplifiers run at megahertz to hundreds of megahertz with short devices, where this OTA runs at hundreds of kilohertz with long devices for noise and gain, so the comparison places the design rather than ranks it.
+
+12 What was not run
+===================
+
+The crossing run and the 200-sample Monte Carlo run over the grid are later work. The slew, start-up, loop-gain, noise-table, tap and fault studies run only under ``signoff sim``, because no row reads them, and they read the schematic's instance and net names, so they have not run on the extracted netlist.

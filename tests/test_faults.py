@@ -12,7 +12,8 @@ PATCHES = sorted((ROOT / "tests" / "faults").glob("*.patch"))
 
 
 def test_every_fault_has_a_patch():
-    assert {path.stem for path in PATCHES} >= {"abba_to_aabb", "ring_segment", "m3_finger"}
+    assert {path.stem for path in PATCHES} >= {"abba_to_aabb", "ring_segment", "m3_finger",
+                                                "node6_open"}
 
 
 # A patch that no longer applies would make signoff's fault entry an

@@ -183,7 +183,7 @@ Table 7. Faults
 | abba_to_aabb | tests/faults/abba_to_aabb.patch | the differential-pair generator draws AABB, and BBAA in odd rows | `centroid off` |
 | ring_segment | tests/faults/ring_segment.patch | the guard-ring generator leaves out one side of every ring | `ring open` |
 
-signoff/ota.toml plants the same two patches and checks the OTA's top cell alone (`python -m eldgrain.geometry ota`), and plants the M3-finger fault of the specification, tests/faults/m3_finger.patch, which ties the gate of one M3 finger to VSS in the OTA layout generator. Table 7a lists its entries.
+signoff/ota.toml plants the same two patches and checks the OTA's top cell alone (`python -m eldgrain.geometry ota`), and plants the two faults of the specification in the OTA layout generator: tests/faults/m3_finger.patch ties the gate of one M3 finger to VSS, and tests/faults/node6_open.patch opens the node-6 wire to M3's gate. Table 7a lists the entries.
 
 Table 7a. Faults of the OTA
 
@@ -194,6 +194,10 @@ Table 7a. Faults of the OTA
 | m3_finger_lvs | m3_finger.patch | lvs | caught |
 | m3_finger_sizing | m3_finger.patch | `make sizing-drawn`, which prints the drawn q | caught, q M3/M4 = 0.5833 |
 | m3_finger_gain | m3_finger.patch | spec:dc_gain | missed: 58.9 dB at sf, -40 C against 55 dB, listed in signoff/pending |
+| node6_saturation | node6_open.patch | spec:saturation | caught, 24 devices cut off at every point |
+| node6_noise | node6_open.patch | spec:input_noise | caught |
+
+tests/faults/node6_open.patch opens the one wire from node 6 to M3's own gate bus. The runs take no shunt option in [spice]: doc/ota_layout.rst, section 6, gives the shunt runs that moved the healthy OTA.
 
 ## 9 Sizing code
 
@@ -222,7 +226,7 @@ Table 9. OTA nets that the sizing check reads
 
 The OTA's netlist is build/spice/ota.spice, one line for each finger, with ports VDD, VSS, INP, INN and OUT and no bias pin. It lists every dummy that the layout draws, with its nets, so that LVS compares their counts. signoff/ota.toml includes the locked limits and signs off the drawn top, build/gds/ota.gds, extracted with `parasitics = "c"` (doc/ota_layout.rst, section 5.1, gives the reason). Its benches are those of the plan's Table 9: op, ac, rejection, noise, offset, sat and slew. benches/sat.py is a command that reads the device names from the netlist that signoff gives it. It counts a device as out of saturation where VDS falls below VDSAT plus 25 mV (one kT/q at 27 C) or where all its parallel fingers carry less than 1 % of the supply current, and it skips devices whose drain and source are one net. Extraction writes a finger's drain and source in either order, so fingers are grouped, and the tails found, by their two diffusion nets in either order. The own row tail_p_headroom holds M3a's margin at ss and sf, -40 C.
 
-The studies of the sizing issue are further benches in the same file, which no row reads, so `signoff run` leaves them out and `signoff sim signoff/ota.toml STUDY --schematic --at temp=-40,27,85` runs them: reference, noise_table, taps, startup, loop_gain and m3_fault. doc/ota_design.rst gives their figures with the runs that made them.
+The studies of the sizing issue are further benches in the same file, which no row reads, so `signoff run` leaves them out and `signoff sim signoff/ota.toml STUDY --schematic --at temp=-40,27,85` runs them: reference, noise_table, taps, startup, loop_gain and m3_fault. doc/ota_design.rst gives their figures with the runs that made them. The goal fom_mhz_pf_per_ma computes UGF x CL / supply current (MHz pF/mA, CL = 5 pF) from the run's lowest UGF and highest current, and doc/ota_design.rst, section 11, sets it beside the reference documents.
 
 ## 11 Folders
 
