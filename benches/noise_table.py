@@ -9,13 +9,36 @@ import sys
 from collections import defaultdict
 from pathlib import Path
 
+sys.path.insert(0, str(Path(__file__).resolve().parent))
+import sat  # noqa: E402
+
 CELL      = "ota"
 TIMEOUT_S = 600
 
-# Roles are read from the schematic's instance names (XM4_3 is a
-# finger of M4), so the table runs on the schematic only.
-INSTANCE = re.compile(r"^onoise\.m\.xdut\.x(\w+?)_(\d+)\.m\w+(\.1overf)?$")
-VALUE    = re.compile(r"^(\S+) = (\S+)\s*$", re.MULTILINE)
+INSTANCE  = re.compile(r"^onoise\.m\.xdut\.(x\w+?)\.m\w+(\.1overf)?$")
+FINGER    = re.compile(r"^x(\w+?)_\d+$")
+VALUE     = re.compile(r"^(\S+) = (\S+)\s*$", re.MULTILINE)
+
+# Extraction renumbers the devices, so each finger's role is read
+# from its gate and its two diffusion nets, in either order.
+ROLES = {
+    # role    kind    gate       diffusions
+    "M1":   ("nfet", "inp",     ("fold_p1", "tail_n")),
+    "M2":   ("nfet", "inn",     ("fold_p2", "tail_n")),
+    "M1a":  ("pfet", "inp",     ("fold_n1", "tail_p")),
+    "M2a":  ("pfet", "inn",     ("fold_n2", "tail_p")),
+    "M3":   ("nfet", "n6",      ("tail_n", "vss")),
+    "M4":   ("nfet", "n6",      ("fold_n1", "vss")),
+    "M5":   ("nfet", "n6",      ("fold_n2", "vss")),
+    "M6":   ("nfet", "bias_n",  ("fold_n1", "n6")),
+    "M7":   ("nfet", "bias_n",  ("fold_n2", "out")),
+    "M3a":  ("pfet", "n10",     ("tail_p", "vdd")),
+    "M10":  ("pfet", "n10",     ("fold_p1", "vdd")),
+    "M11":  ("pfet", "n10",     ("fold_p2", "vdd")),
+    "M8":   ("pfet", "bias_p",  ("fold_p1", "n10")),
+    "M9":   ("pfet", "bias_p",  ("fold_p2", "out")),
+}
+DUMMY = "dummies"
 
 DECK = """* noise_table: per-device noise of the OTA at 1 kHz
 .include {header}
@@ -40,8 +63,26 @@ class NoiseError(Exception):
     pass
 
 
-def contributions(output: str) -> tuple:
-    """Input noise, and power and flicker power of each role at the output."""
+def role_map(devices: list) -> dict:
+    """Instance name to role; a device of no role is a dummy."""
+    keys = {(kind, gate) + tuple(sorted(diffusions)): role
+            for role, (kind, gate, diffusions) in ROLES.items()}
+    roles = {}
+    for device in devices:
+        kind = "nfet" if "nfet" in device.model else "pfet"
+        roles[device.name] = keys.get((kind, device.nets[1]) + sat.diffusions(device), DUMMY)
+    missing = sorted(set(ROLES) - set(roles.values()))
+    if missing:
+        raise NoiseError(f"no device of role {', '.join(missing)} in the netlist")
+    return roles
+
+
+def contributions(output: str, roles: dict = None) -> tuple:
+    """Input noise, and power and flicker power of each role at the output.
+
+    Without a role map the role is read from a schematic finger's name
+    (XM4_3 is a finger of M4).
+    """
     values = {}
     for key, text in VALUE.findall(output):
         try:
@@ -56,8 +97,17 @@ def contributions(output: str) -> tuple:
         match = INSTANCE.match(key)
         if not match:
             continue
-        role = match.group(1)
-        target = flicker if match.group(3) else power
+        instance = match.group(1)
+        if roles is not None:
+            if instance not in roles:
+                raise NoiseError(f"{key} names no device of the netlist")
+            role = roles[instance]
+        else:
+            finger = FINGER.match(instance)
+            if not finger:
+                raise NoiseError(f"{key} names no schematic finger")
+            role = finger.group(1)
+        target = flicker if match.group(2) else power
         target[role] += value * value
     if not power:
         raise NoiseError("the run printed no device contribution")
@@ -102,9 +152,10 @@ def main() -> int:
         (folder / "noise_table.log").write_text(output)
         if result.returncode != 0 or re.search(r"^Error", output, re.MULTILINE):
             raise NoiseError(f"ngspice failed, see {folder / 'noise_table.log'}")
-        sys.stdout.write(table(*contributions(output)))
+        roles = role_map(sat.read_devices(netlist))
+        sys.stdout.write(table(*contributions(output, roles)))
         return 0
-    except (NoiseError, OSError, subprocess.TimeoutExpired) as error:
+    except (NoiseError, sat.SatError, OSError, subprocess.TimeoutExpired) as error:
         print(f"noise_table: ERROR {error}", file=sys.stderr)
         return 2
 

@@ -13,7 +13,7 @@ import sat  # noqa: E402
 # Window of candidates around the drawn taps, in segments from node 6
 WINDOW_N  = range(-5, 6)
 WINDOW_P  = range(-4, 4)
-SEGMENT   = re.compile(r"^XRB_\d+\s", re.IGNORECASE)
+STRING    = "res_xhigh_po"     # the string's model, in any netlist
 ENDS      = ("n6", "n10")
 TAPS      = ("bias_n", "bias_p")
 
@@ -25,24 +25,43 @@ class TapError(Exception):
 # ------------------------------------------------------------------
 # String
 # ------------------------------------------------------------------
+def segment(line: str) -> bool:
+    """A string segment: ends on two nets, so no shorted dummy."""
+    fields = line.split()
+    return (len(fields) > 4 and fields[0][:1] in "xX" and STRING in fields[4].lower()
+            and fields[1].lower() != fields[2].lower())
+
+
 def string_nodes(lines: list) -> list:
-    """Nodes of RB in order from node 6 to node 10."""
-    links = {}
+    """Nodes of RB in order from node 6 to node 10.
+
+    Extraction writes a segment's ends in either order, so the chain is
+    walked through each node's neighbours.
+    """
+    neighbours = {}
+    count = 0
     for line in lines:
-        if SEGMENT.match(line):
+        if segment(line):
             fields = line.split()
             first, second = fields[1].lower(), fields[2].lower()
-            if first in links:
-                raise TapError(f"string branches at {first}")
-            links[first] = second
-    if not links:
-        raise TapError("the netlist has no XRB segment")
+            neighbours.setdefault(first, []).append(second)
+            neighbours.setdefault(second, []).append(first)
+            count += 1
+    if not count:
+        raise TapError("the netlist has no string segment")
+    branches = [node for node, linked in neighbours.items() if len(linked) > 2]
+    if branches:
+        raise TapError(f"string branches at {branches[0]}")
     nodes = [ENDS[0]]
-    while nodes[-1] in links:
-        nodes.append(links[nodes[-1]])
-        if len(nodes) > len(links) + 1:
+    while True:
+        ahead = [node for node in neighbours.get(nodes[-1], [])
+                 if len(nodes) < 2 or node != nodes[-2]]
+        if not ahead or nodes[-1] == ENDS[1]:
+            break
+        nodes.append(ahead[0])
+        if len(nodes) > count + 1:
             raise TapError("the string closes on itself")
-    if nodes[-1] != ENDS[1] or len(nodes) != len(links) + 1:
+    if nodes[-1] != ENDS[1] or len(nodes) != count + 1:
         raise TapError(f"the string does not run from {ENDS[0]} to {ENDS[1]} in one chain")
     missing = [tap for tap in TAPS if tap not in nodes]
     if missing:
@@ -61,7 +80,7 @@ def retap(text: str, tap_n: int, tap_p: int) -> str:
     renamed = {node: names.get(index, f"rbtap{index}") for index, node in enumerate(nodes)}
     out = []
     for line in lines:
-        if SEGMENT.match(line):
+        if segment(line):
             fields = line.split()
             fields[1], fields[2] = renamed[fields[1].lower()], renamed[fields[2].lower()]
             line = " ".join(fields)

@@ -79,3 +79,38 @@ def test_table_total_is_the_noise_bench_figure(tmp_path):
 def test_a_netlist_without_the_cell_fails(tmp_path):
     result = run_command("noise_table.py", tmp_path, "* nothing\n")
     assert result["code"] == 2 and "no subcircuit ota" in result["err"]
+
+
+# ------------------------------------------------------------------
+# Roles read from nets
+# ------------------------------------------------------------------
+def devices(flip: bool = False) -> list:
+    """One finger a role, named as extraction names them."""
+    found = []
+    for number, (role, (kind, gate, (first, second))) in enumerate(noise_table.ROLES.items()):
+        drain, source = (second, first) if flip else (first, second)
+        found.append(noise_table.sat.Device(f"x{number}", f"sky130_fd_pr__{kind}_01v8",
+                                            (drain, gate, source, "vss")))
+    return found
+
+
+@pytest.mark.parametrize("flip", [False, True])
+def test_roles_come_from_nets_in_either_order(flip):
+    roles = noise_table.role_map(devices(flip))
+    assert roles["x0"] == "M1" and roles["x6"] == "M5" and roles["x13"] == "M9"
+    dummy = noise_table.sat.Device("x99", "sky130_fd_pr__nfet_01v8", ("vss", "vss", "vss", "vss"))
+    assert noise_table.role_map(devices(flip) + [dummy])["x99"] == noise_table.DUMMY
+
+
+def test_a_netlist_without_a_role_fails():
+    with pytest.raises(noise_table.NoiseError, match="no device of role M5"):
+        noise_table.role_map([device for device in devices() if device.name != "x6"])
+
+
+def test_extracted_names_take_their_roles():
+    roles = {"x3": "M4", "x8": "M4", "x1": "M1"}
+    text = output({"x3": (3e-6, 1e-6), "x8": (4e-6, 0.0), "x1": (1e-6, 0.0)}, 5.099e-8)
+    _, _, power, _ = noise_table.contributions(text, roles)
+    assert power == pytest.approx({"M4": 25e-12, "M1": 1e-12})
+    with pytest.raises(noise_table.NoiseError, match="names no device"):
+        noise_table.contributions(text, {"x3": "M4", "x8": "M4"})

@@ -44,7 +44,7 @@ def test_taps_out_of_order_or_at_the_ends_fail(tmp_path, tap_n, tap_p):
     (lambda text: "\n".join(line for line in text.splitlines() if not line.startswith("XRB_7 ")),
      "one chain"),
     (lambda text: "\n".join(line for line in text.splitlines() if not line.startswith("XRB_")),
-     "no XRB segment"),
+     "no string segment"),
     (lambda text: "\n".join(line.replace("bias_p", "rbq") if line.startswith("XRB_") else line
                             for line in text.splitlines()),
      "no bias_p tap"),
@@ -52,6 +52,35 @@ def test_taps_out_of_order_or_at_the_ends_fail(tmp_path, tap_n, tap_p):
 def test_broken_strings_fail(tmp_path, damage, message):
     with pytest.raises(taps.TapError, match=message):
         taps.string_nodes(damage(ota_netlist(tmp_path)).splitlines())
+
+
+def extracted(text: str) -> str:
+    """The string as extraction writes it: renumbered, odd segments turned round."""
+    lines, number = [], 0
+    for line in text.splitlines():
+        if line.startswith("XRB_"):
+            fields = line.split()
+            if fields[0].startswith("XRB_DUMMY") or int(fields[0][4:]) % 2:
+                fields[1], fields[2] = fields[2], fields[1]
+            fields[0] = f"X{900 + number}"
+            number += 1
+            line = " ".join(fields)
+        lines.append(line)
+    return "\n".join(lines) + "\n"
+
+
+def test_string_is_read_with_ends_in_either_order(tmp_path):
+    text = extracted(ota_netlist(tmp_path))
+    assert "XRB_" not in text
+    assert taps.drawn_taps(text) == (sizing.STRING["tap_n"], sizing.STRING["tap_p"],
+                                     sizing.STRING["segments"])
+    assert taps.drawn_taps(taps.retap(text, 12, 44)) == (12, 44, sizing.STRING["segments"])
+
+
+def test_string_that_branches_fails(tmp_path):
+    text = ota_netlist(tmp_path) + "XRB_SPARE rb5 out VSS sky130_fd_pr__res_xhigh_po_0p35 L=2.5\n"
+    with pytest.raises(taps.TapError, match="branches at rb5"):
+        taps.string_nodes(text.splitlines())
 
 
 # ------------------------------------------------------------------
