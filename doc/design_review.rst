@@ -63,12 +63,12 @@ Table 1 lists the findings of the design review made before design work (R1 to R
      - The test branch's taps give 51.6 to 54.5 dB and M10 out of saturation at ff, 85 C (estimate of the plan's review, Section 1, R7).
      - high
      - Taps are chosen from simulated margins at both extreme points together.
-     - benches/taps.py and ``python -m eldgrain.sizing taps`` choose the taps from margins at all 15 points together (R12), tested in tests/test_taps.py. On the schematic (b6eb132) the drawn taps are the best pair, with 20.9 mV past VDSAT plus 25 mV at fs, 85 C (doc/ota_design.rst, section 4). The extracted run is not made yet. Pending row review:R7.
+     - benches/taps.py and ``python -m eldgrain.sizing taps`` choose the taps from margins at all 15 points together (R12), tested in tests/test_taps.py. On the schematic (b6eb132) the drawn taps are the best pair, with 20.9 mV past VDSAT plus 25 mV at fs, 85 C (doc/ota_design.rst, section 4). On the extracted OTA they stay the best pair, with 20.88 mV at fs, 85 C (``signoff sim signoff/ota.toml taps --at temp=-40,27,85`` and ``python -m eldgrain.sizing taps`` on e122a9c), and the saturation row reads 0 at all 15 points (signoff run signoff/ota.toml on f1c1986).
    * - R8
      - The folding mirrors dominate the input noise with the branch's 4/2 sizes.
      - high
      - Mirror gate areas are set from a per-device noise table.
-     - benches/noise_table.py gives each device's share at all 15 points on b6eb132 (doc/ota_design.rst, section 6). M4 and M5 give three fifths of the noise power and carry 1152 um2 each, and the worst point is 128.6 nV/rtHz at ss, 85 C. The extracted run is not made yet. Pending row review:R8.
+     - benches/noise_table.py gives each device's share at all 15 points on b6eb132 (doc/ota_design.rst, section 6). M4 and M5 give three fifths of the noise power and carry 1152 um2 each, and the worst point is 128.6 nV/rtHz at ss, 85 C. On the extracted OTA the table reads roles from nets and gives the same worst point, 128.62 nV/rtHz at ss, 85 C, with M4 and M5 at 71.4 and 71.2 nV/rtHz, 30.8 and 30.6 % of the power (``signoff sim signoff/ota.toml noise_table --at temp=-40,27,85`` on e122a9c).
    * - R9
      - The weakest-point Gm of about 12 uS puts the front end's upper corner near 3.8 kHz (estimate of the plan's review, Section 1, R9).
      - medium

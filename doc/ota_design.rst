@@ -901,4 +901,4 @@ The published amplifiers run at megahertz to hundreds of megahertz with short de
 12 What was not run
 ===================
 
-The crossing run and the 200-sample Monte Carlo run over the grid are later work. The slew, start-up, loop-gain, noise-table, tap and fault studies run only under ``signoff sim``, because no row reads them, and they read the schematic's instance and net names, so they have not run on the extracted netlist.
+The crossing run and the 200-sample Monte Carlo run over the grid are later work. The studies run only under ``signoff sim``, because no row reads them. The noise table and the tap study read roles and the string by their nets, and ran on the extracted netlist at all 15 points on e122a9c: the noise table gives 128.62 nV/rtHz at ss, 85 C with the same shares as Table 7, and the drawn taps stay the best pair with 20.88 mV at fs, 85 C. The slew, start-up, loop-gain and M3-fault studies read the schematic's instance names and have not run on the extracted netlist.

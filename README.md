@@ -226,7 +226,7 @@ Table 9. OTA nets that the sizing check reads
 
 The OTA's netlist is build/spice/ota.spice, one line for each finger, with ports VDD, VSS, INP, INN and OUT and no bias pin. It lists every dummy that the layout draws, with its nets, so that LVS compares their counts. signoff/ota.toml includes the locked limits and signs off the drawn top, build/gds/ota.gds, extracted with `parasitics = "c"` (doc/ota_layout.rst, section 5.1, gives the reason). Its benches are those of the plan's Table 9: op, ac, rejection, noise, offset, sat and slew. benches/sat.py is a command that reads the device names from the netlist that signoff gives it. It counts a device as out of saturation where VDS falls below VDSAT plus 25 mV (one kT/q at 27 C) or where all its parallel fingers carry less than 1 % of the supply current, and it skips devices whose drain and source are one net. Extraction writes a finger's drain and source in either order, so fingers are grouped, and the tails found, by their two diffusion nets in either order. The own row tail_p_headroom holds M3a's margin at ss and sf, -40 C.
 
-The studies of the sizing issue are further benches in the same file, which no row reads, so `signoff run` leaves them out and `signoff sim signoff/ota.toml STUDY --schematic --at temp=-40,27,85` runs them: reference, noise_table, taps, startup, loop_gain and m3_fault. doc/ota_design.rst gives their figures with the runs that made them. The goal fom_mhz_pf_per_ma computes UGF x CL / supply current (MHz pF/mA, CL = 5 pF) from the run's lowest UGF and highest current, and doc/ota_design.rst, section 11, sets it beside the reference documents.
+The studies of the sizing issue are further benches in the same file, which no row reads, so `signoff run` leaves them out and `signoff sim signoff/ota.toml STUDY --schematic --at temp=-40,27,85` runs them: reference, noise_table, taps, startup, loop_gain and m3_fault. noise_table and taps find each device's role and the string's segments by their nets, so they also run on the extracted netlist (without `--schematic`). doc/ota_design.rst gives their figures with the runs that made them. The goal fom_mhz_pf_per_ma computes UGF x CL / supply current (MHz pF/mA, CL = 5 pF) from the run's lowest UGF and highest current, and doc/ota_design.rst, section 11, sets it beside the reference documents.
 
 ## 11 Folders
 
