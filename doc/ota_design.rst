@@ -854,6 +854,8 @@ Against Table 4 of the schematic at the same points, the wiring moves the supply
 
 The offset sigma reads 0.88 to 1.12 mV after extraction against 0.72 to 0.92 mV on the schematic, up to 23 % more at ff, 85 C. The extracted netlist numbers its devices in another order, so the same seeds draw other mismatch samples, and all 15 points share each sample's draw. With 200 samples at ff, 85 C the two agree within 1.5 %: 0.835 mV extracted and 0.848 mV on the schematic (``signoff sim signoff/ota.toml offset --corner ff --at temp=85 --samples 200``, with and without ``--schematic``, on 8f36054). The move is therefore the draw of 30 samples, not the wiring.
 
+The slew bench, which no row reads, gives 0.084 to 0.189 V/us rising and 0.085 to 0.190 V/us falling after extraction, against 0.083 to 0.188 and 0.082 to 0.185 V/us on the schematic, and i_o/I_tot of 0.375 to 0.401 against 0.373 to 0.395 (``signoff sim signoff/ota.toml slew --at temp=-40,27,85`` on c891d1b). The largest move is 2.7 %.
+
 The stretch rows hold at every point but the area: the typical current is 3.56 uA (limit 4 uA), PSRR 60.7 dB at worst (sf, -40 C, limit 50 dB), CMRR 88.8 dB at worst (fs, 85 C, limit 70 dB), and the area 33132 um2 against 15000 um2.
 
 11 Figure of merit
