@@ -190,6 +190,8 @@ The plan gives the fault a shunt option in [spice] so that the floating gate is 
      - every figure within 0.03 % and 0.1 dB except CMRR (0.18 dB at ss, 27 C) and the offset sigma, 198 mV at ff, 27 C and 9.8 mV at ss, 85 C from two false samples of 450
    * - 1e15
      - every figure unchanged but the offset sigma, 178 mV at tt, -40 C from one false sample
+   * - 1e15 with klu
+     - ngspice's KLU solver settled the one false sample of the row above, but over the grid gave false points at 5 offset points and in one ac run (tt, 85 C), and it runs no noise analysis
 
 7 Rows after extraction
 =======================
