@@ -37,6 +37,14 @@ Vnu2  nuh2 nud2 0
 Enu3  nuh3 0 nud1 0 1
 Vnu3  nuh3 nud3 0
 
+* centred rows, the D1 device's own gate bus tied to G here
+Xnc   ncd1 ncd1 0 0 ncd1 ncd2 ncd3  mirror3_n_centred
+Inc   vdd ncd1 {iin}
+Enc2  nch2 0 ncd1 0 1
+Vnc2  nch2 ncd2 0
+Enc3  nch3 0 ncd1 0 1
+Vnc3  nch3 ncd3 0
+
 * ------------------------------------------------------------------
 * PMOS mirrors, source and bulk on VDD
 * ------------------------------------------------------------------
@@ -67,7 +75,7 @@ Vpu3  pud3 puh3 0
 .control
 op
 * every output against 3/2 of the input, in percent
-foreach output ns2 no2 nt2 nt3 nu2 nu3 ps2 po2 pt2 pt3 pu2 pu3
+foreach output ns2 no2 nt2 nt3 nu2 nu3 nc2 nc3 ps2 po2 pt2 pt3 pu2 pu3
   let error = 100 * i(v{$output}) / (1.5 * 1e-6) - 100
   echo "ratio_error_pct = $&error"
 end

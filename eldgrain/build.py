@@ -15,7 +15,8 @@ from eldgrain.primitives import cascode, diff_pair, mim, mirror, pnp, resistor, 
 from eldgrain.primitives.rows import FLAVOURS
 
 GENERATORS = {"diff_pair": diff_pair.generate, "mirror": mirror.generate,
-              "cascode": cascode.generate, "ring": rings.generate,
+              "cascode": cascode.generate, "cascode_pair": cascode.generate_pair,
+              "ring": rings.generate,
               "mim": mim.generate, "resistor": resistor.generate,
               "pnp": pnp.generate}
 BLOCKS = {"ota": ota.netlist_values}

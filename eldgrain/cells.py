@@ -23,6 +23,9 @@ CELLS = {
     "cascode_p_small":    ("cascode",   "pfet_01v8_lvt", dict(width=1000,  length=500,   cascode_length=500,  fingers=4, rows=1)),
     "cascode_n_ota":      ("cascode",   "nfet_01v8",     dict(width=4000,  length=8000,  cascode_length=1000, fingers=8, rows=2)),
     "cascode_p_ota":      ("cascode",   "pfet_01v8_lvt", dict(width=3000,  length=3000,  cascode_length=1000, fingers=8, rows=2)),
+    # the OTA's forms: 2:3:3 rows round a dummy unit, cascodes on their own sources
+    "mirror3_n_centred":  ("mirror",    "nfet_01v8",     dict(width=2000,  length=1000,  ratio=[2, 3, 3], units=2, rows=2, own_gates=(1,), centre_dummy=True)),
+    "cascode_pair_p":     ("cascode_pair", "pfet_01v8_lvt", dict(width=2000, length=1000, fingers=4, rows=1)),
     # guard rings around small groups, each tied to one port
     "ring_ptap_pair_n":   ("ring",      "nfet_01v8",     dict(kind="ptap",   inner="diff_pair", net="VSS", bulk="VSS", width=2000, length=500, fingers=4, rows=1)),
     "ring_nwell_pair_p":  ("ring",      "pfet_01v8_lvt", dict(kind="ntap",   inner="diff_pair", net="S",   bulk="S",   width=2000, length=500, fingers=4, rows=1)),

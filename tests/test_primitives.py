@@ -88,7 +88,9 @@ def fingers_of(netlist: dict) -> list:
 
 
 def dummies_of(netlist: dict) -> int:
-    return dummies_of(netlist["inner"]) if "inner" in netlist else netlist["dummies"]
+    if "inner" in netlist:
+        return dummies_of(netlist["inner"])
+    return len(netlist["dummy_nets"]) if "dummy_nets" in netlist else netlist["dummies"]
 
 
 def gate_area_um2(cell, device_index):
@@ -260,8 +262,11 @@ def test_cascode_pair_breaks_between_the_two_sources():
 
 
 def test_cascode_pair_fingers_must_fill_the_rows():
-    array, intent = cascode.generate_pair("nfet_01v8", 1500, 1000, 4)
+    array, intent, netlist = cascode.generate_pair("nfet_01v8", 1500, 1000, 4)
     assert array.ports == ["GC", "XA", "XB", "DA", "DB", "B"]
+    assert netlist["dummy_nets"] == ["XA", "XA"]
+    _, _, netlist = cascode.generate_pair("nfet_01v8", 1500, 1000, 8, rows=2)
+    assert netlist["dummy_nets"] == ["XA", "XA", "XB", "XB"]
     assert intent["groups"][0]["rows"] is True
     for fingers, rows in ((6, 1), (4, 2), (4, 0)):
         with pytest.raises(LayoutError):
@@ -274,7 +279,7 @@ def diffusion_boxes(script: Script) -> list:
 
 
 def test_break_cuts_the_diffusion_and_draws_no_gate():
-    array, _ = cascode.generate_pair("nfet_01v8", 1500, 1000, 4)
+    array, _, _ = cascode.generate_pair("nfet_01v8", 1500, 1000, 4)
     script = Script("case")
     array.draw(script)
     assert len(diffusion_boxes(script)) == 3

@@ -168,8 +168,8 @@ def cascode_pair(devices: dict, flavour: str, first: str, second: str, nets: dic
     size = devices[first]
     if devices[second] != size:
         raise LayoutError(f"{second} differs from {first}")
-    array, _ = cascode.generate_pair(flavour, nm(size["width"]), nm(size["length"]),
-                                     size["fingers"], rows=1, bulk="B")
+    array, _, _ = cascode.generate_pair(flavour, nm(size["width"]), nm(size["length"]),
+                                        size["fingers"], rows=1, bulk="B")
     return Group(
         name=f"cascode_{kind}", drawable=Ringed(array, "ptap" if kind == "n" else "ntap", "B"),
         nets={**nets, "B": bulk_net},

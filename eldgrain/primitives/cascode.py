@@ -109,7 +109,16 @@ def generate_pair(device: str, width: int, length: int, fingers: int, rows: int 
         raise LayoutError(f"{fingers} fingers per cascode do not fill {rows} rows of ABBA "
                           f"units of an even finger count")
     per_unit = fingers // (2 * rows)
+    units = [row_units(index) for index in range(rows)]
     array = Array(device=device, width=width, length=length,
-                  rows=[pair_row(row_units(index), per_unit, bulk) for index in range(rows)],
+                  rows=[pair_row(row, per_unit, bulk) for row in units],
                   bulk=bulk, ports=pair_ports(bulk))
-    return array, {"groups": [PAIR_INTENT]}
+    netlist = {
+        "template": "cascode_pair.spice.j2",
+        "ports": pair_ports(bulk),
+        "bulk": bulk,
+        "fingers": fingers,
+        # each row end's dummy sits on the source of the unit beside it
+        "dummy_nets": ["X" + row[end] for row in units for end in (0, -1)],
+    }
+    return array, {"groups": [PAIR_INTENT]}, netlist

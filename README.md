@@ -54,6 +54,8 @@ Table 1. Test cells
 | cascode_p_small | pfet_01v8_lvt | 1 / 0.5, cascode 1 / 0.5 | 1 row ABBA of stacks, 4 fingers per device | 2 |
 | cascode_n_ota | nfet_01v8 | 4 / 8, cascode 4 / 1 | 2 rows ABBA over BAAB, 8 fingers per device | 256, cascode 32 |
 | cascode_p_ota | pfet_01v8_lvt | 3 / 3, cascode 3 / 1 | 2 rows ABBA over BAAB, 8 fingers per device | 72, cascode 24 |
+| mirror3_n_centred | nfet_01v8 | 2 / 1 | 2:3:3, 2 rows of 8 units round a dummy unit, the second back to front; D1 on its own gate G1 | 16, 24, 24 |
+| cascode_pair_p | pfet_01v8_lvt | 2 / 1 | two cascodes on one gate GC with own sources XA, XB, 1 row A B B A, the diffusion broken between A and B | 8 |
 | ring_ptap_pair_n | nfet_01v8 | 2 / 0.5 | pair_n_small in a p-tap ring on VSS, the pair's bulk | 4 |
 | ring_nwell_pair_p | pfet_01v8_lvt | 2 / 0.5 | pair_p_small in its own n-well with an n-tap ring, tied to its common source S | 4 |
 | ring_nwell_mirror_p | pfet_01v8_lvt | 2 / 1 | mirror_p_small in an n-well with an n-tap ring on VDD, the mirror's bulk | 8, 12 |
@@ -134,7 +136,7 @@ Table 4. Rows of the primitive library
 | Row | Bench | Limit | Measures |
 |---|---|---|---|
 | pair_offset | benches/pair.sp | -50 to 50 uV | systematic input offset of each pair, 1 uA tail, drains held, from the current difference over the gm of a 1 mV step |
-| mirror_ratio | benches/mirror.sp | -1 to 1 % | each output current against the drawn ratio, D1 diode-connected at 1 uA, outputs held at D1's voltage |
+| mirror_ratio | benches/mirror.sp | -1 to 1 % | each output current against the drawn ratio, D1 diode-connected at 1 uA, outputs held at D1's voltage; the centred mirror with G1 tied to G |
 | cascode_match | benches/cascode.sp | -1 to 1 % | stack B's current against stack A's, A diode-connected through its cascode at 1 uA, DB held at DA's voltage |
 | resistor_taps | benches/resistor.sp | -1 to 1 mV | each tap of both strings with 1 V across A to B, against 1 - k/N volts for a tap after k of N segments |
 | pnp_delta_vbe | benches/pnp.sp | -5 to 5 % | VBE of E1 less VBE of E2 at 1 uA into each, against (kT/q) ln 8 at the run's temperature |
