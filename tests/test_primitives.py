@@ -222,6 +222,12 @@ def test_centred_order_puts_every_device_on_the_centre(counts):
         assert sum(places) == 0
 
 
+def test_centred_order_at_the_unit_limit_completes():
+    # 12 units, 34650 distinct orders of 4:4:4
+    order = mirror.centred([4, 4, 4])
+    assert len(order) == 13 and order[6] == mirror.DUMMY_UNIT
+
+
 def test_centred_order_of_the_ota_mirror_interleaves_every_unit():
     # positions -4 to 4: M4 at -4, 1, 3, M5 at -3, -1, 4, M3 at -2, 2
     assert mirror.centred([2, 3, 3]) == [1, 2, 0, 2, mirror.DUMMY_UNIT, 1, 0, 1, 2]

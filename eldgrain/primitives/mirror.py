@@ -1,8 +1,6 @@
 # ------------------------------------------------------------------
 # mirror.py: ratioed current mirror from unit fingers
 # ------------------------------------------------------------------
-from itertools import permutations
-
 from eldgrain.magic import LayoutError
 from eldgrain.primitives.rows import Array, Row
 
@@ -44,14 +42,14 @@ def centred(counts: list) -> list:
     one with the fewest neighbouring units of one device is drawn,
     the first in sorted order among equals.
     """
-    units = [index for index, count in enumerate(counts) for _ in range(count)]
-    if len(units) % 2 or len(units) > CENTRED_UNITS:
+    total = sum(counts)
+    if total % 2 or total > CENTRED_UNITS:
         raise LayoutError(f"unit counts {counts} do not centre round one dummy unit "
                           f"(an even total of at most {CENTRED_UNITS})")
-    half = len(units) // 2
+    half = total // 2
     positions = [position for position in range(-half, half + 1) if position]
     best = None
-    for order in sorted(set(permutations(units))):
+    for order in distinct_orders(list(counts)):
         sums = [0] * len(counts)
         for position, device in zip(positions, order):
             sums[device] += position
@@ -63,6 +61,19 @@ def centred(counts: list) -> list:
     if best is None:
         raise LayoutError(f"unit counts {counts} have no centred order")
     return best[1][:half] + [DUMMY_UNIT] + best[1][half:]
+
+
+def distinct_orders(counts: list):
+    """Every distinct order of a multiset of units, in sorted order."""
+    if not any(counts):
+        yield ()
+        return
+    for device, count in enumerate(counts):
+        if count:
+            counts[device] -= 1
+            for rest in distinct_orders(counts):
+                yield (device,) + rest
+            counts[device] += 1
 
 
 def row_counts(ratio: list, units: int, rows: int) -> list:
