@@ -81,7 +81,7 @@ def test_mirror_bench_reads_a_planted_ratio(tmp_path, fingers, expected):
     cells["mirror_n_small"] = plant_fingers(cells["mirror_n_small"], "M2", fingers)
     values = figures(run_deck((BENCHES / "mirror.sp").read_text(), cells, tmp_path),
                      "ratio_error_pct")
-    assert len(values) == 12
+    assert len(values) == 14
     assert values[0] == pytest.approx(expected, abs=0.05)
     assert all(abs(value) < 0.01 for value in values[1:])
 
