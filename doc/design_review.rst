@@ -325,8 +325,8 @@ Planting the node-6 fault of the specification on the extracted OTA contradicted
      - Fix
      - Test or run
    * - F1
-     - The plan's Table 11 gives the node-6 fault a shunt option in [spice], so that the floating gate is defined. In signoff's HSPICE-compatible ngspice, rshunt of 1e10, 1e11, 1e12 and 1e15 ohm each put the healthy offset sigma past 3 mV at 1 to 5 of the 15 points, through samples that settle on false operating points, and 1e10 also lowers the gain by 0.6 dB. ngspice's KLU solver with 1e15 ohm did no better and runs no noise analysis.
+     - The plan's Table 11 gives the node-6 fault a shunt option in [spice], so that the floating gate is defined. In signoff's HSPICE-compatible ngspice, rshunt of 1e10, 1e11, 1e12 and 1e15 ohm each put the healthy offset sigma past 3 mV at 1 to 5 of the 15 points, through samples that settle on false operating points, and 1e10 also lowers the gain by 0.6 dB. ngspice's KLU solver with 1e15 ohm did no better and runs no noise analysis. A gmin of 1e-10 lowered the healthy gain by 0.45 dB and 1e-9 by 3.9 dB, as gmin loads the junctions of the high-impedance nodes and not the floating gate.
      - high
      - No shunt option is given. ngspice finds the floating gate's operating point through its transient start, and the fault is caught by the saturation and noise rows. The gain, UGF and phase-margin rows give no value under the fault, and the missing option stands in signoff/pending (faults:node6_shunt).
-     - doc/ota_layout.rst, section 6, Table 4 (``signoff run signoff/ota.toml --only spec`` on copies of 8f36054); faults node6_saturation and node6_noise of signoff/ota.toml.
+     - doc/ota_layout.rst, section 6, Table 4 (``signoff run signoff/ota.toml --only spec`` on copies of 8f36054, and whole runs on a copy of 664dfe1 for gmin); faults node6_saturation and node6_noise of signoff/ota.toml.
 

@@ -174,24 +174,28 @@ tests/faults/m3_finger.patch ties the gate of one M3 finger to VSS in the OTA la
 
 tests/faults/node6_open.patch leaves out the one metal4 line that joins the M3 fingers' own gate bus to the node-6 trunk, so M3's gates float and M4 and M5 stay on node 6. The first faulted run failed the saturation row (24 devices at every point: M3's 8 fingers and the 16 of M1 and M2, cut off), the noise row (1.3e5 to 4.7e5 nV/rtHz) and the offset row (up to 6.45 mV, past its limit at 2 points). Its ac runs found no unity-gain crossing, as the gain at 1 Hz read -63 dB, so the gain, UGF and phase-margin rows gave no value rather than a failing one. signoff/ota.toml plants the fault as node6_saturation and node6_noise, and both catch it. The offset row also fails, but its 450 runs with a floating gate took 8 minutes on six cores, so it has no entry of its own.
 
-The plan gives the fault a shunt option in [spice] so that the floating gate is defined. Every shunt tried moved the healthy OTA, so none is given. Table 4 lists the runs, each ``signoff run signoff/ota.toml --only spec`` on a copy of 8f36054 with the one option added. In signoff's HSPICE-compatible mode (ngbehavior hsa), the shunt lets a few runs settle on false operating points, with string nodes at tens of gigavolts, which ngspice reports as converged. The one such deck run again by hand without that mode settled correctly. Without a shunt, ngspice finds the floating gate's operating point through its transient start, and the saturation row fails as the plan's Table 10 asks.
+The plan gives the fault a shunt option in [spice] so that the floating gate is defined. Every shunt tried moved the healthy OTA, so none is given. Table 4 lists the runs. The rshunt rows are each ``signoff run signoff/ota.toml --only spec`` on a copy of 8f36054 with the one option added, and the gmin rows are whole runs on a copy of 664dfe1. The gmin option adds its conductance across the junctions only, so it leaves the floating gate undefined and loads the high-impedance output and folding nodes instead. In signoff's HSPICE-compatible mode (ngbehavior hsa), the shunt lets a few runs settle on false operating points, with string nodes at tens of gigavolts, which ngspice reports as converged. The one such deck run again by hand without that mode settled correctly. Without a shunt, ngspice finds the floating gate's operating point through its transient start, and the saturation row fails as the plan's Table 10 asks.
 
 .. list-table:: Table 4. Healthy OTA with a node shunt
    :header-rows: 1
    :widths: 16 84
 
-   * - rshunt (ohm)
+   * - Option
      - Healthy figures against the run without it
-   * - 1e10
+   * - rshunt 1e10 ohm
      - gain 0.6 dB lower (58.92 dB at sf, -40 C); offset sigma past 3 mV at 5 points through false operating points
-   * - 1e11
+   * - rshunt 1e11 ohm
      - one ac run (ss, 27 C) without a unity-gain crossing, noise 342 nV/rtHz there; offset sigma past 3 mV at 3 points
-   * - 1e12
+   * - rshunt 1e12 ohm
      - every figure within 0.03 % and 0.1 dB except CMRR (0.18 dB at ss, 27 C) and the offset sigma, 198 mV at ff, 27 C and 9.8 mV at ss, 85 C from two false samples of 450
-   * - 1e15
+   * - rshunt 1e15 ohm
      - every figure unchanged but the offset sigma, 178 mV at tt, -40 C from one false sample
-   * - 1e15 with klu
+   * - rshunt 1e15 ohm with klu
      - ngspice's KLU solver settled the one false sample of the row above, but over the grid gave false points at 5 offset points and in one ac run (tt, 85 C), and it runs no noise analysis
+   * - gmin 1e-10
+     - gain 0.45 dB lower (59.07 dB at sf, -40 C), PSRR 0.5 dB lower; one offset sample (ss, 27 C) ended in a numerical error
+   * - gmin 1e-9
+     - gain 3.9 dB lower (55.64 dB at ss, -40 C), PSRR 3.6 dB lower, typical current 1.3 % higher; the M3-finger fault then fails the gain row
 
 7 Rows after extraction
 =======================
