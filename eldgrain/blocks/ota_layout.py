@@ -460,10 +460,7 @@ def draw(sizes: dict) -> tuple:
         script = group.draw(group.origin, group.flip)
         top.lines += script.top_lines()
         group_metal3 += [(group.name, box) for box in script.metal3]
-        if group.name == "string":
-            wires += string_lines(group, trunk_x)
-        else:
-            wires += strap_lines(group, trunk_x)
+        wires += group_lines(group, trunk_x)
     wires += trunks(wires, trunk_x)
     check_spacing(wires, group_metal3)
 
@@ -484,11 +481,11 @@ def draw(sizes: dict) -> tuple:
 
 
 def intent(placed: dict) -> dict:
-    groups_ = []
+    entries = []
     rings = []
     for group in placed.values():
-        groups_.append({"name": group.name, **group.intent})
+        entries.append({"name": group.name, **group.intent})
         layer, net = group.ring
         rings.append({"name": f"ring_{group.name}", "layer": layer,
                       "net": net, "guards": [group.name]})
-    return {"cell": "ota", "primitive": "block", "groups": groups_, "rings": rings}
+    return {"cell": "ota", "primitive": "block", "groups": entries, "rings": rings}
