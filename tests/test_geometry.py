@@ -381,18 +381,30 @@ def model_group(model_a, model_b):
 
 
 def test_model_selector_keeps_matching_devices(tmp_path):
-    report, text = check(write_case(tmp_path, row("ABBA"), [model_group("nfet_01v8", "nfet")]))
+    report, text = check(write_case(tmp_path, row("ABBA"),
+                                    [model_group("nfet_01v8", "sky130_fd_pr__nfet_01v8")]))
     assert report.passed, text
 
 
 @pytest.mark.parametrize("model_a, model_b, missing", [
     ("res_xhigh_po", "nfet_01v8", "A"),
     ("nfet_01v8", "pfet_01v8", "B"),
+    ("nfet_01v8", "nfet", "B"),
+    ("nfet", "nfet_01v8", "A"),
 ])
 def test_model_selector_drops_other_models(tmp_path, model_a, model_b, missing):
     report, text = check(write_case(tmp_path, row("ABBA"), [model_group(model_a, model_b)]))
     assert not report.passed
     assert f"member {missing} has no position" in text
+
+
+def test_model_selector_leaves_out_a_longer_name(tmp_path):
+    build = write_case(tmp_path, row("ABBA"), [model_group("nfet_01v8", "nfet_01v8")])
+    ext = build / "ext" / f"{CELL}.ext"
+    ext.write_text(ext.read_text().replace("nfet_01v8 ", "nfet_01v8_lvt "))
+    report, text = check(build)
+    assert not report.passed
+    assert "member A has no position" in text
 
 
 @pytest.mark.parametrize("model", [["nfet_01v8"], "", 3])

@@ -161,8 +161,10 @@ def selects(selector: dict, device: Device) -> bool:
         return False
     if "diffusion" in selector and selector["diffusion"] not in device.terminals:
         return False
-    # a model selector narrows by kind, as a string's segments among MOS gates
-    if "model" in selector and selector["model"] not in device.model:
+    # A model selector narrows by kind, as a string's segments among MOS
+    # gates. The name must be whole, so nfet_01v8 leaves out nfet_01v8_lvt.
+    if "model" in selector and selector["model"] not in (device.model,
+                                                         device.model.split("__")[-1]):
         return False
     if "terminal" in selector:
         wanted = selector["terminal"]

@@ -125,7 +125,7 @@ The OTA's top cell is one flat cell that eldgrain/blocks/ota_layout.py draws fro
 
 The same command checks each guard ring that the intent names. A ring is closed when its merged shape on its layer (p-tap, n-tap or n-well) has one hole that holds every gate it guards. A ring is tied when drawn conductors alone (tap, licon, li1, mcon, metal and vias, traced with klayout.db) join it to the label of its port. The trace never passes through the substrate or a well, because Magic's extraction puts every p-tap on one substrate node and would show an untied ring as tied. A contact or via joins only what it lies inside, not what it merely touches, a licon on poly joins nothing, and shapes that meet at a corner point stay apart. The port's label must sit on one net only, so a second label of the same text on an unconnected piece does not tie a ring. An n-well ring is tied through an n-tap that lies on it. A ring is the innermost free hole that holds every device it guards, so nested rings and rings that share a wall are told apart. Guards are gate areas and, where the intent names them or says all, the passive units too. Every hole of a p-tap, n-tap or n-well shape that holds a gate or a passive unit is a drawn ring, and a drawn ring that no intent entry takes fails as `not in intent`, so a ring cell whose intent lists no ring cannot pass. The report ends with `ring: PASS (N of N rings)`, `ring: FAIL (K of N rings)` or, for a cell that draws and lists no ring, `ring: none drawn, none listed`. A failing line names `ring open`, `ring untied`, `device outside ring`, `ring missing`, `ring ambiguous` or `not in intent`.
 
-The MiM array, the resistor string and the PNP array have no gate area. Their units take their centres from their own layers: the MiM top plate (capm), the poly under the resistor marker, and the one emitter inside a PNP's marked n-well base. Every such shape must name exactly one device of the extraction, and every such device one shape. A member whose devices have no position fails with `has no position`. A net with two labels is matched under either. A selector may also name a model, or part of one (`"model": "res_xhigh_po_0p35"`), where a block's resistor segments share their nets with MOS gates. The check reads a flat cell, such as the OTA's top, and refuses an extraction with subcells. Its code is the package eldgrain/geometry/: layout.py reads the GDS and the extraction, intent.py the intent, centroids.py and rings.py hold the two checks, report.py writes the report and checks.py runs them.
+The MiM array, the resistor string and the PNP array have no gate area. Their units take their centres from their own layers: the MiM top plate (capm), the poly under the resistor marker, and the one emitter inside a PNP's marked n-well base. Every such shape must name exactly one device of the extraction, and every such device one shape. A member whose devices have no position fails with `has no position`. A net with two labels is matched under either. A selector may also name a whole model, with or without the kit prefix (`"model": "res_xhigh_po_0p35"`), where a block's resistor segments share their nets with MOS gates. The check reads a flat cell, such as the OTA's top, and refuses an extraction with subcells. Its code is the package eldgrain/geometry/: layout.py reads the GDS and the extraction, intent.py the intent, centroids.py and rings.py hold the two checks, report.py writes the report and checks.py runs them.
 
 ## 8 Sign-off rows
 
