@@ -15,10 +15,20 @@ BLOCK_SOURCES := $(wildcard eldgrain/blocks/*.py)
 TEMPLATES := $(filter-out eldgrain/templates/ota.spice.j2,$(wildcard eldgrain/templates/*.j2))
 SIZES    := $(BUILD)/size/ota.json
 
-# cell list from the package, once the environment exists
-CELLS     = $(if $(wildcard $(PY)),$(shell $(PY) -m eldgrain.build cells))
 BLOCKS   := ota
 DRAWN     = $(CELLS) $(BLOCKS)
+
+# The cell list comes from the package, so make builds the environment
+# and writes the list before it reads any other rule, then restarts.
+# Only clean and pending run without it.
+CELL_LIST := $(BUILD)/cells.mk
+ifneq ($(filter-out clean pending,$(or $(MAKECMDGOALS),all)),)
+include $(CELL_LIST)
+endif
+
+$(CELL_LIST): $(VENV)/.installed eldgrain/cells.py eldgrain/build.py
+	@mkdir -p $(BUILD)
+	cells=$$($(PY) -m eldgrain.build cells) && echo "CELLS := $$cells" > $@
 
 .DELETE_ON_ERROR:
 .SECONDARY:
@@ -28,7 +38,7 @@ DRAWN     = $(CELLS) $(BLOCKS)
 # ------------------------------------------------------------------
 # Entry points
 # ------------------------------------------------------------------
-# Sub-makes read the cell list after the environment is made.
+# Sub-makes keep the stages in order under make -j.
 all: environment
 	$(MAKE) build
 	$(MAKE) signoff
@@ -58,9 +68,9 @@ $(VENV)/.installed: requirements.txt pyproject.toml
 # The geometric check runs on every call, as its fault command.
 build: sizes netlists blocks scripts draw extract geometry views
 
-# An empty cell list means a missing environment, never a pass.
+# An empty cell list is a broken package, never a pass.
 cells:
-	@test -n "$(strip $(CELLS))" || { echo "make: no cell list, run make environment first"; exit 1; }
+	@test -n "$(strip $(CELLS))" || { echo "make: empty cell list in $(CELL_LIST)"; exit 1; }
 
 netlists: cells $(foreach cell,$(CELLS),$(BUILD)/spice/$(cell).spice)
 scripts:  cells $(foreach cell,$(DRAWN),$(BUILD)/tcl/$(cell).tcl)

@@ -131,6 +131,10 @@ def main(argv=None):
     except (magic.LayoutError, sizing.SizingError, jinja2.TemplateError) as error:
         print(f"build: ERROR {error}", file=sys.stderr)
         return 2
+    except OSError as error:
+        # a folder where a file goes, or a file where a folder goes
+        print(f"build: ERROR {error.strerror}: {error.filename}", file=sys.stderr)
+        return 2
     return 0
 
 

@@ -50,14 +50,81 @@ DUMMIES = {
 STRING_DUMMIES = 2
 
 
+# ------------------------------------------------------------------
+# Sizes file
+# ------------------------------------------------------------------
+# A sizes file may be edited by hand, and make never remakes a newer
+# one, so both block paths rebuild it through the sizing code and
+# refuse any entry that the sizing code would not write.
+STRING_KEYS = ("segment", "segments", "tap_n", "tap_p")
+
+
 def read_sizes(path: Path) -> dict:
     path = Path(path)
     if not path.is_file():
         raise sizing.SizingError(f"no sizes at {path}, run python -m eldgrain.sizing write")
     try:
-        return json.loads(path.read_text())
-    except json.JSONDecodeError as error:
+        sizes = json.loads(path.read_text())
+    except (json.JSONDecodeError, UnicodeDecodeError) as error:
         raise sizing.SizingError(f"sizes {path} are not valid JSON, {error}") from None
+    except OSError as error:
+        raise sizing.SizingError(f"sizes {path} cannot be read, {error.strerror}") from None
+    try:
+        return checked_sizes(sizes)
+    except sizing.SizingError as error:
+        raise sizing.SizingError(f"sizes {path}: {error}") from None
+
+
+def whole(name: str, value) -> int:
+    # JSON true is a Python int, and 8.0 is no finger count
+    if isinstance(value, bool) or not isinstance(value, int):
+        raise sizing.SizingError(f"{name} {value!r} is not a whole number")
+    return value
+
+
+def checked_sizes(sizes) -> dict:
+    """The sizes as the sizing code writes them, or SizingError."""
+    if not isinstance(sizes, dict) or set(sizes) != {"q", "devices", "string"}:
+        raise sizing.SizingError("the file must hold q, devices and string alone")
+    devices, string = sizes["devices"], sizes["string"]
+    if not isinstance(devices, dict) or not isinstance(string, dict):
+        raise sizing.SizingError("devices and string must be tables")
+    kinds = {model: kind for kind, model in sizing.MODELS.items()}
+    table = {}
+    for role, (_, _, _, _, matched) in sizing.DEVICES.items():
+        entry = devices.get(role)
+        if not isinstance(entry, dict) or set(entry) != {"model", "width", "length", "fingers"}:
+            raise sizing.SizingError(f"{role} needs model, width, length and fingers alone")
+        if entry["model"] not in kinds:
+            raise sizing.SizingError(f"{role} has the unknown model {entry['model']!r}")
+        table[role] = (kinds[entry["model"]], entry["width"], entry["length"],
+                       whole(f"{role} fingers", entry["fingers"]), matched)
+    for key in STRING_KEYS:
+        if key not in string:
+            raise sizing.SizingError(f"the string lacks {key}")
+        if key != "segment":
+            whole(f"string {key}", string[key])
+    if isinstance(sizes["q"], bool) or not isinstance(sizes["q"], (int, float)):
+        raise sizing.SizingError(f"q {sizes['q']!r} is not a number")
+    expected = sizing.design_sizes(table, {key: string[key] for key in STRING_KEYS},
+                                   sizes["q"])
+    for role in sorted(set(devices) | set(expected["devices"])):
+        if role not in expected["devices"]:
+            raise sizing.SizingError(f"{role} is no device of the OTA")
+        if role not in devices:
+            raise sizing.SizingError(f"{role} is missing")
+        differing(role, devices[role], expected["devices"][role])
+    differing("the string", string, expected["string"])
+    return expected
+
+
+def differing(name: str, found: dict, expected: dict):
+    if not isinstance(found, dict):
+        raise sizing.SizingError(f"{name} is no table")
+    for key in sorted(set(found) | set(expected)):
+        if key not in expected or found.get(key, None) != expected[key] or key not in found:
+            raise sizing.SizingError(f"{name} {key} is {found.get(key, 'missing')!r}, "
+                                     f"the sizing code gives {expected.get(key, 'none')!r}")
 
 
 def string_nodes(string: dict) -> list:

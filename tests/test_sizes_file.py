@@ -1,0 +1,150 @@
+# ------------------------------------------------------------------
+# test_sizes_file.py: block paths refuse a damaged sizes file
+# ------------------------------------------------------------------
+import copy
+import json
+
+import pytest
+
+from eldgrain import build, sizing
+from eldgrain.blocks import ota
+
+STAGES = ("netlist", "layout")
+OUTPUTS = {"netlist": "spice/ota.spice", "layout": "tcl/ota.tcl"}
+
+
+@pytest.fixture(scope="module")
+def healthy():
+    # as the sizing code writes it, through JSON
+    return json.loads(json.dumps(sizing.design_sizes()))
+
+
+def run(tmp_path, sizes, stage, capsys):
+    folder = tmp_path / "size"
+    folder.mkdir(exist_ok=True)
+    text = sizes if isinstance(sizes, str) else json.dumps(sizes)
+    (folder / "ota.json").write_text(text)
+    code = build.main([stage, "ota", "--build", str(tmp_path)])
+    return code, capsys.readouterr().err
+
+
+def edited(healthy, edit):
+    sizes = copy.deepcopy(healthy)
+    edit(sizes)
+    return sizes
+
+
+def device(role, **values):
+    return lambda sizes: sizes["devices"][role].update(values)
+
+
+def pair(role, partner, **values):
+    return lambda sizes: (device(role, **values)(sizes), device(partner, **values)(sizes))
+
+
+def string(**values):
+    return lambda sizes: sizes["string"].update(values)
+
+
+# ------------------------------------------------------------------
+# Damaged files
+# ------------------------------------------------------------------
+# The cases of the review of the OTA, and one past each limit.
+DAMAGE = [
+    ("m3_none",          device("M3", fingers=0),                  "M3 fingers is 0"),
+    ("m3_seven",         device("M3", fingers=7),                  "M3 fingers is 7"),
+    ("m3_q_two",         device("M3", fingers=24),                 "M3 fingers is 24"),
+    ("m4_negative",      device("M4", width=-8),                   "M4 width -8"),
+    ("m4_m5_sixteen",    pair("M4", "M5", fingers=16),             "no whole finger count for M3"),
+    ("m5_resized",       device("M5", width=1, length=0.5),        "M5 length is 0.5"),
+    ("m11_wider",        device("M11", width=3.5),                 "M11 width is 3.5"),
+    ("taps_reversed",    string(tap_n=45, tap_p=20),               "do not lie in order"),
+    ("tap_past_string",  string(tap_p=60),                         "do not lie in order"),
+    ("tap_at_end",       string(tap_p=48),                         "do not lie in order"),
+    ("tap_at_start",     string(tap_n=0),                          "do not lie in order"),
+    ("unknown_model",    device("M1", model="sky130_fd_pr__banana"), "unknown model"),
+    ("string_model",     string(model="sky130_fd_pr__banana"),     "the string model"),
+    ("q_two",            lambda sizes: sizes.update(q=2),          "lies outside (0, 2)"),
+    ("q_word",           lambda sizes: sizes.update(q="0.5"),      "is not a number"),
+    ("fingers_word",     device("M3", fingers="eight"),            "M3 fingers is 'eight'"),
+    ("fingers_float",    device("M4", fingers=12.0),               "M4 fingers 12.0 is not a whole"),
+    ("fingers_true",     device("M6", fingers=True),               "M6 fingers True"),
+    ("tap_word",         string(tap_n="20"),                       "tap_n '20' is not a whole"),
+    ("width_nan",        device("M1", width=float("nan")),         "not a positive number"),
+    ("constraint_9",     pair("M6", "M7", width=2.01),             "breaks constraint (9)"),
+    ("extra_device",     lambda sizes: sizes["devices"].update(M12=sizes["devices"]["M1"]),
+                         "M12 is no device"),
+    ("missing_device",   lambda sizes: sizes["devices"].pop("M9"), "M9 is missing"),
+    ("missing_key",      lambda sizes: sizes["devices"]["M8"].pop("length"),
+                         "M8 needs model, width, length and fingers"),
+    ("missing_tap",      lambda sizes: sizes["string"].pop("tap_p"), "lacks tap_p"),
+    ("missing_q",        lambda sizes: sizes.pop("q"),             "q, devices and string"),
+]
+
+
+@pytest.mark.parametrize("stage", STAGES)
+@pytest.mark.parametrize("name, edit, message", DAMAGE, ids=[case[0] for case in DAMAGE])
+def test_damaged_sizes_are_refused_before_rendering(tmp_path, capsys, healthy, stage,
+                                                    name, edit, message):
+    code, error = run(tmp_path, edited(healthy, edit), stage, capsys)
+    assert code == 2
+    assert message in error, error
+    assert error.count("\n") == 1 and "Traceback" not in error
+    assert not (tmp_path / OUTPUTS[stage]).exists()
+
+
+@pytest.mark.parametrize("stage", STAGES)
+@pytest.mark.parametrize("text", ["", "{", "[1, 2]", '{"q": 0.5}'],
+                         ids=["empty", "cut", "list", "q_alone"])
+def test_garbled_sizes_are_refused(tmp_path, capsys, stage, text):
+    code, error = run(tmp_path, text, stage, capsys)
+    assert code == 2 and error.startswith("build: ERROR sizes")
+
+
+@pytest.mark.parametrize("stage", STAGES)
+def test_missing_sizes_are_refused(tmp_path, capsys, stage):
+    code = build.main([stage, "ota", "--build", str(tmp_path)])
+    assert code == 2 and "no sizes at" in capsys.readouterr().err
+
+
+# ------------------------------------------------------------------
+# Files inside the limits
+# ------------------------------------------------------------------
+INSIDE = [
+    ("healthy",          lambda sizes: None),
+    ("tap_before_end",   string(tap_p=47)),
+    ("tap_after_start",  string(tap_n=1)),
+    ("constraint_9_at",  pair("M6", "M7", width=2.0)),
+    ("integer_width",    pair("M1", "M2", width=5)),
+]
+
+
+@pytest.mark.parametrize("stage", STAGES)
+@pytest.mark.parametrize("name, edit", INSIDE, ids=[case[0] for case in INSIDE])
+def test_sizes_inside_the_limits_render(tmp_path, capsys, healthy, stage, name, edit):
+    code, error = run(tmp_path, edited(healthy, edit), stage, capsys)
+    assert code == 0, error
+    assert (tmp_path / OUTPUTS[stage]).stat().st_size > 0
+
+
+def test_constraint_9_bound_is_two_at_the_design_q(healthy):
+    # M6 at 4 x 2.0/1 against M1 at 8 x 5/10: 8/4 = 2 = 2/q - 1
+    assert sizing.constraint_9_bound(healthy["q"]) == pytest.approx(2.0)
+    assert ota.checked_sizes(edited(healthy, pair("M6", "M7", width=2.0)))["devices"]["M7"]["width"] == 2.0
+
+
+# ------------------------------------------------------------------
+# Paths
+# ------------------------------------------------------------------
+def test_output_path_that_is_a_folder_is_one_line(tmp_path, capsys, healthy):
+    (tmp_path / "spice" / "ota.spice").mkdir(parents=True)
+    code, error = run(tmp_path, healthy, "netlist", capsys)
+    assert code == 2 and error == f"build: ERROR Is a directory: {tmp_path}/spice/ota.spice\n"
+
+
+def test_build_that_is_a_file_is_one_line(tmp_path, capsys):
+    path = tmp_path / "file"
+    path.write_text("")
+    code = build.main(["netlist", "pair_n_small", "--build", str(path)])
+    error = capsys.readouterr().err
+    assert code == 2 and error.startswith("build: ERROR Not a directory") and error.count("\n") == 1

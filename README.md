@@ -9,7 +9,7 @@ Eldgrain is a Python library of SKY130 layout primitives and the microwatt ampli
 
 Release 0.1.0 holds the primitives (doc/releases.rst): the common-centroid differential pair, the ratioed current mirror, the cascode stack, the p-tap, n-well and deep n-well guard rings, the unit-cell MiM array, the res_xhigh_po string and the 3x3 PNP array.
 
-Release 0.2 brings the self-biased OTA. Its sizing code, schematic and benches (doc/ota_design.rst) and its layout, drawn whole from the primitives (doc/ota_layout.rst), exist. The top cell passes DRC, LVS, extraction and the geometric check, and meets every binding row of the locked table after extraction at the 15 points. signoff/ota.toml ends SIGNOFF OPEN: the gain row does not catch the M3-finger fault, and the remaining items of the specification stand in signoff/pending.
+Release 0.2 brings the self-biased OTA. Its sizing code, schematic and benches (doc/ota_design.rst) and its layout, drawn whole from the primitives (doc/ota_layout.rst), exist. The top cell passes DRC, LVS, extraction and the geometric check, and meets every binding row of the locked table after extraction at the 15 points. signoff/ota.toml ends SIGNOFF OPEN: the gain row does not catch the M3-finger fault, and the remaining items of the specification stand in signoff/pending. Until release 0.2 is cut, pyproject.toml and `eldgrain.__version__` give 0.2.0.dev0.
 
 ## 2 Commands
 
@@ -22,7 +22,21 @@ Two commands build and test the library on a fresh machine.
 
 `make clean` removes build/. The build runs in parallel with `make -j N`. `make sizing` runs `signoff extract signoff/ota.toml ota` and the sizing check on build/extracted/ota.spice. `make sizing-drawn` runs the same check on build/ext/ota.spice, Magic's own netlist of the drawn top, which the M3-finger fault reads because signoff's extraction stops at an LVS mismatch.
 
-The first `make` creates `.venv` with the packages of requirements.txt and installs the package itself into it in editable form, through setuptools' develop command, so that no wheel package is asked of the registry. The project's own commands run with `.venv/bin/python`, from any folder, for example `.venv/bin/python -m eldgrain.geometry CELL` or `.venv/bin/python -m eldgrain.sizing check NETLIST`. The system's python3 lacks SciPy and Jinja2 and does not run them.
+The project's own commands run with `.venv/bin/python`, from any folder, for example `.venv/bin/python -m eldgrain.geometry CELL` or `.venv/bin/python -m eldgrain.sizing check NETLIST`. The system's python3 lacks SciPy and Jinja2 and does not run them.
+
+### 2.1 First run
+
+A fresh clone needs three things that the repository does not hold.
+
+| Need | Why |
+|---|---|
+| the Python package registry | the first `make` creates `.venv` and installs the packages of requirements.txt into it |
+| ../shared beside the clone | `signoff run` compares the copied limits with the locked ones in ../shared/lock, and without it the lock check is N/A |
+| the tools of section 3 on PATH and the kit under `$PDK_ROOT` | every stage after sizing draws, extracts or simulates |
+
+Every target that runs the package's code makes the environment first and writes the cell list to build/cells.mk, so `make build`, `make sizing-drawn` or `make geometry` work on a fresh clone as well as `make`. Only `make clean` and `make pending` run without it. The package goes into `.venv` in editable form, through setuptools' develop command, so that no wheel package is asked of the registry.
+
+A whole `make` took 592 s on two cores on a clean clone of e71ac9c, and `make test` adds pytest and the sign-off runs. Section 12 gives the times of the current commit.
 
 ## 3 Tools
 
