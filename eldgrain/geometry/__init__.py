@@ -19,4 +19,4 @@ from eldgrain.geometry.layout import (DIFF_LAYER, INTEGER, LEADING_FIELDS, NSDM_
 from eldgrain.geometry.report import Report, Result, RingResult, format_report
 from eldgrain.geometry.rings import (CONDUCTORS, CUTS, LABEL_LAYERS, NetTrace, check_ring,
                                      drawn_rings, guarded_gates, holes_of, outside, position,
-                                     ring_shapes)
+                                     positions, ring_entries, ring_shapes)

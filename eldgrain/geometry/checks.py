@@ -8,7 +8,7 @@ from eldgrain.geometry.intent import canonical, read_intent_file
 from eldgrain.geometry.layout import (GeometryError, gate_areas, open_layout, place_devices,
                                       read_extraction)
 from eldgrain.geometry.report import Report, RingResult
-from eldgrain.geometry.rings import NetTrace, check_ring, drawn_rings, guarded_gates, position
+from eldgrain.geometry.rings import NetTrace, check_ring, drawn_rings, positions, ring_entries
 
 # ------------------------------------------------------------------
 # Checks of one cell
@@ -41,23 +41,21 @@ def run_checks(gds_path, ext_path, intent_path, cell: str,
         for name, count in extraction.split.items():
             split[aliases.get(name, name)] = count
 
+    entries = ring_entries(ring_list, {group.name: group for group in intent.groups},
+                           gate_map, devices)
     report = Report(cell, [group.name for group in groups],
-                    rings=[ring.name for ring in ring_list])
+                    rings=[ring.name for ring, _ in entries])
     for group in groups:
         report.results.extend(check_group(group, devices, gate_map.dbu_nm, split))
     taken = set()
-    if ring_list:
-        by_name = {group.name: group for group in intent.groups}
-        gates   = [guarded_gates(ring, by_name, gate_map, devices) for ring in ring_list]
-        trace   = NetTrace(layout, top)
-        for ring, guarded in zip(ring_list, gates):
+    if entries:
+        trace = NetTrace(layout, top)
+        for ring, guarded in entries:
             report.ring_results.append(check_ring(ring, guarded, layout, top, trace, taken))
     if rings:
-        # a ring drawn round devices must be named, or nobody checks it
-        positions = list(gate_map.gates) + [position(device) for device in devices
-                                            if device.gate is None and position(device)]
+        # a ring drawn round devices, passives included, must be named
         report.rings_checked = True
-        for layer, key in drawn_rings(layout, top, positions):
+        for layer, key in drawn_rings(layout, top, positions(gate_map, devices)):
             if (layer, key) not in taken:
                 report.unlisted.append(RingResult(
                     "unlisted", layer, "-", "closed", None, False,

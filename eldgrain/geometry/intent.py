@@ -13,7 +13,7 @@ from eldgrain.geometry.layout import RING_LAYERS, Device, GeometryError
 # ------------------------------------------------------------------
 SELECTOR_KEYS = ("gate", "diffusion", "terminal", "model")
 GROUP_KEYS    = ("name", "rows", "members")
-RING_KEYS     = ("name", "layer", "net", "guards")
+RING_KEYS     = ("name", "layer", "net", "guards", "each")
 
 
 # ------------------------------------------------------------------
@@ -32,6 +32,7 @@ class Ring:
     layer:   str                    # key of RING_LAYERS
     net:     str                    # port label text
     guards:  Optional[list]         # group names, None for every gate area
+    each:    bool = False           # one ring round each guarded device
 
 
 @dataclass
@@ -140,7 +141,10 @@ def read_rings(entries: list, path: Path, groups: list) -> list:
         else:
             raise GeometryError(
                 f"ring {name} has guards {guards!r}, expected \"all\" or a list of group names")
-        rings.append(Ring(name, layer, net, guards))
+        each = entry.get("each", False)
+        if not isinstance(each, bool):
+            raise GeometryError(f"ring {name} has an each value that is not true or false")
+        rings.append(Ring(name, layer, net, guards, each))
     return rings
 
 

@@ -1,6 +1,7 @@
 # ------------------------------------------------------------------
 # rings.py: guard ring closure and tie check
 # ------------------------------------------------------------------
+from dataclasses import replace
 from typing import Optional
 
 import klayout.db as db
@@ -119,15 +120,22 @@ def position(device: Device) -> Optional[Gate]:
     return device.gate if device.gate is not None else device.area
 
 
+def positions(gate_map: GateMap, devices: list) -> list:
+    """Every gate area and passive unit of the cell, each once."""
+    chosen = {id(gate): gate for gate in gate_map.gates}
+    for device in devices:
+        # a passive's position is its own shape, not a gate area
+        if position(device) is not None:
+            chosen[id(position(device))] = position(device)
+    return list(chosen.values())
+
+
 def guarded_gates(ring: Ring, groups: dict, gate_map: GateMap, devices: list) -> list:
     """Gate areas and passive units the ring must hold."""
     chosen = {}
     if ring.guards is None:
-        for gate in gate_map.gates:
+        for gate in positions(gate_map, devices):
             chosen[id(gate)] = gate
-        for device in devices:
-            if position(device) is not None:
-                chosen[id(position(device))] = position(device)
     else:
         for name in ring.guards:
             for selector in groups[name].members.values():
@@ -138,6 +146,25 @@ def guarded_gates(ring: Ring, groups: dict, gate_map: GateMap, devices: list) ->
         raise GeometryError(
             f"ring {ring.name} guards {ring.guards or 'all'}, which holds no device with a position")
     return list(chosen.values())
+
+
+def ring_entries(rings: list, groups: dict, gate_map: GateMap, devices: list) -> list:
+    """Each ring with the positions it must hold, an each-entry split per device."""
+    entries = []
+    for ring in rings:
+        gates = guarded_gates(ring, groups, gate_map, devices)
+        if not ring.each:
+            entries.append((ring, gates))
+            continue
+        # bottom row first, left to right
+        gates.sort(key=lambda gate: (gate.centre_y, gate.centre_x))
+        for number, gate in enumerate(gates, 1):
+            entries.append((replace(ring, name=f"{ring.name}_{number}"), [gate]))
+    names = [ring.name for ring, _ in entries]
+    repeated = sorted({name for name in names if names.count(name) > 1})
+    if repeated:
+        raise GeometryError(f"ring names {', '.join(repeated)} stand for more than one ring")
+    return entries
 
 
 def holes_of(polygon: db.Polygon) -> list:
@@ -161,14 +188,19 @@ def check_ring(ring: Ring, gates: list, layout: db.Layout, top: db.Cell,
         return RingResult(ring.name, ring.layer, ring.net, closure, tied, not problems, problems)
 
     # one hole holding every guarded gate, the innermost free one first
-    holding = [(hole.area(), polygon, (ring.layer, hole.bbox().to_s()))
-               for polygon in shapes for hole in holes_of(polygon)
-               if outside(gates, hole) == 0 and (ring.layer, hole.bbox().to_s()) not in taken]
+    every = [(hole.area(), polygon, (ring.layer, hole.bbox().to_s()))
+             for polygon in shapes for hole in holes_of(polygon) if outside(gates, hole) == 0]
+    holding = [entry for entry in every if entry[2] not in taken]
     problems = []
     if holding:
         _, polygon, key = min(holding, key=lambda entry: entry[0])
         taken.add(key)
         closure = "closed"
+    elif every:
+        # one drawn ring cannot stand for two entries, as one base ring for two PNPs
+        _, polygon, _ = min(every, key=lambda entry: entry[0])
+        closure = "closed"
+        problems.append("ring shared with another entry")
     else:
         around = [polygon for polygon in shapes if frame.inside(polygon.bbox())]
         partial = [polygon for polygon in shapes
@@ -182,8 +214,17 @@ def check_ring(ring: Ring, gates: list, layout: db.Layout, top: db.Cell,
         else:
             return result("missing", None, ["ring missing"])
         holes = holes_of(polygon)
-        taken.update((ring.layer, hole.bbox().to_s()) for hole in holes)
-        if not holes:
+        # only holes that reach a guarded gate belong to this ring
+        reached = [hole for hole in holes
+                   if any(not (hole & db.Region(gate.polygon)).is_empty() for gate in gates)]
+        taken.update((ring.layer, hole.bbox().to_s()) for hole in reached)
+        # A ring that shares walls with closed neighbours, as a PNP's
+        # collector ring, leaves its devices in a bay of their shape.
+        ring_body = db.Region(polygon)
+        in_bay = (polygon in around
+                  and all(outside([gate], hole) for gate in gates for hole in holes)
+                  and all((db.Region(gate.polygon) & ring_body).is_empty() for gate in gates))
+        if not holes or in_bay:
             closure = "open"
             problems.append("ring open")
         elif len(holes) > 1 and all(outside(gates, hole) for hole in holes) and polygon in around:
