@@ -33,6 +33,13 @@ PORTS  = ["E1", "E2", "B", "C"]
 INTENT = {"name": "array", "rows": False,
           "members": {"E1": {"terminal": "E1"}, "E2": {"terminal": "E2"}}}
 
+# Each device's own n-tap base ring and p-tap collector ring, closed
+# round its emitter. The collector rings share their walls.
+RINGS = [
+    {"name": "base",       "layer": "ntap", "net": "B", "guards": "all", "each": True},
+    {"name": "collector",  "layer": "ptap", "net": "C", "guards": "all", "each": True},
+]
+
 
 def emitter_net(column: int, row: int) -> str:
     centre = SIDE // 2
@@ -156,7 +163,7 @@ def generate(device: str, **parameters):
     emitters = ["E1"] + ["E2"] * (SIDE * SIDE - 1)
     devices = [{"name": f"Q{index + 1}", "emitter": net}
                for index, net in enumerate(emitters)]
-    intent = {"groups": [INTENT]}
+    intent = {"groups": [INTENT], "rings": RINGS}
     netlist = {
         "template": "pnp.spice.j2",
         "ports": list(PORTS),

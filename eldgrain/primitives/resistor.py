@@ -30,6 +30,9 @@ MODEL = "sky130_fd_pr__res_xhigh_po_0p35"
 BODY  = "SUB"
 DUMMY = 0                 # site content of a dummy bar
 
+# p-tap ring round every bar, dummies included
+RING  = {"name": "guard", "layer": "ptap", "net": BODY, "guards": "all"}
+
 # The 66/13 marker that Magic writes runs 80 nm into each head, and
 # Magic extracts l as the drawn body plus 0.16 um. The segment length
 # is that marker's length, which is also the model's l.
@@ -231,7 +234,7 @@ def generate(device: str, width: int, segment: int, segments: int, taps: list):
     intent = {"groups": [{"name": "halves", "rows": False, "members": {
         "first":  {"terminal": nodes[:half]},
         "second": {"terminal": nodes[half + 1:]},
-    }}]}
+    }}], "rings": [RING]}
     netlist = {
         "template": "resistor.spice.j2",
         "ports":    ports,
