@@ -154,3 +154,59 @@ def test_dnwell_cell_missing_one_of_its_two_rings_fails(tmp_path):
     assert not report.passed
     assert [ring.layer for ring in report.unlisted] == ["nwell"]
     assert geometry.format_report(report).endswith("ring: FAIL (1 of 2 rings)\n")
+
+
+# ------------------------------------------------------------------
+# Rings round passive cells, drawn by Magic (issue 15)
+# ------------------------------------------------------------------
+def ring_verdicts(report) -> dict:
+    return {ring.name: ring.problems for ring in report.ring_results}
+
+
+def test_res_rb_ring_is_found_without_its_intent_entry(tmp_path):
+    gds, ext, intent = draw_cell("res_rb", tmp_path)
+    report = geometry.check_cell(gds, ext, intent, "res_rb")
+    assert report.passed
+    assert ring_verdicts(report) == {"guard": []}
+    data = json.loads(intent.read_text())
+    del data["rings"]
+    intent.write_text(json.dumps(data))
+    report = geometry.check_cell(gds, ext, intent, "res_rb")
+    assert [ring.layer for ring in report.unlisted] == ["ptap"]
+    assert geometry.format_report(report).endswith("ring: FAIL (1 of 1 rings)\n")
+
+
+def test_cut_res_rb_ring_fails_open(tmp_path):
+    gds, ext, intent = draw_cell("res_rb", tmp_path, "res_rb_ring_cut.tcl")
+    # the cut took: the ring's p-tap holds no hole
+    layout, top = geometry.open_layout(gds, "res_rb")
+    assert [polygon.holes() for polygon in geometry.ring_shapes(layout, top, "ptap").each()] == [0]
+    report = geometry.check_cell(gds, ext, intent, "res_rb")
+    assert report.centroids_passed
+    assert ring_verdicts(report) == {"guard": ["ring open"]}
+    text = geometry.format_report(report)
+    assert "guard   ring ptap   SUB  open    tied    FAIL ring open" in text
+    assert text.endswith("ring: FAIL (1 of 1 rings)\n")
+
+
+def test_res_small_ring_without_its_label_fails_untied(tmp_path):
+    gds, ext, intent = draw_cell("res_small", tmp_path, "res_small_ring_untied.tcl")
+    # the move took: the one SUB text stands outside the ring
+    layout, top = geometry.open_layout(gds, "res_small")
+    texts = [(shape.text.x, shape.text.y)
+             for shape in top.shapes(layout.find_layer(68, 5)).each() if shape.is_text()
+             and shape.text.string == "SUB"]
+    assert texts == [(7500, 500)]
+    report = geometry.check_cell(gds, ext, intent, "res_small")
+    assert ring_verdicts(report) == {"guard": ["ring untied"]}
+    assert not report.passed
+
+
+def test_pnp_rings_cut_fail_as_the_devices_own(tmp_path):
+    gds, ext, intent = draw_cell("pnp_3x3", tmp_path, "pnp_3x3_rings_cut.tcl")
+    report = geometry.check_cell(gds, ext, intent, "pnp_3x3")
+    verdicts = ring_verdicts(report)
+    assert len(verdicts) == 18 and not report.unlisted
+    assert {name: problems for name, problems in verdicts.items() if problems} == {
+        "base_5": ["ring open"], "collector_2": ["ring open"]}
+    assert geometry.format_report(report).endswith("ring: FAIL (2 of 18 rings)\n")

@@ -442,3 +442,116 @@ def test_one_step_outside_hole(tmp_path, dx, passed):
     stack, labels = strap()
     gates = [[dx, 1000, dx + 500, 3000], GATES[2]]
     assert guard(build(tmp_path, joined(ptap(), stack), labels, gates=gates)).passed == passed
+
+
+# ------------------------------------------------------------------
+# Rings round passive cells and rings of each device (issue 15)
+# ------------------------------------------------------------------
+BODIES = [[1000, 1000, 1350, 3000], [2650, 1000, 3000, 3000]]
+
+
+def passive_cell(tmp, rectangles, labels, bodies=BODIES, rings=None):
+    """Resistor bodies alone, no gate area, with a halves group."""
+    drawn, lines = resistors(bodies, "AB"[:len(bodies)])
+    groups = [{"name": "string", "members": {"R1": {"terminal": "A"}, "R2": {"terminal": "B"}}}]
+    return build(tmp, joined(rectangles, drawn), labels, gates=[], extra=lines,
+                 groups=groups, rings=rings)
+
+
+def test_unlisted_ring_round_passives_fails(tmp_path):
+    stack, labels = strap()
+    paths = passive_cell(tmp_path, joined(ptap(), stack), labels)
+    paths[2].write_text(json.dumps({k: v for k, v in json.loads(paths[2].read_text()).items()
+                                    if k != "rings"}))
+    report = check_cell(*paths, CELL)
+    assert [(ring.layer, ring.problems) for ring in report.unlisted] == [
+        ("ptap", ["drawn ring at (0,0;4000,4000) not in intent"])]
+    assert not report.passed
+
+
+def test_untied_ring_round_passives_fails(tmp_path):
+    assert guard(passive_cell(tmp_path, ptap(), [])).problems == ["ring untied"]
+
+
+@pytest.mark.parametrize("side", range(4))
+def test_open_ring_round_passives_fails(tmp_path, side):
+    stack, labels = strap()
+    ring = bars()
+    del ring[side]
+    result = guard(passive_cell(tmp_path, joined(ptap(ring), stack), labels))
+    assert result.problems[0] == "ring open"
+
+
+@pytest.mark.parametrize("dx, passed", [(0, True), (-5, False)])
+def test_passive_one_step_outside_hole(tmp_path, dx, passed):
+    stack, labels = strap()
+    bodies = [[dx, 1000, dx + 350, 3000], BODIES[1]]
+    result = guard(passive_cell(tmp_path, joined(ptap(), stack), labels, bodies=bodies))
+    assert result.passed == passed
+    if not passed:
+        assert result.problems == ["device outside ring (1 of 2 gates)"]
+
+
+# Two gates, each in its own half of a ring with a shared middle wall
+LEFT, RIGHT = [[1000, 1000, 1500, 3000]], [[5400, 1000, 5900, 3000]]
+PAIR_HOLES = (0, 0, 4000, 4000), (4400, 0, 8400, 4000)
+
+
+def each_cell(tmp, ring, order=(0, 1), nets=("NA", "NB")):
+    stack, labels = strap()
+    gates = [(LEFT + RIGHT)[index] for index in order]
+    return build(tmp, joined(ptap(ring), stack), labels, gates=gates,
+                 nets=[nets[index] for index in order],
+                 rings=[dict(ring_entry(), each=True)])
+
+
+@pytest.mark.parametrize("order", [(0, 1), (1, 0)])
+def test_each_ring_is_numbered_by_position(tmp_path, order):
+    """The right hole opens to the outside; its gate sits in a bay of
+    the shared shape. The name follows the position, not the ext order."""
+    ring = bars(PAIR_HOLES[0]) + bars(PAIR_HOLES[1])[:3]
+    results = rings_of(each_cell(tmp_path, ring, order))
+    assert {name: result.problems for name, result in results.items()} == {
+        "guard_1": [], "guard_2": ["ring open"]}
+
+
+def test_each_ring_closed_round_both_devices_passes(tmp_path):
+    ring = bars(PAIR_HOLES[0]) + bars(PAIR_HOLES[1])
+    results = rings_of(each_cell(tmp_path, ring))
+    assert all(result.passed for result in results.values()) and len(results) == 2
+
+
+def test_each_ring_shared_by_two_devices_fails(tmp_path):
+    """One hole round both gates stands for one ring, not two."""
+    ring = bars((0, 0, 8400, 4000))
+    results = rings_of(each_cell(tmp_path, ring))
+    assert results["guard_1"].passed
+    assert results["guard_2"].problems == ["ring shared with another entry"]
+
+
+@pytest.mark.parametrize("each, message", [
+    ("yes", "each value that is not true or false"),
+    (1, "each value that is not true or false"),
+])
+def test_garbled_each_fails(tmp_path, each, message):
+    stack, labels = strap()
+    paths = build(tmp_path, joined(ptap(), stack), labels,
+                  rings=[dict(ring_entry(), each=each)])
+    with pytest.raises(GeometryError, match=message):
+        check_cell(*paths, CELL)
+
+
+def test_each_ring_with_an_unknown_group_fails(tmp_path):
+    stack, labels = strap()
+    paths = build(tmp_path, joined(ptap(), stack), labels,
+                  rings=[dict(ring_entry(guards=["base"]), each=True)])
+    with pytest.raises(GeometryError, match="guards base, which names no group"):
+        check_cell(*paths, CELL)
+
+
+def test_each_ring_name_taken_by_another_entry_fails(tmp_path):
+    stack, labels = strap()
+    paths = build(tmp_path, joined(ptap(), stack), labels,
+                  rings=[dict(ring_entry(), each=True), ring_entry("guard_2")])
+    with pytest.raises(GeometryError, match="ring names guard_2 stand for more than one ring"):
+        check_cell(*paths, CELL)

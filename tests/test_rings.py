@@ -281,6 +281,7 @@ DAMAGES = {
     "unknown key":    (edit_ring(width=400), r"has unknown keys \['width'\]"),
     "unknown group":  (edit_ring(guards=["pair"]), "guards pair, which names no group"),
     "no guards":      (edit_ring(guards=None), "ring guard has no guards"),
+    "garbled each":   (edit_ring(each="yes"), "ring guard has an each value that is not true"),
     "empty intent":   (edit_intent(lambda data: dict(data, rings=[])), "no groups list and no rings list"),
 }
 
@@ -329,7 +330,8 @@ def test_command_line(tmp_path, ring_bars, code, last):
     assert ("FAIL ring open" in run.stdout) == (code == 1)
 
 
-@pytest.mark.parametrize("name", ["no layout", "no intent", "garbled JSON", "unknown layer", "no net"])
+@pytest.mark.parametrize("name", ["no layout", "no intent", "garbled JSON", "unknown layer", "no net",
+                                  "garbled each"])
 def test_command_line_errors(tmp_path, name):
     damage, message = DAMAGES[name]
     build = write_case(tmp_path / "build", ptap_case())

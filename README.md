@@ -123,9 +123,20 @@ The OTA's top cell is one flat cell that eldgrain/blocks/ota_layout.py draws fro
 
 `python -m eldgrain.geometry CELL` reads build/gds/CELL.gds with klayout.db, build/ext/CELL.ext from Magic's extraction of the same layout, and build/intent/CELL.json. It takes each gate area (poly over diffusion) from the GDS and its nets from the extraction. A group passes when its members' area-weighted gate centroids agree to less than one grid step (5 nm) in x and in y. Every row is checked as its own group as well as the whole array, because mirrored rows such as AABB over BBAA keep the array's centroid. A member without a gate area fails. A group also fails when one of its selector nets is a label that stands on two or more unconnected pieces (Magic then writes two nodes of one name), because a device on the floating piece cannot be told from one on the connected net. The report goes to build/geometry/CELL.txt.
 
-The same command checks each guard ring that the intent names. A ring is closed when its merged shape on its layer (p-tap, n-tap or n-well) has one hole that holds every gate it guards. A ring is tied when drawn conductors alone (tap, licon, li1, mcon, metal and vias, traced with klayout.db) join it to the label of its port. The trace never passes through the substrate or a well, because Magic's extraction puts every p-tap on one substrate node and would show an untied ring as tied. A contact or via joins only what it lies inside, not what it merely touches, a licon on poly joins nothing, and shapes that meet at a corner point stay apart. The port's label must sit on one net only, so a second label of the same text on an unconnected piece does not tie a ring. An n-well ring is tied through an n-tap that lies on it. A ring is the innermost free hole that holds every device it guards, so nested rings and rings that share a wall are told apart. Guards are gate areas and, where the intent names them or says all, the passive units too. Every hole of a p-tap, n-tap or n-well shape that holds a gate or a passive unit is a drawn ring, and a drawn ring that no intent entry takes fails as `not in intent`, so a ring cell whose intent lists no ring cannot pass. The report ends with `ring: PASS (N of N rings)`, `ring: FAIL (K of N rings)` or, for a cell that draws and lists no ring, `ring: none drawn, none listed`. A failing line names `ring open`, `ring untied`, `device outside ring`, `ring missing`, `ring ambiguous` or `not in intent`.
+The same command checks each guard ring that the intent names. A ring is closed when its merged shape on its layer (p-tap, n-tap or n-well) has one hole that holds every gate it guards. A ring is tied when drawn conductors alone (tap, licon, li1, mcon, metal and vias, traced with klayout.db) join it to the label of its port. The trace never passes through the substrate or a well, because Magic's extraction puts every p-tap on one substrate node and would show an untied ring as tied. A contact or via joins only what it lies inside, not what it merely touches, a licon on poly joins nothing, and shapes that meet at a corner point stay apart. The port's label must sit on one net only, so a second label of the same text on an unconnected piece does not tie a ring. An n-well ring is tied through an n-tap that lies on it. A ring is the innermost free hole that holds every device it guards, so nested rings and rings that share a wall are told apart. A device left in a bay of a shape whose other holes are closed, as a cut ring among shared walls, fails as `ring open`. Guards are gate areas and passive units alike, those of the named groups or, for `"all"`, every one of the cell. An entry with `"each": true` stands for one ring round each device it guards, numbered from the bottom row and from the left (`base_1` to `base_9`), and one hole cannot stand for two of them. Every hole of a p-tap, n-tap or n-well shape that holds a gate or a passive unit is a drawn ring, and a drawn ring that no intent entry takes fails as `not in intent`, so a cell whose intent lists no ring cannot pass with one drawn, passive cells included. The report ends with `ring: PASS (N of N rings)`, `ring: FAIL (K of N rings)` or, for a cell that draws and lists no ring, `ring: none drawn, none listed`. A failing line names `ring open`, `ring untied`, `device outside ring`, `ring shared with another entry`, `ring missing`, `ring ambiguous` or `not in intent`.
 
 The MiM array, the resistor string and the PNP array have no gate area. Their units take their centres from their own layers: the MiM top plate (capm), the poly under the resistor marker, and the one emitter inside a PNP's marked n-well base. Every such shape must name exactly one device of the extraction, and every such device one shape. A member whose devices have no position fails with `has no position`. A net with two labels is matched under either. A selector may also name a whole model, with or without the kit prefix (`"model": "res_xhigh_po_0p35"`), where a block's resistor segments share their nets with MOS gates. The check reads a flat cell, such as the OTA's top, and refuses an extraction with subcells. Its code is the package eldgrain/geometry/: layout.py reads the GDS and the extraction, intent.py the intent, centroids.py and rings.py hold the two checks, report.py writes the report and checks.py runs them.
+
+The rings of these cells are checked as any other, and the table below lists them. The check asks of each ring that its hole hold the positions named, so a collector ring is checked round its device's emitter, which lies inside the base.
+
+| Cell               | Ring entry        | Layer | Port | Holds                          |
+|--------------------|-------------------|-------|------|--------------------------------|
+| res_small, res_rb  | guard             | p-tap | SUB  | every bar, dummies included    |
+| pnp_3x3            | base_1 to 9       | n-tap | B    | one device's emitter           |
+| pnp_3x3            | collector_1 to 9  | p-tap | C    | one device's emitter           |
+| ota                | ring_string       | p-tap | VSS  | the string's segments          |
+
+The MiM arrays draw no tap, diffusion or well, only metal3, metal4, via3 and the capm plate, so they hold no drawn ring and report `ring: none drawn, none listed`.
 
 ## 8 Sign-off rows
 
