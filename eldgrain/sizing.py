@@ -164,35 +164,135 @@ def design_sizes(devices: dict = None, string: dict = None, q: float = Q_DESIGN)
 # ------------------------------------------------------------------
 # Nodes 6 and 10 keep the paper's numbers. The folding nodes are the
 # drains of M4 and M10, where the input pairs fold. Each role is found
-# in a flat netlist by its gate and one of its diffusion nets.
+# in a flat netlist by its gate and one of its diffusion nets, with
+# the nets of eldgrain/blocks/ota.py.
 ROLES = {
     # role   kind     gate       diffusion
     "M1":   ("nfet",  "inp",     "tail_n"),
+    "M2":   ("nfet",  "inn",     "tail_n"),
     "M1a":  ("pfet",  "inp",     "tail_p"),
+    "M2a":  ("pfet",  "inn",     "tail_p"),
     "M3":   ("nfet",  "n6",      "tail_n"),
     "M4":   ("nfet",  "n6",      "fold_n1"),
+    "M5":   ("nfet",  "n6",      "fold_n2"),
     "M6":   ("nfet",  "bias_n",  "fold_n1"),
+    "M7":   ("nfet",  "bias_n",  "fold_n2"),
     "M3a":  ("pfet",  "n10",     "tail_p"),
     "M10":  ("pfet",  "n10",     "fold_p1"),
+    "M11":  ("pfet",  "n10",     "fold_p2"),
     "M8":   ("pfet",  "bias_p",  "fold_p1"),
+    "M9":   ("pfet",  "bias_p",  "fold_p2"),
 }
+CELL = "ota"
 
 
 @dataclass
 class Device:
     line:    int
+    name:    str
     nets:    tuple              # drain, gate, source, bulk
     model:   str
     width:   float              # um, multipliers included
     length:  float              # um
 
+    @property
+    def shorted(self) -> bool:
+        return self.nets[0] == self.nets[2]
+
 
 # ------------------------------------------------------------------
-# Flat netlist
+# Netlist as ngspice reads it
 # ------------------------------------------------------------------
-PARAMETER   = re.compile(r"^([a-z]+)=(.+)$", re.IGNORECASE)
-MULTIPLIERS = ("m", "mult")     # ngspice's instance m, the kit's mult
-FINGERS     = "nf"
+# ngspice 45 drops leading blanks, cuts in-line comments and only then
+# joins continuations. A card that starts with *, # or $, or is empty
+# once cut, is a comment, and a + line continues the card before the
+# comments above it. The file is read as an included file, so its
+# first line is no title.
+COMMENT_LEADS = ("*", "#", "$")
+INCLUDES      = (".include", ".inc", ".lib")
+KIT_PREFIX    = "sky130_fd_pr__"
+PARAMETER     = re.compile(r"^([a-z_][a-z0-9_]*)=(.+)$", re.IGNORECASE)
+MULTIPLIERS   = ("m", "mult")   # ngspice's instance m, the kit's mult
+FINGERS       = "nf"
+
+
+def without_comment(line: str) -> str:
+    """The line less its in-line comment, cut where ngspice 45 cuts it."""
+    if line.startswith("*"):
+        return line
+    for index, character in enumerate(line):
+        following = line[index + 1:index + 2]
+        # ngspice looks one character ahead for ;, so a leading ; stays
+        if following == ";":
+            return line[:index + 1].rstrip()
+        if character == "$" and index > 0 and line[index - 1] in " \t,":
+            return line[:index].rstrip()
+        if character == "/" and following == "/":
+            return line[:index].rstrip()
+    return line
+
+
+def netlist_cards(path: Path) -> list:
+    """(first line number, card) with comments out and continuations joined."""
+    path = Path(path)
+    if not path.is_file():
+        raise SizingError(f"no netlist at {path}")
+    try:
+        text = path.read_text(errors="replace")
+    except OSError as error:
+        raise SizingError(f"cannot read {path}: {error.strerror}") from None
+    cards = []
+    for number, line in enumerate(text.splitlines(), 1):
+        line = without_comment(line.strip())
+        if not line or line.startswith(COMMENT_LEADS):
+            continue
+        if line.startswith("+"):
+            if not cards:
+                raise SizingError(f"{path}:{number}: continuation before any card")
+            cards[-1][1] += " " + line[1:]
+            continue
+        cards.append([number, line])
+    return [tuple(card) for card in cards]
+
+
+def cell_cards(path: Path, cell: str = CELL) -> list:
+    """The cards of the one subcircuit named CELL, as ngspice would take it."""
+    cell = cell.lower()
+    found, depth, inside = [], 0, None
+    for number, card in netlist_cards(path):
+        fields = card.split()
+        keyword = fields[0].lower()
+        if keyword in INCLUDES:
+            raise SizingError(f"{path}:{number}: {fields[0]} is refused, the check reads "
+                              f"one file")
+        if keyword == ".subckt":
+            name = fields[1].lower() if len(fields) > 1 else ""
+            if inside is not None:
+                raise SizingError(f"{path}:{number}: subcircuit {name or '?'} is defined "
+                                  f"inside {cell}, the check reads a flat cell")
+            if name == cell:
+                if depth:
+                    raise SizingError(f"{path}:{number}: subcircuit {cell} is defined "
+                                      f"inside another subcircuit")
+                inside = []
+                found.append(number)
+            depth += 1
+        elif keyword == ".ends":
+            if not depth:
+                raise SizingError(f"{path}:{number}: .ends without .subckt")
+            depth -= 1
+            if inside is not None:
+                cards, inside = inside, None
+        elif inside is not None:
+            inside.append((number, card))
+    if depth:
+        raise SizingError(f"{path}: a subcircuit has no .ends")
+    if not found:
+        raise SizingError(f"{path} holds no subcircuit {cell}")
+    if len(found) > 1:
+        raise SizingError(f"{path}: subcircuit {cell} is named twice "
+                          f"(lines {', '.join(map(str, found))})")
+    return cards
 
 
 def parameter_value(path, number, field, text) -> float:
@@ -207,84 +307,123 @@ def parameter_value(path, number, field, text) -> float:
     return value
 
 
-def read_devices(path: Path) -> list:
-    """MOS lines of a flat netlist, as Magic or a template writes them."""
-    path = Path(path)
-    if not path.is_file():
-        raise SizingError(f"no netlist at {path}")
-    lines, numbers = [], []
-    for number, text in enumerate(path.read_text(errors="replace").splitlines(), 1):
-        if text.startswith("+") and lines:
-            lines[-1] += " " + text[1:]
-        else:
-            lines.append(text)
-            numbers.append(number)
+def card_device(path: Path, number: int, card: str):
+    """The MOS device of one card of the cell, None for a passive one."""
+    fields = re.sub(r"\s*=\s*", "=", card).split()
+    letter = fields[0][0].lower()
+    if letter in "cr":
+        return None                         # parasitics
+    if letter == ".":
+        raise SizingError(f"{path}:{number}: control line {fields[0]} inside the cell "
+                          f"is refused")
+    if letter != "x":
+        raise SizingError(f"{path}:{number}: {fields[0]} is no X, C or R card: {card}")
+    positional = 1
+    while positional < len(fields) and "=" not in fields[positional]:
+        positional += 1
+    nets, model = fields[1:positional - 1], fields[positional - 1].lower()
+    if positional < 3 or any("=" not in field for field in fields[positional:]):
+        raise SizingError(f"{path}:{number}: device line does not parse: {card}")
+    if not model.startswith(KIT_PREFIX):
+        raise SizingError(f"{path}:{number}: {fields[0]} is an instance of {model}, "
+                          f"the check reads a flat cell of kit devices")
+    if "fet" not in model:
+        return None                         # the string and other kit passives
+    if len(nets) != 4:
+        raise SizingError(f"{path}:{number}: MOS line has {len(nets)} nets, not 4: {card}")
+    sizes, multiplier, given = {}, 1, set()
+    for field in fields[positional:]:
+        match = PARAMETER.match(field)
+        if not match:
+            raise SizingError(f"{path}:{number}: parameter {field} does not parse")
+        key, value = match.group(1).lower(), match.group(2)
+        if key in given:
+            raise SizingError(f"{path}:{number}: {key} is given twice")
+        given.add(key)
+        if key in ("w", "l"):
+            sizes[key] = parameter_value(path, number, field, value)
+        elif key in MULTIPLIERS:
+            count = parameter_value(path, number, field, value)
+            if count != int(count):
+                raise SizingError(f"{path}:{number}: {field} is not a whole count")
+            multiplier *= int(count)
+        elif key == FINGERS and parameter_value(path, number, field, value) != 1:
+            # The kit's models read W as the sum of nf fingers, netgen
+            # may split it; the drawn q must not hang on either reading.
+            raise SizingError(f"{path}:{number}: {field} is refused, write one line a finger")
+    if set(sizes) != {"w", "l"}:
+        raise SizingError(f"{path}:{number}: device has no positive W and L: {card}")
+    # SPICE names are case-blind, Magic keeps the labels' case
+    return Device(number, fields[0].lower(), tuple(net.lower() for net in nets), model,
+                  sizes["w"] * multiplier, sizes["l"])
+
+
+def read_devices(path: Path, cell: str = CELL) -> list:
+    """MOS devices of the cell, as ngspice reads the netlist."""
     devices, names = [], {}
-    for number, text in zip(numbers, lines):
-        fields = text.split()
-        if not fields or not fields[0][0] in "xX" or not any("fet" in field for field in fields):
-            continue
-        # one flat cell, so a repeated name is a netlist read twice
-        name = fields[0].lower()
+    for number, card in cell_cards(path, cell):
+        name = card.split()[0].lower()
         if name in names:
-            raise SizingError(f"{path}:{number}: device {fields[0]} is named twice "
+            raise SizingError(f"{path}:{number}: device {card.split()[0]} is named twice "
                               f"(first at line {names[name]})")
         names[name] = number
-        if len(fields) < 6:
-            raise SizingError(f"{path}:{number}: device line does not parse: {text.strip()}")
-        model = fields[5]
-        if "fet" not in model:
-            raise SizingError(f"{path}:{number}: the sixth field {model} is no MOS model")
-        sizes, multiplier = {}, 1
-        for field in fields[6:]:
-            match = PARAMETER.match(field)
-            if not match:
-                continue
-            key, value = match.group(1).lower(), match.group(2)
-            if key in ("w", "l"):
-                sizes[key] = parameter_value(path, number, field, value)
-            elif key in MULTIPLIERS:
-                count = parameter_value(path, number, field, value)
-                if count != int(count):
-                    raise SizingError(f"{path}:{number}: {field} is not a whole count")
-                multiplier *= int(count)
-            elif key == FINGERS and parameter_value(path, number, field, value) != 1:
-                # The kit's models read W as the sum of nf fingers, netgen
-                # may split it; the drawn q must not hang on either reading.
-                raise SizingError(f"{path}:{number}: {field} is refused, "
-                                  f"write one line a finger")
-        if set(sizes) != {"w", "l"}:
-            raise SizingError(f"{path}:{number}: device has no positive W and L: {text.strip()}")
-        # SPICE names are case-blind, Magic keeps the labels' case
-        devices.append(Device(number, tuple(net.lower() for net in fields[1:5]), model,
-                              sizes["w"] * multiplier, sizes["l"]))
+        device = card_device(path, number, card)
+        if device is not None:
+            devices.append(device)
     if not devices:
-        raise SizingError(f"{path} holds no MOS device")
+        raise SizingError(f"{path} holds no MOS device in {cell}")
     return devices
 
 
+# ------------------------------------------------------------------
+# Roles of the devices
+# ------------------------------------------------------------------
+# LVS drops a device whose drain and source are one net, so no role
+# counts it.
 def role_devices(devices: list, role: str) -> list:
     kind, gate, diffusion = ROLES[role]
-    chosen = [device for device in devices
-              if kind in device.model and device.nets[1] == gate
-              and diffusion in (device.nets[0], device.nets[2])]
+    fitting = [device for device in devices
+               if device.nets[1] == gate and diffusion in (device.nets[0], device.nets[2])]
+    chosen = [device for device in fitting if not device.shorted]
+    for device in chosen:
+        if device.model != MODELS[kind]:
+            raise SizingError(f"line {device.line}: {device.name} has the nets of {role} "
+                              f"but is a {device.model}, not a {MODELS[kind]}")
     if not chosen:
-        raise SizingError(f"no {kind} device with gate {gate} on {diffusion} for {role}")
+        shorted = len(fitting) - len(chosen)
+        raise SizingError(f"no {kind} device with gate {gate} on {diffusion} for {role}"
+                          + (f" ({shorted} with drain and source on one net not counted)"
+                             if shorted else ""))
     return chosen
 
 
-def beta(devices: list, role: str) -> tuple:
+def role_fingers(devices: list) -> dict:
+    """Role to its fingers, each finger in one role only."""
+    fingers, roles = {}, {}
+    for role in ROLES:
+        fingers[role] = role_devices(devices, role)
+        for device in fingers[role]:
+            if device.name in roles:
+                raise SizingError(f"line {device.line}: {device.name} fits both "
+                                  f"{roles[device.name]} and {role}")
+            roles[device.name] = role
+    return fingers
+
+
+def beta(fingers: list, role: str) -> tuple:
     """Summed W/L of a role's fingers and their one length."""
-    chosen = role_devices(devices, role)
-    lengths = {device.length for device in chosen}
+    lengths = {device.length for device in fingers}
     if len(lengths) > 1:
         raise SizingError(f"{role} has fingers of lengths {sorted(lengths)}")
-    return sum(device.width / device.length for device in chosen), lengths.pop()
+    return sum(device.width / device.length for device in fingers), lengths.pop()
 
 
 # ------------------------------------------------------------------
 # Drawn-size check
 # ------------------------------------------------------------------
+# A partner is the matched device of DEVICES: M2 of M1, M5 of M4 and
+# so on. Its fingers are paired with the device's in order of size,
+# so a finger unlike its pair counts once wherever it stands.
 @dataclass
 class Finding:
     name:    str
@@ -293,11 +432,33 @@ class Finding:
     passed:  bool
 
 
-def check_drawn(path: Path, q_design: float = Q_DESIGN) -> list:
-    """Drawn q of both tails and constraint (9) of both sides."""
+def unlike_fingers(fingers: list, partner: list) -> int:
+    """Pairs of fingers, in order of size, whose W or L differ."""
+    sizes = [sorted((device.width, device.length) for device in group)
+             for group in (fingers, partner)]
+    return sum(not (math.isclose(own[0], other[0], rel_tol=1e-9)
+                    and math.isclose(own[1], other[1], rel_tol=1e-9))
+               for own, other in zip(*sizes))
+
+
+def partner_findings(fingers: dict) -> list:
+    findings = []
+    for role, (_, _, _, _, partner) in DEVICES.items():
+        own, other = fingers[role], fingers[partner]
+        findings.append(Finding(f"fingers {partner} = {role}", len(other),
+                                f"{len(own)}, as {role}", len(other) == len(own)))
+        unlike = unlike_fingers(own, other)
+        findings.append(Finding(f"W, L {partner} = {role}", unlike,
+                                "0 fingers unlike", unlike == 0))
+    return findings
+
+
+def check_drawn(path: Path, q_design: float = Q_DESIGN, cell: str = CELL) -> list:
+    """Drawn q of both tails, constraint (9) of both sides, the partners."""
     q_design = checked_q(q_design)
-    devices = read_devices(path)
-    values = {role: beta(devices, role) for role in ROLES}
+    fingers = role_fingers(read_devices(path, cell))
+    partners = {entry[4] for entry in DEVICES.values()}
+    values = {role: beta(fingers[role], role) for role in ROLES if role not in partners}
     findings = []
     for tail, mirror in (("M3", "M4"), ("M3a", "M10")):
         q = values[tail][0] / values[mirror][0]
@@ -319,7 +480,7 @@ def check_drawn(path: Path, q_design: float = Q_DESIGN) -> list:
         bound = constraint_9_bound(q)
         findings.append(Finding(f"(9) {cascode}/{input_device}", ratio,
                                 f"at most {bound:.4f}", ratio <= bound))
-    return findings
+    return findings + partner_findings(fingers)
 
 
 def format_findings(findings: list) -> str:
@@ -332,9 +493,6 @@ def format_findings(findings: list) -> str:
 
 
 # ------------------------------------------------------------------
-# Command line
-# ------------------------------------------------------------------
-# ------------------------------------------------------------------
 # Tap choice from simulated margins
 # ------------------------------------------------------------------
 # benches/taps.py prints, for every pair of taps near the drawn one,
@@ -345,9 +503,12 @@ def format_findings(findings: list) -> str:
 # The best pair has the greatest lesser side, and among pairs within
 # TAP_TIE_MV of it the greatest other side (R7, R12). Without the tie
 # a few uV of coupling from tap_n into the PMOS side would pick tap_n.
-TAP_TIE_MV = 1.0
-TAP_FIGURE = re.compile(r"^taps_n(\d+)_p(\d+)_(nfet|pfet)_mv = (\S+)$")
-SIDES      = ("nfet", "pfet")
+# The drawn pair passes only as the best of a sweep that holds each of
+# its neighbours, and with no negative margin.
+TAP_TIE_MV    = 1.0
+TAP_MARGIN_MV = 0.0         # least worst margin of the drawn taps
+TAP_FIGURE    = re.compile(r"^taps_n(\d+)_p(\d+)_(nfet|pfet)_mv = (\S+)$")
+SIDES         = ("nfet", "pfet")
 
 
 def read_tap_margins(folder: Path) -> dict:
@@ -358,8 +519,12 @@ def read_tap_margins(folder: Path) -> dict:
         raise SizingError(f"no point of the taps bench under {folder}")
     points = {}
     for log in logs:
+        try:
+            text = log.read_text(errors="replace")
+        except OSError as error:
+            raise SizingError(f"cannot read {log}: {error.strerror}") from None
         margins = {}
-        for number, line in enumerate(log.read_text(errors="replace").splitlines(), 1):
+        for number, line in enumerate(text.splitlines(), 1):
             if not line.startswith("taps_"):
                 continue
             match = TAP_FIGURE.match(line.strip())
@@ -369,8 +534,13 @@ def read_tap_margins(folder: Path) -> dict:
                 value = float(match.group(4))
             except ValueError:
                 raise SizingError(f"{log}:{number}: margin {match.group(4)} is not a number") from None
-            taps = (int(match.group(1)), int(match.group(2)))
-            margins.setdefault(taps, {})[match.group(3)] = value
+            # a nan compares false and would rank anywhere
+            if not math.isfinite(value):
+                raise SizingError(f"{log}:{number}: margin {match.group(4)} is not a finite number")
+            taps, side = (int(match.group(1)), int(match.group(2))), match.group(3)
+            if side in margins.get(taps, {}):
+                raise SizingError(f"{log}:{number}: taps {taps} {side} given twice")
+            margins.setdefault(taps, {})[side] = value
         if not margins:
             raise SizingError(f"{log} holds no tap margin")
         lacking = [taps for taps, sides in margins.items() if set(sides) != set(SIDES)]
@@ -403,34 +573,59 @@ def choose_taps(points: dict) -> list:
     return sorted(ranked, key=order)
 
 
-def format_taps(ranked: list, drawn: tuple, shown: int = 5) -> str:
+def tap_neighbours(drawn: tuple, segments: int) -> list:
+    """Pairs one segment from the drawn taps, in order inside the string."""
+    tap_n, tap_p = drawn
+    pairs = [(tap_n - 1, tap_p), (tap_n + 1, tap_p), (tap_n, tap_p - 1), (tap_n, tap_p + 1)]
+    return [(low, high) for low, high in pairs if 0 < low < high < segments]
+
+
+def format_taps(ranked: list, drawn: tuple, shown: int = 5, segments: int = None) -> str:
+    segments = STRING["segments"] if segments is None else segments
     lines = [f"{'taps':<9} {'lesser mV':>9} {'greater mV':>10}  point"]
     for low, high, taps, point in ranked[:shown]:
         lines.append(f"{taps[0]:>3} {taps[1]:>3}   {low:9.3f} {high:10.3f}  {point}")
     held = {entry[2]: entry for entry in ranked}
     if drawn not in held:
         raise SizingError(f"the drawn taps {drawn} are not among the candidates")
-    verdict = "PASS" if held[drawn] == ranked[0] else "FAIL"
+    missing = [pair for pair in tap_neighbours(drawn, segments) if pair not in held]
+    if missing:
+        raise SizingError(f"the candidates lack {missing[0]}, a neighbour of the drawn "
+                          f"taps {drawn}, so no choice was made")
+    best = held[drawn] == ranked[0]
+    margin = held[drawn][0] >= TAP_MARGIN_MV
     lines.append(f"drawn {drawn[0]} {drawn[1]}: lesser {held[drawn][0]:.3f} mV, "
                  f"best {ranked[0][2][0]} {ranked[0][2][1]} at {ranked[0][0]:.3f} mV")
-    lines.append(f"taps: {verdict}")
+    if not margin:
+        lines.append(f"drawn {drawn[0]} {drawn[1]}: lesser margin below "
+                     f"{TAP_MARGIN_MV:g} mV")
+    lines.append(f"taps: {'PASS' if best and margin else 'FAIL'}")
     return "\n".join(lines) + "\n"
 
 
+# ------------------------------------------------------------------
+# Command line
+# ------------------------------------------------------------------
 def write_sizes(path: Path) -> dict:
     sizes = design_sizes()
     path = Path(path)
-    path.parent.mkdir(parents=True, exist_ok=True)
-    path.write_text(json.dumps(sizes, indent=2) + "\n")
+    if path.is_dir():
+        raise SizingError(f"{path} is a folder, give the sizes a file name")
+    try:
+        path.parent.mkdir(parents=True, exist_ok=True)
+        path.write_text(json.dumps(sizes, indent=2) + "\n")
+    except OSError as error:
+        raise SizingError(f"cannot write {path}: {error.strerror}") from None
     return sizes
 
 
 def main(argv=None) -> int:
     parser = argparse.ArgumentParser(prog="python -m eldgrain.sizing")
     commands = parser.add_subparsers(dest="command", required=True)
-    check = commands.add_parser("check", help="drawn q and (9) of a flat netlist")
+    check = commands.add_parser("check", help="drawn q, (9) and partners of a flat netlist")
     check.add_argument("netlist", type=Path)
     check.add_argument("--q", type=float, default=Q_DESIGN)
+    check.add_argument("--cell", default=CELL, help="the subcircuit to read")
     write = commands.add_parser("write", help="device sizes of the design point")
     write.add_argument("out", type=Path)
     taps = commands.add_parser("taps", help="the drawn taps against the taps bench's runs")
@@ -446,8 +641,12 @@ def main(argv=None) -> int:
             write_sizes(arguments.out)
             print(f"sizing: wrote {arguments.out}")
             return 0
-        findings = check_drawn(arguments.netlist, arguments.q)
+        findings = check_drawn(arguments.netlist, arguments.q, arguments.cell)
     except SizingError as error:
+        print(f"sizing: ERROR {error}", file=sys.stderr)
+        return 2
+    except OSError as error:
+        # a file that vanished or turned unreadable while read
         print(f"sizing: ERROR {error}", file=sys.stderr)
         return 2
     text = format_findings(findings)

@@ -10,7 +10,10 @@ import pytest
 from eldgrain import sizing
 from eldgrain.sizing import SizingError
 
-CASE = Path(__file__).parent / "cases" / "sizing_ota_flat.spice"
+from ota_runner import ota_netlist
+
+CASES = Path(__file__).parent / "cases"
+CASE  = CASES / "sizing_ota_flat.spice"
 
 
 # ------------------------------------------------------------------
@@ -70,8 +73,9 @@ def test_garbled_inputs_fail(call):
 # ------------------------------------------------------------------
 # Drawn sizes from a flat netlist
 # ------------------------------------------------------------------
-def planted(tmp_path, drop=(), replace=()):
-    lines = [line for line in CASE.read_text().splitlines()
+def planted(tmp_path, drop=(), replace=(), text=None):
+    text = CASE.read_text() if text is None else text
+    lines = [line for line in text.splitlines()
              if not any(line.startswith(f"{name} ") for name in drop)]
     text = "\n".join(lines) + "\n"
     for old, new in replace:
@@ -260,3 +264,292 @@ def test_write_command_writes_the_sizes(tmp_path, capsys):
     out = tmp_path / "size" / "ota.json"
     assert sizing.main(["write", str(out)]) == 0
     assert json.loads(out.read_text())["string"]["tap_p"] == sizing.STRING["tap_p"]
+
+
+# ------------------------------------------------------------------
+# Cases of the review of issue 15
+# ------------------------------------------------------------------
+# Each passed the check of e71ac9c. The netlist is the template's, as
+# build/spice/ota.spice, with one line a finger named XM<role>_<n>.
+PARTNER_PREFIXES = ("XM2_", "XM2a_", "XM5_", "XM7_", "XM9_", "XM11_")
+M3_SEVEN         = [("XM3_7 ", None)]
+
+
+def template(tmp_path, drop=(), edit=None, append=""):
+    lines = [line for line in ota_netlist(tmp_path).splitlines()
+             if not line.startswith(tuple(drop))]
+    if edit:
+        lines = [edit(line) for line in lines]
+    path = tmp_path / "review.spice"
+    path.write_text("\n".join(lines) + "\n" + append)
+    return path
+
+
+def m5_small(line):
+    return line.replace("W=8.0 L=12.0", "W=1 L=0.5") if line.startswith("XM5_") else line
+
+
+def m3_shorted(line):
+    return line.replace(" n6 VSS VSS ", " n6 tail_n VSS ") if line.startswith("XM3_") else line
+
+
+def m3_comment(line):
+    return line + " $ m=2" if line.startswith("XM3_0 ") else line
+
+
+M3_AFTER_ENDS = "XM3_7 tail_n n6 VSS VSS sky130_fd_pr__nfet_01v8 W=8.0 L=12.0\n"
+
+
+@pytest.mark.parametrize("damage, code", [
+    (dict(drop=PARTNER_PREFIXES), 2),
+    (dict(edit=m5_small), 1),
+    (dict(drop=("XM3_7 ",), append=M3_AFTER_ENDS), 1),
+    (dict(drop=("XM3_7 ",), edit=m3_comment), 1),
+    (dict(edit=m3_shorted), 2),
+], ids=["partners_removed", "m5_resized", "m3_after_ends", "m3_comment_m2", "m3_shorted"])
+def test_review_cases_fail(tmp_path, capsys, damage, code):
+    path = template(tmp_path, **damage)
+    assert sizing.main(["check", str(path)]) == code
+    assert "sizing: PASS" not in capsys.readouterr().out
+
+
+def test_the_template_netlist_passes(tmp_path, capsys):
+    assert sizing.main(["check", str(template(tmp_path))]) == 0
+    assert capsys.readouterr().out.endswith("sizing: PASS\n")
+
+
+def test_review_case_fold_devices_removed_from_magic_netlist(tmp_path, capsys):
+    # hand: 8 M2, 8 M2a, 6 M5, 6 M11, 4 M7 and 4 M9 fingers in the case
+    lines = [line for line in CASE.read_text().splitlines()
+             if not (line.startswith("X") and {"fold_n2", "fold_p2"} & set(line.split()[1:4]))]
+    assert len(CASE.read_text().splitlines()) - len(lines) == 36
+    path = tmp_path / "ota.spice"
+    path.write_text("\n".join(lines) + "\n")
+    assert sizing.main(["check", str(path)]) == 2
+    assert "for M2" in capsys.readouterr().err
+
+
+# ------------------------------------------------------------------
+# Partners
+# ------------------------------------------------------------------
+def case_line(name):
+    return next(line for line in CASE.read_text().splitlines() if line.startswith(f"{name} "))
+
+
+@pytest.mark.parametrize("partner, names", [
+    ("M2",  ("X8", "X9", "X49", "X50", "X51", "X52", "X53", "X54")),
+    ("M2a", ("X18", "X19", "X55", "X56", "X57", "X58", "X59", "X60")),
+    ("M5",  ("X30", "X61", "X62", "X63", "X64", "X65")),
+    ("M11", ("X66", "X67", "X68", "X69", "X70", "X71")),
+    ("M7",  ("X72", "X73", "X74", "X75")),
+    ("M9",  ("X76", "X77", "X78", "X79")),
+])
+def test_a_missing_partner_fails(tmp_path, partner, names):
+    with pytest.raises(SizingError, match=f"for {partner}$"):
+        sizing.check_drawn(planted(tmp_path, drop=names))
+
+
+@pytest.mark.parametrize("drop, add, count", [
+    # hand: M5 has 6 fingers against 6 of M4
+    (("X65",), (), 5),
+    ((), ("X80 fold_n2 n6 vss vss sky130_fd_pr__nfet_01v8 w=8 l=4",), 7),
+])
+def test_one_partner_finger_less_or_more_fails(tmp_path, drop, add, count):
+    text = CASE.read_text().replace(".ends ota", "\n".join(add + (".ends ota",)))
+    found = verdicts(planted(tmp_path, drop=drop, text=text))
+    assert found["fingers M5 = M4"].value == count
+    assert not found["fingers M5 = M4"].passed
+    assert found["W, L M5 = M4"].passed and found["q M3/M4"].passed
+
+
+@pytest.mark.parametrize("name, old, new, unlike", [
+    # just past: one finger of M5 a thousandth of a micron off
+    ("X61", "w=8 l=4", "w=8.001 l=4", 1),
+    ("X61", "w=8 l=4", "w=8 l=3.999", 1),
+    ("X61", "w=8 l=4", "w=8.0 l=4.0", 0),
+    # the review's M5 of W = 1, L = 0.5, on every finger
+    ("X30 X61 X62 X63 X64 X65", "w=8 l=4", "w=1 l=0.5", 6),
+    ("X72", "w=1.95 l=1", "w=1.95 l=1 m=2", 1),
+])
+def test_a_partner_unlike_its_device_fails(tmp_path, name, old, new, unlike):
+    lines = [case_line(each) for each in name.split()]
+    found = verdicts(planted(tmp_path, replace=[(line, line.replace(old, new)) for line in lines]))
+    partner = "W, L M5 = M4" if name != "X72" else "W, L M7 = M6"
+    assert found[partner].value == unlike
+    assert found[partner].passed is (unlike == 0)
+    assert found["fingers M5 = M4"].passed and found["q M3/M4"].passed
+
+
+@pytest.mark.parametrize("wide", ["device", "partner"])
+@pytest.mark.parametrize("place", ["first", "last"])
+def test_one_wide_finger_counts_once_in_either_order(tmp_path, wide, place):
+    # hand: one finger of 16 among 8s, on M4 or on M5, first or last
+    name = {("device", "first"): "X24", ("device", "last"): "X29",
+            ("partner", "first"): "X30", ("partner", "last"): "X65"}[wide, place]
+    line = case_line(name)
+    found = verdicts(planted(tmp_path, replace=[(line, line.replace("w=8 l=4", "w=16 l=4"))]))
+    assert found["W, L M5 = M4"].value == 1
+    assert not found["W, L M5 = M4"].passed
+
+
+def test_partners_of_two_sizes_pair_by_size(tmp_path):
+    # hand: M4 8, 8, 16 against M5 8, 16, 16 leaves one pair unlike
+    replace = [(case_line(name), case_line(name).replace("w=8 l=4", "w=16 l=4"))
+               for name in ("X24", "X30", "X61")]
+    found = verdicts(planted(tmp_path, replace=replace))
+    assert found["W, L M5 = M4"].value == 1
+
+
+# ------------------------------------------------------------------
+# Netlist as ngspice reads it
+# ------------------------------------------------------------------
+M3_LAST = "X23 vss n6 tail_n vss sky130_fd_pr__nfet_01v8 ad=1 pd=2 as=1 ps=2 w=8 l=4"
+
+
+@pytest.mark.parametrize("comment", [" $ m=2", "\t$ m=2", " ;m=2", ";m=2", " // m=2", "//m=2"])
+def test_an_in_line_comment_carries_no_multiplier(tmp_path, comment):
+    # hand: three M3 fingers read 6/12; a counted m=2 would restore 8/12
+    found = verdicts(planted(tmp_path, drop=("X20",), replace=[(M3_LAST, M3_LAST + comment)]))
+    assert found["q M3/M4"].value == pytest.approx(0.5)
+    assert not found["q M3/M4"].passed
+
+
+def test_a_dollar_inside_a_word_is_no_comment(tmp_path):
+    # ngspice cuts at $ only after a blank, tab or comma
+    with pytest.raises(SizingError, match="not a number"):
+        sizing.check_drawn(planted(tmp_path, replace=[(M3_LAST, M3_LAST + " m=2$x")]))
+
+
+def test_a_line_after_ends_is_not_counted(tmp_path):
+    text = CASE.read_text() + M3_LAST.replace("X23", "X99") + "\n"
+    found = verdicts(planted(tmp_path, drop=("X20",), text=text))
+    assert found["q M3/M4"].value == pytest.approx(0.5)
+    assert not found["q M3/M4"].passed
+
+
+def test_a_device_of_another_subcircuit_is_not_counted(tmp_path):
+    text = (".subckt spare a b\n" + M3_LAST.replace("X23", "X99") + "\n.ends spare\n"
+            + CASE.read_text())
+    found = verdicts(planted(tmp_path, drop=("X20",), text=text))
+    assert found["q M3/M4"].value == pytest.approx(0.5)
+
+
+@pytest.mark.parametrize("between", ["* note", "# note", "$ note", "// note", "", "   * indented"])
+def test_a_continuation_after_a_comment_continues_the_card(tmp_path, between):
+    # hand: M3 of X23 at m = 2 reads 10/12
+    head, tail = M3_LAST.split(" w=8")
+    card = f"{head}\n{between}\n+ w=8{tail}\n  + m=2"
+    found = verdicts(planted(tmp_path, replace=[(M3_LAST, card)]))
+    assert found["q M3/M4"].value == pytest.approx(10 / 12)
+
+
+@pytest.mark.parametrize("comment", [" ; note", " $ note", " // note"])
+def test_a_continuation_after_an_in_line_comment_joins_the_card(tmp_path, comment):
+    # hand: M3 of X23 at m = 2 reads 10/12
+    found = verdicts(planted(tmp_path, replace=[(M3_LAST, f"{M3_LAST}{comment}\n+ m=2")]))
+    assert found["q M3/M4"].value == pytest.approx(10 / 12)
+
+
+def test_a_named_cell_is_read_and_others_refused(tmp_path):
+    path = planted(tmp_path, replace=[(".subckt ota ", ".subckt ota_case "),
+                                      (".ends ota", ".ends ota_case")])
+    assert all(finding.passed for finding in sizing.check_drawn(path, cell="ota_case"))
+    assert all(finding.passed for finding in sizing.check_drawn(path, cell="OTA_CASE"))
+    with pytest.raises(SizingError, match="no subcircuit ota$"):
+        sizing.check_drawn(path)
+
+
+@pytest.mark.parametrize("text, message", [
+    (lambda case: case.replace(".ends ota", ""), "has no .ends"),
+    (lambda case: case + ".ends\n", ".ends without .subckt"),
+    (lambda case: case + case.replace("X", "Y"), "named twice"),
+    (lambda case: case.replace(".ends ota", ".subckt unit a\n.ends unit\n.ends ota"),
+     "defined inside ota"),
+    (lambda case: ".subckt top a\n" + case + ".ends top\n", "inside another"),
+    (lambda case: ".include other.spice\n" + case, "reads one file"),
+    (lambda case: case.replace(".ends ota", ".lib kit.lib tt\n.ends ota"), "reads one file"),
+    (lambda case: "+ m=2\n" + case, "continuation before any card"),
+    (lambda case: case.replace(".ends ota", ".param w=8\n.ends ota"), "control line .param"),
+    (lambda case: case.replace(".ends ota", "X99 a b ota_unit\n.ends ota"), "instance of ota_unit"),
+    (lambda case: case.replace(".ends ota", "M99 a b c d nmos w=8 l=4\n.ends ota"), "no X, C or R"),
+    (lambda case: case.replace(".ends ota", ";m=2\n.ends ota"), "no X, C or R"),
+    (lambda case: case.replace(M3_LAST, M3_LAST.replace(" vss sky130", " sky130")), "3 nets"),
+    (lambda case: case.replace(M3_LAST, M3_LAST + " w=9"), "w is given twice"),
+    (lambda case: case.replace(M3_LAST, M3_LAST + " 9=3"), "does not parse"),
+    (lambda case: case.replace(M3_LAST, M3_LAST.replace("nfet_01v8", "nfet_01v8_lvt")),
+     "nets of M3 but is a sky130_fd_pr__nfet_01v8_lvt"),
+    (lambda case: case.replace(M3_LAST, M3_LAST.replace("vss n6 tail_n", "fold_n1 n6 tail_n")),
+     "fits both M3 and M4"),
+    (lambda case: "", "no subcircuit ota"),
+    (lambda case: ".subckt ota a\nR1 a b 1k\n.ends ota\n", "no MOS device"),
+])
+def test_garbled_cells_are_refused(tmp_path, text, message):
+    path = tmp_path / "ota.spice"
+    path.write_text(text(CASE.read_text()))
+    with pytest.raises(SizingError, match=message):
+        sizing.check_drawn(path)
+
+
+def test_parasitics_and_kit_resistors_are_read_past(tmp_path):
+    extra = ("Cw0 inp inn 3.4e-14\nR0 n6 rb1 12\n"
+             "X90 rb1 n6 vss sky130_fd_pr__res_xhigh_po_0p35 l=2.5\n.ends ota")
+    found = verdicts(planted(tmp_path, replace=[(".ends ota", extra)]))
+    assert all(finding.passed for finding in found.values())
+
+
+# ------------------------------------------------------------------
+# Shorted fingers
+# ------------------------------------------------------------------
+def test_a_shorted_finger_is_not_counted(tmp_path):
+    # hand: three M3 fingers of four read 6/12
+    found = verdicts(planted(tmp_path, replace=[(M3_LAST, M3_LAST.replace("vss n6 tail_n",
+                                                                          "tail_n n6 tail_n"))]))
+    assert found["q M3/M4"].value == pytest.approx(0.5)
+    assert not found["q M3/M4"].passed
+
+
+def test_every_finger_shorted_leaves_no_role(tmp_path):
+    replace = [(case_line(name), case_line(name).replace(" vss n6 ", " tail_n n6 ")
+                .replace(" n6 vss ", " n6 tail_n ")) for name in ("X20", "X21", "X22", "X23")]
+    with pytest.raises(SizingError, match="for M3 \\(4 with drain and source on one net"):
+        sizing.check_drawn(planted(tmp_path, replace=replace))
+
+
+# ------------------------------------------------------------------
+# Command line on bad arguments
+# ------------------------------------------------------------------
+def one_line_error(capsys):
+    err = capsys.readouterr().err
+    assert err.startswith("sizing: ERROR ") and err.count("\n") == 1 and "Traceback" not in err
+    return err
+
+
+def test_write_to_a_folder_is_an_error(tmp_path, capsys):
+    assert sizing.main(["write", str(tmp_path)]) == 2
+    assert "is a folder" in one_line_error(capsys)
+
+
+def test_write_below_a_file_is_an_error(tmp_path, capsys):
+    (tmp_path / "file").write_text("")
+    assert sizing.main(["write", str(tmp_path / "file" / "ota.json")]) == 2
+    assert "cannot write" in one_line_error(capsys)
+
+
+@pytest.mark.parametrize("arguments", [
+    lambda tmp_path: ["check", str(tmp_path)],
+    lambda tmp_path: ["check", str(tmp_path / "absent.spice")],
+    lambda tmp_path: ["check", str(CASE), "--cell", "nokit"],
+    lambda tmp_path: ["check", str(CASE), "--q", "nan"],
+    lambda tmp_path: ["taps", str(CASE)],
+])
+def test_bad_check_arguments_are_one_line_errors(tmp_path, capsys, arguments):
+    assert sizing.main(arguments(tmp_path)) == 2
+    one_line_error(capsys)
+
+
+def test_an_unreadable_netlist_is_an_error(tmp_path, capsys, monkeypatch):
+    def refuse(*_, **__):
+        raise PermissionError(13, "Permission denied")
+    monkeypatch.setattr(Path, "read_text", refuse)
+    assert sizing.main(["check", str(CASE)]) == 2
+    assert "Permission denied" in one_line_error(capsys)
