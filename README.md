@@ -203,26 +203,38 @@ tests/faults/node6_open.patch opens the one wire from node 6 to M3's own gate bu
 
 ## 9 Sizing code
 
-eldgrain/sizing.py holds the OTA's sizing code. It reproduces equations (14) and (15) of "A Self-Biased High Performance Folded Cascode CMOS Op-Amp" (Section 2), finds the q that maximises (15), and enforces constraint (9), beta6/beta1 at most 2/q - 1. It holds the design point and has three commands, which Table 8 lists.
+eldgrain/sizing.py holds the OTA's sizing code. It reproduces equations (14) and (15) of "A Self-Biased High Performance Folded Cascode CMOS Op-Amp" (Section 2), finds the q that maximises (15), and enforces constraint (9), beta6/beta1 at most 2/q - 1. It holds the design point and has three commands, which Table 8 lists. Each exits 0 on PASS and 1 on FAIL, and prints a one-line error and exits 2 where an input is missing, unreadable or garbled.
 
 Table 8. Commands of the sizing code
 
 | Command | Does |
 |---|---|
 | `python -m eldgrain.sizing write build/size/ota.json` | writes every device's size and the string's taps, checked against the 2:3 unit fingers and constraint (9); `make` runs it, and eldgrain/blocks/ota.py renders the OTA's netlist from it |
-| `python -m eldgrain.sizing check NETLIST` | reads the drawn sizes back from a flat netlist and checks q and (9), as below |
-| `python -m eldgrain.sizing taps FOLDER` | reads the runs of the taps bench (`signoff sim signoff/ota.toml taps --schematic --at temp=-40,27,85`, FOLDER build/signoff/ota.sim.taps/spec/taps) and passes where the drawn taps give the greatest worst margin over every point |
+| `python -m eldgrain.sizing check NETLIST` | reads the drawn sizes back from a flat netlist and checks q, (9) and the matched partners, as below |
+| `python -m eldgrain.sizing taps FOLDER` | reads the runs of the taps bench (`signoff sim signoff/ota.toml taps --schematic --at temp=-40,27,85`, FOLDER build/signoff/ota.sim.taps/spec/taps) and passes where the drawn taps give the greatest worst margin over every point, and that margin is not negative |
 
-`python -m eldgrain.sizing check NETLIST` reads the drawn sizes back from a flat netlist, such as Magic's extraction, and checks the drawn q of both tails (M3 to M4 and M3a to M10, within 1 % of 2/3), equal lengths of each tail and its mirror, and constraint (9) on both sides with the drawn q. It finds each device by its gate and one diffusion net, so the OTA's netlist keeps the names that Table 9 lists. Every multiplier on a device line counts (ngspice's m and the kit's mult), a line with nf other than 1 is refused, and so is a netlist that names a device twice.
+`python -m eldgrain.sizing check NETLIST` reads the netlist as ngspice 45 reads an included file. It takes the one subcircuit named ota, or the one that `--cell NAME` names, and refuses a netlist with no such subcircuit, with two of them, or with a subcircuit defined inside it. A line outside that subcircuit counts for nothing. Comment lines (`*`, `#`, `$` or `//` first) and in-line comments (`$` after a blank, tab or comma, `;`, `//`) are dropped before the `+` lines are joined, so a continuation after a comment line continues the card above the comment.
+
+Inside the subcircuit the check reads the X lines of kit devices and passes over C and R lines and the kit's resistors. It refuses any other card, an instance of a subcircuit that is no kit device, a control line, and an `.include` or `.lib` anywhere in the file. Every multiplier on a device line counts (ngspice's m and the kit's mult), a line with nf other than 1 is refused, and so is a netlist that names a device twice.
+
+The check finds each device by its gate and one diffusion net, with the nets of Table 9. It counts no finger whose drain and source are one net, as LVS drops such a device. A finger found for a device must be of the design's model, and no finger may fit two devices.
+
+The check holds the drawn q of both tails (M3 to M4 and M3a to M10) within 1 % of 2/3, each tail to the length of its mirror, and constraint (9) on both sides with the drawn q. It holds each matched partner to its device in the number of fingers, and in W and L finger by finger, with both sets of fingers put in order of size. A device or partner that the check does not find is an error.
 
 Table 9. OTA nets that the sizing check reads
 
-| Device | Gate | Diffusion |
-|---|---|---|
-| M1, M1a | inp | tail_n, tail_p |
-| M3, M4 | n6 | tail_n, fold_n1 |
-| M3a, M10 | n10 | tail_p, fold_p1 |
-| M6, M8 | bias_n, bias_p | fold_n1, fold_p1 |
+| Device | Gate | Diffusion | Held to |
+|---|---|---|---|
+| M1, M1a | inp | tail_n, tail_p | constraint (9) |
+| M2, M2a | inn | tail_n, tail_p | M1, M1a |
+| M3, M4 | n6 | tail_n, fold_n1 | q |
+| M5 | n6 | fold_n2 | M4 |
+| M3a, M10 | n10 | tail_p, fold_p1 | q |
+| M11 | n10 | fold_p2 | M10 |
+| M6, M8 | bias_n, bias_p | fold_n1, fold_p1 | constraint (9) |
+| M7, M9 | bias_n, bias_p | fold_n2, fold_p2 | M6, M8 |
+
+`python -m eldgrain.sizing taps FOLDER` refuses a margin that is not a finite number anywhere in the runs, so none is ranked. It also refuses a sweep that lacks a neighbour of the drawn taps, one segment up or down on either tap.
 
 ## 10 OTA schematic
 
