@@ -123,9 +123,13 @@ def test_missing_or_bad_gain_fails(output):
         m3_fault.read_gain(output)
 
 
+# The sizing check refuses a MOS finger of another model, so the model
+# that ngspice cannot find is a resistor segment's, which it passes over.
 def test_a_failed_simulation_exits_non_zero(tmp_path):
-    netlist = ota_netlist(tmp_path).replace("sky130_fd_pr__nfet_01v8 W=5.0 L=10.0",
-                                            "nokit_nfet W=5.0 L=10.0")
+    netlist = ota_netlist(tmp_path).replace(
+        "XRB_1 n6 rb1 VSS sky130_fd_pr__res_xhigh_po_0p35",
+        "XRB_1 n6 rb1 VSS sky130_fd_pr__res_nokit")
+    assert "res_nokit" in netlist
     result = run_bench(tmp_path, netlist)
     assert result["code"] == 2
     assert "ngspice failed" in result["err"]
@@ -143,9 +147,10 @@ def test_every_reading_prints_its_figures(typical):
     # hand: 1 % q tolerance, (9) at q = 1
     ("healthy",  8 / 12, 0),
     ("m3_less",  7 / 12, 1),
-    ("m4_less",  8 / 11, 1),
+    # M4 fingers taken out leave M5 at 12, which its partner finding fails
+    ("m4_less",  8 / 11, 2),
     ("m3_third", 4 / 12, 1),
-    ("m4_equal", 8 / 8,  2),
+    ("m4_equal", 8 / 8,  3),
 ])
 def test_drawn_q_and_sizing_findings(typical, reading, q, fails):
     assert typical[f"{reading}_q"] == pytest.approx(q, abs=1e-4)
