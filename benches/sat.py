@@ -1,6 +1,7 @@
 # ------------------------------------------------------------------
 # sat.py: saturation count of every MOS device of the OTA
 # ------------------------------------------------------------------
+import math
 import os
 import re
 import subprocess
@@ -121,7 +122,8 @@ def write_deck(header: str, netlist: str, devices: list, folder: Path) -> Path:
     return deck
 
 
-VALUE = re.compile(r"^(\S+)\s*=\s*(\S+)\s*$", re.MULTILINE)
+# one printed value a line; a field never runs on to the next line
+VALUE = re.compile(r"^(\S+)[ \t]*=[ \t]*(\S+)[ \t]*$", re.MULTILINE)
 
 
 def read_values(output: str, devices: list) -> tuple:
@@ -129,9 +131,15 @@ def read_values(output: str, devices: list) -> tuple:
     printed = {}
     for key, value in VALUE.findall(output):
         try:
-            printed[key.lower()] = float(value)
+            number = float(value)
         except ValueError:
             raise SatError(f"value {value} of {key} is not a number") from None
+        # float() reads nan and inf, which would judge as saturated
+        if not math.isfinite(number):
+            raise SatError(f"value {value} of {key} is not a finite number")
+        if key.lower() in printed:
+            raise SatError(f"the run printed {key} twice")
+        printed[key.lower()] = number
     if "idd" not in printed:
         raise SatError("the run printed no supply current")
     values = {}

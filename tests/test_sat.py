@@ -163,6 +163,86 @@ def test_missing_printed_value_fails():
         sat.read_values("idd = 1e-6\n", [device])
 
 
+# ------------------------------------------------------------------
+# Printed values that are not numbers
+# ------------------------------------------------------------------
+# The review's case: ngspice printed nan for the VDS of the twelve M10
+# fingers, and the bench counted them saturated.
+M10 = [sat.Device(f"xm10_{index}", "sky130_fd_pr__pfet_01v8_lvt", ("d", "g", "s", "vdd"))
+       for index in range(12)]
+M10_NETLIST = (".subckt ota VDD VSS INP INN OUT\n"
+               + "".join(f"XM10_{index} d g s VDD sky130_fd_pr__pfet_01v8_lvt W=1 L=1\n"
+                         for index in range(12))
+               + ".ends\n")
+
+
+def written_output(devices, vds="-0.5", idd="4e-06"):
+    """ngspice's print lines of the sat deck, one value a line."""
+    lines = [f"idd = {idd}"]
+    for device in devices:
+        lines += [f"{sat.probe(device, 'vds')} = {vds}",
+                  f"{sat.probe(device, 'vdsat')} = -0.1",
+                  f"{sat.probe(device, 'id')} = -1e-06"]
+    return "\n".join(lines) + "\n"
+
+
+def test_written_output_of_twelve_fingers_reads():
+    idd, values = sat.read_values(written_output(M10), M10)
+    assert idd == 4e-6
+    assert values["xm10_11"] == (-0.5, -0.1, -1e-6)
+
+
+@pytest.mark.parametrize("vds", ["nan", "-nan", "NaN", "inf", "-inf"])
+def test_a_value_that_is_not_finite_fails(vds):
+    with pytest.raises(sat.SatError, match="not a finite number"):
+        sat.read_values(written_output(M10, vds=vds), M10)
+
+
+def test_a_supply_current_that_is_not_finite_fails():
+    with pytest.raises(sat.SatError, match="not a finite number"):
+        sat.read_values(written_output(M10, idd="inf"), M10)
+
+
+@pytest.mark.parametrize("vds", ["-0.5.1", "abc", "-0.5V"])
+def test_a_garbled_value_fails(vds):
+    with pytest.raises(sat.SatError, match="is not a number"):
+        sat.read_values(written_output(M10, vds=vds), M10)
+
+
+@pytest.mark.parametrize("damage", [
+    lambda text: text.replace("[vds] = -0.5\n", "[vds] =\n", 1),
+    lambda text: text.replace("[vds] = -0.5\n", "[vds] =\n-0.5\n", 1),
+    lambda text: text.replace("[vds] = -0.5\n", "[vds] = -0.5 -0.4\n", 1),
+])
+def test_a_missing_or_split_field_fails(damage):
+    with pytest.raises(sat.SatError, match="printed no"):
+        sat.read_values(damage(written_output(M10)), M10)
+
+
+def test_a_value_printed_twice_fails():
+    text = written_output(M10)
+    with pytest.raises(sat.SatError, match="twice"):
+        sat.read_values(text + text.splitlines()[1] + "\n", M10)
+
+
+def test_nan_from_the_simulator_exits_non_zero_with_one_line(tmp_path, monkeypatch, capsys):
+    netlist = _write(tmp_path, M10_NETLIST)
+    output = written_output(M10, vds="nan")
+
+    def simulator(command, **options):
+        return subprocess.CompletedProcess(command, 0, stdout=output, stderr="")
+
+    monkeypatch.setattr(sat.subprocess, "run", simulator)
+    for name, value in (("SIGNOFF_NETLIST", netlist), ("SIGNOFF_HEADER", tmp_path / "h.spice"),
+                        ("SIGNOFF_DIR", tmp_path)):
+        monkeypatch.setenv(name, str(value))
+    assert sat.main() == 2
+    captured = capsys.readouterr()
+    assert "unsaturated" not in captured.out
+    assert captured.err.count("\n") == 1
+    assert captured.err.startswith("sat: ERROR value nan of @m.xdut.xm10_0.")
+
+
 def test_a_failed_simulation_exits_non_zero(tmp_path):
     netlist = ota_netlist(tmp_path).replace("sky130_fd_pr__nfet_01v8 W=5.0 L=10.0",
                                             "sky130_fd_pr__nfet_01v8 W=5.0 L=nokit")
