@@ -103,7 +103,8 @@ $(BUILD)/gds/%.gds $(BUILD)/mag/%.mag: $(BUILD)/tcl/%.tcl
 	@test -s $(BUILD)/gds/$*.gds || { echo "draw: no GDS for $*, see $(BUILD)/log/$*.draw.log"; exit 1; }
 	@test -s $(BUILD)/mag/$*.mag || { echo "draw: no .mag for $*"; exit 1; }
 
-$(BUILD)/ext/%.ext: $(BUILD)/mag/%.mag $(BUILD)/extract/%.tcl
+# Magic extracts the GDS that the geometric check reads, never the .mag
+$(BUILD)/ext/%.ext: $(BUILD)/gds/%.gds $(BUILD)/extract/%.tcl
 	@mkdir -p $(BUILD)/ext $(BUILD)/log
 	rm -f $@ $(BUILD)/ext/$*.spice
 	$(MAGIC) $(BUILD)/extract/$*.tcl > $(BUILD)/log/$*.extract.log 2>&1 < /dev/null

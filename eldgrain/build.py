@@ -94,7 +94,7 @@ def write_layout_script(cell: str, build: Path):
     extract = build / "extract" / f"{cell}.tcl"
     extract.parent.mkdir(parents=True, exist_ok=True)
     extract.write_text(magic.extract_script(
-        cell, (build / "mag" / f"{cell}.mag").resolve(), (build / "ext").resolve()))
+        cell, (build / "gds" / f"{cell}.gds").resolve(), (build / "ext").resolve()))
     path = build / "intent" / f"{cell}.json"
     path.parent.mkdir(parents=True, exist_ok=True)
     path.write_text(json.dumps(intent, indent=2) + "\n")

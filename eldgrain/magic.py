@@ -111,17 +111,34 @@ def run(script: Path, log: Path, cwd: Path | None = None) -> str:
     return text
 
 
-def extract_script(cell: str, mag: Path, ext_dir: Path) -> str:
-    """Extraction for the geometric check, and a flat netlist of it."""
+def extract_script(cell: str, gds: Path, ext_dir: Path) -> str:
+    """Extraction of the GDS for the geometric check, and a flat netlist.
+
+    Magic reads the GDS that the check reads, not the .mag beside it,
+    in a scratch folder of its own, so that no .mag is read or written.
+    """
+    gds = Path(gds)
+    if gds.suffix != ".gds":
+        raise LayoutError(f"extraction reads a GDS file, not {gds}")
+    scratch = ext_dir / f"{cell}.scratch"
     return "\n".join([
         "drc off",
-        f"path search +{mag.parent}",
-        f"load {mag}",
-        f"select top cell",
+        f"if {{![file isfile {{{gds}}}]}} {{puts \"extract: no GDS {gds}\"; quit -noprompt}}",
+        f"file delete -force {{{scratch}}}",
+        f"file mkdir {{{scratch}}}",
+        f"cd {{{scratch}}}",
+        f"gds read {{{gds}}}",
+        f"if {{[lsearch -exact [cellname list top] {cell}] < 0}} "
+        f"{{puts \"extract: no top cell {cell} in {gds}\"; cd {{{ext_dir}}}; "
+        f"file delete -force {{{scratch}}}; quit -noprompt}}",
+        f"load {cell}",
+        "select top cell",
         f"extract path {ext_dir}",
         "extract all",
         # the netlist stands where signoff's extraction refuses a mismatch
         "ext2spice lvs",
         f"ext2spice -p {ext_dir} -o {ext_dir / (cell + '.spice')}",
+        f"cd {{{ext_dir}}}",
+        f"file delete -force {{{scratch}}}",
         "quit -noprompt",
     ]) + "\n"

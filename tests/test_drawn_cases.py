@@ -2,13 +2,19 @@
 # test_drawn_cases.py: centroid check on layouts drawn by Magic
 # ------------------------------------------------------------------
 import json
+import os
+import shutil
+import subprocess
 from pathlib import Path
+
+import pytest
 
 from eldgrain import geometry, magic
 from eldgrain.primitives import diff_pair
 from eldgrain.primitives.rows import Array
 
 CASES = Path(__file__).parent / "cases"
+ROOT  = Path(__file__).resolve().parents[1]
 
 
 def draw_case(name: str, folder: Path):
@@ -25,7 +31,7 @@ def draw_case(name: str, folder: Path):
     draw.write_text(script.finish(mag, gds))
     magic.run(draw, folder / "draw.log", cwd=folder)
     extract = folder / "extract.tcl"
-    extract.write_text(magic.extract_script(name, mag, folder))
+    extract.write_text(magic.extract_script(name, gds, folder))
     magic.run(extract, folder / "extract.log", cwd=folder)
     intent = folder / f"{name}.json"
     intent.write_text(json.dumps({"cell": name, "groups": [diff_pair.INTENT]}))
@@ -72,7 +78,7 @@ def test_drawn_untied_ring_fails_where_extraction_sees_one_substrate(tmp_path):
     mag, gds = tmp_path / f"{name}.mag", tmp_path / f"{name}.gds"
     (tmp_path / "draw.tcl").write_text(script.finish(mag, gds))
     magic.run(tmp_path / "draw.tcl", tmp_path / "draw.log", cwd=tmp_path)
-    (tmp_path / "extract.tcl").write_text(magic.extract_script(name, mag, tmp_path))
+    (tmp_path / "extract.tcl").write_text(magic.extract_script(name, gds, tmp_path))
     magic.run(tmp_path / "extract.tcl", tmp_path / "extract.log", cwd=tmp_path)
 
     # extraction knows one substrate node only, so it cannot tell the rings apart
@@ -154,3 +160,74 @@ def test_dnwell_cell_missing_one_of_its_two_rings_fails(tmp_path):
     assert not report.passed
     assert [ring.layer for ring in report.unlisted] == ["nwell"]
     assert geometry.format_report(report).endswith("ring: FAIL (1 of 2 rings)\n")
+
+
+# ------------------------------------------------------------------
+# An extraction of another layout (review of issue 15)
+# ------------------------------------------------------------------
+def test_aabb_gds_beside_an_abba_mag_extracts_as_aabb(tmp_path, monkeypatch):
+    # the AABB fault's GDS copied over the built one, its .mag left ABBA
+    folder = tmp_path / "abba"
+    gds, ext, intent = draw_cell("pair_n_small", folder)
+    assert geometry.check_cell(gds, ext, intent, "pair_n_small").passed
+    monkeypatch.setattr(diff_pair, "ROW_PATTERN", ("A", "A", "B", "B"))
+    aabb, _, _ = draw_cell("pair_n_small", tmp_path / "aabb")
+    mag = folder / "mag" / "pair_n_small.mag"
+    before = mag.read_bytes()
+    shutil.copy(aabb, gds)
+    magic.run(folder / "extract" / "pair_n_small.tcl", folder / "extract.log", cwd=folder)
+    report = geometry.check_cell(gds, ext, intent, "pair_n_small")
+    assert not report.passed
+    assert "FAIL centroid off (in x)" in geometry.format_report(report)
+    # Magic read the GDS in a scratch folder, and wrote no .mag
+    assert mag.read_bytes() == before
+    assert sorted(path.name for path in (folder / "ext").iterdir()) == [
+        "pair_n_small.ext", "pair_n_small.spice"]
+
+
+def test_extraction_reads_a_gds_and_never_a_mag():
+    with pytest.raises(magic.LayoutError, match="reads a GDS file, not"):
+        magic.extract_script("pair_n_small", Path("mag/pair_n_small.mag"), Path("ext"))
+
+
+@pytest.mark.parametrize("cell, gds, message", [
+    ("pair_n_small", "absent.gds", "extract: no GDS"),
+    ("pair_p_small", "pair_n_small.gds", "extract: no top cell pair_p_small"),
+])
+def test_extraction_of_a_missing_gds_or_cell_writes_no_ext(tmp_path, cell, gds, message):
+    draw_cell("pair_n_small", tmp_path)
+    script = tmp_path / "extract_case.tcl"
+    script.write_text(magic.extract_script(cell, (tmp_path / "gds" / gds).resolve(),
+                                           (tmp_path / "ext").resolve()))
+    (tmp_path / "ext" / f"{cell}.ext").unlink(missing_ok=True)
+    log = magic.run(script, tmp_path / "case.log", cwd=tmp_path)
+    assert message in log
+    assert not (tmp_path / "ext" / f"{cell}.ext").exists()
+    assert not list((tmp_path / "ext").glob("*.scratch"))
+
+
+def test_make_extracts_again_when_the_gds_changes(tmp_path):
+    cell, build = "pair_n_small", tmp_path / "build"
+    sources = [path.stat().st_mtime for path in (ROOT / "eldgrain").rglob("*.py")]
+    start = max(sources + [(ROOT / "Makefile").stat().st_mtime]) + 1
+    built = [("tcl", ".tcl", 0), ("extract", ".tcl", 0), ("intent", ".json", 0),
+             ("mag", ".mag", 1), ("gds", ".gds", 1), ("ext", ".ext", 2), ("ext", ".spice", 2)]
+    for folder, suffix, step in built:
+        path = build / folder / f"{cell}{suffix}"
+        path.parent.mkdir(parents=True, exist_ok=True)
+        path.write_text("* case\n")
+        os.utime(path, (start + step, start + step))
+
+    def up_to_date():
+        run = subprocess.run(["make", "-q", f"BUILD={build}", str(build / "ext" / f"{cell}.ext")],
+                             cwd=ROOT, capture_output=True, text=True, timeout=120)
+        assert run.returncode in (0, 1), run.stderr
+        return run.returncode == 0
+
+    assert up_to_date()
+    # a newer .mag is not what Magic extracts
+    os.utime(build / "mag" / f"{cell}.mag", (start + 3, start + 3))
+    assert up_to_date()
+    os.utime(build / "gds" / f"{cell}.gds", (start + 3, start + 3))
+    assert not up_to_date()
+

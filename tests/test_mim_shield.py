@@ -51,7 +51,7 @@ def draw(ratio: list, folder: Path) -> tuple:
 
     # netlist with every capacitance
     netlist = folder / f"{name}.spice"
-    lines = magic.extract_script(name, mag, folder).splitlines()
+    lines = magic.extract_script(name, gds, folder).splitlines()
     assert lines[-1] == "quit -noprompt"
     lines[-1:] = NETLIST_LINES + [f"ext2spice -p {folder} -o {netlist}", "quit -noprompt"]
     (folder / "extract.tcl").write_text("\n".join(lines) + "\n")
