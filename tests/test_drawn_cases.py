@@ -165,6 +165,17 @@ def test_dnwell_cell_missing_one_of_its_two_rings_fails(tmp_path):
 # ------------------------------------------------------------------
 # An extraction of another layout (review of issue 15)
 # ------------------------------------------------------------------
+def test_pfet_extraction_over_the_nfet_pair_fails(tmp_path):
+    # pair_p_small.ext copied over pair_n_small.ext: the same gates
+    gds, ext, intent = draw_cell("pair_n_small", tmp_path / "n")
+    _, other, _ = draw_cell("pair_p_small", tmp_path / "p")
+    assert geometry.check_cell(gds, ext, intent, "pair_n_small").passed
+    shutil.copy(other, ext)
+    with pytest.raises(geometry.GeometryError,
+                       match="pfet_01v8_lvt .* wrong for its model in psdm, lvtn, nwell"):
+        geometry.check_cell(gds, ext, intent, "pair_n_small")
+
+
 def test_aabb_gds_beside_an_abba_mag_extracts_as_aabb(tmp_path, monkeypatch):
     # the AABB fault's GDS copied over the built one, its .mag left ABBA
     folder = tmp_path / "abba"

@@ -3,6 +3,7 @@
 # ------------------------------------------------------------------
 import json
 import os
+import re
 import subprocess
 import sys
 from pathlib import Path
@@ -11,6 +12,7 @@ import klayout.db as db
 import pytest
 
 from eldgrain.geometry import GeometryError, check_centroids, format_report
+from test_passive_positions import pnp_line, resistor_line, write_case as write_passives
 
 # ------------------------------------------------------------------
 # Synthetic layouts
@@ -72,8 +74,8 @@ def device_line(item):
             f'"a_{x}_{y}#" {width} 0 "OUT/{item["net"]}" {width} 0')
 
 
-def write_case(build, fingers, groups, extra=()):
-    """Draw the fingers as poly over diff, write ext and intent."""
+def write_case(build, fingers, groups, extra=(), layers=((93, 44),)):
+    """Draw the fingers as poly over diff in LAYERS, write ext and intent."""
     for item in fingers:
         assert all(item[key] % EXT_NM == 0 for key in ("x", "y", "width", "height"))
     layout = db.Layout()
@@ -87,6 +89,11 @@ def write_case(build, fingers, groups, extra=()):
         top.shapes(poly).insert(db.Box(x0, y0 - 100, x1, y1 + 100))
         # tap under the poly end must not count as a gate
         top.shapes(tap).insert(db.Box(x0, y1 + 50, x1, y1 + 100))
+        # nsdm by default, as Magic draws an nfet_01v8
+        for layer in layers:
+            top.shapes(layout.layer(*layer)).insert(db.Box(x0 - 200, y0, x1 + 200, y1))
+    # the port of EXT_HEAD, on met1's label layer
+    top.shapes(layout.layer(68, 5)).insert(db.Text("NA", db.Trans(db.Vector(2700, 2700))))
     for folder in ("gds", "ext", "intent"):
         (build / folder).mkdir(parents=True, exist_ok=True)
     layout.write(str(build / "gds" / f"{CELL}.gds"))
@@ -399,7 +406,8 @@ def test_model_selector_drops_other_models(tmp_path, model_a, model_b, missing):
 
 
 def test_model_selector_leaves_out_a_longer_name(tmp_path):
-    build = write_case(tmp_path, row("ABBA"), [model_group("nfet_01v8", "nfet_01v8")])
+    build = write_case(tmp_path, row("ABBA"), [model_group("nfet_01v8", "nfet_01v8")],
+                       layers=((93, 44), (125, 44)))
     ext = build / "ext" / f"{CELL}.ext"
     ext.write_text(ext.read_text().replace("nfet_01v8 ", "nfet_01v8_lvt "))
     report, text = check(build)
@@ -412,3 +420,236 @@ def test_garbled_model_selector_fails(tmp_path, model):
     build = write_case(tmp_path, row("ABBA"), [model_group(model, "nfet_01v8")])
     with pytest.raises(GeometryError, match="not a net name"):
         check(build)
+
+
+
+# ------------------------------------------------------------------
+# Device type against the drawn layers
+# ------------------------------------------------------------------
+NSDM, PSDM, LVTN, NWELL = (93, 44), (94, 20), (125, 44), (64, 20)
+ROW_WELL = (NWELL, (-1000, -1000, 5000, 3000))
+
+
+def typed_case(tmp_path, model, layers, shapes=()):
+    """Fingers of MODEL over LAYERS, with SHAPES drawn besides."""
+    build = write_case(tmp_path, row("ABBA"), [group()], layers=layers)
+    layout = db.Layout()
+    layout.read(str(paths(build)[0]))
+    for layer, box in shapes:
+        layout.top_cell().shapes(layout.layer(*layer)).insert(db.Box(*box))
+    layout.write(str(paths(build)[0]))
+    ext = paths(build)[1]
+    ext.write_text(ext.read_text().replace("sky130_fd_pr__nfet_01v8 ", f"sky130_fd_pr__{model} "))
+    return build
+
+
+@pytest.mark.parametrize("model, layers", [
+    ("nfet_01v8",     (NSDM,)),
+    ("nfet_01v8_lvt", (NSDM, LVTN)),
+    ("pfet_01v8",     (PSDM, NWELL)),
+    ("pfet_01v8_lvt", (PSDM, LVTN, NWELL)),
+])
+def test_each_model_passes_on_its_own_layers(tmp_path, model, layers):
+    report, text = check(typed_case(tmp_path, model, layers))
+    assert report.passed, text
+
+
+@pytest.mark.parametrize("model, layers, wrong", [
+    # the review's case: pfet_01v8_lvt fingers on an nfet_01v8 layout
+    ("pfet_01v8_lvt", (NSDM,),              "psdm, lvtn, nwell"),
+    ("nfet_01v8",     (PSDM, LVTN, NWELL),  "nsdm, lvtn, nwell"),
+    ("nfet_01v8",     (),                   "nsdm"),
+    ("nfet_01v8",     (NSDM, LVTN),         "lvtn"),
+    ("nfet_01v8",     (NSDM, NWELL),        "nwell"),
+    ("nfet_01v8_lvt", (NSDM,),              "lvtn"),
+    ("pfet_01v8",     (PSDM, LVTN, NWELL),  "lvtn"),
+    ("pfet_01v8",     (PSDM,),              "nwell"),
+    ("pfet_01v8_lvt", (PSDM, NWELL),        "lvtn"),
+    ("pfet_01v8_lvt", (LVTN, NWELL),        "psdm"),
+])
+def test_a_model_on_layers_of_another_type_fails(tmp_path, model, layers, wrong):
+    with pytest.raises(GeometryError, match=f"wrong for its model in {wrong}, the GDS"):
+        check(typed_case(tmp_path, model, layers))
+
+
+# The first gate spans x 0 to 500 nm and y 0 to 2000 nm; each layer
+# ends on its edge or one grid step inside it.
+FULL_NSDM = [(NSDM, (x - 200, 0, x + 700, 2000)) for x in (1000, 2000, 3000)]
+
+
+@pytest.mark.parametrize("model, layers, shapes, message", [
+    ("nfet_01v8", (), FULL_NSDM + [(NSDM, (-200, 0, 700, 2000))], None),
+    ("nfet_01v8", (), FULL_NSDM + [(NSDM, (-200, 0, 700, 1995))], "nsdm over part"),
+    ("nfet_01v8", (NSDM,), [(LVTN, (0, 2000, 500, 2100))], None),
+    ("nfet_01v8", (NSDM,), [(LVTN, (0, 1995, 500, 2100))], "lvtn over part"),
+    ("pfet_01v8", (PSDM,), [ROW_WELL], None),
+    ("pfet_01v8", (PSDM,), [(NWELL, (5, -1000, 5000, 3000))], "nwell over part"),
+    ("nfet_01v8", (NSDM,), [(NWELL, (-1000, -1000, 0, 3000))], None),
+    ("nfet_01v8", (NSDM,), [(NWELL, (-1000, -1000, 5, 3000))], "nwell over part"),
+])
+def test_a_layer_one_step_over_a_gate_edge_fails(tmp_path, model, layers, shapes, message):
+    build = typed_case(tmp_path, model, layers, shapes)
+    if message is None:
+        assert check(build)[0].passed
+    else:
+        with pytest.raises(GeometryError, match=message):
+            check(build)
+
+
+@pytest.mark.parametrize("model", ["nfet_g5v0d10v5", "nfet_01v8_hvt", "nfet_01v8_lvtx"])
+def test_a_model_the_check_does_not_know_fails(tmp_path, model):
+    with pytest.raises(GeometryError, match=f"{model} is not known"):
+        check(typed_case(tmp_path, model, (NSDM,)))
+
+
+def test_a_passive_of_an_unknown_model_off_every_gate_fails(tmp_path):
+    # such a device was once passed over, as if it were not there
+    line = RESISTOR.replace("res_xhigh_po_0p35", "res_generic_po")
+    with pytest.raises(GeometryError, match="res_generic_po is not known"):
+        check(write_case(tmp_path, row("ABBA"), [group()], extra=[line]))
+
+
+# ------------------------------------------------------------------
+# Resistor and PNP kinds
+# ------------------------------------------------------------------
+POLYRES, URPM, RPM, PNP_MARK, DIFF = (66, 13), (79, 20), (86, 20), (82, 44), (65, 20)
+
+
+def resistor_case(tmp_path, model, marker, body=(0, 0, 350, 5000)):
+    """Four bodies under MARKER at an 8 um pitch, halves ABBA."""
+    shapes, lines = [], []
+    for slot, half in enumerate("ABBA"):
+        x = slot * 8000
+        box = (body[0] + x, body[1], body[2] + x, body[3])
+        shapes += [(POLYRES, box), ((66, 20), box)] + ([(marker, box)] if marker else [])
+        lines.append(resistor_line(box[0], box[1], (half, f"M{slot}"))
+                     .replace("res_xhigh_po_0p35", model))
+    return write_passives(tmp_path, shapes, lines, {"first": "A", "second": "B"})
+
+
+@pytest.mark.parametrize("model, marker", [
+    ("res_xhigh_po_0p35", URPM), ("res_high_po_0p35", RPM), ("res_xhigh_po", URPM)])
+def test_a_resistor_on_its_own_marker_passes(tmp_path, model, marker):
+    assert resistor_case(tmp_path, model, marker).passed
+
+
+@pytest.mark.parametrize("model, marker, wrong", [
+    ("res_high_po_0p35",  URPM, "rpm, urpm"),
+    ("res_xhigh_po_0p35", RPM,  "urpm, rpm"),
+    ("res_xhigh_po_0p35", None, "urpm"),
+])
+def test_a_resistor_on_another_marker_fails(tmp_path, model, marker, wrong):
+    with pytest.raises(GeometryError, match=f"wrong for its model in {wrong},"):
+        resistor_case(tmp_path, model, marker)
+
+
+@pytest.mark.parametrize("body", [(0, 0, 350, 5000), (0, 0, 5000, 350)])
+def test_a_resistor_width_is_its_narrow_side_in_either_direction(tmp_path, body):
+    assert resistor_case(tmp_path, "res_xhigh_po_0p35", URPM, body).passed
+
+
+@pytest.mark.parametrize("body, drawn", [((0, 0, 355, 5000), "0.355"), ((0, 0, 5000, 345), "0.345")])
+def test_a_resistor_one_step_off_its_named_width_fails(tmp_path, body, drawn):
+    with pytest.raises(GeometryError, match=f"is drawn {drawn} um, not as its model names"):
+        resistor_case(tmp_path, "res_xhigh_po_0p35", URPM, body)
+
+
+def test_a_resistor_named_for_another_width_fails(tmp_path):
+    with pytest.raises(GeometryError, match="is drawn 0.35 um, not as its model names"):
+        resistor_case(tmp_path, "res_xhigh_po_0p69", URPM)
+
+
+def pnp_case(tmp_path, model, emitter):
+    """Two 10 um bases, the first with EMITTER, the second 3.4 um square."""
+    shapes, lines = [], []
+    for slot, (net, boxes) in enumerate((("E1", emitter), ("E2", [(3300, 3300, 6700, 6700)]))):
+        x = slot * 12000
+        shapes += [(NWELL, (x, 0, x + 10000, 10000)), (PNP_MARK, (x, 0, x + 10000, 10000)),
+                   (PSDM, (x + 3000, 3000, x + 7000, 7000))]
+        shapes += [(DIFF, (x + x0, y0, x + x1, y1)) for x0, y0, x1, y1 in boxes]
+        lines.append(pnp_line(x + 500, 500, net).replace("pnp_05v5_W3p40L3p40", model))
+    return write_passives(tmp_path, shapes, lines, {"E1": "E1", "E2": "E2"})
+
+
+def test_a_pnp_on_its_named_emitter_is_placed(tmp_path):
+    # the two bases side by side are off centre, so the group fails
+    report = pnp_case(tmp_path, "pnp_05v5_W3p40L3p40", [(3300, 3300, 6700, 6700)])
+    assert report.results[0].centroids == {"E1": (5.0, 5.0), "E2": (17.0, 5.0)}
+
+
+@pytest.mark.parametrize("model, emitter, message", [
+    ("pnp_05v5_W0p68L0p68", [(3300, 3300, 6700, 6700)], "drawn 3.4 by 3.4 um, not"),
+    ("pnp_05v5_W3p40L3p40", [(3300, 3300, 6705, 6700)], "drawn 3.4 by 3.405 um, not"),
+    ("pnp_05v5_W3p40L3p40", [(3300, 3300, 6700, 6695)], "drawn 3.395 by 3.4 um, not"),
+    ("pnp_05v5_W3p40L3p40", [(3300, 3300, 6700, 5000), (3300, 5000, 5000, 6700)],
+     "and not a rectangle"),
+    ("pnp_05v5", [(3300, 3300, 6700, 6700)], "pnp_05v5 is not known"),
+])
+def test_a_pnp_of_another_size_fails(tmp_path, model, emitter, message):
+    with pytest.raises(GeometryError, match=message):
+        pnp_case(tmp_path, model, emitter)
+
+
+# ------------------------------------------------------------------
+# The extraction's own cell
+# ------------------------------------------------------------------
+def edit_ext(change):
+    def edit(build):
+        ext = paths(build)[1]
+        ext.write_text(change(ext.read_text()))
+    return edit
+
+
+@pytest.mark.parametrize("damage, message", [
+    (edit_ext(lambda text: text.replace("tech sky130A\n", "tech sky130B\n")), "names tech sky130B"),
+    (edit_ext(lambda text: text.replace("tech sky130A\n", "")), "names tech none"),
+    (edit_ext(lambda text: text.replace("tech sky130A\n", "tech sky130A\ntech sky130A\n")),
+     "names tech sky130A, sky130A"),
+    (edit_ext(lambda text: text.replace("tech sky130A\n", "tech sky130A extra\n")),
+     "tech line does not parse"),
+    (edit_ext(lambda text: text.replace('port "NA"', 'port "GA"')), "has ports GA that the GDS"),
+    (edit_ext(lambda text: text.replace('port "NA" 1', 'port "NA 1')), "port line does not parse"),
+])
+def test_an_extraction_of_another_cell_or_kit_fails(tmp_path, damage, message):
+    build = write_case(tmp_path, row("ABBA"), [group()])
+    damage(build)
+    with pytest.raises(GeometryError, match=message):
+        check(build)
+
+
+def test_an_extraction_named_for_another_cell_fails(tmp_path):
+    build = write_case(tmp_path, row("ABBA"), [group()])
+    other = build / "ext" / "pair_p_small.ext"
+    other.write_text(paths(build)[1].read_text())
+    with pytest.raises(GeometryError, match="is not named for cell geometry_case"):
+        check_centroids(paths(build)[0], other, paths(build)[2], CELL)
+
+
+# ------------------------------------------------------------------
+# Command line errors in one line
+# ------------------------------------------------------------------
+def run_command_line(*arguments):
+    return subprocess.run([sys.executable, "-m", "eldgrain.geometry", *map(str, arguments)],
+                          cwd=ROOT, capture_output=True, text=True, timeout=120,
+                          env=dict(os.environ, PYTHONPATH=str(ROOT)))
+
+
+@pytest.mark.parametrize("arguments, message", [
+    (lambda build: [CELL, "--build", build / "gds" / f"{CELL}.gds",
+                    "--out", build.parent / "case.txt"], "no GDS file"),
+    (lambda build: ["absent_cell", "--build", build, "--out", build.parent / "case.txt"],
+     "no GDS file"),
+    (lambda build: [CELL, "--build", build, "--out", build], "Is a directory"),
+    (lambda build: [CELL, "--build", build, "--out", build / "gds" / f"{CELL}.gds" / "case.txt"],
+     "Not a directory|File exists"),
+    (lambda build: [], "bad arguments"),
+])
+def test_command_line_errors_are_one_line(tmp_path, arguments, message):
+    build = write_case(tmp_path / "build", row("ABBA"), [group()])
+    run = run_command_line(*arguments(build))
+    assert run.returncode == 2
+    assert run.stdout == ""
+    assert len(run.stderr.splitlines()) == 1, run.stderr
+    assert run.stderr.startswith("geometry: ERROR")
+    assert re.search(message, run.stderr), run.stderr
+    assert paths(build)[0].is_file()

@@ -88,12 +88,12 @@ def test_mim_unit_without_a_top_plate_is_an_error(tmp_path):
         write_case(tmp_path, shapes, lines, {"Cf": "CF", "Cin": "CIN"})
 
 
-def test_member_on_a_unit_of_no_listed_kind_has_no_position(tmp_path):
+def test_unit_of_no_listed_kind_is_an_error(tmp_path):
     shapes = [((89, 44), (0, 0, 4000, 4000))]
     lines = [mim_line(1000, 1000, "CIN"),
              mim_line(9000, 9000, "CF").replace("cap_mim_m3_1", "cap_var_lvt")]
-    report = write_case(tmp_path, shapes, lines, {"Cf": "CF", "Cin": "CIN"})
-    assert "member Cf has no position" in format_report(report)
+    with pytest.raises(GeometryError, match="cap_var_lvt is not known"):
+        write_case(tmp_path, shapes, lines, {"Cf": "CF", "Cin": "CIN"})
 
 
 # ------------------------------------------------------------------
@@ -104,6 +104,7 @@ def resistor_case(tmp_path, order):
     for slot, half in enumerate(order):
         x = slot * 2000
         shapes.append(((66, 13), (x, 0, x + 350, 5000)))
+        shapes.append(((79, 20), (x, 0, x + 350, 5000)))
         shapes.append(((66, 20), (x, -500, x + 350, 5500)))
         ends = ("A", f"M{slot}") if half == "A" else ("B", f"M{slot}")
         lines.append(resistor_line(x + 100, 1000, ends))
@@ -167,6 +168,7 @@ def test_resistor_body_is_the_poly_under_the_marker(tmp_path):
         x = slot * 2000
         shift = 300 if half == "B" else 0
         shapes.append(((66, 13), (x, 0, x + 1000, 5000)))
+        shapes.append(((79, 20), (x, 0, x + 1000, 5000)))
         shapes.append(((66, 20), (x + shift, -500, x + shift + 350, 5500)))
         lines.append(resistor_line(x + shift, 1000, (half, f"M{slot}")))
     report = write_case(tmp_path, shapes, lines, {"first": "A", "second": "B"})
@@ -174,7 +176,7 @@ def test_resistor_body_is_the_poly_under_the_marker(tmp_path):
 
 
 def test_one_marker_over_four_bars_passes(tmp_path):
-    shapes, lines = [((66, 13), (0, 0, 6350, 5000))], []
+    shapes, lines = [((66, 13), (0, 0, 6350, 5000)), ((79, 20), (0, 0, 6350, 5000))], []
     for slot, half in enumerate("ABBA"):
         x = slot * 2000
         shapes.append(((66, 20), (x, -500, x + 350, 5500)))
@@ -183,7 +185,8 @@ def test_one_marker_over_four_bars_passes(tmp_path):
 
 
 def test_two_resistor_models_on_one_body_are_an_error(tmp_path):
-    shapes = [((66, 13), (0, 0, 350, 5000)), ((66, 20), (0, -500, 350, 5500))]
+    shapes = [((66, 13), (0, 0, 350, 5000)), ((66, 20), (0, -500, 350, 5500)),
+              ((79, 20), (0, 0, 350, 5000))]
     lines = [resistor_line(0, 1000, ("A", "M0")),
              resistor_line(100, 2000, ("B", "M1")).replace("res_xhigh_po", "res_high_po")]
     with pytest.raises(GeometryError, match="shares its poly body"):
@@ -207,7 +210,8 @@ def test_mim_unit_over_a_gate_keeps_its_plate(tmp_path):
         x, y = (slot % 3) * 6000, (slot // 3) * 6000
         shapes.append(((89, 44), (x, y, x + 4000, y + 4000)))
         lines.append(mim_line(x, y, "CF" if slot == 4 else "CIN"))
-    shapes += [((66, 20), (-50, -500, 50, 500)), ((65, 20), (-300, -200, 300, 200))]
+    shapes += [((66, 20), (-50, -500, 50, 500)), ((65, 20), (-300, -200, 300, 200)),
+               ((93, 44), (-300, -200, 300, 200))]
     lines.append('device msubckt sky130_fd_pr__nfet_01v8 -10 -40 -9 -39 l=20 w=80 "VSS" "G" 40 0 '
                  '"S0" 80 0 "D0" 80 0')
     assert write_case(tmp_path, shapes, lines, {"Cf": "CF", "Cin": "CIN"}).passed

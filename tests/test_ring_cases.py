@@ -28,7 +28,7 @@ LAYERS = {
     "via2": (69, 44), "met3": (70, 20),
     "li1.label": (67, 5), "met1.label": (68, 5), "met2.label": (69, 5),
     "met3.label": (70, 5), "met1.pin": (68, 16), "met3.pin": (70, 16),
-    "polyres": (66, 13),
+    "polyres": (66, 13), "urpm": (79, 20),
 }
 
 
@@ -74,6 +74,7 @@ def build(tmp, rectangles, labels, gates=GATES, rings=None, groups=None, dbu=0.0
     top = layout.create_cell(CELL)
     rects = joined(rectangles, {
         "diff": [[x0 - 200, y0, x1 + 200, y1] for x0, y0, x1, y1 in gates],
+        "nsdm": [[x0 - 200, y0, x1 + 200, y1] for x0, y0, x1, y1 in gates],
         "poly": [[x0, y0 - 100, x1, y1 + 100] for x0, y0, x1, y1 in gates]})
     for layer, boxes in rects.items():
         for box in boxes:
@@ -245,8 +246,8 @@ def test_guards_all_without_gate_areas(tmp_path):
 
 
 def resistors(boxes, ends):
-    """xhigh_po bodies (poly under 66/13) and their ext lines, one end each."""
-    rects = {"poly": boxes, "polyres": boxes}
+    """xhigh_po bodies (poly under 66/13 and urpm) and their ext lines, one end each."""
+    rects = {"poly": boxes, "polyres": boxes, "urpm": boxes}
     lines = []
     for (x0, y0, x1, y1), end in zip(boxes, ends):
         a, b = x0 // EXT_NM, y0 // EXT_NM

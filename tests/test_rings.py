@@ -96,6 +96,7 @@ def write_case(build, case):
     gates = [device["gate"] for device in case["devices"]]
     rectangles = joined(case["rectangles"], {
         "diff": [[x0 - 200, y0, x1 + 200, y1] for x0, y0, x1, y1 in gates],
+        "nsdm": [[x0 - 200, y0, x1 + 200, y1] for x0, y0, x1, y1 in gates],
         "poly": [[x0, y0 - 100, x1, y1 + 100] for x0, y0, x1, y1 in gates]})
     layout = db.Layout()
     layout.dbu = 0.001

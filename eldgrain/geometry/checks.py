@@ -5,8 +5,8 @@ from pathlib import Path
 
 from eldgrain.geometry.centroids import check_group
 from eldgrain.geometry.intent import canonical, read_intent_file
-from eldgrain.geometry.layout import (GeometryError, gate_areas, open_layout, place_devices,
-                                      read_extraction)
+from eldgrain.geometry.layout import (GeometryError, check_device_kinds, gate_areas, label_texts,
+                                      open_layout, place_devices, read_extraction, read_header)
 from eldgrain.geometry.report import Report, RingResult
 from eldgrain.geometry.rings import NetTrace, check_ring, drawn_rings, guarded_gates, position
 
@@ -29,8 +29,10 @@ def run_checks(gds_path, ext_path, intent_path, cell: str,
     # the .ext names devices and places the passives of drawn rings
     devices, split = [], {}
     if groups or rings:
+        check_source(ext_path, cell, layout, top)
         extraction = read_extraction(ext_path)
         place_devices(extraction, gate_map, ext_path)
+        check_device_kinds(extraction, gate_map, ext_path)
         devices = extraction.devices
         aliases = extraction.aliases
         for device in devices:
@@ -63,6 +65,28 @@ def run_checks(gds_path, ext_path, intent_path, cell: str,
                     "unlisted", layer, "-", "closed", None, False,
                     [f"drawn ring at {key} not in intent"]))
     return report
+
+
+# ------------------------------------------------------------------
+# The extraction's own cell
+# ------------------------------------------------------------------
+TECH = "sky130A"
+
+
+def check_source(ext_path: Path, cell: str, layout, top):
+    """The .ext is the cell's, of this kit, with its ports labelled in the GDS.
+
+    Magic writes no cell name in the .ext, so the file name carries it.
+    """
+    if ext_path.name != f"{cell}.ext":
+        raise GeometryError(f"extraction {ext_path} is not named for cell {cell}")
+    techs, ports = read_header(ext_path)
+    if techs != [TECH]:
+        raise GeometryError(f"{ext_path} names tech {', '.join(techs) or 'none'}, not {TECH}")
+    missing = sorted(set(ports) - label_texts(layout, top))
+    if missing:
+        raise GeometryError(f"{ext_path} has ports {', '.join(missing)} that the GDS of {cell} "
+                            f"does not label, the GDS and the .ext are not of the same layout")
 
 
 def check_cell(gds_path, ext_path, intent_path, cell: str) -> Report:

@@ -18,6 +18,9 @@ TAP_LAYER     = (65, 44)        # p and n taps alike
 PSDM_LAYER    = (94, 20)
 NSDM_LAYER    = (93, 44)
 NWELL_LAYER   = (64, 20)
+LVTN_LAYER    = (125, 44)
+RPM_LAYER     = (86, 20)        # res_high_po marker
+URPM_LAYER    = (79, 20)        # res_xhigh_po marker
 
 # ring layer name to the drawn layers whose overlap forms it
 RING_LAYERS = {
@@ -49,6 +52,31 @@ def position_shape(model: str) -> Optional[str]:
         if part in model:
             return shape
     return None
+
+
+# Every model the check knows, and the drawn layers at its shape (the
+# gate area, the resistor body): True covers all of it, False none. The
+# layer numbers are the kit's Magic GDS input (NSDM 93/44, LVTN 125/44,
+# RPM 86/20, URPM 79/20). A model not listed is refused.
+DEVICE_KINDS = (
+    # model                                                    layers at its shape
+    (r"sky130_fd_pr__nfet_01v8",                               dict(nsdm=True,  lvtn=False, nwell=False)),
+    (r"sky130_fd_pr__nfet_01v8_lvt",                           dict(nsdm=True,  lvtn=True,  nwell=False)),
+    (r"sky130_fd_pr__pfet_01v8",                               dict(psdm=True,  lvtn=False, nwell=True)),
+    (r"sky130_fd_pr__pfet_01v8_lvt",                           dict(psdm=True,  lvtn=True,  nwell=True)),
+    (r"sky130_fd_pr__res_high_po(_(?P<width>\d+p\d+))?",        dict(rpm=True,   urpm=False)),
+    (r"sky130_fd_pr__res_xhigh_po(_(?P<width>\d+p\d+))?",       dict(urpm=True,  rpm=False)),
+    (r"sky130_fd_pr__cap_mim_m3_1",                            dict()),
+    (r"sky130_fd_pr__pnp_05v5_W(?P<width>\d+p\d+)L(?P<length>\d+p\d+)", dict()),
+)
+KIND_LAYERS = {
+    "nsdm":   NSDM_LAYER,
+    "psdm":   PSDM_LAYER,
+    "lvtn":   LVTN_LAYER,
+    "nwell":  NWELL_LAYER,
+    "rpm":    RPM_LAYER,
+    "urpm":   URPM_LAYER,
+}
 
 
 # Fields between the coordinates and the parameters, by device class.
@@ -441,3 +469,115 @@ def place_passives(extraction: Extraction, gate_map: GateMap, ext_path: Path):
                     f"{name} shape at {where_um(Fraction(centre.x), Fraction(centre.y))} "
                     f"is named by no device line of {ext_path}, the GDS and the .ext "
                     f"are not of the same layout")
+
+
+# ------------------------------------------------------------------
+# Device kinds against the drawn layers
+# ------------------------------------------------------------------
+def device_kind(model: str) -> tuple:
+    """Layers and sizes of a known model, or a GeometryError."""
+    for pattern, layers in DEVICE_KINDS:
+        match = re.fullmatch(pattern, model)
+        if match:
+            sizes = {key: Fraction(value.replace("p", ".")) * 1000
+                     for key, value in match.groupdict().items() if value is not None}
+            return layers, sizes
+    raise GeometryError(f"model {model} is not known to the geometric check")
+
+
+def coverage(shape: db.Region, drawn: db.Region) -> str:
+    inside = shape & drawn
+    if inside.is_empty():
+        return "none"
+    return "all" if (shape - drawn).is_empty() else "part"
+
+
+def check_device_kinds(extraction: Extraction, gate_map: GateMap, ext_path: Path):
+    """Each device's model against the layers drawn at its placed shape.
+
+    A MOS device's type is its implant, threshold and well at the gate
+    area, a resistor's its marker at the body, a PNP's size its emitter.
+    An extraction of another layout with the same gates fails here.
+    """
+    to_um = gate_map.dbu_nm / 1000
+    drawn = {}
+    for device in extraction.devices:
+        where = f"{ext_path}:{device.line}"
+        layers, sizes = device_kind(device.model)
+        if device.gate is None:
+            raise GeometryError(f"{where}: device {device.model} has no drawn shape")
+        if layers and gate_map.layout is None:
+            raise GeometryError(f"{where}: no GDS layers to check device {device.model} against")
+        shape = db.Region(device.gate.polygon)
+        found = {}
+        for name in layers:
+            if name not in drawn:
+                drawn[name] = layer_region(gate_map.layout, gate_map.top, KIND_LAYERS[name]).merged()
+            found[name] = coverage(shape, drawn[name])
+        wrong = [name for name, wanted in layers.items()
+                 if found[name] != ("all" if wanted else "none")]
+        centre = (f"({float(device.gate.centre_x * to_um):.4f}, "
+                  f"{float(device.gate.centre_y * to_um):.4f}) um")
+        if wrong:
+            seen = ", ".join(f"{name} over {found[name]}" for name in layers)
+            raise GeometryError(
+                f"{where}: device {device.model} at {centre} has {seen} of its shape, "
+                f"wrong for its model in {', '.join(wrong)}, the GDS and the .ext "
+                f"are not of the same layout")
+        check_drawn_size(device, sizes, gate_map, where, centre)
+
+
+def check_drawn_size(device: Device, sizes: dict, gate_map: GateMap, where: str, centre: str):
+    """A resistor's width or a PNP's emitter as its model names them."""
+    if not sizes:
+        return
+    box = device.gate.polygon.bbox()
+    drawn = sorted(Fraction(side) * gate_map.dbu_nm for side in (box.width(), box.height()))
+    if "length" in sizes:
+        # a PNP's emitter, a rectangle of W by L
+        named = sorted((sizes["width"], sizes["length"]))
+        rectangle = device.gate.double_area == 2 * box.width() * box.height()
+    else:
+        # a resistor's body, its narrow side the width
+        named = [sizes["width"]]
+        drawn = drawn[:1]
+        rectangle = True
+    if drawn != named or not rectangle:
+        sides = " by ".join(f"{float(side) / 1000:g}" for side in drawn)
+        raise GeometryError(
+            f"{where}: device {device.model} at {centre} is drawn {sides} um"
+            f"{'' if rectangle else ' and not a rectangle'}, not as its model names, "
+            f"the GDS and the .ext are not of the same layout")
+
+
+# ------------------------------------------------------------------
+# Extraction header and GDS labels
+# ------------------------------------------------------------------
+def read_header(path: Path) -> tuple:
+    """The tech line and the port names of a Magic extraction."""
+    if not path.is_file():
+        raise GeometryError(f"no .ext file at {path}")
+    techs, ports = [], []
+    for number, line in enumerate(path.read_text(errors="replace").splitlines(), 1):
+        keyword = line.split(maxsplit=1)[0] if line.strip() else ""
+        if keyword not in ("tech", "port"):
+            continue
+        try:
+            tokens = tokenize(line)
+        except ValueError as error:
+            raise GeometryError(f"{path}:{number}: {keyword} line does not parse, {error}") from None
+        if len(tokens) < 2 or (keyword == "tech" and len(tokens) != 2):
+            raise GeometryError(f"{path}:{number}: {keyword} line does not parse: {line.strip()}")
+        (techs if keyword == "tech" else ports).append(tokens[1][0])
+    return techs, ports
+
+
+def label_texts(layout: db.Layout, top: db.Cell) -> set:
+    texts = set()
+    for index in layout.layer_indexes():
+        shapes = top.begin_shapes_rec(index)
+        shapes.shape_flags = db.Shapes.STexts
+        while not shapes.at_end():
+            texts.add(shapes.shape().text_string)
+            shapes.next()
+    return texts
