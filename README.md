@@ -121,7 +121,7 @@ The OTA's top cell is one flat cell that eldgrain/blocks/ota_layout.py draws fro
 
 ## 7 Geometric check
 
-`python -m eldgrain.geometry CELL` reads build/gds/CELL.gds with klayout.db, build/ext/CELL.ext from Magic's extraction of the same layout, and build/intent/CELL.json. It takes each gate area (poly over diffusion) from the GDS and its nets from the extraction. A group passes when its members' area-weighted gate centroids agree to less than one grid step (5 nm) in x and in y. Every row is checked as its own group as well as the whole array, because mirrored rows such as AABB over BBAA keep the array's centroid. A member without a gate area fails. A group also fails when one of its selector nets is a label that stands on two or more unconnected pieces (Magic then writes two nodes of one name), because a device on the floating piece cannot be told from one on the connected net. The report goes to build/geometry/CELL.txt.
+`python -m eldgrain.geometry CELL` reads build/gds/CELL.gds with klayout.db, build/ext/CELL.ext and build/intent/CELL.json. Magic writes build/ext/CELL.ext (and the flat netlist build/ext/CELL.spice) from the GDS itself, read with `gds read` in a scratch folder, never from the .mag, and `make` extracts again whenever the GDS changes. The check takes each gate area (poly over diffusion) from the GDS and its nets from the extraction, and refuses an extraction that is not of the GDS it reads. The .ext must be named for the cell and name tech sky130A, and the GDS must label each of its ports. Every gate area must be named by exactly one MOS device, and every MOS device must stand on a gate area. The layers drawn at each device must agree with its model. An nfet_01v8 gate lies wholly in nsdm and touches no lvtn or n-well, and an nfet_01v8_lvt gate lies wholly in nsdm and lvtn and touches no n-well. A pfet_01v8 gate lies wholly in psdm and n-well and touches no lvtn, and a pfet_01v8_lvt gate lies wholly in psdm, lvtn and n-well. A res_xhigh_po body lies in urpm and not rpm, a res_high_po body the other way round, and the width in a resistor's model name is its body's narrow side. A PNP's emitter is the W by L rectangle of its model name. A model that the check does not list is refused, never passed over. The layer numbers are those of the kit's Magic GDS input. A group passes when its members' area-weighted gate centroids agree to less than one grid step (5 nm) in x and in y. Every row is checked as its own group as well as the whole array, because mirrored rows such as AABB over BBAA keep the array's centroid. A member without a gate area fails. A group also fails when one of its selector nets is a label that stands on two or more unconnected pieces (Magic then writes two nodes of one name), because a device on the floating piece cannot be told from one on the connected net. The report goes to build/geometry/CELL.txt.
 
 The same command checks each guard ring that the intent names. A ring is closed when its merged shape on its layer (p-tap, n-tap or n-well) has one hole that holds every gate it guards. A ring is tied when drawn conductors alone (tap, licon, li1, mcon, metal and vias, traced with klayout.db) join it to the label of its port. The trace never passes through the substrate or a well, because Magic's extraction puts every p-tap on one substrate node and would show an untied ring as tied. A contact or via joins only what it lies inside, not what it merely touches, a licon on poly joins nothing, and shapes that meet at a corner point stay apart. The port's label must sit on one net only, so a second label of the same text on an unconnected piece does not tie a ring. An n-well ring is tied through an n-tap that lies on it. A ring is the innermost free hole that holds every device it guards, so nested rings and rings that share a wall are told apart. Guards are gate areas and, where the intent names them or says all, the passive units too. Every hole of a p-tap, n-tap or n-well shape that holds a gate or a passive unit is a drawn ring, and a drawn ring that no intent entry takes fails as `not in intent`, so a ring cell whose intent lists no ring cannot pass. The report ends with `ring: PASS (N of N rings)`, `ring: FAIL (K of N rings)` or, for a cell that draws and lists no ring, `ring: none drawn, none listed`. A failing line names `ring open`, `ring untied`, `device outside ring`, `ring missing`, `ring ambiguous` or `not in intent`.
 
@@ -226,7 +226,7 @@ Table 9. OTA nets that the sizing check reads
 
 ## 10 OTA schematic
 
-The OTA's netlist is build/spice/ota.spice, one line for each finger, with ports VDD, VSS, INP, INN and OUT and no bias pin. It lists every dummy that the layout draws, with its nets, so that LVS compares their counts. signoff/ota.toml includes the locked limits and signs off the drawn top, build/gds/ota.gds, extracted with `parasitics = "c"` (doc/ota_layout.rst, section 5.1, gives the reason). Its benches are those of the plan's Table 9: op, ac, rejection, noise, offset, sat and slew. benches/sat.py is a command that reads the device names from the netlist that signoff gives it. It counts a device as out of saturation where VDS falls below VDSAT plus 25 mV (one kT/q at 27 C) or where all its parallel fingers carry less than 1 % of the supply current, and it skips devices whose drain and source are one net. Extraction writes a finger's drain and source in either order, so fingers are grouped, and the tails found, by their two diffusion nets in either order. The own row tail_p_headroom holds M3a's margin at ss and sf, -40 C.
+The OTA's netlist is build/spice/ota.spice, one line for each finger, with ports VDD, VSS, INP, INN and OUT and no bias pin. It lists every dummy that the layout draws, with its nets, so that LVS compares their counts. signoff/ota.toml includes the locked limits and signs off the drawn top, build/gds/ota.gds, extracted with `parasitics = "c"` (doc/ota_layout.rst, section 5.1, gives the reason). Its benches are those of the plan's Table 9: op, ac, rejection, noise, offset, sat and slew. benches/sat.py is a command that reads the device names from the netlist that signoff gives it. It counts a device as out of saturation where VDS falls below VDSAT plus 25 mV (one kT/q at 27 C) or where all its parallel fingers carry less than 1 % of the supply current, and it skips devices whose drain and source are one net. A printed value that is nan or inf, that does not read as a number, that runs on to the next line, that is printed twice or that is missing stops the bench with a one-line error and exit code 2, so that signoff counts the run as failed, never as saturated. Extraction writes a finger's drain and source in either order, so fingers are grouped, and the tails found, by their two diffusion nets in either order. The own row tail_p_headroom holds M3a's margin at ss and sf, -40 C.
 
 The studies of the sizing issue are further benches in the same file, which no row reads, so `signoff run` leaves them out and `signoff sim signoff/ota.toml STUDY --schematic --at temp=-40,27,85` runs them: reference, noise_table, taps, startup, loop_gain and m3_fault. noise_table and taps find each device's role and the string's segments by their nets, so they also run on the extracted netlist (without `--schematic`). doc/ota_design.rst gives their figures with the runs that made them. The goal fom_mhz_pf_per_ma computes UGF x CL / supply current (MHz pF/mA, CL = 5 pF) from the run's lowest UGF and highest current, and doc/ota_design.rst, section 11, sets it beside the reference documents.
 
