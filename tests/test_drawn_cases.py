@@ -236,9 +236,11 @@ def test_make_extracts_again_when_the_gds_changes(tmp_path):
         return run.returncode == 0
 
     assert up_to_date()
-    # a newer .mag is not what Magic extracts
-    os.utime(build / "mag" / f"{cell}.mag", (start + 3, start + 3))
-    assert up_to_date()
-    os.utime(build / "gds" / f"{cell}.gds", (start + 3, start + 3))
+    gds, mag = build / "gds" / f"{cell}.gds", build / "mag" / f"{cell}.mag"
+    os.utime(gds, (start + 3, start + 3))
     assert not up_to_date()
+    # a newer .mag alone is not what Magic extracts
+    os.utime(gds, (start + 1, start + 1))
+    os.utime(mag, (start + 3, start + 3))
+    assert up_to_date()
 
