@@ -108,29 +108,51 @@ def test_missing_sizes_are_refused(tmp_path, capsys, stage):
 
 
 # ------------------------------------------------------------------
-# Files inside the limits
+# Files that hold together
 # ------------------------------------------------------------------
-INSIDE = [
-    ("healthy",          lambda sizes: None),
-    ("tap_before_end",   string(tap_p=47)),
-    ("tap_after_start",  string(tap_n=1)),
-    ("constraint_9_at",  pair("M6", "M7", width=2.0)),
-    ("integer_width",    pair("M1", "M2", width=5)),
+# Each of these passes the sizing code's rules, so its message names
+# the design point rather than a broken rule.
+CONSISTENT = [
+    ("tap_before_end",   string(tap_p=47),                         "tap_p is 47"),
+    ("tap_after_start",  string(tap_n=1),                          "tap_n is 1"),
+    ("taps_apart",       string(tap_n=1, tap_p=47),                "tap_n is 1"),
+    ("constraint_9_at",  pair("M6", "M7", width=2.0),              "M6 width is 2.0"),
+    ("tails_narrower",   lambda sizes: [device(role, width=2.0)(sizes)
+                                        for role in ("M3", "M4", "M5")], "M4 width is 2.0"),
+    ("q_half",           lambda sizes: (sizes.update(q=0.5),
+                                        [device(role, fingers=16)(sizes)
+                                         for role in ("M4", "M5", "M10", "M11")]),
+                         "M4 fingers is 16"),
 ]
 
 
 @pytest.mark.parametrize("stage", STAGES)
-@pytest.mark.parametrize("name, edit", INSIDE, ids=[case[0] for case in INSIDE])
-def test_sizes_inside_the_limits_render(tmp_path, capsys, healthy, stage, name, edit):
-    code, error = run(tmp_path, edited(healthy, edit), stage, capsys)
+@pytest.mark.parametrize("name, edit, message", CONSISTENT, ids=[case[0] for case in CONSISTENT])
+def test_sizes_that_hold_together_must_be_the_design_point(tmp_path, capsys, healthy, stage,
+                                                           name, edit, message):
+    sizes = edited(healthy, edit)
+    # the sizing code's own rules pass these
+    assert ota.consistent_sizes(sizes)["devices"]["M3"]["fingers"] == 8
+    code, error = run(tmp_path, sizes, stage, capsys)
+    assert code == 2
+    assert message in error and "design point" in error, error
+    assert not (tmp_path / OUTPUTS[stage]).exists()
+
+
+@pytest.mark.parametrize("stage", STAGES)
+def test_the_design_point_renders(tmp_path, capsys, healthy, stage):
+    code, error = run(tmp_path, healthy, stage, capsys)
     assert code == 0, error
     assert (tmp_path / OUTPUTS[stage]).stat().st_size > 0
+
+
+def test_integer_widths_read_as_the_design_point(healthy):
+    assert ota.checked_sizes(edited(healthy, pair("M1", "M2", width=5))) == sizing.design_sizes()
 
 
 def test_constraint_9_bound_is_two_at_the_design_q(healthy):
     # M6 at 4 x 2.0/1 against M1 at 8 x 5/10: 8/4 = 2 = 2/q - 1
     assert sizing.constraint_9_bound(healthy["q"]) == pytest.approx(2.0)
-    assert ota.checked_sizes(edited(healthy, pair("M6", "M7", width=2.0)))["devices"]["M7"]["width"] == 2.0
 
 
 # ------------------------------------------------------------------

@@ -55,7 +55,9 @@ STRING_DUMMIES = 2
 # ------------------------------------------------------------------
 # A sizes file may be edited by hand, and make never remakes a newer
 # one, so both block paths rebuild it through the sizing code and
-# refuse any entry that the sizing code would not write.
+# refuse any entry that the sizing code would not write. A file that
+# holds together but is not the design point is refused as well, as
+# the faults' clean copies would build the design point instead.
 STRING_KEYS = ("segment", "segments", "tap_n", "tap_p")
 
 
@@ -83,7 +85,12 @@ def whole(name: str, value) -> int:
 
 
 def checked_sizes(sizes) -> dict:
-    """The sizes as the sizing code writes them, or SizingError."""
+    """The design point's sizes, or SizingError."""
+    return design_point(consistent_sizes(sizes))
+
+
+def consistent_sizes(sizes) -> dict:
+    """Sizes that keep the sizing code's rules, or SizingError."""
     if not isinstance(sizes, dict) or set(sizes) != {"q", "devices", "string"}:
         raise sizing.SizingError("the file must hold q, devices and string alone")
     devices, string = sizes["devices"], sizes["string"]
@@ -115,6 +122,21 @@ def checked_sizes(sizes) -> dict:
             raise sizing.SizingError(f"{role} is missing")
         differing(role, devices[role], expected["devices"][role])
     differing("the string", string, expected["string"])
+    return expected
+
+
+def design_point(expected: dict) -> dict:
+    design = sizing.design_sizes()
+    tables = [(role, expected["devices"][role], design["devices"][role])
+              for role in design["devices"]]
+    tables += [("the string", expected["string"], design["string"]),
+               ("the file", {"q": expected["q"]}, {"q": design["q"]})]
+    for name, found, wanted in tables:
+        for key in sorted(wanted):
+            if found[key] != wanted[key]:
+                raise sizing.SizingError(
+                    f"{name} {key} is {found[key]!r} where the design point of "
+                    f"eldgrain/sizing.py gives {wanted[key]!r}, run python -m eldgrain.sizing write")
     return expected
 
 
