@@ -164,40 +164,45 @@ def design_sizes(devices: dict = None, string: dict = None, q: float = Q_DESIGN)
 # ------------------------------------------------------------------
 # Nodes 6 and 10 keep the paper's numbers. The folding nodes are the
 # drains of M4 and M10, where the input pairs fold. Each role is found
-# in a flat netlist by its gate and one of its diffusion nets, with
-# the nets of eldgrain/blocks/ota.py.
+# in a flat netlist by its gate and both of its diffusion nets, in
+# either order, with the nets of eldgrain/blocks/ota.py.
 ROLES = {
-    # role   kind     gate       diffusion
-    "M1":   ("nfet",  "inp",     "tail_n"),
-    "M2":   ("nfet",  "inn",     "tail_n"),
-    "M1a":  ("pfet",  "inp",     "tail_p"),
-    "M2a":  ("pfet",  "inn",     "tail_p"),
-    "M3":   ("nfet",  "n6",      "tail_n"),
-    "M4":   ("nfet",  "n6",      "fold_n1"),
-    "M5":   ("nfet",  "n6",      "fold_n2"),
-    "M6":   ("nfet",  "bias_n",  "fold_n1"),
-    "M7":   ("nfet",  "bias_n",  "fold_n2"),
-    "M3a":  ("pfet",  "n10",     "tail_p"),
-    "M10":  ("pfet",  "n10",     "fold_p1"),
-    "M11":  ("pfet",  "n10",     "fold_p2"),
-    "M8":   ("pfet",  "bias_p",  "fold_p1"),
-    "M9":   ("pfet",  "bias_p",  "fold_p2"),
+    # role   kind     gate       diffusions
+    "M1":   ("nfet",  "inp",     ("tail_n",  "fold_p1")),
+    "M2":   ("nfet",  "inn",     ("tail_n",  "fold_p2")),
+    "M1a":  ("pfet",  "inp",     ("tail_p",  "fold_n1")),
+    "M2a":  ("pfet",  "inn",     ("tail_p",  "fold_n2")),
+    "M3":   ("nfet",  "n6",      ("tail_n",  "vss")),
+    "M4":   ("nfet",  "n6",      ("fold_n1", "vss")),
+    "M5":   ("nfet",  "n6",      ("fold_n2", "vss")),
+    "M6":   ("nfet",  "bias_n",  ("fold_n1", "n6")),
+    "M7":   ("nfet",  "bias_n",  ("fold_n2", "out")),
+    "M3a":  ("pfet",  "n10",     ("tail_p",  "vdd")),
+    "M10":  ("pfet",  "n10",     ("fold_p1", "vdd")),
+    "M11":  ("pfet",  "n10",     ("fold_p2", "vdd")),
+    "M8":   ("pfet",  "bias_p",  ("fold_p1", "n10")),
+    "M9":   ("pfet",  "bias_p",  ("fold_p2", "out")),
 }
 CELL = "ota"
 
 
 @dataclass
 class Device:
-    line:    int
-    name:    str
-    nets:    tuple              # drain, gate, source, bulk
-    model:   str
-    width:   float              # um, multipliers included
-    length:  float              # um
+    line:       int
+    name:       str
+    nets:       tuple           # drain, gate, source, bulk
+    model:      str
+    width:      float           # um of one finger
+    length:     float           # um
+    multiplier: int = 1         # m and mult, fingers of the line
 
     @property
     def shorted(self) -> bool:
         return self.nets[0] == self.nets[2]
+
+    @property
+    def diffusions(self) -> set:
+        return {self.nets[0], self.nets[2]}
 
 
 # ------------------------------------------------------------------
@@ -209,9 +214,11 @@ class Device:
 # comments above it. The file is read as an included file, so its
 # first line is no title.
 COMMENT_LEADS = ("*", "#", "$")
-INCLUDES      = (".include", ".inc", ".lib")
+INCLUDES      = (".inc", ".lib")  # prefixes, as ngspice 45 takes .incl
 KIT_PREFIX    = "sky130_fd_pr__"
 PARAMETER     = re.compile(r"^([a-z_][a-z0-9_]*)=(.+)$", re.IGNORECASE)
+NUMBER        = re.compile(r"^[+-]?(\d+\.?\d*|\.\d+)([eE][+-]?\d+)?$")
+SUFFIXED      = re.compile(r"^[+-]?(\d+\.?\d*|\.\d+)([eE][+-]?\d+)?[a-zA-Z]+$")
 MULTIPLIERS   = ("m", "mult")   # ngspice's instance m, the kit's mult
 FINGERS       = "nf"
 
@@ -262,7 +269,7 @@ def cell_cards(path: Path, cell: str = CELL) -> list:
     for number, card in netlist_cards(path):
         fields = card.split()
         keyword = fields[0].lower()
-        if keyword in INCLUDES:
+        if keyword.startswith(INCLUDES):
             raise SizingError(f"{path}:{number}: {fields[0]} is refused, the check reads "
                               f"one file")
         if keyword == ".subckt":
@@ -296,12 +303,16 @@ def cell_cards(path: Path, cell: str = CELL) -> list:
 
 
 def parameter_value(path, number, field, text) -> float:
-    # plain um, as Magic writes them, or with a u suffix
-    value = text[:-1] if text[-1:] in "uU" else text
-    try:
-        value = float(value)
-    except ValueError:
-        raise SizingError(f"{path}:{number}: {field} is not a number") from None
+    # The kit sets .option scale=1.0u, so a plain W or L is in um and
+    # ngspice reads 8u as 8e-12 m. The template, Magic and signoff's
+    # extraction all write plain numbers.
+    if SUFFIXED.match(text):
+        raise SizingError(f"{path}:{number}: {field} carries a unit suffix, which the "
+                          f"kit's scale of 1u would apply again; write plain um")
+    # float() would also read 1_2, nan and inf
+    if not NUMBER.match(text):
+        raise SizingError(f"{path}:{number}: {field} is not a number")
+    value = float(text)
     if not value > 0 or math.isinf(value):
         raise SizingError(f"{path}:{number}: {field} is not a positive number")
     return value
@@ -355,7 +366,7 @@ def card_device(path: Path, number: int, card: str):
         raise SizingError(f"{path}:{number}: device has no positive W and L: {card}")
     # SPICE names are case-blind, Magic keeps the labels' case
     return Device(number, fields[0].lower(), tuple(net.lower() for net in nets), model,
-                  sizes["w"] * multiplier, sizes["l"])
+                  sizes["w"], sizes["l"], multiplier)
 
 
 def read_devices(path: Path, cell: str = CELL) -> list:
@@ -378,36 +389,58 @@ def read_devices(path: Path, cell: str = CELL) -> list:
 # ------------------------------------------------------------------
 # Roles of the devices
 # ------------------------------------------------------------------
-# LVS drops a device whose drain and source are one net, so no role
-# counts it.
-def role_devices(devices: list, role: str) -> list:
-    kind, gate, diffusion = ROLES[role]
-    fitting = [device for device in devices
-               if device.nets[1] == gate and diffusion in (device.nets[0], device.nets[2])]
-    chosen = [device for device in fitting if not device.shorted]
-    for device in chosen:
+# A device on a role's gate takes the role whose two diffusion nets it
+# joins. One that joins any other pair is refused, so a finger with a
+# diffusion left open never counts. LVS drops a device whose drain and
+# source are one net, so no role counts it. Dummies have their gate on
+# their bulk, which is no role's gate.
+def role_of(device: Device):
+    """The role of a device, None for one off every role's gate."""
+    gate = device.nets[1]
+    on_gate = [role for role, (_, role_gate, _) in ROLES.items() if role_gate == gate]
+    if not on_gate or device.shorted:
+        return None
+    fitting = [role for role in on_gate if device.diffusions == set(ROLES[role][2])]
+    if fitting:
+        role = fitting[0]
+        kind = ROLES[role][0]
         if device.model != MODELS[kind]:
             raise SizingError(f"line {device.line}: {device.name} has the nets of {role} "
                               f"but is a {device.model}, not a {MODELS[kind]}")
-    if not chosen:
-        shorted = len(fitting) - len(chosen)
-        raise SizingError(f"no {kind} device with gate {gate} on {diffusion} for {role}"
-                          + (f" ({shorted} with drain and source on one net not counted)"
-                             if shorted else ""))
-    return chosen
+        return role
+    drain, _, source, _ = device.nets
+    touching = [f"{role} joins {' and '.join(ROLES[role][2])}" for role in on_gate
+                if device.diffusions & set(ROLES[role][2])]
+    raise SizingError(f"line {device.line}: {device.name} on gate {gate} joins {drain} "
+                      f"and {source}, which fits no role: "
+                      + ("; ".join(touching) if touching
+                         else f"{', '.join(on_gate)} join other nets"))
 
 
 def role_fingers(devices: list) -> dict:
-    """Role to its fingers, each finger in one role only."""
-    fingers, roles = {}, {}
-    for role in ROLES:
-        fingers[role] = role_devices(devices, role)
-        for device in fingers[role]:
-            if device.name in roles:
-                raise SizingError(f"line {device.line}: {device.name} fits both "
-                                  f"{roles[device.name]} and {role}")
-            roles[device.name] = role
+    """Role to its fingers, every device on a role's gate placed or refused."""
+    fingers = {role: [] for role in ROLES}
+    for device in devices:
+        role = role_of(device)
+        if role is not None:
+            fingers[role].append(device)
+    for role, chosen in fingers.items():
+        if chosen:
+            continue
+        kind, gate, diffusions = ROLES[role]
+        shorted = sum(device.shorted and device.nets[1] == gate
+                      and bool(device.diffusions & set(diffusions)) for device in devices)
+        raise SizingError(f"no {kind} device with gate {gate} on {' and '.join(diffusions)} "
+                          f"for {role}"
+                          + (f" ({shorted} with drain and source on one net not counted)"
+                             if shorted else ""))
     return fingers
+
+
+def finger_sizes(fingers: list) -> list:
+    """(W, L) of every finger, a line of m = 2 giving two."""
+    return [(device.width, device.length) for device in fingers
+            for _ in range(device.multiplier)]
 
 
 def beta(fingers: list, role: str) -> tuple:
@@ -415,7 +448,21 @@ def beta(fingers: list, role: str) -> tuple:
     lengths = {device.length for device in fingers}
     if len(lengths) > 1:
         raise SizingError(f"{role} has fingers of lengths {sorted(lengths)}")
-    return sum(device.width / device.length for device in fingers), lengths.pop()
+    return sum(width / length for width, length in finger_sizes(fingers)), lengths.pop()
+
+
+def same_size(own: tuple, other: tuple) -> bool:
+    return (math.isclose(own[0], other[0], rel_tol=1e-9)
+            and math.isclose(own[1], other[1], rel_tol=1e-9))
+
+
+def unit_sizes(fingers: list) -> list:
+    """The distinct (W, L) among fingers, put in order."""
+    sizes = []
+    for size in sorted(finger_sizes(fingers)):
+        if not any(same_size(size, known) for known in sizes):
+            sizes.append(size)
+    return sizes
 
 
 # ------------------------------------------------------------------
@@ -423,7 +470,8 @@ def beta(fingers: list, role: str) -> tuple:
 # ------------------------------------------------------------------
 # A partner is the matched device of DEVICES: M2 of M1, M5 of M4 and
 # so on. Its fingers are paired with the device's in order of size,
-# so a finger unlike its pair counts once wherever it stands.
+# so a finger unlike its pair counts once wherever it stands. A line
+# of m = 2 is two fingers of its W.
 @dataclass
 class Finding:
     name:    str
@@ -434,19 +482,17 @@ class Finding:
 
 def unlike_fingers(fingers: list, partner: list) -> int:
     """Pairs of fingers, in order of size, whose W or L differ."""
-    sizes = [sorted((device.width, device.length) for device in group)
-             for group in (fingers, partner)]
-    return sum(not (math.isclose(own[0], other[0], rel_tol=1e-9)
-                    and math.isclose(own[1], other[1], rel_tol=1e-9))
-               for own, other in zip(*sizes))
+    sizes = [sorted(finger_sizes(group)) for group in (fingers, partner)]
+    return sum(not same_size(own, other) for own, other in zip(*sizes))
 
 
 def partner_findings(fingers: dict) -> list:
     findings = []
     for role, (_, _, _, _, partner) in DEVICES.items():
+        own, other = len(finger_sizes(fingers[role])), len(finger_sizes(fingers[partner]))
+        findings.append(Finding(f"fingers {partner} = {role}", other,
+                                f"{own}, as {role}", other == own))
         own, other = fingers[role], fingers[partner]
-        findings.append(Finding(f"fingers {partner} = {role}", len(other),
-                                f"{len(own)}, as {role}", len(other) == len(own)))
         unlike = unlike_fingers(own, other)
         findings.append(Finding(f"W, L {partner} = {role}", unlike,
                                 "0 fingers unlike", unlike == 0))
@@ -454,7 +500,7 @@ def partner_findings(fingers: dict) -> list:
 
 
 def check_drawn(path: Path, q_design: float = Q_DESIGN, cell: str = CELL) -> list:
-    """Drawn q of both tails, constraint (9) of both sides, the partners."""
+    """Drawn q and unit size of both tails, constraint (9), the partners."""
     q_design = checked_q(q_design)
     fingers = role_fingers(read_devices(path, cell))
     partners = {entry[4] for entry in DEVICES.values()}
@@ -466,9 +512,10 @@ def check_drawn(path: Path, q_design: float = Q_DESIGN, cell: str = CELL) -> lis
         findings.append(Finding(f"q {tail}/{mirror}", q,
                                 f"{q_design:.4f} within {Q_TOLERANCE:.0%}",
                                 abs(error) <= Q_TOLERANCE))
-        same = math.isclose(values[tail][1], values[mirror][1], rel_tol=1e-9)
-        findings.append(Finding(f"L {tail} = L {mirror}", values[tail][1],
-                                f"{values[mirror][1]:g} um", same))
+        # the 2:3 ratio is drawn in unit fingers of one W and L
+        sizes = unit_sizes(fingers[tail] + fingers[mirror])
+        findings.append(Finding(f"unit {tail}, {mirror}", len(sizes),
+                                "1 W, L of both", len(sizes) == 1))
     for cascode, input_device, tail, mirror in (("M6", "M1", "M3", "M4"),
                                                 ("M8", "M1a", "M3a", "M10")):
         q = values[tail][0] / values[mirror][0]

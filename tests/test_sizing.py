@@ -8,6 +8,7 @@ from pathlib import Path
 import pytest
 
 from eldgrain import sizing
+from eldgrain.blocks import ota
 from eldgrain.sizing import SizingError
 
 from ota_runner import ota_netlist
@@ -125,9 +126,10 @@ def test_tail_longer_than_its_mirror_fails(tmp_path):
                for name, nets in (("X20", "tail_n n6 vss vss"), ("X21", "tail_n n6 vss vss"),
                                   ("X22", "vss n6 tail_n vss"), ("X23", "vss n6 tail_n vss"))]
     found = verdicts(planted(tmp_path, replace=lengths))
-    # W/L kept at 2, so q still reads 2/3 and only equation (6) is broken
+    # W/L kept at 2, so q still reads 2/3 and only the unit size is broken
     assert found["q M3/M4"].passed
-    assert not found["L M3 = L M4"].passed
+    assert found["unit M3, M4"].value == 2
+    assert not found["unit M3, M4"].passed
 
 
 def test_fingers_of_two_lengths_in_one_role_fail(tmp_path):
@@ -369,14 +371,12 @@ def test_one_partner_finger_less_or_more_fails(tmp_path, drop, add, count):
     ("X61", "w=8 l=4", "w=8.0 l=4.0", 0),
     # the review's M5 of W = 1, L = 0.5, on every finger
     ("X30 X61 X62 X63 X64 X65", "w=8 l=4", "w=1 l=0.5", 6),
-    ("X72", "w=1.95 l=1", "w=1.95 l=1 m=2", 1),
 ])
 def test_a_partner_unlike_its_device_fails(tmp_path, name, old, new, unlike):
     lines = [case_line(each) for each in name.split()]
     found = verdicts(planted(tmp_path, replace=[(line, line.replace(old, new)) for line in lines]))
-    partner = "W, L M5 = M4" if name != "X72" else "W, L M7 = M6"
-    assert found[partner].value == unlike
-    assert found[partner].passed is (unlike == 0)
+    assert found["W, L M5 = M4"].value == unlike
+    assert found["W, L M5 = M4"].passed is (unlike == 0)
     assert found["fingers M5 = M4"].passed and found["q M3/M4"].passed
 
 
@@ -479,7 +479,7 @@ def test_a_named_cell_is_read_and_others_refused(tmp_path):
     (lambda case: case.replace(M3_LAST, M3_LAST.replace("nfet_01v8", "nfet_01v8_lvt")),
      "nets of M3 but is a sky130_fd_pr__nfet_01v8_lvt"),
     (lambda case: case.replace(M3_LAST, M3_LAST.replace("vss n6 tail_n", "fold_n1 n6 tail_n")),
-     "fits both M3 and M4"),
+     "fits no role: M3 joins tail_n and vss; M4 joins fold_n1 and vss"),
     (lambda case: "", "no subcircuit ota"),
     (lambda case: ".subckt ota a\nR1 a b 1k\n.ends ota\n", "no MOS device"),
 ])
@@ -553,3 +553,190 @@ def test_an_unreadable_netlist_is_an_error(tmp_path, capsys, monkeypatch):
     monkeypatch.setattr(Path, "read_text", refuse)
     assert sizing.main(["check", str(CASE)]) == 2
     assert "Permission denied" in one_line_error(capsys)
+
+
+# ------------------------------------------------------------------
+# Cases of the review of aacaf90
+# ------------------------------------------------------------------
+# Each passed the check of aacaf90 (sizing: PASS), on the template's
+# netlist as build/spice/ota.spice.
+# diffusions of every role as the netlist writer connects them
+ROLE_NETS = {role: (gate.lower(), {drain.lower(), source.lower()})
+             for role, (drain, gate, source, _) in ota.CONNECTIONS.items()}
+
+
+def finger_edit(prefixes, change):
+    """An edit of the lines of the fingers named by PREFIXES."""
+    def edit(line):
+        return change(line) if line.startswith(tuple(prefixes)) else line
+    return edit
+
+
+def moved(position, net="float_x"):
+    def change(line):
+        fields = line.split()
+        fields[position] = net
+        return " ".join(fields)
+    return change
+
+
+def check(path, capsys) -> tuple:
+    code = sizing.main(["check", str(path)])
+    captured = capsys.readouterr()
+    return code, captured.out, captured.err
+
+
+def test_every_m3_source_on_a_floating_net_fails(tmp_path, capsys):
+    code, out, err = check(template(tmp_path, edit=finger_edit(["XM3_"], moved(3))), capsys)
+    assert code == 2 and "sizing: PASS" not in out
+    assert "xm3_0 on gate n6 joins tail_n and float_x" in err and "M3 joins tail_n and vss" in err
+
+
+@pytest.mark.parametrize("position", [1, 3], ids=["drain", "source"])
+@pytest.mark.parametrize("role", list(ROLE_NETS))
+def test_one_finger_with_a_diffusion_off_its_role_fails(tmp_path, capsys, role, position):
+    code, out, err = check(template(tmp_path, edit=finger_edit([f"X{role}_0 "], moved(position))),
+                           capsys)
+    assert code == 2 and "sizing: PASS" not in out
+    assert f"x{role.lower()}_0 on gate {ROLE_NETS[role][0]}" in err and "float_x" in err
+    first, second = sorted(ROLE_NETS[role][1])
+    assert (f"{role} joins {first} and {second}" in err
+            or f"{role} joins {second} and {first}" in err)
+
+
+def test_the_roles_are_the_nets_of_the_netlist_writer():
+    assert {role: (gate, set(diffusions)) for role, (_, gate, diffusions)
+            in sizing.ROLES.items()} == ROLE_NETS
+
+
+def test_a_finger_on_a_role_gate_between_two_other_nets_fails(tmp_path, capsys):
+    edit = finger_edit(["XM4_3 "], lambda line: moved(3, "float_y")(moved(1)(line)))
+    code, _, err = check(template(tmp_path, edit=edit), capsys)
+    assert code == 2
+    assert "xm4_3 on gate n6 joins float_x and float_y" in err and "M3, M4, M5 join other nets" in err
+
+
+def test_a_shorted_finger_on_an_open_net_is_not_counted(tmp_path, capsys):
+    # hand: 7 M3 fingers of 8 read 7/12
+    edit = finger_edit(["XM3_0 "], lambda line: moved(3)(moved(1)(line)))
+    found = verdicts(template(tmp_path, edit=edit))
+    assert found["q M3/M4"].value == pytest.approx(7 / 12)
+    assert not found["q M3/M4"].passed
+
+
+def test_case_of_the_nets_is_not_read(tmp_path):
+    upper = finger_edit(["XM3_", "XM4_"], lambda line: line.replace(" tail_n ", " TAIL_N ")
+                        .replace(" fold_n1 ", " Fold_N1 ").replace(" n6 ", " N6 "))
+    assert all(finding.passed for finding in verdicts(template(tmp_path, edit=upper)).values())
+
+
+@pytest.mark.parametrize("keyword", [".incl", ".INCL", ".inclx", ".libr", ".library"])
+def test_every_include_prefix_is_refused(tmp_path, capsys, keyword):
+    path = template(tmp_path)
+    path.write_text(f"{keyword} {tmp_path / 'x.spice'}\n" + path.read_text())
+    code, out, err = check(path, capsys)
+    assert code == 2 and "sizing: PASS" not in out
+    assert f"{keyword} is refused, the check reads one file" in err
+
+
+@pytest.mark.parametrize("sizes, message", [
+    ("W=8.0u L=12.0u", "W=8.0u carries a unit suffix"),
+    ("W=8.0 L=12.0u",  "L=12.0u carries a unit suffix"),
+    ("W=8.0U L=12.0",  "W=8.0U carries a unit suffix"),
+    ("W=8.0 L=1_2.0",  "L=1_2.0 is not a number"),
+])
+def test_every_m5_finger_with_a_unit_suffix_fails(tmp_path, capsys, sizes, message):
+    edit = finger_edit(["XM5_"], lambda line: line.replace("W=8.0 L=12.0", sizes))
+    code, out, err = check(template(tmp_path, edit=edit), capsys)
+    assert code == 2 and "sizing: PASS" not in out
+    assert message in err
+
+
+def test_plain_numbers_with_an_exponent_are_um(tmp_path):
+    found = verdicts(planted(tmp_path, replace=[(M3_LAST, M3_LAST.replace("w=8 l=4", "w=8e0 l=.4e1"))]))
+    assert all(finding.passed for finding in found.values())
+
+
+def test_every_m5_line_of_half_width_at_m_2_fails(tmp_path, capsys):
+    # hand: 12 lines of m = 2 are 24 fingers of W = 4 against 12 of W = 8
+    edit = finger_edit(["XM5_"], lambda line: line.replace("W=8.0 L=12.0", "W=4.0 L=12.0 m=2"))
+    path = template(tmp_path, edit=edit)
+    found = verdicts(path)
+    assert found["fingers M5 = M4"].value == 24 and not found["fingers M5 = M4"].passed
+    assert found["W, L M5 = M4"].value == 12 and not found["W, L M5 = M4"].passed
+    assert found["q M3/M4"].passed
+    assert check(path, capsys)[0] == 1
+
+
+def test_every_m4_line_of_half_width_at_m_2_fails(tmp_path):
+    # hand: M4 keeps its beta, so q reads 2/3, but its fingers are no longer M3's
+    edit = finger_edit(["XM4_"], lambda line: line.replace("W=8.0 L=12.0", "W=4.0 L=12.0 m=2"))
+    found = verdicts(template(tmp_path, edit=edit))
+    assert found["q M3/M4"].value == pytest.approx(2 / 3) and found["q M3/M4"].passed
+    assert not found["fingers M5 = M4"].passed and not found["unit M3, M4"].passed
+
+
+@pytest.mark.parametrize("role", ["XM4_", "XM5_"])
+def test_half_the_lines_at_m_2_are_the_same_fingers(tmp_path, role):
+    # hand: 6 lines of m = 2 draw the 12 fingers of W = 8
+    drop = [f"{role}{finger} " for finger in range(6, 12)]
+    edit = finger_edit([role], lambda line: line + " m=2")
+    found = verdicts(template(tmp_path, drop=drop, edit=edit))
+    assert all(finding.passed for finding in found.values())
+
+
+@pytest.mark.parametrize("extra, fingers", [("", 12), (" m=2", 13)])
+def test_one_m5_line_at_m_2_is_one_finger_more(tmp_path, extra, fingers):
+    found = verdicts(template(tmp_path, edit=finger_edit(["XM5_0 "], lambda line: line + extra)))
+    assert found["fingers M5 = M4"].value == fingers
+    assert found["fingers M5 = M4"].passed is (fingers == 12)
+
+
+def test_partner_fingers_at_m_2_counted_in_w_l(tmp_path):
+    # hand: X72 of m = 2 gives M7 five fingers against four of M6
+    line = case_line("X72")
+    found = verdicts(planted(tmp_path, replace=[(line, line + " m=2")]))
+    assert found["fingers M7 = M6"].value == 5 and not found["fingers M7 = M6"].passed
+    assert found["W, L M7 = M6"].value == 0
+
+
+def m3_wide(line):
+    return line.replace("W=8.0 L=12.0", "W=16.0 L=12.0")
+
+
+@pytest.mark.parametrize("drop, edit, unit", [
+    # hand: 4 fingers of W = 16 hold q at 2/3 through beta
+    ([f"XM3_{finger} " for finger in range(4, 8)], finger_edit(["XM3_"], m3_wide), "unit M3, M4"),
+    ([f"XM3a_{finger} " for finger in range(4, 8)],
+     finger_edit(["XM3a_"], lambda line: line.replace("W=3.0 L=6.0", "W=6.0 L=6.0")),
+     "unit M3a, M10"),
+    # the other order: the mirror and its partner of 6 fingers of W = 16
+    ([f"XM{role}_{finger} " for role in (4, 5) for finger in range(6, 12)],
+     finger_edit(["XM4_", "XM5_"], m3_wide), "unit M3, M4"),
+])
+def test_a_tail_of_wider_fingers_fails(tmp_path, capsys, drop, edit, unit):
+    path = template(tmp_path, drop=drop, edit=edit)
+    found = verdicts(path)
+    assert found[unit].value == 2 and not found[unit].passed
+    assert [name for name, finding in found.items() if not finding.passed] == [unit]
+    assert check(path, capsys)[0] == 1
+
+
+@pytest.mark.parametrize("sizes, passed", [
+    ("W=8.0 L=12.0",   True),
+    ("W=8 L=12",       True),
+    # one grid step of 5 nm off, q still within 0.1 %
+    ("W=8.005 L=12.0", False),
+    ("W=8.0 L=12.005", False),
+])
+def test_tail_unit_size_just_past_the_mirror_fails(tmp_path, sizes, passed):
+    found = verdicts(template(tmp_path, edit=finger_edit(
+        ["XM3_"], lambda line: line.replace("W=8.0 L=12.0", sizes))))
+    assert found["q M3/M4"].passed
+    assert found["unit M3, M4"].passed is passed
+
+
+def test_a_mirror_of_two_widths_fails_its_unit(tmp_path):
+    edit = finger_edit(["XM10_0 ", "XM11_0 "], lambda line: line.replace("W=3.0", "W=3.3"))
+    found = verdicts(template(tmp_path, edit=edit))
+    assert found["unit M3a, M10"].value == 2 and not found["unit M3a, M10"].passed
