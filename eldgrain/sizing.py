@@ -545,7 +545,10 @@ def format_findings(findings: list) -> str:
 # benches/taps.py prints, for every pair of taps near the drawn one,
 # the worst saturation margin of the NMOS and of the PMOS devices at
 # one point, and signoff sim keeps each point's output in a folder of
-# its own (command.log). tap_n trades M4 against M6 and tap_p M8
+# its own (command.log). signoff sim names a point tt_temp_27.0 and
+# signoff run tt_temp_27, so the temperature is read as a number.
+# Every point of the plan's grid must be there, and no other.
+# tap_n trades M4 against M6 and tap_p M8
 # against M10, so each side's worst over every point is kept apart.
 # The best pair has the greatest lesser side, and among pairs within
 # TAP_TIE_MV of it the greatest other side (R7, R12). Without the tie
@@ -555,28 +558,59 @@ def format_findings(findings: list) -> str:
 TAP_TIE_MV    = 1.0
 TAP_MARGIN_MV = 0.0         # least worst margin of the drawn taps
 TAP_FIGURE    = re.compile(r"^taps_n(\d+)_p(\d+)_(nfet|pfet)_mv = (\S+)$")
+TAP_MARK      = "taps_"
 SIDES         = ("nfet", "pfet")
+TAP_CORNERS   = ("tt", "ss", "ff", "sf", "fs")
+TAP_TEMPS     = (-40.0, 27.0, 85.0)
+POINT_NAME    = re.compile(r"^([a-z]+)_temp_(-?\d+(?:\.\d+)?)$")
+
+
+def tap_point_logs(folder: Path) -> list:
+    """command.log of every point of the grid, in the grid's order."""
+    folder = Path(folder)
+    if not folder.is_dir():
+        raise SizingError(f"no point of the taps bench under {folder}")
+    grid = [(corner, temp) for corner in TAP_CORNERS for temp in TAP_TEMPS]
+    found = {}
+    for place in sorted(path for path in folder.iterdir() if path.is_dir()):
+        match = POINT_NAME.match(place.name)
+        point = (match.group(1), float(match.group(2))) if match else None
+        if point not in grid:
+            temps = ", ".join(f"{temp:g}" for temp in TAP_TEMPS)
+            raise SizingError(f"{place} is no point of the grid, {', '.join(TAP_CORNERS)} "
+                              f"at {temps} C")
+        if point in found:
+            raise SizingError(f"{place} repeats the point of {found[point].parent}")
+        log = place / "command.log"
+        if not log.exists():
+            raise SizingError(f"{place} holds no command.log")
+        found[point] = log
+    if not found:
+        raise SizingError(f"no point of the taps bench under {folder}")
+    missing = [f"{corner} at {temp:g} C" for corner, temp in grid if (corner, temp) not in found]
+    if missing:
+        raise SizingError(f"{folder} lacks {len(missing)} of the {len(grid)} points: "
+                          f"{', '.join(missing)}")
+    return [found[point] for point in grid]
 
 
 def read_tap_margins(folder: Path) -> dict:
     """Point name to {(tap_n, tap_p): {side: margin in mV}}."""
-    folder = Path(folder)
-    logs = sorted(folder.glob("*/command.log"))
-    if not logs:
-        raise SizingError(f"no point of the taps bench under {folder}")
     points = {}
-    for log in logs:
+    for log in tap_point_logs(folder):
         try:
             text = log.read_text(errors="replace")
         except OSError as error:
             raise SizingError(f"cannot read {log}: {error.strerror}") from None
         margins = {}
         for number, line in enumerate(text.splitlines(), 1):
-            if not line.startswith("taps_"):
+            # a figure indented or run into other text is still a figure
+            line = line.strip()
+            if TAP_MARK not in line:
                 continue
-            match = TAP_FIGURE.match(line.strip())
+            match = TAP_FIGURE.match(line)
             if not match:
-                raise SizingError(f"{log}:{number}: line does not parse: {line.strip()}")
+                raise SizingError(f"{log}:{number}: line does not parse: {line}")
             try:
                 value = float(match.group(4))
             except ValueError:

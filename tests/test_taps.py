@@ -86,31 +86,43 @@ def test_string_that_branches_fails(tmp_path):
 # ------------------------------------------------------------------
 # Choosing
 # ------------------------------------------------------------------
-def write_points(folder: Path, points: dict) -> Path:
-    for name, margins in points.items():
+# Point folders as signoff sim names them for --at temp=-40,27,85.
+GRID = [f"{corner}_temp_{temp:.1f}" for corner in ("tt", "ss", "ff", "sf", "fs")
+        for temp in (-40, 27, 85)]
+COLD, HOT = "ss_temp_-40.0", "ff_temp_85.0"
+
+
+def tap_lines(margins: dict) -> list:
+    return [f"taps_n{tap_n}_p{tap_p}_{side}_mv = {value}"
+            for (tap_n, tap_p), sides in margins.items() for side, value in sides.items()]
+
+
+def write_points(folder: Path, points: dict, rest: dict = None) -> Path:
+    """POINTS by name, and every other point of the grid at REST or 100 mV."""
+    if rest is None:
+        rest = {taps: {side: 100 for side in sizing.SIDES}
+                for taps in next(iter(points.values()))}
+    for name in GRID + [name for name in points if name not in GRID]:
+        margins = points.get(name, rest)
         (folder / name).mkdir(parents=True)
-        lines = ["drawn_tap_n = 2", "drawn_tap_p = 5"]
-        for (tap_n, tap_p), sides in margins.items():
-            lines += [f"taps_n{tap_n}_p{tap_p}_{side}_mv = {value}" for side, value in sides.items()]
+        lines = ["drawn_tap_n = 2", "drawn_tap_p = 5"] + tap_lines(margins)
         (folder / name / "command.log").write_text("\n".join(lines) + "\n")
     return folder
 
 
-@pytest.mark.parametrize("order", [("cold", "hot"), ("hot", "cold")])
+@pytest.mark.parametrize("order", [(COLD, HOT), (HOT, COLD)])
 def test_the_pair_with_the_best_worst_point_wins_in_either_order(tmp_path, order):
-    margins = {
-        "cold": {(2, 5): {"nfet": 40, "pfet": 30}, (3, 5): {"nfet": 50, "pfet": 35}},
-        "hot":  {(2, 5): {"nfet": 45, "pfet": 20}, (3, 5): {"nfet": 60, "pfet": 10}},
-    }
-    folder = write_points(tmp_path, {name: margins[name] for name in order})
+    first = {(2, 5): {"nfet": 40, "pfet": 30}, (3, 5): {"nfet": 50, "pfet": 35}}
+    second = {(2, 5): {"nfet": 45, "pfet": 20}, (3, 5): {"nfet": 60, "pfet": 10}}
+    folder = write_points(tmp_path, {order[0]: first, order[1]: second})
     ranked = sizing.choose_taps(sizing.read_tap_margins(folder))
-    # hand: (2, 5) worst 20 mV at hot, (3, 5) worst 10 mV at hot
-    assert ranked[0][2] == (2, 5) and ranked[0][0] == 20 and ranked[0][3] == "hot"
+    # hand: (2, 5) worst 20 mV at the second point, (3, 5) worst 10 mV there
+    assert ranked[0][2] == (2, 5) and ranked[0][0] == 20 and ranked[0][3] == order[1]
 
 
 @pytest.mark.parametrize("gap, winner", [(0.9, (3, 5)), (1.1, (2, 5))])
 def test_a_tie_within_one_millivolt_goes_to_the_other_side(tmp_path, gap, winner):
-    margins = {"only": {(2, 5): {"nfet": 30, "pfet": 20}, (3, 5): {"nfet": 70, "pfet": 20 - gap}}}
+    margins = {COLD: {(2, 5): {"nfet": 30, "pfet": 20}, (3, 5): {"nfet": 70, "pfet": 20 - gap}}}
     ranked = sizing.choose_taps(sizing.read_tap_margins(write_points(tmp_path, margins)))
     assert ranked[0][2] == winner
 
@@ -123,7 +135,7 @@ def grid(best: tuple, best_margin: float = 30, others: float = 20) -> dict:
 
 
 def test_format_passes_only_the_best_drawn_pair(tmp_path):
-    folder = write_points(tmp_path, {"only": grid((3, 5))})
+    folder = write_points(tmp_path, {COLD: grid((3, 5))}, rest=grid((3, 5)))
     ranked = sizing.choose_taps(sizing.read_tap_margins(folder))
     assert sizing.format_taps(ranked, (3, 5)).endswith("taps: PASS\n")
     assert sizing.format_taps(ranked, (2, 5)).endswith("taps: FAIL\n")
@@ -131,21 +143,35 @@ def test_format_passes_only_the_best_drawn_pair(tmp_path):
         sizing.format_taps(ranked, (9, 12))
 
 
+HEALTHY_LOG = "taps_n2_p5_nfet_mv = 1\ntaps_n2_p5_pfet_mv = 1\n"
+
+
+def write_logs(folder: Path, logs: dict) -> Path:
+    """Every point of the grid, LOGS in place of the healthy log."""
+    for name in GRID + [name for name in logs if name not in GRID]:
+        (folder / name).mkdir()
+        if logs.get(name, HEALTHY_LOG) is not None:
+            (folder / name / "command.log").write_text(logs.get(name, HEALTHY_LOG))
+    return folder
+
+
 @pytest.mark.parametrize("logs, message", [
-    ({}, "no point"),
-    ({"a": "taps_n2_p5_nfet_mv = 3\n"}, "lack a side"),
-    ({"a": "taps_n2_p5_nfet_mv = three\n"}, "not a number"),
-    ({"a": "taps_n2_p5_mv = 3\n"}, "does not parse"),
-    ({"a": "drawn_tap_n = 2\n"}, "holds no tap margin"),
-    ({"a": "taps_n2_p5_nfet_mv = 1\ntaps_n2_p5_pfet_mv = 1\n",
-      "b": "taps_n3_p5_nfet_mv = 1\ntaps_n3_p5_pfet_mv = 1\n"}, "one set"),
+    ({COLD: "taps_n2_p5_nfet_mv = 3\n"}, "lack a side"),
+    ({COLD: "taps_n2_p5_nfet_mv = three\n"}, "not a number"),
+    ({COLD: "taps_n2_p5_mv = 3\n"}, "does not parse"),
+    ({COLD: "drawn_tap_n = 2\n"}, "holds no tap margin"),
+    ({HOT: "taps_n3_p5_nfet_mv = 1\ntaps_n3_p5_pfet_mv = 1\n"}, "one set"),
 ])
 def test_missing_or_garbled_runs_fail(tmp_path, logs, message):
-    for name, text in logs.items():
-        (tmp_path / name).mkdir()
-        (tmp_path / name / "command.log").write_text(text)
     with pytest.raises(SizingError, match=message):
-        sizing.read_tap_margins(tmp_path)
+        sizing.read_tap_margins(write_logs(tmp_path, logs))
+
+
+@pytest.mark.parametrize("place", ["empty", "absent"])
+def test_no_point_at_all_fails(tmp_path, place):
+    folder = tmp_path if place == "empty" else tmp_path / "absent"
+    with pytest.raises(SizingError, match="no point of the taps bench"):
+        sizing.read_tap_margins(folder)
 
 
 # ------------------------------------------------------------------
@@ -160,9 +186,11 @@ def taps_log(margins: dict) -> str:
 
 
 def run_taps(folder: Path, points: dict, capsys) -> tuple:
-    for name, margins in points.items():
+    """POINTS by name, every other point of the grid as the first of them."""
+    first = next(iter(points.values()))
+    for name in GRID + [name for name in points if name not in GRID]:
         (folder / name).mkdir(parents=True)
-        (folder / name / "command.log").write_text(taps_log(margins))
+        (folder / name / "command.log").write_text(taps_log(points.get(name, first)))
     code = sizing.main(["taps", str(folder)])
     captured = capsys.readouterr()
     return code, captured.out, captured.err
@@ -181,7 +209,7 @@ def drawn_grid(drawn_value, others=20.0) -> dict:
 
 @pytest.mark.parametrize("value", ["nan", "inf", "-inf", "NaN"])
 def test_a_drawn_pair_of_no_finite_margin_fails(tmp_path, capsys, value):
-    code, out, err = run_taps(tmp_path, {"a": drawn_grid(value)}, capsys)
+    code, out, err = run_taps(tmp_path, {COLD: drawn_grid(value)}, capsys)
     assert code == 2 and "taps: PASS" not in out
     assert "not a finite number" in err
 
@@ -190,12 +218,12 @@ def test_a_drawn_pair_of_no_finite_margin_fails(tmp_path, capsys, value):
 def test_a_candidate_of_no_finite_margin_fails_too(tmp_path, capsys, value):
     margins = drawn_grid(30.0)
     margins[(DRAWN[0] + 1, DRAWN[1])]["pfet"] = value
-    code, out, err = run_taps(tmp_path, {"a": margins}, capsys)
+    code, out, err = run_taps(tmp_path, {COLD: margins}, capsys)
     assert code == 2 and "not a finite number" in err
 
 
 def test_a_log_of_the_drawn_pair_alone_fails(tmp_path, capsys):
-    code, out, err = run_taps(tmp_path, {"a": {DRAWN: {"nfet": -500, "pfet": -500}}}, capsys)
+    code, out, err = run_taps(tmp_path, {COLD: {DRAWN: {"nfet": -500, "pfet": -500}}}, capsys)
     assert code == 2 and "taps: PASS" not in out
     assert "a neighbour of the drawn taps" in err
 
@@ -203,14 +231,14 @@ def test_a_log_of_the_drawn_pair_alone_fails(tmp_path, capsys):
 @pytest.mark.parametrize("drawn_value, code", [(-0.001, 1), (0.0, 0), (0.001, 0), (-500, 1)])
 def test_a_negative_drawn_margin_fails_even_as_the_best(tmp_path, capsys, drawn_value, code):
     # every neighbour lower still, so the drawn pair is the best
-    result, out, _ = run_taps(tmp_path, {"a": drawn_grid(drawn_value, others=-600)}, capsys)
+    result, out, _ = run_taps(tmp_path, {COLD: drawn_grid(drawn_value, others=-600)}, capsys)
     assert result == code
     assert out.endswith("taps: PASS\n" if code == 0 else "taps: FAIL\n")
 
 
 def test_the_least_side_is_found_in_either_side(tmp_path):
     # hand: (2, 5) least 20 mV on its PMOS side, (3, 5) least 15 mV on its NMOS side
-    margins = {"only": {(2, 5): {"nfet": 50, "pfet": 20}, (3, 5): {"nfet": 15, "pfet": 60}}}
+    margins = {COLD: {(2, 5): {"nfet": 50, "pfet": 20}, (3, 5): {"nfet": 15, "pfet": 60}}}
     ranked = sizing.choose_taps(sizing.read_tap_margins(write_points(tmp_path, margins)))
     assert [entry[2] for entry in ranked] == [(2, 5), (3, 5)]
     assert ranked[0][:2] == (20, 50) and ranked[1][:2] == (15, 60)
@@ -221,7 +249,7 @@ def test_the_best_pair_wins_wherever_it_stands_in_the_log(tmp_path, first):
     margins = {(2, 5): {"nfet": 40, "pfet": 40}, (3, 5): {"nfet": 10, "pfet": 10},
                (4, 5): {"nfet": 12, "pfet": 12}}
     order = list(margins) if first else list(reversed(margins))
-    folder = write_points(tmp_path, {"only": {taps: margins[taps] for taps in order}})
+    folder = write_points(tmp_path, {COLD: {taps: margins[taps] for taps in order}})
     assert sizing.choose_taps(sizing.read_tap_margins(folder))[0][2] == (2, 5)
 
 
@@ -235,20 +263,102 @@ def test_neighbours_stay_in_order_inside_the_string(drawn, neighbours):
 
 
 @pytest.mark.parametrize("logs, message", [
-    ({"a": "taps_n2_p5_nfet_mv = 1\ntaps_n2_p5_nfet_mv = 2\ntaps_n2_p5_pfet_mv = 1\n"},
+    ({COLD: "taps_n2_p5_nfet_mv = 1\ntaps_n2_p5_nfet_mv = 2\ntaps_n2_p5_pfet_mv = 1\n"},
      "given twice"),
-    ({"a": "taps_n2_p5_nfet_mv = 1 mV\ntaps_n2_p5_pfet_mv = 1\n"}, "does not parse"),
+    ({COLD: "taps_n2_p5_nfet_mv = 1 mV\ntaps_n2_p5_pfet_mv = 1\n"}, "does not parse"),
 ])
 def test_repeated_or_trailing_margins_fail(tmp_path, logs, message):
-    for name, text in logs.items():
-        (tmp_path / name).mkdir()
-        (tmp_path / name / "command.log").write_text(text)
     with pytest.raises(SizingError, match=message):
-        sizing.read_tap_margins(tmp_path)
+        sizing.read_tap_margins(write_logs(tmp_path, logs))
 
 
 def test_a_log_that_is_a_folder_is_a_one_line_error(tmp_path, capsys):
-    (tmp_path / "a" / "command.log").mkdir(parents=True)
+    write_logs(tmp_path, {COLD: None})
+    (tmp_path / COLD / "command.log").mkdir()
     assert sizing.main(["taps", str(tmp_path)]) == 2
     err = capsys.readouterr().err
     assert err.startswith("sizing: ERROR cannot read") and err.count("\n") == 1
+
+
+# ------------------------------------------------------------------
+# Cases of the review of aacaf90
+# ------------------------------------------------------------------
+# Each passed the tap choice of aacaf90 (taps: PASS): a single point
+# holding the drawn pair and its four neighbours, a point folder with
+# no command.log, and an indented figure added to a passing log.
+def test_a_single_point_fails(tmp_path, capsys):
+    (tmp_path / "tt_temp_27.0").mkdir()
+    (tmp_path / "tt_temp_27.0" / "command.log").write_text(taps_log(drawn_grid(50.0)))
+    assert sizing.main(["taps", str(tmp_path)]) == 2
+    captured = capsys.readouterr()
+    assert "taps: PASS" not in captured.out
+    assert "lacks 14 of the 15 points" in captured.err and "tt at -40 C" in captured.err
+
+
+@pytest.mark.parametrize("name", ["tt_temp_-40.0", "fs_temp_85.0"])
+def test_one_point_less_fails_and_is_named(tmp_path, capsys, name):
+    points = {point: drawn_grid(50.0) for point in GRID if point != name}
+    for point, margins in points.items():
+        (tmp_path / point).mkdir()
+        (tmp_path / point / "command.log").write_text(taps_log(margins))
+    assert sizing.main(["taps", str(tmp_path)]) == 2
+    corner, temp = name.split("_temp_")
+    assert f"lacks 1 of the 15 points: {corner} at {float(temp):g} C" in capsys.readouterr().err
+
+
+def test_the_full_grid_passes(tmp_path, capsys):
+    code, out, _ = run_taps(tmp_path, {COLD: drawn_grid(50.0)}, capsys)
+    assert code == 0 and out.endswith("taps: PASS\n")
+    assert len(list(tmp_path.glob("*/command.log"))) == 15
+
+
+def test_the_names_of_signoff_run_are_read_too(tmp_path, capsys):
+    # signoff run writes tt_temp_27 where signoff sim writes tt_temp_27.0
+    for point in GRID:
+        (tmp_path / point.replace(".0", "")).mkdir()
+        (tmp_path / point.replace(".0", "") / "command.log").write_text(taps_log(drawn_grid(50.0)))
+    assert sizing.main(["taps", str(tmp_path)]) == 0
+
+
+@pytest.mark.parametrize("name, message", [
+    ("tt_temp_27", "repeats the point"),
+    ("tt_27", "is no point of the grid"),
+    ("tt_temp_125.0", "is no point of the grid"),
+    ("nokit_temp_27.0", "is no point of the grid"),
+])
+def test_a_point_outside_the_grid_or_twice_fails(tmp_path, capsys, name, message):
+    code, out, err = run_taps(tmp_path, {COLD: drawn_grid(50.0), name: drawn_grid(50.0)}, capsys)
+    assert code == 2 and "taps: PASS" not in out
+    assert message in err
+
+
+@pytest.mark.parametrize("name", [COLD, HOT])
+def test_a_point_folder_without_its_log_fails(tmp_path, capsys, name):
+    write_logs(tmp_path, {name: None})
+    assert sizing.main(["taps", str(tmp_path)]) == 2
+    assert f"{name} holds no command.log" in capsys.readouterr().err
+
+
+@pytest.mark.parametrize("line, message", [
+    ("  taps_n20_p45_nfet_mv = -500", "given twice"),
+    ("\ttaps_n20_p45_nfet_mv = -500", "given twice"),
+    ("note taps_n20_p45_nfet_mv = -500", "does not parse"),
+])
+def test_an_indented_or_run_in_figure_is_read(tmp_path, capsys, line, message):
+    run_taps(tmp_path, {COLD: drawn_grid(50.0)}, capsys)
+    log = tmp_path / HOT / "command.log"
+    log.write_text(log.read_text() + line + "\n")
+    assert sizing.main(["taps", str(tmp_path)]) == 2
+    captured = capsys.readouterr()
+    assert "taps: PASS" not in captured.out and message in captured.err
+
+
+def test_an_indented_figure_alone_counts(tmp_path, capsys):
+    # the drawn pair's NMOS figure only indented, at -500 mV at one point
+    run_taps(tmp_path, {COLD: drawn_grid(50.0)}, capsys)
+    log = tmp_path / HOT / "command.log"
+    log.write_text(log.read_text().replace("taps_n20_p45_nfet_mv = 50.0",
+                                           "    taps_n20_p45_nfet_mv = -500"))
+    code, out, _ = (sizing.main(["taps", str(tmp_path)]), *capsys.readouterr())
+    assert code == 1 and out.endswith("taps: FAIL\n")
+    assert "lesser -500.000 mV" in out
