@@ -236,30 +236,38 @@ Table 8. Commands of the sizing code
 |---|---|
 | `python -m eldgrain.sizing write build/size/ota.json` | writes every device's size and the string's taps, checked against the 2:3 unit fingers and constraint (9); `make` runs it, and eldgrain/blocks/ota.py renders the OTA's netlist from it |
 | `python -m eldgrain.sizing check NETLIST` | reads the drawn sizes back from a flat netlist and checks q, (9) and the matched partners, as below |
-| `python -m eldgrain.sizing taps FOLDER` | reads the runs of the taps bench (`signoff sim signoff/ota.toml taps --schematic --at temp=-40,27,85`, FOLDER build/signoff/ota.sim.taps/spec/taps) and passes where the drawn taps give the greatest worst margin over every point, and that margin is not negative |
+| `python -m eldgrain.sizing taps FOLDER` | reads the runs of the taps bench (`signoff sim signoff/ota.toml taps --schematic --at temp=-40,27,85`, FOLDER build/signoff/ota.sim.taps/spec/taps) and passes where the drawn taps give the greatest worst margin over the 15 points, and that margin is not negative |
 
 `python -m eldgrain.sizing check NETLIST` reads the netlist as ngspice 45 reads an included file. It takes the one subcircuit named ota, or the one that `--cell NAME` names, and refuses a netlist with no such subcircuit, with two of them, or with a subcircuit defined inside it. A line outside that subcircuit counts for nothing. Comment lines (`*`, `#`, `$` or `//` first) and in-line comments (`$` after a blank, tab or comma, `;`, `//`) are dropped before the `+` lines are joined, so a continuation after a comment line continues the card above the comment.
 
-Inside the subcircuit the check reads the X lines of kit devices and passes over C and R lines and the kit's resistors. It refuses any other card, an instance of a subcircuit that is no kit device, a control line, and an `.include` or `.lib` anywhere in the file. Every multiplier on a device line counts (ngspice's m and the kit's mult), a line with nf other than 1 is refused, and so is a netlist that names a device twice.
+Inside the subcircuit the check reads the X lines of kit devices and passes over C and R lines and the kit's resistors. It refuses any other card, an instance of a subcircuit that is no kit device, a control line, and any card anywhere in the file whose keyword begins with `.inc` or `.lib`, since ngspice 45 reads `.incl` and `.libr` as include lines too. Every multiplier on a device line counts (ngspice's m and the kit's mult), a line with nf other than 1 is refused, and so is a netlist that names a device twice.
 
-The check finds each device by its gate and one diffusion net, with the nets of Table 9. It counts no finger whose drain and source are one net, as LVS drops such a device. A finger found for a device must be of the design's model, and no finger may fit two devices.
+W and L are read as plain numbers in um, as the template, Magic and signoff's extraction write them. The kit sets `.option scale=1.0u`, so ngspice reads `W=8u` as 8e-12 m and stops, finding no model for it, and the check refuses a value with a unit suffix. It also refuses a value that is not a plain decimal number, such as `1_2` or `nan`.
 
-The check holds the drawn q of both tails (M3 to M4 and M3a to M10) within 1 % of 2/3, each tail to the length of its mirror, and constraint (9) on both sides with the drawn q. It holds each matched partner to its device in the number of fingers, and in W and L finger by finger, with both sets of fingers put in order of size. A device or partner that the check does not find is an error.
+The check finds each device by its gate and both diffusion nets, in either order, with the nets of Table 9 (those of eldgrain/blocks/ota.py). A device on the gate of some role that joins any other pair of nets is an error that names it, so a finger with one diffusion left open never counts. The check counts no finger whose drain and source are one net, as LVS drops such a device. Dummies have their gate on their bulk, which is no role's gate. A finger found for a device must be of the design's model. Net names are read without regard to case.
+
+A line of m = 2 counts as two fingers of its W. The check holds the drawn q of both tails (M3 to M4 and M3a to M10) within 1 % of 2/3, and constraint (9) on both sides with the drawn q. Since the 2:3 ratio is drawn in unit fingers of one size, every finger of a tail and of its mirror must share one W and one L. It holds each matched partner to its device in the number of fingers, and in W and L finger by finger, with both sets of fingers put in order of size. A device or partner that the check does not find is an error.
 
 Table 9. OTA nets that the sizing check reads
 
-| Device | Gate | Diffusion | Held to |
+| Device | Gate | Diffusions | Held to |
 |---|---|---|---|
-| M1, M1a | inp | tail_n, tail_p | constraint (9) |
-| M2, M2a | inn | tail_n, tail_p | M1, M1a |
-| M3, M4 | n6 | tail_n, fold_n1 | q |
-| M5 | n6 | fold_n2 | M4 |
-| M3a, M10 | n10 | tail_p, fold_p1 | q |
-| M11 | n10 | fold_p2 | M10 |
-| M6, M8 | bias_n, bias_p | fold_n1, fold_p1 | constraint (9) |
-| M7, M9 | bias_n, bias_p | fold_n2, fold_p2 | M6, M8 |
+| M1 | inp | tail_n and fold_p1 | constraint (9) |
+| M2 | inn | tail_n and fold_p2 | M1 |
+| M1a | inp | tail_p and fold_n1 | constraint (9) |
+| M2a | inn | tail_p and fold_n2 | M1a |
+| M3 | n6 | tail_n and VSS | q, unit finger of M4 |
+| M4 | n6 | fold_n1 and VSS | q |
+| M5 | n6 | fold_n2 and VSS | M4 |
+| M6 | bias_n | fold_n1 and n6 | constraint (9) |
+| M7 | bias_n | fold_n2 and OUT | M6 |
+| M3a | n10 | tail_p and VDD | q, unit finger of M10 |
+| M10 | n10 | fold_p1 and VDD | q |
+| M11 | n10 | fold_p2 and VDD | M10 |
+| M8 | bias_p | fold_p1 and n10 | constraint (9) |
+| M9 | bias_p | fold_p2 and OUT | M8 |
 
-`python -m eldgrain.sizing taps FOLDER` refuses a margin that is not a finite number anywhere in the runs, so none is ranked. It also refuses a sweep that lacks a neighbour of the drawn taps, one segment up or down on either tap.
+`python -m eldgrain.sizing taps FOLDER` needs the whole grid of the plan, the five corners tt, ss, ff, sf and fs at -40, 27 and 85 C, each in the point folder that signoff names (`tt_temp_27.0` from `signoff sim`, `tt_temp_27` from `signoff run`). A missing point, a point outside the grid, a point given twice and a point folder without its command.log are errors. Every line of a log that holds `taps_` must read as one figure once its leading and trailing blanks are cut. The command refuses a margin that is not a finite number anywhere in the runs, so none is ranked. It also refuses a sweep that lacks a neighbour of the drawn taps, one segment up or down on either tap.
 
 ## 10 OTA schematic
 
