@@ -113,13 +113,15 @@ $(BUILD)/gds/%.gds $(BUILD)/mag/%.mag: $(BUILD)/tcl/%.tcl
 	@test -s $(BUILD)/gds/$*.gds || { echo "draw: no GDS for $*, see $(BUILD)/log/$*.draw.log"; exit 1; }
 	@test -s $(BUILD)/mag/$*.mag || { echo "draw: no .mag for $*"; exit 1; }
 
-# Magic extracts the GDS that the geometric check reads, never the .mag
+# Magic extracts the GDS that the geometric check reads, never the .mag,
+# and records the GDS's digest for the check
 $(BUILD)/ext/%.ext: $(BUILD)/gds/%.gds $(BUILD)/extract/%.tcl
 	@mkdir -p $(BUILD)/ext $(BUILD)/log
-	rm -f $@ $(BUILD)/ext/$*.spice
+	rm -f $@ $(BUILD)/ext/$*.spice $(BUILD)/ext/$*.gds.sha256
 	$(MAGIC) $(BUILD)/extract/$*.tcl > $(BUILD)/log/$*.extract.log 2>&1 < /dev/null
 	@test -s $@ || { echo "extract: no .ext for $*, see $(BUILD)/log/$*.extract.log"; exit 1; }
 	@test -s $(BUILD)/ext/$*.spice || { echo "extract: no netlist for $*, see $(BUILD)/log/$*.extract.log"; exit 1; }
+	@test -s $(BUILD)/ext/$*.gds.sha256 || { echo "extract: no GDS digest for $*, see $(BUILD)/log/$*.extract.log"; exit 1; }
 
 # Drawn q of both tails and constraint (9), read back from signoff's
 # extraction of the OTA. sizing-drawn reads Magic's own netlist of

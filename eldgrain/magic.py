@@ -121,9 +121,16 @@ def extract_script(cell: str, gds: Path, ext_dir: Path) -> str:
     if gds.suffix != ".gds":
         raise LayoutError(f"extraction reads a GDS file, not {gds}")
     scratch = ext_dir / f"{cell}.scratch"
+    digest  = ext_dir / f"{cell}.gds.sha256"
+    outputs = f"{{{ext_dir / (cell + '.ext')}}} {{{ext_dir / (cell + '.spice')}}}"
     return "\n".join([
         "drc off",
+        f"file delete -force {{{digest}}}",
         f"if {{![file isfile {{{gds}}}]}} {{puts \"extract: no GDS {gds}\"; quit -noprompt}}",
+        # tcllib's sha256, the digest that the check compares with the GDS
+        "if {[catch {package require sha256} problem]} "
+        "{puts \"extract: no Tcl package sha256, $problem\"; quit -noprompt}",
+        f"set digest [sha2::sha256 -hex -file {{{gds}}}]",
         f"file delete -force {{{scratch}}}",
         f"file mkdir {{{scratch}}}",
         f"cd {{{scratch}}}",
@@ -140,5 +147,12 @@ def extract_script(cell: str, gds: Path, ext_dir: Path) -> str:
         f"ext2spice -p {ext_dir} -o {ext_dir / (cell + '.spice')}",
         f"cd {{{ext_dir}}}",
         f"file delete -force {{{scratch}}}",
+        # a GDS that changed while Magic read it leaves no extraction
+        f"if {{[sha2::sha256 -hex -file {{{gds}}}] ne $digest}} "
+        f"{{puts \"extract: {gds} changed while it was read\"; "
+        f"file delete -force {outputs}; quit -noprompt}}",
+        f"set record [open {{{digest}}} w]",
+        f"puts $record \"$digest  {gds.name}\"",
+        "close $record",
         "quit -noprompt",
     ]) + "\n"

@@ -1,6 +1,7 @@
 # ------------------------------------------------------------------
 # test_drawn_cases.py: centroid check on layouts drawn by Magic
 # ------------------------------------------------------------------
+import hashlib
 import json
 import os
 import shutil
@@ -10,8 +11,10 @@ from pathlib import Path
 import pytest
 
 from eldgrain import geometry, magic
+from eldgrain.geometry.layout import read_header
 from eldgrain.primitives import diff_pair
 from eldgrain.primitives.rows import Array
+from test_passive_positions import record_digest
 
 CASES = Path(__file__).parent / "cases"
 ROOT  = Path(__file__).resolve().parents[1]
@@ -249,7 +252,44 @@ def test_aabb_gds_beside_an_abba_mag_extracts_as_aabb(tmp_path, monkeypatch):
     # Magic read the GDS in a scratch folder, and wrote no .mag
     assert mag.read_bytes() == before
     assert sorted(path.name for path in (folder / "ext").iterdir()) == [
-        "pair_n_small.ext", "pair_n_small.spice"]
+        "pair_n_small.ext", "pair_n_small.gds.sha256", "pair_n_small.spice"]
+
+
+# ------------------------------------------------------------------
+# The digest of the GDS that Magic read (review F6)
+# ------------------------------------------------------------------
+def test_extraction_records_the_digest_of_the_gds_it_read(tmp_path):
+    gds, ext, intent = draw_cell("pair_n_small", tmp_path)
+    digest = hashlib.sha256(gds.read_bytes()).hexdigest()
+    assert geometry.digest_path(ext).read_text() == f"{digest}  pair_n_small.gds\n"
+    assert geometry.check_cell(gds, ext, intent, "pair_n_small").passed
+
+
+def test_aabb_gds_over_an_abba_extraction_fails_by_its_digest(tmp_path, monkeypatch):
+    # The AABB fault's GDS copied over the built ABBA one, its .ext
+    # kept: counts, models and positions agree, only the digest differs.
+    gds, ext, intent = draw_cell("pair_n_small", tmp_path / "abba")
+    monkeypatch.setattr(diff_pair, "ROW_PATTERN", ("A", "A", "B", "B"))
+    aabb, _, _ = draw_cell("pair_n_small", tmp_path / "aabb")
+    shutil.copy(aabb, gds)
+    with pytest.raises(geometry.GeometryError,
+                       match="was extracted from another pair_n_small.gds"):
+        geometry.check_cell(gds, ext, intent, "pair_n_small")
+
+
+def test_a_gds_changed_while_magic_reads_it_leaves_no_extraction(tmp_path):
+    cell = "pair_n_small"
+    draw_cell(cell, tmp_path)
+    script = (tmp_path / "extract" / f"{cell}.tcl").read_text()
+    gds = (tmp_path / "gds" / f"{cell}.gds").resolve()
+    # one byte more on the GDS once Magic has read it
+    line = next(line for line in script.splitlines() if line.startswith("gds read"))
+    script = script.replace(line, line + f"\nset change [open {{{gds}}} a]\n"
+                                         f"puts -nonewline $change x\nclose $change")
+    (tmp_path / "changed.tcl").write_text(script)
+    log = magic.run(tmp_path / "changed.tcl", tmp_path / "changed.log", cwd=tmp_path)
+    assert f"extract: {gds} changed while it was read" in log
+    assert sorted(path.name for path in (tmp_path / "ext").iterdir()) == []
 
 
 def test_extraction_reads_a_gds_and_never_a_mag():
@@ -270,7 +310,68 @@ def test_extraction_of_a_missing_gds_or_cell_writes_no_ext(tmp_path, cell, gds, 
     log = magic.run(script, tmp_path / "case.log", cwd=tmp_path)
     assert message in log
     assert not (tmp_path / "ext" / f"{cell}.ext").exists()
+    assert not (tmp_path / "ext" / f"{cell}.gds.sha256").exists()
     assert not list((tmp_path / "ext").glob("*.scratch"))
+
+
+# ------------------------------------------------------------------
+# Ports as Magic reads them back from the GDS (review F7)
+# ------------------------------------------------------------------
+def test_gds_ports_are_the_ports_magic_reads(tmp_path):
+    """Texts on and off pins of each kind, extracted by Magic."""
+    import klayout.db as db
+    layout = db.Layout()
+    layout.dbu = 0.001
+    top = layout.create_cell("port_case")
+    cases = [
+        # text       text layer  pin box      port
+        ("inside",   (70, 5),    (70, 16),    0),
+        ("edge",     (70, 5),    (70, 16),    500),
+        ("past",     (70, 5),    (70, 16),    505),
+        ("drawing",  (70, 20),   (70, 16),    0),
+        ("pinonly",  (70, 16),   None,        0),
+        ("met2",     (69, 5),    (70, 16),    0),
+        ("plain",    (70, 5),    None,        0),
+        ("met1",     (68, 5),    (68, 16),    0),
+        ("li",       (67, 5),    (67, 16),    0),
+        ("sub",      (64, 59),   (122, 16),   0),
+    ]
+    for slot, (text, text_layer, pin, offset) in enumerate(cases):
+        x = 3000 * slot
+        metal = (text_layer[0], 20) if text_layer[0] in range(67, 73) else None
+        if metal:
+            top.shapes(layout.layer(*metal)).insert(db.Box(x, 0, x + 1000, 5000))
+        if text_layer == (69, 5):
+            top.shapes(layout.layer(70, 20)).insert(db.Box(x, 0, x + 1000, 5000))
+        if pin:
+            top.shapes(layout.layer(*pin)).insert(db.Box(x, 0, x + (500 if offset else 1000), 5000))
+        top.shapes(layout.layer(*text_layer)).insert(
+            db.Text(text, db.Trans(db.Vector(x + (offset or 500), 2500))))
+    for part in ("gds", "ext"):
+        (tmp_path / part).mkdir()
+    gds = tmp_path / "gds" / "port_case.gds"
+    layout.write(str(gds))
+    (tmp_path / "extract.tcl").write_text(
+        magic.extract_script("port_case", gds.resolve(), (tmp_path / "ext").resolve()))
+    magic.run(tmp_path / "extract.tcl", tmp_path / "extract.log", cwd=tmp_path)
+    _, ports = read_header(tmp_path / "ext" / "port_case.ext")
+    assert set(ports) == {"inside", "edge", "drawing", "pinonly", "met1", "li", "sub"}
+    assert geometry.port_texts(*geometry.open_layout(gds, "port_case")) == set(ports)
+
+
+@pytest.mark.parametrize("gds_cell, ext_cell, port", [
+    ("pair_p_small", "ring_nwell_pair_p", "B"),
+    ("ring_dnwell_pair_n", "pair_n_small", "VDD"),
+])
+def test_an_extraction_short_of_a_gds_port_fails(tmp_path, gds_cell, ext_cell, port):
+    # the other cell's .ext, recorded as read from this GDS, so that
+    # the ports alone tell them apart
+    gds, ext, intent = draw_cell(gds_cell, tmp_path / "gds_cell")
+    _, other, _ = draw_cell(ext_cell, tmp_path / "ext_cell")
+    shutil.copy(other, ext)
+    record_digest(gds, ext)
+    with pytest.raises(geometry.GeometryError, match=f"labels ports {port} that"):
+        geometry.check_cell(gds, ext, intent, gds_cell)
 
 
 def test_make_extracts_again_when_the_gds_changes(tmp_path):

@@ -11,8 +11,9 @@ from pathlib import Path
 import klayout.db as db
 import pytest
 
-from eldgrain.geometry import GeometryError, check_centroids, format_report
-from test_passive_positions import pnp_line, resistor_line, write_case as write_passives
+from eldgrain.geometry import GeometryError, check_centroids, digest_path, format_report
+from test_passive_positions import (pnp_line, record_digest, resistor_line,
+                                    write_case as write_passives)
 
 # ------------------------------------------------------------------
 # Synthetic layouts
@@ -92,13 +93,15 @@ def write_case(build, fingers, groups, extra=(), layers=((93, 44),)):
         # nsdm by default, as Magic draws an nfet_01v8
         for layer in layers:
             top.shapes(layout.layer(*layer)).insert(db.Box(x0 - 200, y0, x1 + 200, y1))
-    # the port of EXT_HEAD, on met1's label layer
+    # the port of EXT_HEAD, on met1's label layer over its pin
     top.shapes(layout.layer(68, 5)).insert(db.Text("NA", db.Trans(db.Vector(2700, 2700))))
+    top.shapes(layout.layer(68, 16)).insert(db.Box(2600, 2600, 2800, 2800))
     for folder in ("gds", "ext", "intent"):
         (build / folder).mkdir(parents=True, exist_ok=True)
     layout.write(str(build / "gds" / f"{CELL}.gds"))
     lines = [device_line(item) for item in fingers] + list(extra)
     (build / "ext" / f"{CELL}.ext").write_text(EXT_HEAD + "\n".join(lines) + "\n")
+    record_digest(build / "gds" / f"{CELL}.gds", build / "ext" / f"{CELL}.ext")
     (build / "intent" / f"{CELL}.json").write_text(json.dumps({"cell": CELL, "groups": groups}))
     return build
 
@@ -310,6 +313,7 @@ def test_absent_cell_name_fails(tmp_path):
     (row("ABBA"), None, 0),
     (moved(row("ABBA"), "NB", 5), None, 1),
     (row("ABBA"), drop_scale, 2),
+    (row("ABBA"), lambda build: digest_path(paths(build)[1]).unlink(), 2),
 ])
 def test_command_line(tmp_path, fingers, damage, code):
     build = write_case(tmp_path / "build", fingers, [group()])
@@ -438,6 +442,7 @@ def typed_case(tmp_path, model, layers, shapes=()):
     for layer, box in shapes:
         layout.top_cell().shapes(layout.layer(*layer)).insert(db.Box(*box))
     layout.write(str(paths(build)[0]))
+    record_digest(*paths(build)[:2])
     ext = paths(build)[1]
     ext.write_text(ext.read_text().replace("sky130_fd_pr__nfet_01v8 ", f"sky130_fd_pr__{model} "))
     return build
@@ -626,6 +631,115 @@ def test_an_extraction_named_for_another_cell_fails(tmp_path):
 
 
 # ------------------------------------------------------------------
+# Ports of the GDS against the .ext's, both ways (review F7)
+# ------------------------------------------------------------------
+def add_to_gds(build, boxes=(), texts=()):
+    """Shapes and texts added to the written GDS, its digest recorded again."""
+    layout = db.Layout()
+    layout.read(str(paths(build)[0]))
+    top = layout.top_cell()
+    for layer, box in boxes:
+        top.shapes(layout.layer(*layer)).insert(db.Box(*box))
+    for layer, text, (x, y) in texts:
+        top.shapes(layout.layer(*layer)).insert(db.Text(text, db.Trans(db.Vector(x, y))))
+    layout.write(str(paths(build)[0]))
+    record_digest(*paths(build)[:2])
+    return build
+
+
+MET1_PIN = ((68, 16), (6000, 6000, 6200, 6200))
+
+
+@pytest.mark.parametrize("boxes, texts, port", [
+    # a met1 text over a met1 pin, inside and on its edge
+    ([MET1_PIN], [((68, 5), "NB", (6100, 6100))], True),
+    ([MET1_PIN], [((68, 5), "NB", (6200, 6100))], True),
+    # one grid step past the pin
+    ([MET1_PIN], [((68, 5), "NB", (6205, 6100))], False),
+    # a text on the pin layer itself, or on met1's drawing layer over a pin
+    ([], [((68, 16), "NB", (6100, 6100))], True),
+    ([MET1_PIN], [((68, 20), "NB", (6100, 6100))], True),
+    # a met2 text over a met1 pin, a tap text over a diffusion pin, no pin
+    ([MET1_PIN], [((69, 5), "NB", (6100, 6100))], False),
+    ([((65, 16), (6000, 6000, 6200, 6200))], [((65, 5), "NB", (6100, 6100))], False),
+    ([], [((68, 5), "NB", (6100, 6100))], False),
+])
+def test_a_gds_port_that_the_extraction_lacks_fails(tmp_path, boxes, texts, port):
+    build = add_to_gds(write_case(tmp_path, row("ABBA"), [group()]), boxes, texts)
+    if port:
+        with pytest.raises(GeometryError, match="the GDS of geometry_case labels ports NB that"):
+            check(build)
+    else:
+        assert check(build)[0].passed
+
+
+def test_an_extraction_port_that_the_gds_labels_without_a_pin_fails(tmp_path):
+    build = write_case(tmp_path, row("ABBA"), [group()])
+    edit_ext(lambda text: text.replace('port "NA" 1 0 540 500 600 m1\n',
+                                       'port "NA" 1 0 540 500 600 m1\n'
+                                       'port "NB" 2 0 540 500 600 m1\n'))(build)
+    add_to_gds(build, texts=[((68, 5), "NB", (6100, 6100))])
+    with pytest.raises(GeometryError, match="has ports NB that the GDS of geometry_case does not "
+                                            "label as ports"):
+        check(build)
+
+
+# ------------------------------------------------------------------
+# Digest of the GDS that Magic read (review F6)
+# ------------------------------------------------------------------
+def digest_file(build):
+    return digest_path(paths(build)[1])
+
+
+def other_last_digit(text):
+    return text[:63] + ("0" if text[63] != "0" else "1") + text[64:]
+
+
+@pytest.mark.parametrize("damage, message", [
+    (lambda build: digest_file(build).unlink(), "no GDS digest at .*geometry_case.gds.sha256"),
+    (lambda build: digest_file(build).write_text(""), "is not one line of a SHA-256 digest"),
+    (lambda build: digest_file(build).write_text(digest_file(build).read_text().upper()
+                                                 .replace(".GDS", ".gds")),
+     "is not one line of a SHA-256 digest"),
+    (lambda build: digest_file(build).write_text(digest_file(build).read_text()[1:]),
+     "is not one line of a SHA-256 digest"),
+    (lambda build: digest_file(build).write_text(digest_file(build).read_text() * 2),
+     "is not one line of a SHA-256 digest"),
+    (lambda build: digest_file(build).write_text(digest_file(build).read_text().rstrip("\n")),
+     "is not one line of a SHA-256 digest"),
+    (lambda build: digest_file(build).write_text(
+        digest_file(build).read_text().replace(f"{CELL}.gds", "pair_n_ota.gds")),
+     "is the digest of pair_n_ota.gds, not of geometry_case.gds"),
+    (lambda build: digest_file(build).write_text(other_last_digit(digest_file(build).read_text())),
+     "was extracted from another geometry_case.gds"),
+])
+def test_a_missing_or_garbled_digest_fails(tmp_path, damage, message):
+    build = write_case(tmp_path, row("ABBA"), [group()])
+    assert check(build)[0].passed
+    damage(build)
+    with pytest.raises(GeometryError, match=message):
+        check(build)
+
+
+def test_a_gds_one_grid_step_apart_from_the_one_extracted_fails(tmp_path):
+    # the GDS drawn again with B moved 5 nm, the .ext and its digest kept
+    build = write_case(tmp_path / "case", row("ABBA"), [group()])
+    moved_build = write_case(tmp_path / "moved", moved(row("ABBA"), "NB", 5), [group()])
+    paths(build)[0].write_bytes(paths(moved_build)[0].read_bytes())
+    with pytest.raises(GeometryError, match="was extracted from another geometry_case.gds"):
+        check(build)
+
+
+def test_a_gds_that_changes_while_read_fails(tmp_path, monkeypatch):
+    from eldgrain.geometry import checks
+    build = write_case(tmp_path, row("ABBA"), [group()])
+    digests = iter(["0" * 64, "1" * 64])
+    monkeypatch.setattr(checks, "file_digest", lambda path: next(digests))
+    with pytest.raises(GeometryError, match="changed while it was read"):
+        check(build)
+
+
+# ------------------------------------------------------------------
 # Command line errors in one line
 # ------------------------------------------------------------------
 def run_command_line(*arguments):
@@ -639,9 +753,11 @@ def run_command_line(*arguments):
                     "--out", build.parent / "case.txt"], "no GDS file"),
     (lambda build: ["absent_cell", "--build", build, "--out", build.parent / "case.txt"],
      "no GDS file"),
-    (lambda build: [CELL, "--build", build, "--out", build], "Is a directory"),
+    (lambda build: [CELL, "--build", build, "--out", build], "report path .* is a folder, not a file"),
+    (lambda build: [CELL, "--build", build, "--out", build / "gds"],
+     "report path .* is a folder, not a file"),
     (lambda build: [CELL, "--build", build, "--out", build / "gds" / f"{CELL}.gds" / "case.txt"],
-     "Not a directory|File exists"),
+     "cannot write the report .*, (not a directory|file exists)"),
     (lambda build: [], "bad arguments"),
 ])
 def test_command_line_errors_are_one_line(tmp_path, arguments, message):
@@ -652,4 +768,6 @@ def test_command_line_errors_are_one_line(tmp_path, arguments, message):
     assert len(run.stderr.splitlines()) == 1, run.stderr
     assert run.stderr.startswith("geometry: ERROR")
     assert re.search(message, run.stderr), run.stderr
+    # a plain sentence, not Python's exception text
+    assert not re.search(r"Errno|[A-Za-z]+Error:", run.stderr), run.stderr
     assert paths(build)[0].is_file()

@@ -2,11 +2,13 @@
 # test_passive_positions.py: centroids of MiM, resistor and PNP units
 # ------------------------------------------------------------------
 import json
+from pathlib import Path
 
 import klayout.db as db
 import pytest
 
-from eldgrain.geometry import GeometryError, check_centroids, format_report
+from eldgrain.geometry import (GeometryError, check_centroids, digest_path, file_digest,
+                               format_report)
 
 CELL   = "passive_case"
 EXT_NM = 5
@@ -17,6 +19,15 @@ tech sky130A
 style ngspice()
 scale 1000 1 500000
 """
+
+# ------------------------------------------------------------------
+# Digest of a written GDS
+# ------------------------------------------------------------------
+def record_digest(gds, ext):
+    """The digest line that Magic's extraction writes beside the .ext."""
+    gds = Path(gds)
+    digest_path(ext).write_text(f"{file_digest(gds)}  {gds.name}\n")
+
 
 # ------------------------------------------------------------------
 # Device lines in Magic's form
@@ -48,6 +59,7 @@ def write_case(tmp_path, shapes, lines, members):
     layout.write(str(gds))
     ext = tmp_path / f"{CELL}.ext"
     ext.write_text(EXT_HEAD + "\n".join(lines) + "\n")
+    record_digest(gds, ext)
     intent = tmp_path / f"{CELL}.json"
     intent.write_text(json.dumps({"cell": CELL, "groups": [
         {"name": "array", "rows": False,

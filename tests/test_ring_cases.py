@@ -12,7 +12,8 @@ import sys
 import klayout.db as db
 import pytest
 
-from eldgrain.geometry import GeometryError, check_cell, check_rings
+from eldgrain.geometry import GeometryError, check_cell, check_rings, format_report
+from test_passive_positions import record_digest
 
 CELL = "ring_case"
 EXT_HEAD = "timestamp 0\nversion 8.3\ntech sky130A\nstyle ngspice()\nscale 1000 1 500000\n"
@@ -101,6 +102,7 @@ def build(tmp, rectangles, labels, gates=GATES, rings=None, groups=None, dbu=0.0
         (tmp / folder).mkdir(parents=True, exist_ok=True)
     layout.write(str(tmp / "gds" / f"{CELL}.gds"))
     (tmp / "ext" / f"{CELL}.ext").write_text(EXT_HEAD + "\n".join(lines) + "\n")
+    record_digest(tmp / "gds" / f"{CELL}.gds", tmp / "ext" / f"{CELL}.ext")
     intent = {"cell": CELL, "rings": rings or [ring_entry()]}
     if groups:
         intent["groups"] = groups
@@ -299,6 +301,7 @@ def test_label_shape_box_on_text_layer(tmp_path):
     layout.read(str(paths[0]))
     layout.top_cell().shapes(layout.layer(68, 5)).insert(db.Box(1000, -1500, 2000, -1000))
     layout.write(str(paths[0]))
+    record_digest(*paths[:2])
     assert guard(paths).passed
 
 
@@ -498,12 +501,12 @@ LEFT, RIGHT = [[1000, 1000, 1500, 3000]], [[5400, 1000, 5900, 3000]]
 PAIR_HOLES = (0, 0, 4000, 4000), (4400, 0, 8400, 4000)
 
 
-def each_cell(tmp, ring, order=(0, 1), nets=("NA", "NB")):
+def each_cell(tmp, ring, order=(0, 1), nets=("NA", "NB"), each=2):
     stack, labels = strap()
     gates = [(LEFT + RIGHT)[index] for index in order]
     return build(tmp, joined(ptap(ring), stack), labels, gates=gates,
                  nets=[nets[index] for index in order],
-                 rings=[dict(ring_entry(), each=True)])
+                 rings=[dict(ring_entry(), each=each)])
 
 
 @pytest.mark.parametrize("order", [(0, 1), (1, 0)])
@@ -530,22 +533,36 @@ def test_each_ring_shared_by_two_devices_fails(tmp_path):
     assert results["guard_2"].problems == ["ring shared with another entry"]
 
 
-@pytest.mark.parametrize("each, message", [
-    ("yes", "each value that is not true or false"),
-    (1, "each value that is not true or false"),
-])
-def test_garbled_each_fails(tmp_path, each, message):
+# An each-entry names its device count, so that a device left out
+# of the layout takes its rings with it and fails (review E1)
+@pytest.mark.parametrize("each, found", [(1, 2), (3, 2)])
+def test_each_ring_of_another_device_count_fails(tmp_path, each, found):
+    ring = bars(PAIR_HOLES[0]) + bars(PAIR_HOLES[1])
+    paths = each_cell(tmp_path, ring, each=each)
+    report = check_cell(*paths, CELL)
+    results = {result.name: result for result in report.ring_results}
+    assert results["guard_1"].passed and results["guard_2"].passed
+    assert results["guard"].problems == [f"{found} devices guarded, intent names {each}"]
+    assert not report.passed
+    text = format_report(report)
+    assert f"FAIL {found} devices guarded, intent names {each}" in text
+    assert text.endswith("ring: FAIL (1 of 3 rings)\n")
+
+
+@pytest.mark.parametrize("each", ["yes", True, False, None, 0, -1, 2.0, 1.5, [2]])
+def test_garbled_each_fails(tmp_path, each):
     stack, labels = strap()
     paths = build(tmp_path, joined(ptap(), stack), labels,
                   rings=[dict(ring_entry(), each=each)])
-    with pytest.raises(GeometryError, match=message):
+    with pytest.raises(GeometryError,
+                       match=r"ring guard has an each value .* that is not a whole number of devices"):
         check_cell(*paths, CELL)
 
 
 def test_each_ring_with_an_unknown_group_fails(tmp_path):
     stack, labels = strap()
     paths = build(tmp_path, joined(ptap(), stack), labels,
-                  rings=[dict(ring_entry(guards=["base"]), each=True)])
+                  rings=[dict(ring_entry(guards=["base"]), each=4)])
     with pytest.raises(GeometryError, match="guards base, which names no group"):
         check_cell(*paths, CELL)
 
@@ -553,6 +570,6 @@ def test_each_ring_with_an_unknown_group_fails(tmp_path):
 def test_each_ring_name_taken_by_another_entry_fails(tmp_path):
     stack, labels = strap()
     paths = build(tmp_path, joined(ptap(), stack), labels,
-                  rings=[dict(ring_entry(), each=True), ring_entry("guard_2")])
+                  rings=[dict(ring_entry(), each=4), ring_entry("guard_2")])
     with pytest.raises(GeometryError, match="ring names guard_2 stand for more than one ring"):
         check_cell(*paths, CELL)

@@ -11,7 +11,8 @@ import klayout.db as db
 import pytest
 
 from eldgrain.geometry import (GeometryError, check_cell, check_centroids, check_rings,
-                               format_report)
+                               format_report, read_rings)
+from test_passive_positions import record_digest
 
 # ------------------------------------------------------------------
 # Synthetic layouts
@@ -119,6 +120,7 @@ def write_case(build, case):
         (build / folder).mkdir(parents=True, exist_ok=True)
     layout.write(str(build / "gds" / f"{cell}.gds"))
     (build / "ext" / f"{cell}.ext").write_text(EXT_HEAD + "\n".join(lines) + "\n")
+    record_digest(build / "gds" / f"{cell}.gds", build / "ext" / f"{cell}.ext")
     (build / "intent" / f"{cell}.json").write_text(json.dumps(dict(case["intent"], cell=cell)))
     return build
 
@@ -257,6 +259,14 @@ def test_guards_by_group(tmp_path, guards, problems):
     assert ring(report).problems == problems
 
 
+def test_pnp_rings_name_one_ring_round_each_of_nine_devices():
+    # a missing PNP takes its base and collector rings with it (review E1)
+    from eldgrain.primitives import pnp
+    assert [(ring["name"], ring["each"]) for ring in pnp.RINGS] == [("base", 9), ("collector", 9)]
+    rings = read_rings(pnp.RINGS, Path("pnp_3x3.json"), [])
+    assert [ring.each for ring in rings] == [9, 9]
+
+
 # ------------------------------------------------------------------
 # Errors
 # ------------------------------------------------------------------
@@ -282,7 +292,7 @@ DAMAGES = {
     "unknown key":    (edit_ring(width=400), r"has unknown keys \['width'\]"),
     "unknown group":  (edit_ring(guards=["pair"]), "guards pair, which names no group"),
     "no guards":      (edit_ring(guards=None), "ring guard has no guards"),
-    "garbled each":   (edit_ring(each="yes"), "ring guard has an each value that is not true"),
+    "garbled each":   (edit_ring(each="yes"), "ring guard has an each value 'yes' that is not a whole"),
     "empty intent":   (edit_intent(lambda data: dict(data, rings=[])), "no groups list and no rings list"),
 }
 

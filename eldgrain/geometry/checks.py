@@ -1,14 +1,18 @@
 # ------------------------------------------------------------------
 # checks.py: centroid and ring checks of one cell
 # ------------------------------------------------------------------
+import hashlib
+import re
 from pathlib import Path
 
 from eldgrain.geometry.centroids import check_group
 from eldgrain.geometry.intent import canonical, read_intent_file
-from eldgrain.geometry.layout import (GeometryError, check_device_kinds, gate_areas, label_texts,
-                                      open_layout, place_devices, read_extraction, read_header)
+from eldgrain.geometry.layout import (GeometryError, check_device_kinds, gate_areas,
+                                      open_layout, place_devices, port_texts, read_extraction,
+                                      read_header)
 from eldgrain.geometry.report import Report, RingResult
-from eldgrain.geometry.rings import NetTrace, check_ring, drawn_rings, positions, ring_entries
+from eldgrain.geometry.rings import (NetTrace, check_ring, drawn_rings, miscount, positions,
+                                     ring_entries)
 
 # ------------------------------------------------------------------
 # Checks of one cell
@@ -16,7 +20,10 @@ from eldgrain.geometry.rings import NetTrace, check_ring, drawn_rings, positions
 def run_checks(gds_path, ext_path, intent_path, cell: str,
                centroids: bool = True, rings: bool = True) -> Report:
     gds_path, ext_path, intent_path = Path(gds_path), Path(ext_path), Path(intent_path)
+    digest      = file_digest(gds_path)
     layout, top = open_layout(gds_path, cell)
+    if file_digest(gds_path) != digest:
+        raise GeometryError(f"{gds_path} changed while it was read")
     gate_map    = gate_areas(layout, top, gds_path, cell)
     intent      = read_intent_file(intent_path, cell)
     groups      = intent.groups if centroids else []
@@ -29,7 +36,7 @@ def run_checks(gds_path, ext_path, intent_path, cell: str,
     # the .ext names devices and places the passives of drawn rings
     devices, split = [], {}
     if groups or rings:
-        check_source(ext_path, cell, layout, top)
+        check_source(ext_path, cell, layout, top, gds_path, digest)
         extraction = read_extraction(ext_path)
         place_devices(extraction, gate_map, ext_path)
         check_device_kinds(extraction, gate_map, ext_path)
@@ -43,10 +50,10 @@ def run_checks(gds_path, ext_path, intent_path, cell: str,
         for name, count in extraction.split.items():
             split[aliases.get(name, name)] = count
 
-    entries = ring_entries(ring_list, {group.name: group for group in intent.groups},
-                           gate_map, devices)
+    entries, miscounts = ring_entries(ring_list, {group.name: group for group in intent.groups},
+                                      gate_map, devices)
     report = Report(cell, [group.name for group in groups],
-                    rings=[ring.name for ring, _ in entries])
+                    rings=[ring.name for ring, _ in entries + miscounts])
     for group in groups:
         report.results.extend(check_group(group, devices, gate_map.dbu_nm, split))
     taken = set()
@@ -54,6 +61,7 @@ def run_checks(gds_path, ext_path, intent_path, cell: str,
         trace = NetTrace(layout, top)
         for ring, guarded in entries:
             report.ring_results.append(check_ring(ring, guarded, layout, top, trace, taken))
+    report.ring_results.extend(miscount(ring, found) for ring, found in miscounts)
     if rings:
         # a ring drawn round devices, passives included, must be named
         report.rings_checked = True
@@ -71,8 +79,9 @@ def run_checks(gds_path, ext_path, intent_path, cell: str,
 TECH = "sky130A"
 
 
-def check_source(ext_path: Path, cell: str, layout, top):
-    """The .ext is the cell's, of this kit, with its ports labelled in the GDS.
+def check_source(ext_path: Path, cell: str, layout, top, gds_path: Path, digest: str):
+    """The .ext is the cell's, of this kit, with the GDS's ports, and
+    Magic read this very GDS to write it.
 
     Magic writes no cell name in the .ext, so the file name carries it.
     """
@@ -81,10 +90,49 @@ def check_source(ext_path: Path, cell: str, layout, top):
     techs, ports = read_header(ext_path)
     if techs != [TECH]:
         raise GeometryError(f"{ext_path} names tech {', '.join(techs) or 'none'}, not {TECH}")
-    missing = sorted(set(ports) - label_texts(layout, top))
+    check_digest(ext_path, gds_path, digest)
+    drawn = port_texts(layout, top)
+    missing = sorted(set(ports) - drawn)
     if missing:
         raise GeometryError(f"{ext_path} has ports {', '.join(missing)} that the GDS of {cell} "
-                            f"does not label, the GDS and the .ext are not of the same layout")
+                            f"does not label as ports, the GDS and the .ext are not of the same layout")
+    unlisted = sorted(drawn - set(ports))
+    if unlisted:
+        raise GeometryError(f"the GDS of {cell} labels ports {', '.join(unlisted)} that {ext_path} "
+                            f"does not list, the GDS and the .ext are not of the same layout")
+
+
+# ------------------------------------------------------------------
+# Digest of the GDS that Magic read
+# ------------------------------------------------------------------
+# The extraction script writes CELL.gds.sha256 beside CELL.ext, as
+# sha256sum does: the hex digest, two spaces, the GDS's file name.
+DIGEST_LINE = re.compile(r"([0-9a-f]{64})  ([^\s/]+)\n")
+
+
+def digest_path(ext_path: Path) -> Path:
+    return Path(ext_path).with_suffix(".gds.sha256")
+
+
+def file_digest(path: Path) -> str:
+    if not path.is_file():
+        raise GeometryError(f"no GDS file at {path}")
+    return hashlib.sha256(path.read_bytes()).hexdigest()
+
+
+def check_digest(ext_path: Path, gds_path: Path, digest: str):
+    path = digest_path(ext_path)
+    if not path.is_file():
+        raise GeometryError(f"no GDS digest at {path}, the .ext does not say which GDS Magic read")
+    match = DIGEST_LINE.fullmatch(path.read_text(errors="replace"))
+    if match is None:
+        raise GeometryError(f"{path} is not one line of a SHA-256 digest and a GDS file name")
+    if match[2] != gds_path.name:
+        raise GeometryError(f"{path} is the digest of {match[2]}, not of {gds_path.name}")
+    if match[1] != digest:
+        raise GeometryError(
+            f"{ext_path} was extracted from another {gds_path.name} (SHA-256 {match[1][:12]}, "
+            f"the GDS has {digest[:12]}), the GDS and the .ext are not of the same layout")
 
 
 def check_cell(gds_path, ext_path, intent_path, cell: str) -> Report:

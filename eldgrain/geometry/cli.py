@@ -28,14 +28,20 @@ def main(argv=None) -> int:
         args = parser.parse_args(argv)
         build = args.build
         out = args.out or build / "geometry" / f"{args.cell}.txt"
+        if out.is_dir():
+            raise GeometryError(f"report path {out} is a folder, not a file")
 
         report = check_cell(build / "gds" / f"{args.cell}.gds",
                             build / "ext" / f"{args.cell}.ext",
                             build / "intent" / f"{args.cell}.json",
                             args.cell)
         text = format_report(report)
-        out.parent.mkdir(parents=True, exist_ok=True)
-        out.write_text(text)
+        try:
+            out.parent.mkdir(parents=True, exist_ok=True)
+            out.write_text(text)
+        except OSError as error:
+            reason = (error.strerror or str(error)).lower()
+            raise GeometryError(f"cannot write the report {out}, {reason}") from None
         sys.stdout.write(text)
         return 0 if report.passed else 1
     except Exception as error:

@@ -32,7 +32,7 @@ class Ring:
     layer:   str                    # key of RING_LAYERS
     net:     str                    # port label text
     guards:  Optional[list]         # group names, None for every gate area
-    each:    bool = False           # one ring round each guarded device
+    each:    Optional[int] = None   # count of devices, one ring round each
 
 
 @dataclass
@@ -141,9 +141,12 @@ def read_rings(entries: list, path: Path, groups: list) -> list:
         else:
             raise GeometryError(
                 f"ring {name} has guards {guards!r}, expected \"all\" or a list of group names")
-        each = entry.get("each", False)
-        if not isinstance(each, bool):
-            raise GeometryError(f"ring {name} has an each value that is not true or false")
+        # true would name no count, so a missing device could pass unseen
+        each = entry.get("each")
+        if "each" in entry and (isinstance(each, bool) or not isinstance(each, int) or each < 1):
+            raise GeometryError(
+                f"ring {name} has an each value {each!r} that is not a whole number of devices, "
+                f"1 or more")
         rings.append(Ring(name, layer, net, guards, each))
     return rings
 

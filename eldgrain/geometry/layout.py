@@ -79,6 +79,28 @@ KIND_LAYERS = {
 }
 
 
+# Ports as the kit's Magic GDS input reads them. Magic writes a port
+# as a text on the label layer over a box on the pin layer (purpose
+# 16). A text on a pin layer, or on the drawing or label layer of the
+# same material over a pin shape, edge included, reads back as a port.
+# Tap texts (65/5) never do.
+PORT_LAYERS = (
+    # pin layer    drawing and label layers of its material
+    ((64, 16),     ((64, 20), (64, 5))),          # n-well
+    ((122, 16),    ((64, 59),)),                  # substrate
+    ((65, 16),     ((65, 20), (65, 6))),          # diffusion
+    ((66, 16),     ((66, 20), (66, 5))),          # poly
+    ((67, 16),     ((67, 20), (67, 5))),          # li1
+    ((68, 16),     ((68, 20), (68, 5))),          # met1
+    ((69, 16),     ((69, 20), (69, 5))),          # met2
+    ((70, 16),     ((70, 20), (70, 5))),          # met3
+    ((71, 16),     ((71, 20), (71, 5))),          # met4
+    ((72, 16),     ((72, 20), (72, 5))),          # met5
+    ((74, 16),     ((74, 20), (74, 5))),          # rdl
+    ((76, 16),     ((76, 20), (76, 5))),          # pad
+)
+
+
 # Fields between the coordinates and the parameters, by device class.
 # Classes with none carry an optional substrate after the parameters.
 LEADING_FIELDS = {
@@ -551,7 +573,7 @@ def check_drawn_size(device: Device, sizes: dict, gate_map: GateMap, where: str,
 
 
 # ------------------------------------------------------------------
-# Extraction header and GDS labels
+# Extraction header and GDS ports
 # ------------------------------------------------------------------
 def read_header(path: Path) -> tuple:
     """The tech line and the port names of a Magic extraction."""
@@ -572,12 +594,18 @@ def read_header(path: Path) -> tuple:
     return techs, ports
 
 
-def label_texts(layout: db.Layout, top: db.Cell) -> set:
+def port_texts(layout: db.Layout, top: db.Cell) -> set:
+    """Label texts that Magic's GDS input makes ports."""
     texts = set()
-    for index in layout.layer_indexes():
-        shapes = top.begin_shapes_rec(index)
-        shapes.shape_flags = db.Shapes.STexts
-        while not shapes.at_end():
-            texts.add(shapes.shape().text_string)
-            shapes.next()
+    for pin, carriers in PORT_LAYERS:
+        pins = layer_region(layout, top, pin)
+        for pair in (pin,) + carriers:
+            index = layout.find_layer(*pair)
+            if index is None:
+                continue
+            found = db.Texts(top.begin_shapes_rec(index))
+            # a text on the pin layer is a port wherever it stands
+            if pair != pin:
+                found = found.interacting(pins)
+            texts.update(text.string for text in found.each())
     return texts

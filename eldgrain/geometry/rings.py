@@ -148,14 +148,17 @@ def guarded_gates(ring: Ring, groups: dict, gate_map: GateMap, devices: list) ->
     return list(chosen.values())
 
 
-def ring_entries(rings: list, groups: dict, gate_map: GateMap, devices: list) -> list:
-    """Each ring with the positions it must hold, an each-entry split per device."""
-    entries = []
+def ring_entries(rings: list, groups: dict, gate_map: GateMap, devices: list) -> tuple:
+    """Each ring with the positions it must hold, an each-entry split per
+    device, and the each-entries whose device count differs from the intent's."""
+    entries, miscounts = [], []
     for ring in rings:
         gates = guarded_gates(ring, groups, gate_map, devices)
-        if not ring.each:
+        if ring.each is None:
             entries.append((ring, gates))
             continue
+        if len(gates) != ring.each:
+            miscounts.append((ring, len(gates)))
         # bottom row first, left to right
         gates.sort(key=lambda gate: (gate.centre_y, gate.centre_x))
         for number, gate in enumerate(gates, 1):
@@ -164,7 +167,13 @@ def ring_entries(rings: list, groups: dict, gate_map: GateMap, devices: list) ->
     repeated = sorted({name for name in names if names.count(name) > 1})
     if repeated:
         raise GeometryError(f"ring names {', '.join(repeated)} stand for more than one ring")
-    return entries
+    return entries, miscounts
+
+
+def miscount(ring: Ring, found: int) -> RingResult:
+    """A failing line for an each-entry of the wrong device count."""
+    return RingResult(ring.name, ring.layer, ring.net, "-", None, False,
+                      [f"{found} devices guarded, intent names {ring.each}"])
 
 
 def holes_of(polygon: db.Polygon) -> list:

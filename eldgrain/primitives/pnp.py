@@ -36,8 +36,8 @@ INTENT = {"name": "array", "rows": False,
 # Each device's own n-tap base ring and p-tap collector ring, closed
 # round its emitter. The collector rings share their walls.
 RINGS = [
-    {"name": "base",       "layer": "ntap", "net": "B", "guards": "all", "each": True},
-    {"name": "collector",  "layer": "ptap", "net": "C", "guards": "all", "each": True},
+    {"name": "base",       "layer": "ntap", "net": "B", "guards": "all", "each": SIDE * SIDE},
+    {"name": "collector",  "layer": "ptap", "net": "C", "guards": "all", "each": SIDE * SIDE},
 ]
 
 
