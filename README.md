@@ -135,9 +135,9 @@ The OTA's top cell is one flat cell that eldgrain/blocks/ota_layout.py draws fro
 
 ## 7 Geometric check
 
-`python -m eldgrain.geometry CELL` reads build/gds/CELL.gds with klayout.db, build/ext/CELL.ext and build/intent/CELL.json. Magic writes build/ext/CELL.ext (and the flat netlist build/ext/CELL.spice) from the GDS itself, read with `gds read` in a scratch folder, never from the .mag, and `make` extracts again whenever the GDS changes. The check takes each gate area (poly over diffusion) from the GDS and its nets from the extraction, and refuses an extraction that is not of the GDS it reads. The .ext must be named for the cell and name tech sky130A, and the GDS must label each of its ports. Every gate area must be named by exactly one MOS device, and every MOS device must stand on a gate area. The layers drawn at each device must agree with its model. An nfet_01v8 gate lies wholly in nsdm and touches no lvtn or n-well, and an nfet_01v8_lvt gate lies wholly in nsdm and lvtn and touches no n-well. A pfet_01v8 gate lies wholly in psdm and n-well and touches no lvtn, and a pfet_01v8_lvt gate lies wholly in psdm, lvtn and n-well. A res_xhigh_po body lies in urpm and not rpm, a res_high_po body the other way round, and the width in a resistor's model name is its body's narrow side. A PNP's emitter is the W by L rectangle of its model name. A model that the check does not list is refused, never passed over. The layer numbers are those of the kit's Magic GDS input. A group passes when its members' area-weighted gate centroids agree to less than one grid step (5 nm) in x and in y. Every row is checked as its own group as well as the whole array, because mirrored rows such as AABB over BBAA keep the array's centroid. A member without a gate area fails. A group also fails when one of its selector nets is a label that stands on two or more unconnected pieces (Magic then writes two nodes of one name), because a device on the floating piece cannot be told from one on the connected net. The report goes to build/geometry/CELL.txt.
+`python -m eldgrain.geometry CELL` reads build/gds/CELL.gds with klayout.db, build/ext/CELL.ext and build/intent/CELL.json. Magic writes build/ext/CELL.ext (and the flat netlist build/ext/CELL.spice) from the GDS itself, read with `gds read` in a scratch folder, never from the .mag, and `make` extracts again whenever the GDS changes. The extraction script also writes build/ext/CELL.gds.sha256, the SHA-256 digest of the GDS that Magic read (tcllib's sha256 package, in the form of sha256sum). It takes the digest before the read and again after the extraction, and leaves no .ext, netlist or digest when the two differ. The check takes each gate area (poly over diffusion) from the GDS and its nets from the extraction, and refuses an extraction that is not of the GDS it reads. The .ext must be named for the cell and name tech sky130A. Its digest file must hold one line with the digest of the GDS that the check reads and that GDS's file name, so an .ext left beside a GDS written later fails even where make's timestamps would keep them together. A missing or garbled digest file fails. The ports of the .ext must be the ports of the GDS, compared both ways. A text in the GDS is a port where Magic's `gds read` makes it one with the kit's start-up file. That is a text on a pin layer (purpose 16), or a text on the drawing or label layer of the same material that lies on a pin shape, edge included. Magic writes each port as a label over a pin box, so a plain label such as an internal net name is no port. Every gate area must be named by exactly one MOS device, and every MOS device must stand on a gate area. The layers drawn at each device must agree with its model. An nfet_01v8 gate lies wholly in nsdm and touches no lvtn or n-well, and an nfet_01v8_lvt gate lies wholly in nsdm and lvtn and touches no n-well. A pfet_01v8 gate lies wholly in psdm and n-well and touches no lvtn, and a pfet_01v8_lvt gate lies wholly in psdm, lvtn and n-well. A res_xhigh_po body lies in urpm and not rpm, a res_high_po body the other way round, and the width in a resistor's model name is its body's narrow side. A PNP's emitter is the W by L rectangle of its model name. A model that the check does not list is refused, never passed over. The layer numbers are those of the kit's Magic GDS input. A group passes when its members' area-weighted gate centroids agree to less than one grid step (5 nm) in x and in y. Every row is checked as its own group as well as the whole array, because mirrored rows such as AABB over BBAA keep the array's centroid. A member without a gate area fails. A group also fails when one of its selector nets is a label that stands on two or more unconnected pieces (Magic then writes two nodes of one name), because a device on the floating piece cannot be told from one on the connected net. The report goes to build/geometry/CELL.txt, or to the file that `--out` names. A report path that is a folder or cannot be written stops the check with a one-line error and exit code 2.
 
-The same command checks each guard ring that the intent names. A ring is closed when its merged shape on its layer (p-tap, n-tap or n-well) has one hole that holds every gate it guards. A ring is tied when drawn conductors alone (tap, licon, li1, mcon, metal and vias, traced with klayout.db) join it to the label of its port. The trace never passes through the substrate or a well, because Magic's extraction puts every p-tap on one substrate node and would show an untied ring as tied. A contact or via joins only what it lies inside, not what it merely touches, a licon on poly joins nothing, and shapes that meet at a corner point stay apart. The port's label must sit on one net only, so a second label of the same text on an unconnected piece does not tie a ring. An n-well ring is tied through an n-tap that lies on it. A ring is the innermost free hole that holds every device it guards, so nested rings and rings that share a wall are told apart. A device left in a bay of a shape whose other holes are closed, as a cut ring among shared walls, fails as `ring open`. Guards are gate areas and passive units alike, those of the named groups or, for `"all"`, every one of the cell. An entry with `"each": true` stands for one ring round each device it guards, numbered from the bottom row and from the left (`base_1` to `base_9`), and one hole cannot stand for two of them. Every hole of a p-tap, n-tap or n-well shape that holds a gate or a passive unit is a drawn ring, and a drawn ring that no intent entry takes fails as `not in intent`, so a cell whose intent lists no ring cannot pass with one drawn, passive cells included. The report ends with `ring: PASS (N of N rings)`, `ring: FAIL (K of N rings)` or, for a cell that draws and lists no ring, `ring: none drawn, none listed`. A failing line names `ring open`, `ring untied`, `device outside ring`, `ring shared with another entry`, `ring missing`, `ring ambiguous` or `not in intent`.
+The same command checks each guard ring that the intent names. A ring is closed when its merged shape on its layer (p-tap, n-tap or n-well) has one hole that holds every gate it guards. A ring is tied when drawn conductors alone (tap, licon, li1, mcon, metal and vias, traced with klayout.db) join it to the label of its port. The trace never passes through the substrate or a well, because Magic's extraction puts every p-tap on one substrate node and would show an untied ring as tied. A contact or via joins only what it lies inside, not what it merely touches, a licon on poly joins nothing, and shapes that meet at a corner point stay apart. The port's label must sit on one net only, so a second label of the same text on an unconnected piece does not tie a ring. An n-well ring is tied through an n-tap that lies on it. A ring is the innermost free hole that holds every device it guards, so nested rings and rings that share a wall are told apart. A device left in a bay of a shape whose other holes are closed, as a cut ring among shared walls, fails as `ring open`. Guards are gate areas and passive units alike, those of the named groups or, for `"all"`, every one of the cell. An entry with `"each": N` stands for one ring round each of the N devices it guards, numbered from the bottom row and from the left (`base_1` to `base_9`), and one hole cannot stand for two of them. N is a whole number of at least 1. When the entry guards another number of devices, the report adds a failing line named for the entry, so a device left out of the layout cannot take its rings with it unseen. Every hole of a p-tap, n-tap or n-well shape that holds a gate or a passive unit is a drawn ring, and a drawn ring that no intent entry takes fails as `not in intent`, so a cell whose intent lists no ring cannot pass with one drawn, passive cells included. The report ends with `ring: PASS (N of N rings)`, `ring: FAIL (K of N rings)` or, for a cell that draws and lists no ring, `ring: none drawn, none listed`. A failing line names `ring open`, `ring untied`, `device outside ring`, `ring shared with another entry`, `ring missing`, `ring ambiguous`, `not in intent` or `K devices guarded, intent names N`.
 
 The MiM array, the resistor string and the PNP array have no gate area. Their units take their centres from their own layers: the MiM top plate (capm), the poly under the resistor marker, and the one emitter inside a PNP's marked n-well base. Every such shape must name exactly one device of the extraction, and every such device one shape. A member whose devices have no position fails with `has no position`. A net with two labels is matched under either. A selector may also name a whole model, with or without the kit prefix (`"model": "res_xhigh_po_0p35"`), where a block's resistor segments share their nets with MOS gates. The check reads a flat cell, such as the OTA's top, and refuses an extraction with subcells. Its code is the package eldgrain/geometry/: layout.py reads the GDS and the extraction, intent.py the intent, centroids.py and rings.py hold the two checks, report.py writes the report and checks.py runs them.
 
