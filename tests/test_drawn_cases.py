@@ -11,10 +11,9 @@ from pathlib import Path
 import pytest
 
 from eldgrain import geometry, magic
-from eldgrain.geometry.layout import read_header
 from eldgrain.primitives import diff_pair
 from eldgrain.primitives.rows import Array
-from test_passive_positions import record_digest
+from test_passive_positions import digest_file, record_digest
 
 CASES = Path(__file__).parent / "cases"
 ROOT  = Path(__file__).resolve().parents[1]
@@ -261,7 +260,7 @@ def test_aabb_gds_beside_an_abba_mag_extracts_as_aabb(tmp_path, monkeypatch):
 def test_extraction_records_the_digest_of_the_gds_it_read(tmp_path):
     gds, ext, intent = draw_cell("pair_n_small", tmp_path)
     digest = hashlib.sha256(gds.read_bytes()).hexdigest()
-    assert geometry.digest_path(ext).read_text() == f"{digest}  pair_n_small.gds\n"
+    assert digest_file(ext).read_text() == f"{digest}  pair_n_small.gds\n"
     assert geometry.check_cell(gds, ext, intent, "pair_n_small").passed
 
 
@@ -354,7 +353,7 @@ def test_gds_ports_are_the_ports_magic_reads(tmp_path):
     (tmp_path / "extract.tcl").write_text(
         magic.extract_script("port_case", gds.resolve(), (tmp_path / "ext").resolve()))
     magic.run(tmp_path / "extract.tcl", tmp_path / "extract.log", cwd=tmp_path)
-    _, ports = read_header(tmp_path / "ext" / "port_case.ext")
+    _, ports = geometry.layout.read_header(tmp_path / "ext" / "port_case.ext")
     assert set(ports) == {"inside", "edge", "drawing", "pinonly", "met1", "li", "sub"}
     assert geometry.port_texts(*geometry.open_layout(gds, "port_case")) == set(ports)
 

@@ -11,8 +11,8 @@ from pathlib import Path
 import klayout.db as db
 import pytest
 
-from eldgrain.geometry import GeometryError, check_centroids, digest_path, format_report
-from test_passive_positions import (pnp_line, record_digest, resistor_line,
+from eldgrain.geometry import GeometryError, check_centroids, format_report
+from test_passive_positions import (digest_file, pnp_line, record_digest, resistor_line,
                                     write_case as write_passives)
 
 # ------------------------------------------------------------------
@@ -313,7 +313,7 @@ def test_absent_cell_name_fails(tmp_path):
     (row("ABBA"), None, 0),
     (moved(row("ABBA"), "NB", 5), None, 1),
     (row("ABBA"), drop_scale, 2),
-    (row("ABBA"), lambda build: digest_path(paths(build)[1]).unlink(), 2),
+    (row("ABBA"), lambda build: digest_file(paths(build)[1]).unlink(), 2),
 ])
 def test_command_line(tmp_path, fingers, damage, code):
     build = write_case(tmp_path / "build", fingers, [group()])
@@ -687,31 +687,32 @@ def test_an_extraction_port_that_the_gds_labels_without_a_pin_fails(tmp_path):
 # ------------------------------------------------------------------
 # Digest of the GDS that Magic read (review F6)
 # ------------------------------------------------------------------
-def digest_file(build):
-    return digest_path(paths(build)[1])
-
-
 def other_last_digit(text):
     return text[:63] + ("0" if text[63] != "0" else "1") + text[64:]
 
 
+def rewrite_digest(change):
+    def damage(build):
+        path = digest_file(paths(build)[1])
+        path.write_text(change(path.read_text()))
+    return damage
+
+
+GARBLED = "is not one line of a SHA-256 digest"
+
+
 @pytest.mark.parametrize("damage, message", [
-    (lambda build: digest_file(build).unlink(), "no GDS digest at .*geometry_case.gds.sha256"),
-    (lambda build: digest_file(build).write_text(""), "is not one line of a SHA-256 digest"),
-    (lambda build: digest_file(build).write_text(digest_file(build).read_text().upper()
-                                                 .replace(".GDS", ".gds")),
-     "is not one line of a SHA-256 digest"),
-    (lambda build: digest_file(build).write_text(digest_file(build).read_text()[1:]),
-     "is not one line of a SHA-256 digest"),
-    (lambda build: digest_file(build).write_text(digest_file(build).read_text() * 2),
-     "is not one line of a SHA-256 digest"),
-    (lambda build: digest_file(build).write_text(digest_file(build).read_text().rstrip("\n")),
-     "is not one line of a SHA-256 digest"),
-    (lambda build: digest_file(build).write_text(
-        digest_file(build).read_text().replace(f"{CELL}.gds", "pair_n_ota.gds")),
+    (lambda build: digest_file(paths(build)[1]).unlink(),
+     "no GDS digest at .*geometry_case.gds.sha256"),
+    (rewrite_digest(lambda text: ""), GARBLED),
+    (rewrite_digest(lambda text: text[:64].upper() + text[64:]), GARBLED),
+    (rewrite_digest(lambda text: text[1:]), GARBLED),
+    (rewrite_digest(lambda text: text * 2), GARBLED),
+    (rewrite_digest(lambda text: text.rstrip("\n")), GARBLED),
+    (rewrite_digest(lambda text: text.replace("  ", " ")), GARBLED),
+    (rewrite_digest(lambda text: text.replace(f"{CELL}.gds", "pair_n_ota.gds")),
      "is the digest of pair_n_ota.gds, not of geometry_case.gds"),
-    (lambda build: digest_file(build).write_text(other_last_digit(digest_file(build).read_text())),
-     "was extracted from another geometry_case.gds"),
+    (rewrite_digest(other_last_digit), "was extracted from another geometry_case.gds"),
 ])
 def test_a_missing_or_garbled_digest_fails(tmp_path, damage, message):
     build = write_case(tmp_path, row("ABBA"), [group()])

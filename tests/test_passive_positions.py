@@ -1,14 +1,14 @@
 # ------------------------------------------------------------------
 # test_passive_positions.py: centroids of MiM, resistor and PNP units
 # ------------------------------------------------------------------
+import hashlib
 import json
 from pathlib import Path
 
 import klayout.db as db
 import pytest
 
-from eldgrain.geometry import (GeometryError, check_centroids, digest_path, file_digest,
-                               format_report)
+from eldgrain.geometry import GeometryError, check_centroids, format_report
 
 CELL   = "passive_case"
 EXT_NM = 5
@@ -23,10 +23,15 @@ scale 1000 1 500000
 # ------------------------------------------------------------------
 # Digest of a written GDS
 # ------------------------------------------------------------------
+def digest_file(ext) -> Path:
+    return Path(ext).with_suffix(".gds.sha256")
+
+
 def record_digest(gds, ext):
     """The digest line that Magic's extraction writes beside the .ext."""
     gds = Path(gds)
-    digest_path(ext).write_text(f"{file_digest(gds)}  {gds.name}\n")
+    digest = hashlib.sha256(gds.read_bytes()).hexdigest()
+    digest_file(ext).write_text(f"{digest}  {gds.name}\n")
 
 
 # ------------------------------------------------------------------
