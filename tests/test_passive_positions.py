@@ -1,7 +1,9 @@
 # ------------------------------------------------------------------
 # test_passive_positions.py: centroids of MiM, resistor and PNP units
 # ------------------------------------------------------------------
+import hashlib
 import json
+from pathlib import Path
 
 import klayout.db as db
 import pytest
@@ -17,6 +19,20 @@ tech sky130A
 style ngspice()
 scale 1000 1 500000
 """
+
+# ------------------------------------------------------------------
+# Digest of a written GDS
+# ------------------------------------------------------------------
+def digest_file(ext) -> Path:
+    return Path(ext).with_suffix(".gds.sha256")
+
+
+def record_digest(gds, ext):
+    """The digest line that Magic's extraction writes beside the .ext."""
+    gds = Path(gds)
+    digest = hashlib.sha256(gds.read_bytes()).hexdigest()
+    digest_file(ext).write_text(f"{digest}  {gds.name}\n")
+
 
 # ------------------------------------------------------------------
 # Device lines in Magic's form
@@ -48,6 +64,7 @@ def write_case(tmp_path, shapes, lines, members):
     layout.write(str(gds))
     ext = tmp_path / f"{CELL}.ext"
     ext.write_text(EXT_HEAD + "\n".join(lines) + "\n")
+    record_digest(gds, ext)
     intent = tmp_path / f"{CELL}.json"
     intent.write_text(json.dumps({"cell": CELL, "groups": [
         {"name": "array", "rows": False,
