@@ -330,3 +330,77 @@ Planting the node-6 fault of the specification on the extracted OTA contradicted
      - No shunt option is given. ngspice finds the floating gate's operating point through its transient start, and the fault is caught by the saturation and noise rows. The gain, UGF and phase-margin rows give no value under the fault, and the missing option stands in signoff/pending (faults:node6_shunt).
      - doc/ota_layout.rst, section 6, Table 4 (``signoff run signoff/ota.toml --only spec`` on copies of 8f36054, and whole runs on a copy of 664dfe1 for gmin); faults node6_saturation and node6_noise of signoff/ota.toml.
 
+
+9 Fault hunt in the repairs of the OTA review
+=============================================
+
+The review of the OTA found own checks that passed bad input, rings that no check read and a first run that stopped. Its repairs change stage 5 of the plan's Table 1, since the extraction for the geometric check now reads the GDS rather than the .mag. The change went to one fresh reviewer who saw only the issue, the plan and the change, and who ran a failing case for each finding. Table 8 lists the findings and what was done with each.
+
+.. list-table:: Table 8. Findings on the repairs of the OTA review
+   :header-rows: 1
+   :widths: 6 34 8 28 24
+
+   * - Finding
+     - Failing case
+     - Severity
+     - Fix
+     - Test or run
+   * - F1
+     - Every M3 finger's source moved from VSS to a floating net. A role was found by its gate and one diffusion, so the fingers still counted and the sizing check printed PASS.
+     - high
+     - Each role of the sizing check names its gate and both diffusion nets, in either order. A finger on a role's gate that joins another pair of nets is an error that names it.
+     - tests/test_sizing.py, the floating source of every role, and the roles held equal to the nets of eldgrain/blocks/ota.py.
+   * - F2
+     - A sizes file that holds together but is not the design point (q = 0.5 with 16 mirror fingers, tails of width 2, taps 1 and 47) rendered in both block paths with no word, and the faults' clean copies then build another design.
+     - medium
+     - Both block paths take the design point of eldgrain/sizing.py alone and name the first field that differs from it.
+     - tests/test_sizes_file.py, test_sizes_that_hold_together_must_be_the_design_point.
+   * - F3
+     - A line ``.incl FILE`` before the cell. ngspice 45 reads every keyword that starts with ``.inc`` or ``.lib`` as an include, and the check refused only the three whole words.
+     - medium
+     - Any card whose keyword starts with ``.inc`` or ``.lib`` is refused.
+     - tests/test_sizing.py, ``.incl``, ``.inclx`` and ``.libr``.
+   * - F4
+     - Every M5 finger written ``W=8.0u L=12.0u``. The kit sets scale=1.0u, so ngspice reads 8e-12 m and stops, while the check read 8 um and passed.
+     - medium
+     - W and L must be plain decimal numbers, as the template, Magic and signoff write them.
+     - tests/test_sizing.py, unit suffixes and numbers that Python alone reads.
+   * - F5
+     - Every M5 line written as W = 4 with m = 2. The check compared W times m and counted lines, so the partner test passed a device of other fingers.
+     - low
+     - A line with m = 2 counts as two fingers of its own W in the finger counts and the W and L pairs.
+     - tests/test_sizing.py, m on a partner and on the tails.
+   * - F6
+     - The AABB GDS copied over the built pair_n_ota.gds with the ABBA .ext kept, then the check run by hand or make run with the GDS older than the .ext. Count, models and positions agree, so the centroid check passed.
+     - medium
+     - The extraction script hashes the GDS with tcllib's sha256 in Magic before it reads the file and again after extraction, and writes build/ext/CELL.gds.sha256. The check hashes the GDS it reads and refuses a digest that is missing, garbled, of another file or of other content.
+     - tests/test_drawn_cases.py, the AABB GDS over an ABBA extraction drawn by Magic; tests/test_geometry.py, every garbled digest and one that differs in its last digit.
+   * - F7
+     - The .ext of every cell tried against the GDS of every other cell. Two pairs passed, because the port test held the .ext's ports to be among the GDS's labels and not equal to its ports.
+     - low
+     - The check reads a GDS text as a port where Magic's ``gds read`` makes it one (on a pin shape of its own material), and holds the .ext's ports equal to those both ways.
+     - tests/test_drawn_cases.py, the review's two pairs drawn by Magic; tests/test_geometry.py, texts beside, past and off a pin.
+   * - F8
+     - A taps folder with one point, or a point folder without its log. The tap choice ranked what it found and printed PASS.
+     - medium
+     - The tap choice needs all 15 points of the grid, each with its command.log, and fails a missing, repeated or unknown point.
+     - tests/test_taps.py, one point, 14 points, a point without its log.
+   * - F9
+     - The README's first-run section named a section of times that did not exist, and its one time was the review's figure for e71ac9c.
+     - low
+     - README section 12 gives the times of the current commit's own runs.
+     - README section 12.
+   * - F10
+     - A tap figure with leading blanks was passed over, so a failing margin could stand in a log beside a passing one.
+     - low
+     - Each line is stripped first, and any line that holds ``taps_`` must parse.
+     - tests/test_taps.py, an indented figure.
+   * - F11
+     - M3 drawn as 4 fingers of W = 16 in place of 8 of W = 8. The drawn q held through beta and the check passed, though the plan draws the 2:3 ratio in unit fingers of one size.
+     - low
+     - Every finger of M3 and M4, and of M3a and M10, must share one W and L.
+     - tests/test_sizing.py, a wide tail finger and one of another length.
+
+The reviewer's cases that failed as they should are not repeated here: the healthy netlists and ``make sizing``, the one-line errors of the commands, the .ext of another cell in 54 of 56 pairings, ``make geometry`` after the AABB GDS with ordinary file times, and a cut inner wall of the PNP array's collector rings.
+
+Two weaknesses were found by the designers while making the repairs and stand in the closing note rather than in this table. A finger whose gate lies on no role's net, as the M3-finger fault draws it, is passed over like a dummy and shows only in the finger counts and q. The taps grid is written in eldgrain/sizing.py and must follow the locked corners by hand.
