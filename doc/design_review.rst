@@ -403,4 +403,4 @@ The review of the OTA found own checks that passed bad input, rings that no chec
 
 The reviewer's cases that failed as they should are not repeated here: the healthy netlists and ``make sizing``, the one-line errors of the commands, the .ext of another cell in 54 of 56 pairings, ``make geometry`` after the AABB GDS with ordinary file times, and a cut inner wall of the PNP array's collector rings.
 
-Two weaknesses were found by the designers while making the repairs and stand in the closing note rather than in this table. A finger whose gate lies on no role's net, as the M3-finger fault draws it, is passed over like a dummy and shows only in the finger counts and q. The taps grid is written in eldgrain/sizing.py and must follow the locked corners by hand.
+The designers found two more weaknesses while making the repairs. A finger whose gate lay on no role's net, as the M3-finger fault draws it, was passed over like a dummy and showed only in the finger counts and q. The sizing check now fails it as a finger of no role unless its drain and source are one net (tests/test_sizing.py, test_a_finger_of_no_role_fails). The taps grid is written in eldgrain/sizing.py and must follow the locked corners by hand, which is left as it is.

@@ -502,7 +502,8 @@ def partner_findings(fingers: dict) -> list:
 def check_drawn(path: Path, q_design: float = Q_DESIGN, cell: str = CELL) -> list:
     """Drawn q and unit size of both tails, constraint (9), the partners."""
     q_design = checked_q(q_design)
-    fingers = role_fingers(read_devices(path, cell))
+    devices = read_devices(path, cell)
+    fingers = role_fingers(devices)
     partners = {entry[4] for entry in DEVICES.values()}
     values = {role: beta(fingers[role], role) for role in ROLES if role not in partners}
     findings = []
@@ -527,6 +528,13 @@ def check_drawn(path: Path, q_design: float = Q_DESIGN, cell: str = CELL) -> lis
         bound = constraint_9_bound(q)
         findings.append(Finding(f"(9) {cascode}/{input_device}", ratio,
                                 f"at most {bound:.4f}", ratio <= bound))
+    # A finger off every role's gate with two nets on its diffusions,
+    # as the M3-finger fault's finger with its gate on VSS, is no dummy.
+    stray = [device for device in devices if role_of(device) is None and not device.shorted]
+    stray_fingers = sum(device.multiplier for device in stray)
+    names = ", ".join(device.name for device in stray[:3]) + (" ..." if len(stray) > 3 else "")
+    findings.append(Finding("fingers of no role", stray_fingers,
+                            "0" + (f", found {names}" if stray else ""), not stray))
     return findings + partner_findings(fingers)
 
 

@@ -740,3 +740,46 @@ def test_a_mirror_of_two_widths_fails_its_unit(tmp_path):
     edit = finger_edit(["XM10_0 ", "XM11_0 "], lambda line: line.replace("W=3.0", "W=3.3"))
     found = verdicts(template(tmp_path, edit=edit))
     assert found["unit M3a, M10"].value == 2 and not found["unit M3a, M10"].passed
+
+
+# ------------------------------------------------------------------
+# Fingers of no role
+# ------------------------------------------------------------------
+# The M3-finger fault draws a finger with its gate on VSS between
+# tail_n and VSS. Its gate is no role's, and it is no dummy.
+DEAD_FINGER = "XDEAD_{0} tail_n VSS VSS VSS sky130_fd_pr__nfet_01v8 W=8.0 L=12.0{1}\n"
+
+
+def with_cards(tmp_path, text):
+    body = ota_netlist(tmp_path)
+    path = tmp_path / "stray.spice"
+    path.write_text(body.replace(".ends ota", text + ".ends ota"))
+    return path
+
+
+@pytest.mark.parametrize("cards, count", [
+    (DEAD_FINGER.format(0, ""), 1),
+    (DEAD_FINGER.format(0, "") + DEAD_FINGER.format(1, ""), 2),
+    (DEAD_FINGER.format(0, " m=2"), 2),
+])
+def test_a_finger_of_no_role_fails(tmp_path, cards, count):
+    found = verdicts(with_cards(tmp_path, cards))
+    assert found["fingers of no role"].value == count
+    assert not found["fingers of no role"].passed
+    assert "xdead_0" in found["fingers of no role"].limit
+    # the tails' own q does not see it
+    assert found["q M3/M4"].passed
+
+
+def test_a_dummy_with_drain_and_source_on_one_net_is_no_stray(tmp_path):
+    dummy = "XDUMMY_EXTRA tail_n VSS tail_n VSS sky130_fd_pr__nfet_01v8 W=8.0 L=12.0\n"
+    found = verdicts(with_cards(tmp_path, dummy))
+    assert found["fingers of no role"].value == 0 and found["fingers of no role"].passed
+    assert all(finding.passed for finding in found.values())
+
+
+def test_the_command_line_prints_the_stray_finger(tmp_path, capsys):
+    path = with_cards(tmp_path, DEAD_FINGER.format(0, ""))
+    assert sizing.main(["check", str(path)]) == 1
+    out = capsys.readouterr().out
+    assert "fingers of no role" in out and out.endswith("sizing: FAIL (1 of 19)\n")

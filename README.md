@@ -244,7 +244,7 @@ Inside the subcircuit the check reads the X lines of kit devices and passes over
 
 W and L are read as plain numbers in um, as the template, Magic and signoff's extraction write them. The kit sets `.option scale=1.0u`, so ngspice reads `W=8u` as 8e-12 m and stops, finding no model for it, and the check refuses a value with a unit suffix. It also refuses a value that is not a plain decimal number, such as `1_2` or `nan`.
 
-The check finds each device by its gate and both diffusion nets, in either order, with the nets of Table 9 (those of eldgrain/blocks/ota.py). A device on the gate of some role that joins any other pair of nets is an error that names it, so a finger with one diffusion left open never counts. The check counts no finger whose drain and source are one net, as LVS drops such a device. Dummies have their gate on their bulk, which is no role's gate. A finger found for a device must be of the design's model. Net names are read without regard to case.
+The check finds each device by its gate and both diffusion nets, in either order, with the nets of Table 9 (those of eldgrain/blocks/ota.py). A device on the gate of some role that joins any other pair of nets is an error that names it, so a finger with one diffusion left open never counts. The check counts no finger whose drain and source are one net, as LVS drops such a device. Dummies have their gate on their bulk, which is no role's gate. A finger on no role's gate whose drain and source are two nets is no dummy, and the finding `fingers of no role` fails on it. The M3-finger fault draws such a finger, with its gate on VSS. A finger found for a device must be of the design's model. Net names are read without regard to case.
 
 A line of m = 2 counts as two fingers of its W. The check holds the drawn q of both tails (M3 to M4 and M3a to M10) within 1 % of 2/3, and constraint (9) on both sides with the drawn q. Since the 2:3 ratio is drawn in unit fingers of one size, every finger of a tail and of its mirror must share one W and one L. It holds each matched partner to its device in the number of fingers, and in W and L finger by finger, with both sets of fingers put in order of size. A device or partner that the check does not find is an error.
 
