@@ -11,6 +11,7 @@ from pathlib import Path
 
 sys.path.insert(0, str(Path(__file__).resolve().parent))
 import sat  # noqa: E402
+from eldgrain.sizing import ROLES  # noqa: E402
 
 CELL      = "ota"
 TIMEOUT_S = 600
@@ -20,24 +21,8 @@ FINGER    = re.compile(r"^x(\w+?)_\d+$")
 VALUE     = re.compile(r"^(\S+) = (\S+)\s*$", re.MULTILINE)
 
 # Extraction renumbers the devices, so each finger's role is read
-# from its gate and its two diffusion nets, in either order.
-ROLES = {
-    # role    kind    gate       diffusions
-    "M1":   ("nfet", "inp",     ("fold_p1", "tail_n")),
-    "M2":   ("nfet", "inn",     ("fold_p2", "tail_n")),
-    "M1a":  ("pfet", "inp",     ("fold_n1", "tail_p")),
-    "M2a":  ("pfet", "inn",     ("fold_n2", "tail_p")),
-    "M3":   ("nfet", "n6",      ("tail_n", "vss")),
-    "M4":   ("nfet", "n6",      ("fold_n1", "vss")),
-    "M5":   ("nfet", "n6",      ("fold_n2", "vss")),
-    "M6":   ("nfet", "bias_n",  ("fold_n1", "n6")),
-    "M7":   ("nfet", "bias_n",  ("fold_n2", "out")),
-    "M3a":  ("pfet", "n10",     ("tail_p", "vdd")),
-    "M10":  ("pfet", "n10",     ("fold_p1", "vdd")),
-    "M11":  ("pfet", "n10",     ("fold_p2", "vdd")),
-    "M8":   ("pfet", "bias_p",  ("fold_p1", "n10")),
-    "M9":   ("pfet", "bias_p",  ("fold_p2", "out")),
-}
+# from its gate and its two diffusion nets, in either order, as the
+# sizing check reads them.
 DUMMY = "dummies"
 
 DECK = """* noise_table: per-device noise of the OTA at 1 kHz
