@@ -36,7 +36,7 @@ A fresh clone needs three things that the repository does not hold.
 
 Every target that runs the package's code makes the environment first and writes the cell list to build/cells.mk, so `make build`, `make sizing-drawn` or `make geometry` work on a fresh clone as well as `make`. Only `make clean` and `make pending` run without it. The package goes into `.venv` in editable form, through setuptools' develop command, so that no wheel package is asked of the registry.
 
-A whole `make` took 592 s on two cores on a clean clone of e71ac9c, and `make test` adds pytest and the sign-off runs. Section 12 gives the times of the current commit.
+A whole `make` took 592 s on two cores on a clean clone of e71ac9c, in the review of the OTA, and `make test` adds pytest and the sign-off runs. Section 12 gives the times of later commits.
 
 ## 3 Tools
 
@@ -289,3 +289,15 @@ Table 10. Folders
 | tests/ | pytest; cases/ for inputs written here, fixtures/ for files taken from elsewhere, faults/ for deliberate-bug patches |
 | views/ | hand-over views, from release 0.3 |
 | doc/ | the design review table, the release notes, the OTA's schematic datasheet and its layout datasheet |
+
+## 12 Times
+
+Table 11 gives the times of the README's test command on a clean clone, as `.ci/run` printed them, with an empty HOME and CI=true.
+
+Table 11. Times of `make test`
+
+| Commit | Cores | make test | pytest | Tests |
+|---|---|---|---|---|
+| 89c7846 | 8 | 759 s | 420 s | 926 passed |
+
+The extraction now reads the GDS and hashes it with tcllib's sha256 in Magic before and after the read, which adds about 7 s to the OTA's extraction. No run of this commit was pinned to two cores.
