@@ -13,22 +13,28 @@ SOURCES  := $(filter-out eldgrain/sizing.py,\
               $(wildcard eldgrain/*.py eldgrain/primitives/*.py))
 BLOCK_SOURCES := $(wildcard eldgrain/blocks/*.py)
 TEMPLATES := $(filter-out eldgrain/templates/ota.spice.j2,$(wildcard eldgrain/templates/*.j2))
-SIZES    := $(BUILD)/size/ota.json
 
-BLOCKS   := ota
-DRAWN     = $(CELLS) $(BLOCKS)
+# The cell list's rule stands first, so the goal is named
+.DEFAULT_GOAL := all
 
-# The cell list comes from the package, so make builds the environment
-# and writes the list before it reads any other rule, then restarts.
-# Only clean and pending run without it.
+# The cell and block lists come from the package, so make builds the
+# environment and writes them before it reads any other rule, then
+# restarts. Only clean and pending run without them. A block is a
+# design point of the OTA, drawn as a cell of the point's name.
 CELL_LIST := $(BUILD)/cells.mk
 ifneq ($(filter-out clean pending,$(or $(MAKECMDGOALS),all)),)
 include $(CELL_LIST)
 endif
+DRAWN     = $(CELLS) $(BLOCKS)
+SIZES    := $(foreach block,$(BLOCKS),$(BUILD)/size/$(block).json)
+BLOCK_NETLISTS := $(foreach block,$(BLOCKS),$(BUILD)/spice/$(block).spice)
+BLOCK_LAYOUTS  := $(foreach block,$(BLOCKS),$(BUILD)/tcl/$(block).tcl)
+BLOCK_INTENTS  := $(foreach block,$(BLOCKS),$(BUILD)/intent/$(block).json)
 
-$(CELL_LIST): $(VENV)/.installed eldgrain/cells.py eldgrain/build.py
+$(CELL_LIST): $(VENV)/.installed eldgrain/cells.py eldgrain/build.py eldgrain/sizing.py
 	@mkdir -p $(BUILD)
-	cells=$$($(PY) -m eldgrain.build cells) && echo "CELLS := $$cells" > $@
+	cells=$$($(PY) -m eldgrain.build cells) && blocks=$$($(PY) -m eldgrain.build blocks) && \
+	  printf 'CELLS  := %s\nBLOCKS := %s\n' "$$cells" "$$blocks" > $@
 
 .DELETE_ON_ERROR:
 .SECONDARY:
@@ -68,9 +74,10 @@ $(VENV)/.installed: requirements.txt pyproject.toml
 # The geometric check runs on every call, as its fault command.
 build: sizes netlists blocks scripts draw extract geometry views
 
-# An empty cell list is a broken package, never a pass.
+# An empty cell or block list is a broken package, never a pass.
 cells:
 	@test -n "$(strip $(CELLS))" || { echo "make: empty cell list in $(CELL_LIST)"; exit 1; }
+	@test -n "$(strip $(BLOCKS))" || { echo "make: empty block list in $(CELL_LIST)"; exit 1; }
 
 netlists: cells $(foreach cell,$(CELLS),$(BUILD)/spice/$(cell).spice)
 scripts:  cells $(foreach cell,$(DRAWN),$(BUILD)/tcl/$(cell).tcl)
@@ -86,16 +93,16 @@ geometry: cells extract
 	exit $$status
 views:
 
-# 1 sizing, and the OTA's netlist from its sizes
-sizes: $(SIZES)
-blocks: $(BUILD)/spice/ota.spice
+# 1 sizing, and each design point's netlist from its sizes
+sizes: cells $(SIZES)
+blocks: cells $(BLOCK_NETLISTS)
 
-$(SIZES): eldgrain/sizing.py
-	$(PY) -m eldgrain.sizing write $@
+$(SIZES): $(BUILD)/size/%.json: eldgrain/sizing.py
+	$(PY) -m eldgrain.sizing write --point $* $@
 
-$(BUILD)/spice/ota.spice: $(SIZES) eldgrain/blocks/ota.py eldgrain/templates/ota.spice.j2 \
-                          eldgrain/build.py
-	$(PY) -m eldgrain.build netlist ota --build $(BUILD)
+$(BLOCK_NETLISTS): $(BUILD)/spice/%.spice: $(BUILD)/size/%.json eldgrain/blocks/ota.py \
+                   eldgrain/templates/ota.spice.j2 eldgrain/build.py
+	$(PY) -m eldgrain.build netlist $* --build $(BUILD)
 
 $(BUILD)/spice/%.spice: $(SOURCES) $(TEMPLATES)
 	$(PY) -m eldgrain.build netlist $* --build $(BUILD)
@@ -103,8 +110,9 @@ $(BUILD)/spice/%.spice: $(SOURCES) $(TEMPLATES)
 $(BUILD)/tcl/%.tcl $(BUILD)/extract/%.tcl $(BUILD)/intent/%.json: $(SOURCES)
 	$(PY) -m eldgrain.build layout $* --build $(BUILD)
 
-# a block's layout also reads the sizes and its own generator
-$(BUILD)/tcl/ota.tcl $(BUILD)/extract/ota.tcl $(BUILD)/intent/ota.json: $(SIZES) $(BLOCK_SOURCES)
+# a block's layout also reads its sizes and its own generator
+$(BLOCK_LAYOUTS): $(BUILD)/tcl/%.tcl: $(BUILD)/size/%.json $(BLOCK_SOURCES)
+$(BLOCK_INTENTS): $(BUILD)/intent/%.json: $(BUILD)/size/%.json $(BLOCK_SOURCES)
 
 $(BUILD)/gds/%.gds $(BUILD)/mag/%.mag: $(BUILD)/tcl/%.tcl
 	@mkdir -p $(BUILD)/gds $(BUILD)/mag $(BUILD)/log
