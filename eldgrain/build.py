@@ -19,9 +19,12 @@ GENERATORS = {"diff_pair": diff_pair.generate, "mirror": mirror.generate,
               "ring": rings.generate,
               "mim": mim.generate, "resistor": resistor.generate,
               "pnp": pnp.generate}
-BLOCKS = {"ota": ota.netlist_values}
-BLOCK_LAYOUTS = {"ota": ota_layout.draw}
 TEMPLATES = Path(__file__).parent / "templates"
+
+
+def blocks() -> dict:
+    """Block cell to its netlist values and layout, one per design point."""
+    return {point: (ota.netlist_values, ota_layout.draw) for point in sizing.POINTS}
 
 
 # ------------------------------------------------------------------
@@ -59,12 +62,13 @@ def render(cell: str, device: str, netlist: dict, sizes: dict) -> str:
 
 def render_block(cell: str, build: Path) -> str:
     """A block's netlist from the sizing code's output."""
-    sizes = ota.read_sizes(build / "size" / f"{cell}.json")
+    sizes = ota.read_sizes(build / "size" / f"{cell}.json", cell)
     environment = jinja2.Environment(
         loader=jinja2.FileSystemLoader(TEMPLATES),
         undefined=jinja2.StrictUndefined, keep_trailing_newline=True)
-    return environment.get_template(f"{cell}.spice.j2").render(
-        **BLOCKS[cell](sizes)).rstrip() + "\n"
+    values, _ = blocks()[cell]
+    return environment.get_template("ota.spice.j2").render(
+        **values(sizes)).rstrip() + "\n"
 
 
 def render_netlist(cell: str) -> str:
@@ -78,9 +82,10 @@ def render_netlist(cell: str) -> str:
 
 
 def write_layout_script(cell: str, build: Path):
-    if cell in BLOCK_LAYOUTS:
+    if cell in blocks():
         # a block's sizes come from the sizing code's output, never retyped
-        script, intent = BLOCK_LAYOUTS[cell](ota.read_sizes(build / "size" / f"{cell}.json"))
+        _, draw = blocks()[cell]
+        script, intent = draw(ota.read_sizes(build / "size" / f"{cell}.json", cell))
     else:
         _, _, _, array, intent, _ = generate(cell)
         script = magic.Script(cell)
@@ -112,7 +117,7 @@ def main(argv=None):
     if arguments.stage in ("cells", "blocks"):
         if arguments.cells:
             parser.error(f"{arguments.stage} takes no cell names, got {' '.join(arguments.cells)}")
-        print(" ".join(CELLS if arguments.stage == "cells" else BLOCKS))
+        print(" ".join(CELLS if arguments.stage == "cells" else blocks()))
         return 0
     if not arguments.cells:
         parser.error(f"{arguments.stage} needs at least one cell name")
@@ -121,11 +126,9 @@ def main(argv=None):
             if arguments.stage == "netlist":
                 path = arguments.build / "spice" / f"{cell}.spice"
                 path.parent.mkdir(parents=True, exist_ok=True)
-                text = (render_block(cell, arguments.build) if cell in BLOCKS
+                text = (render_block(cell, arguments.build) if cell in blocks()
                         else render_netlist(cell))
                 path.write_text(text)
-            elif cell in BLOCKS and cell not in BLOCK_LAYOUTS:
-                raise magic.LayoutError(f"block {cell} has no layout yet")
             else:
                 write_layout_script(cell, arguments.build)
     except (magic.LayoutError, sizing.SizingError, jinja2.TemplateError) as error:

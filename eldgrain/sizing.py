@@ -160,6 +160,26 @@ def design_sizes(devices: dict = None, string: dict = None, q: float = Q_DESIGN)
 
 
 # ------------------------------------------------------------------
+# Named design points
+# ------------------------------------------------------------------
+# One template and one generator draw every point, each as a cell of
+# the point's name, and each sizes file names its point.
+POINTS = {
+    # cell     devices   string   q
+    "ota":    (DEVICES,  STRING,  Q_DESIGN),
+}
+
+
+def point_sizes(point: str) -> dict:
+    """The sizes of one named design point, checked."""
+    if not isinstance(point, str) or point not in POINTS:
+        raise SizingError(f"{point!r} is no design point of eldgrain/sizing.py, "
+                          f"which holds {', '.join(POINTS)}")
+    devices, string, q = POINTS[point]
+    return {"point": point, **design_sizes(devices, string, q)}
+
+
+# ------------------------------------------------------------------
 # Net names of the OTA
 # ------------------------------------------------------------------
 # Nodes 6 and 10 keep the paper's numbers. The folding nodes are the
@@ -695,8 +715,8 @@ def format_taps(ranked: list, drawn: tuple, shown: int = 5, segments: int = None
 # ------------------------------------------------------------------
 # Command line
 # ------------------------------------------------------------------
-def write_sizes(path: Path) -> dict:
-    sizes = design_sizes()
+def write_sizes(path: Path, point: str = CELL) -> dict:
+    sizes = point_sizes(point)
     path = Path(path)
     if path.is_dir():
         raise SizingError(f"{path} is a folder, give the sizes a file name")
@@ -715,8 +735,9 @@ def main(argv=None) -> int:
     check.add_argument("netlist", type=Path)
     check.add_argument("--q", type=float, default=Q_DESIGN)
     check.add_argument("--cell", default=CELL, help="the subcircuit to read")
-    write = commands.add_parser("write", help="device sizes of the design point")
+    write = commands.add_parser("write", help="device sizes of a design point")
     write.add_argument("out", type=Path)
+    write.add_argument("--point", default=CELL, help="the design point, a cell name")
     taps = commands.add_parser("taps", help="the drawn taps against the taps bench's runs")
     taps.add_argument("folder", type=Path)
     arguments = parser.parse_args(argv)
@@ -727,8 +748,8 @@ def main(argv=None) -> int:
             sys.stdout.write(text)
             return 0 if text.endswith("taps: PASS\n") else 1
         if arguments.command == "write":
-            write_sizes(arguments.out)
-            print(f"sizing: wrote {arguments.out}")
+            write_sizes(arguments.out, arguments.point)
+            print(f"sizing: wrote {arguments.out}, design point {arguments.point}")
             return 0
         findings = check_drawn(arguments.netlist, arguments.q, arguments.cell)
     except SizingError as error:

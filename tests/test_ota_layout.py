@@ -15,7 +15,7 @@ GROUPS = ["mirror_n", "cascode_n", "pair_n", "string", "pair_p", "cascode_p", "m
 
 @pytest.fixture(scope="module")
 def sizes():
-    return sizing.design_sizes()
+    return sizing.point_sizes("ota")
 
 
 @pytest.fixture(scope="module")

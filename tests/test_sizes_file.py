@@ -16,7 +16,7 @@ OUTPUTS = {"netlist": "spice/ota.spice", "layout": "tcl/ota.tcl"}
 @pytest.fixture(scope="module")
 def healthy():
     # as the sizing code writes it, through JSON
-    return json.loads(json.dumps(sizing.design_sizes()))
+    return json.loads(json.dumps(sizing.point_sizes("ota")))
 
 
 def run(tmp_path, sizes, stage, capsys):
@@ -78,7 +78,11 @@ DAMAGE = [
     ("missing_key",      lambda sizes: sizes["devices"]["M8"].pop("length"),
                          "M8 needs model, width, length and fingers"),
     ("missing_tap",      lambda sizes: sizes["string"].pop("tap_p"), "lacks tap_p"),
-    ("missing_q",        lambda sizes: sizes.pop("q"),             "q, devices and string"),
+    ("missing_q",        lambda sizes: sizes.pop("q"),             "point, q, devices and string"),
+    ("missing_point",    lambda sizes: sizes.pop("point"),         "point, q, devices and string"),
+    ("unknown_point",    lambda sizes: sizes.update(point="nokit_ota"),
+                         "names 'nokit_ota', no design point"),
+    ("point_list",       lambda sizes: sizes.update(point=["ota"]), "names ['ota'], no design point"),
 ]
 
 
@@ -132,10 +136,11 @@ def test_sizes_that_hold_together_must_be_the_design_point(tmp_path, capsys, hea
                                                            name, edit, message):
     sizes = edited(healthy, edit)
     # the sizing code's own rules pass these
-    assert ota.consistent_sizes(sizes)["devices"]["M3"]["fingers"] == 8
+    rules = {key: value for key, value in sizes.items() if key != "point"}
+    assert ota.consistent_sizes(rules)["devices"]["M3"]["fingers"] == 8
     code, error = run(tmp_path, sizes, stage, capsys)
     assert code == 2
-    assert message in error and "design point" in error, error
+    assert message in error and "design point ota" in error, error
     assert not (tmp_path / OUTPUTS[stage]).exists()
 
 
@@ -147,12 +152,123 @@ def test_the_design_point_renders(tmp_path, capsys, healthy, stage):
 
 
 def test_integer_widths_read_as_the_design_point(healthy):
-    assert ota.checked_sizes(edited(healthy, pair("M1", "M2", width=5))) == sizing.design_sizes()
+    assert (ota.checked_sizes(edited(healthy, pair("M1", "M2", width=5)))
+            == sizing.point_sizes("ota"))
 
 
 def test_constraint_9_bound_is_two_at_the_design_q(healthy):
     # M6 at 4 x 2.0/1 against M1 at 8 x 5/10: 8/4 = 2 = 2/q - 1
     assert sizing.constraint_9_bound(healthy["q"]) == pytest.approx(2.0)
+
+
+# ------------------------------------------------------------------
+# A second design point
+# ------------------------------------------------------------------
+# The review's case of issue 24: M1 at 20/5 with 8 fingers and M4 at
+# 8/20 with 18, so M3 draws 12. It passed consistent_sizes() and was
+# refused as not the design point. The point is named here only, as
+# the front end's own point is the front end's to choose.
+SECOND = "ota_second"
+
+
+@pytest.fixture
+def second(monkeypatch):
+    devices = dict(sizing.DEVICES, M1=("nfet", 20.0, 5.0, 8, "M2"),
+                   M4=("nfet", 8.0, 20.0, 18, "M5"))
+    monkeypatch.setitem(sizing.POINTS, SECOND, (devices, sizing.STRING, sizing.Q_DESIGN))
+    return json.loads(json.dumps(sizing.point_sizes(SECOND)))
+
+
+def run_point(tmp_path, sizes, stage, capsys, cell=SECOND):
+    folder = tmp_path / "size"
+    folder.mkdir(exist_ok=True)
+    (folder / f"{cell}.json").write_text(json.dumps(sizes))
+    code = build.main([stage, cell, "--build", str(tmp_path)])
+    return code, capsys.readouterr().err
+
+
+def test_second_point_is_written_with_its_name(tmp_path, capsys, second):
+    out = tmp_path / "size" / f"{SECOND}.json"
+    assert sizing.main(["write", "--point", SECOND, str(out)]) == 0
+    written = json.loads(out.read_text())
+    assert written == second and written["point"] == SECOND
+    assert written["devices"]["M3"]["fingers"] == 12
+
+
+def test_second_point_renders_as_its_own_cell(tmp_path, capsys, second):
+    code, error = run_point(tmp_path, second, "netlist", capsys)
+    assert code == 0, error
+    text = (tmp_path / "spice" / f"{SECOND}.spice").read_text()
+    assert f".subckt {SECOND} VDD VSS INP INN OUT" in text and f".ends {SECOND}" in text
+    assert sum(line.startswith("XM3_") for line in text.splitlines()) == 12
+    assert "XM1_0 fold_p1 INP tail_n VSS sky130_fd_pr__nfet_01v8 W=20.0 L=5.0" in text
+    assert "XM4_17 fold_n1 n6 VSS VSS sky130_fd_pr__nfet_01v8 W=8.0 L=20.0" in text
+
+
+def test_second_point_and_the_core_point_build_side_by_side(tmp_path, capsys, second):
+    assert run_point(tmp_path, second, "netlist", capsys)[0] == 0
+    core = json.loads(json.dumps(sizing.point_sizes("ota")))
+    assert run_point(tmp_path, core, "netlist", capsys, cell="ota")[0] == 0
+    assert "XM3_11" in (tmp_path / "spice" / f"{SECOND}.spice").read_text()
+    assert "XM3_8" not in (tmp_path / "spice" / "ota.spice").read_text()
+
+
+@pytest.mark.parametrize("stage", STAGES)
+def test_second_point_differing_from_its_name_is_refused(tmp_path, capsys, second, stage):
+    sizes = edited(second, pair("M1", "M2", width=21.0))
+    assert ota.consistent_sizes({key: sizes[key] for key in ("q", "devices", "string")})
+    code, error = run_point(tmp_path, sizes, stage, capsys)
+    assert code == 2
+    assert f"M1 width is 21.0 where the design point {SECOND}" in error, error
+    assert not (tmp_path / OUTPUTS[stage].replace("ota", SECOND)).exists()
+
+
+@pytest.mark.parametrize("stage", STAGES)
+def test_core_sizes_under_the_second_name_are_refused(tmp_path, capsys, second, stage):
+    sizes = dict(json.loads(json.dumps(sizing.point_sizes("ota"))), point=SECOND)
+    code, error = run_point(tmp_path, sizes, stage, capsys)
+    assert code == 2 and f"where the design point {SECOND}" in error, error
+
+
+@pytest.mark.parametrize("stage", STAGES)
+def test_a_file_of_one_point_under_another_cell_is_refused(tmp_path, capsys, second, stage):
+    # both orders: the second point as ota, the core point as the second
+    code, error = run_point(tmp_path, second, stage, capsys, cell="ota")
+    assert code == 2 and f"holds the design point {SECOND}, not ota" in error, error
+    core = json.loads(json.dumps(sizing.point_sizes("ota")))
+    code, error = run_point(tmp_path, core, stage, capsys)
+    assert code == 2 and f"holds the design point ota, not {SECOND}" in error, error
+
+
+def test_second_point_layout_is_named_for_its_cell(tmp_path, capsys, monkeypatch):
+    # the generator draws M4 at 12 fingers, so this point grows it in L
+    devices = dict(sizing.DEVICES, M1=("nfet", 20.0, 5.0, 8, "M2"),
+                   M4=("nfet", 8.0, 20.0, 12, "M5"))
+    monkeypatch.setitem(sizing.POINTS, SECOND, (devices, sizing.STRING, sizing.Q_DESIGN))
+    code, error = run_point(tmp_path, sizing.point_sizes(SECOND), "layout", capsys)
+    assert code == 0, error
+    script = (tmp_path / "tcl" / f"{SECOND}.tcl").read_text().splitlines()
+    assert script[1:3] == [f"cellname rename (UNNAMED) {SECOND}", f"load {SECOND}"]
+    assert f"save {SECOND}" in script
+    assert json.loads((tmp_path / "intent" / f"{SECOND}.json").read_text())["cell"] == SECOND
+
+
+def test_review_point_layout_stops_at_the_mirror_rows(tmp_path, capsys, second):
+    # 18 M4 fingers are 9 units a side, which two mirrored rows cannot hold
+    code, error = run_point(tmp_path, second, "layout", capsys)
+    assert code == 2 and error.count("\n") == 1
+    assert "9 units do not divide into 2 rows" in error and "design point" not in error
+
+
+def test_unknown_point_is_not_written(tmp_path, capsys):
+    out = tmp_path / "nokit.json"
+    assert sizing.main(["write", "--point", "nokit_ota", str(out)]) == 2
+    assert "no design point" in capsys.readouterr().err and not out.exists()
+
+
+def test_blocks_are_the_design_points(capsys, second):
+    assert build.main(["blocks"]) == 0
+    assert capsys.readouterr().out.split() == ["ota", SECOND]
 
 
 # ------------------------------------------------------------------

@@ -56,12 +56,14 @@ STRING_DUMMIES = 2
 # A sizes file may be edited by hand, and make never remakes a newer
 # one, so both block paths rebuild it through the sizing code and
 # refuse any entry that the sizing code would not write. A file that
-# holds together but is not the design point is refused as well, as
-# the faults' clean copies would build the design point instead.
+# holds together but is not its own named design point is refused as
+# well, as the faults' clean copies would build that point instead.
 STRING_KEYS = ("segment", "segments", "tap_n", "tap_p")
+FILE_KEYS   = {"point", "q", "devices", "string"}
 
 
-def read_sizes(path: Path) -> dict:
+def read_sizes(path: Path, cell: str = "ota") -> dict:
+    """The sizes of the design point that CELL draws, or SizingError."""
     path = Path(path)
     if not path.is_file():
         raise sizing.SizingError(f"no sizes at {path}, run python -m eldgrain.sizing write")
@@ -72,7 +74,7 @@ def read_sizes(path: Path) -> dict:
     except OSError as error:
         raise sizing.SizingError(f"sizes {path} cannot be read, {error.strerror}") from None
     try:
-        return checked_sizes(sizes)
+        return checked_sizes(sizes, cell)
     except sizing.SizingError as error:
         raise sizing.SizingError(f"sizes {path}: {error}") from None
 
@@ -84,15 +86,25 @@ def whole(name: str, value) -> int:
     return value
 
 
-def checked_sizes(sizes) -> dict:
-    """The design point's sizes, or SizingError."""
-    return design_point(consistent_sizes(sizes))
+def checked_sizes(sizes, cell: str = "ota") -> dict:
+    """The sizes of CELL's own design point, or SizingError."""
+    if not isinstance(sizes, dict) or set(sizes) != FILE_KEYS:
+        raise sizing.SizingError("the file must hold point, q, devices and string alone")
+    point = sizes["point"]
+    if not isinstance(point, str) or point not in sizing.POINTS:
+        raise sizing.SizingError(f"the file names {point!r}, no design point of "
+                                 f"eldgrain/sizing.py, which holds {', '.join(sizing.POINTS)}")
+    if point != cell:
+        raise sizing.SizingError(f"the file holds the design point {point}, "
+                                 f"not {cell}, the cell being built")
+    rules = {key: value for key, value in sizes.items() if key != "point"}
+    return design_point(dict(consistent_sizes(rules), point=point))
 
 
 def consistent_sizes(sizes) -> dict:
     """Sizes that keep the sizing code's rules, or SizingError."""
     if not isinstance(sizes, dict) or set(sizes) != {"q", "devices", "string"}:
-        raise sizing.SizingError("the file must hold q, devices and string alone")
+        raise sizing.SizingError("the file must hold point, q, devices and string alone")
     devices, string = sizes["devices"], sizes["string"]
     if not isinstance(devices, dict) or not isinstance(string, dict):
         raise sizing.SizingError("devices and string must be tables")
@@ -126,7 +138,9 @@ def consistent_sizes(sizes) -> dict:
 
 
 def design_point(expected: dict) -> dict:
-    design = sizing.design_sizes()
+    """EXPECTED unchanged where it equals its own named point."""
+    point = expected["point"]
+    design = sizing.point_sizes(point)
     tables = [(role, expected["devices"][role], design["devices"][role])
               for role in design["devices"]]
     tables += [("the string", expected["string"], design["string"]),
@@ -135,7 +149,7 @@ def design_point(expected: dict) -> dict:
         for key in sorted(wanted):
             if found[key] != wanted[key]:
                 raise sizing.SizingError(
-                    f"{name} {key} is {found[key]!r} where the design point of "
+                    f"{name} {key} is {found[key]!r} where the design point {point} of "
                     f"eldgrain/sizing.py gives {wanted[key]!r}, run python -m eldgrain.sizing write")
     return expected
 
@@ -157,7 +171,7 @@ def string_nodes(string: dict) -> list:
 
 
 def netlist_values(sizes: dict) -> dict:
-    """Values of templates/ota.spice.j2."""
+    """Values of templates/ota.spice.j2, the cell named for its point."""
     devices = sizes["devices"]
     missing = sorted(set(CONNECTIONS) - set(devices))
     if missing:
@@ -172,6 +186,6 @@ def netlist_values(sizes: dict) -> dict:
         size = devices[like]
         dummies += [dict(name=f"DUMMY_{group}_{index}", nets=(drain, bulk, source, bulk), **size)
                     for index in range(count)]
-    return dict(cell="ota", ports=PORTS, devices=lines, dummies=dummies,
+    return dict(cell=sizes["point"], ports=PORTS, devices=lines, dummies=dummies,
                 string=sizes["string"], nodes=string_nodes(sizes["string"]),
                 string_dummies=STRING_DUMMIES)

@@ -451,9 +451,10 @@ def plan(sizes: dict) -> tuple:
 
 
 def draw(sizes: dict) -> tuple:
-    """Magic Tcl of the top cell and its intent."""
+    """Magic Tcl of the top cell, named for its design point, and its intent."""
     placed, trunk_x = plan(sizes)
-    top = Script("ota")
+    cell = sizes["point"]
+    top = Script(cell)
     group_metal3 = []
     wires = []
     for group in placed.values():
@@ -477,10 +478,10 @@ def draw(sizes: dict) -> tuple:
         if net not in ota.PORTS:
             top.box(*boxes[net])
             top.lines.append(f"label {net} c m3")
-    return top, intent(placed)
+    return top, intent(placed, cell)
 
 
-def intent(placed: dict) -> dict:
+def intent(placed: dict, cell: str) -> dict:
     entries = []
     rings = []
     for group in placed.values():
@@ -488,4 +489,4 @@ def intent(placed: dict) -> dict:
         layer, net = group.ring
         rings.append({"name": f"ring_{group.name}", "layer": layer,
                       "net": net, "guards": [group.name]})
-    return {"cell": "ota", "primitive": "block", "groups": entries, "rings": rings}
+    return {"cell": cell, "primitive": "block", "groups": entries, "rings": rings}

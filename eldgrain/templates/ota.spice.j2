@@ -1,8 +1,8 @@
 * ------------------------------------------------------------------
 * ota.spice.j2: self-biased complementary folded-cascode OTA
 * ------------------------------------------------------------------
-* Rendered by eldgrain.build from build/size/ota.json; one line per
-* finger or segment, no m= factor.
+* Rendered by eldgrain.build from build/size/CELL.json, the cell
+* named for its design point; one line per finger or segment, no m=.
 .subckt {{ cell }} {{ ports | join(" ") }}
 {%- for device in devices %}
 X{{ device.name }} {{ device.nets | join(" ") }} {{ device.model }} W={{ device.width }} L={{ device.length }}
