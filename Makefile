@@ -114,14 +114,9 @@ $(BUILD)/gds/%.gds $(BUILD)/mag/%.mag: $(BUILD)/tcl/%.tcl
 	@test -s $(BUILD)/mag/$*.mag || { echo "draw: no .mag for $*"; exit 1; }
 
 # Magic extracts the GDS that the geometric check reads, never the .mag,
-# and records the GDS's digest for the check
-$(BUILD)/ext/%.ext: $(BUILD)/gds/%.gds $(BUILD)/extract/%.tcl
-	@mkdir -p $(BUILD)/ext $(BUILD)/log
-	rm -f $@ $(BUILD)/ext/$*.spice $(BUILD)/ext/$*.gds.sha256
-	$(MAGIC) $(BUILD)/extract/$*.tcl > $(BUILD)/log/$*.extract.log 2>&1 < /dev/null
-	@test -s $@ || { echo "extract: no .ext for $*, see $(BUILD)/log/$*.extract.log"; exit 1; }
-	@test -s $(BUILD)/ext/$*.spice || { echo "extract: no netlist for $*, see $(BUILD)/log/$*.extract.log"; exit 1; }
-	@test -s $(BUILD)/ext/$*.gds.sha256 || { echo "extract: no GDS digest for $*, see $(BUILD)/log/$*.extract.log"; exit 1; }
+# in a scratch folder, so that no sub-cell's .ext is written over
+$(BUILD)/ext/%.ext: $(BUILD)/gds/%.gds eldgrain/magic.py
+	$(PY) -m eldgrain.build extract $* --build $(BUILD)
 
 # Drawn q of both tails and constraint (9), read back from signoff's
 # extraction of the OTA. sizing-drawn reads Magic's own netlist of

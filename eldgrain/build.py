@@ -91,13 +91,15 @@ def write_layout_script(cell: str, build: Path):
     tcl.parent.mkdir(parents=True, exist_ok=True)
     tcl.write_text(script.finish((build / "mag" / cell).resolve().with_suffix(".mag"),
                                  (build / "gds" / f"{cell}.gds").resolve()))
-    extract = build / "extract" / f"{cell}.tcl"
-    extract.parent.mkdir(parents=True, exist_ok=True)
-    extract.write_text(magic.extract_script(
-        cell, (build / "gds" / f"{cell}.gds").resolve(), (build / "ext").resolve()))
     path = build / "intent" / f"{cell}.json"
     path.parent.mkdir(parents=True, exist_ok=True)
     path.write_text(json.dumps(intent, indent=2) + "\n")
+
+
+def extract_cell(cell: str, build: Path) -> Path:
+    """Magic's extraction of build/gds/CELL.gds into build/ext."""
+    return magic.extract(cell, build / "gds" / f"{cell}.gds", build / "ext",
+                         build / "log" / f"{cell}.extract.log")
 
 
 # ------------------------------------------------------------------
@@ -105,7 +107,7 @@ def write_layout_script(cell: str, build: Path):
 # ------------------------------------------------------------------
 def main(argv=None):
     parser = argparse.ArgumentParser(prog="eldgrain.build")
-    parser.add_argument("stage", choices=["cells", "blocks", "netlist", "layout"])
+    parser.add_argument("stage", choices=["cells", "blocks", "netlist", "layout", "extract"])
     parser.add_argument("cells", nargs="*")
     parser.add_argument("--build", default="build", type=Path)
     arguments = parser.parse_args(argv)
@@ -124,6 +126,8 @@ def main(argv=None):
                 text = (render_block(cell, arguments.build) if cell in BLOCKS
                         else render_netlist(cell))
                 path.write_text(text)
+            elif arguments.stage == "extract":
+                extract_cell(cell, arguments.build)
             elif cell in BLOCKS and cell not in BLOCK_LAYOUTS:
                 raise magic.LayoutError(f"block {cell} has no layout yet")
             else:

@@ -1,8 +1,12 @@
 # ------------------------------------------------------------------
-# magic.py: Magic Tcl writer and batch runner
+# magic.py: Magic Tcl writer, batch runner and extraction
 # ------------------------------------------------------------------
+import hashlib
 import os
+import re
+import shutil
 import subprocess
+import tempfile
 from pathlib import Path
 
 # ------------------------------------------------------------------
@@ -12,18 +16,33 @@ GRID_NM = 5
 TIMEOUT_S = 600
 
 
+class LayoutError(Exception):
+    pass
+
+
 def magicrc() -> Path:
     root = os.environ.get("PDK_ROOT")
     if not root:
-        raise RuntimeError("PDK_ROOT is not set")
+        raise LayoutError("PDK_ROOT is not set")
     path = Path(root) / "sky130A" / "libs.tech" / "magic" / "sky130A.magicrc"
     if not path.is_file():
-        raise RuntimeError(f"no Magic start-up file at {path}")
+        raise LayoutError(f"no Magic start-up file at {path}")
     return path
 
 
-class LayoutError(Exception):
-    pass
+# ------------------------------------------------------------------
+# Tcl words
+# ------------------------------------------------------------------
+CELL_NAME = re.compile(r"[A-Za-z_][A-Za-z0-9_]*")
+
+
+def braced(path) -> str:
+    """A path as one Tcl word, blanks, $ and [ left as they stand."""
+    text = str(path)
+    if any(character in text for character in "{}\\\n"):
+        raise LayoutError(f"path {text} holds a brace, backslash or newline, "
+                          f"which a braced Tcl word cannot carry")
+    return "{" + text + "}"
 
 
 # ------------------------------------------------------------------
@@ -81,9 +100,9 @@ class Script:
             "drc check",
             "drc catchup",
             'puts "magic drc count = [drc list count total]"',
-            f"cd {mag.parent}",
-            f"save {self.cell}",
-            f"gds write {gds}",
+            f"cd {braced(mag.parent)}",
+            f"save {braced(self.cell)}",
+            f"gds write {braced(gds)}",
             "quit -noprompt",
         ]
         return "\n".join(self.lines + tail) + "\n"
@@ -111,48 +130,84 @@ def run(script: Path, log: Path, cwd: Path | None = None) -> str:
     return text
 
 
-def extract_script(cell: str, gds: Path, ext_dir: Path) -> str:
-    """Extraction of the GDS for the geometric check, and a flat netlist.
+# ------------------------------------------------------------------
+# Extraction
+# ------------------------------------------------------------------
+# The netlist stands where signoff's extraction refuses a mismatch.
+NETLIST_OPTIONS = ("ext2spice lvs",)
 
-    Magic reads the GDS that the check reads, not the .mag beside it,
-    in a scratch folder of its own, so that no .mag is read or written.
+
+def extract_script(cell: str, gds: Path, netlist_options=NETLIST_OPTIONS) -> str:
+    """Magic's part of the extraction, run in an empty scratch folder.
+
+    Magic reads the GDS that the check reads, never a .mag, and writes
+    the .ext of every cell in the GDS and the top cell's netlist there.
     """
     gds = Path(gds)
     if gds.suffix != ".gds":
         raise LayoutError(f"extraction reads a GDS file, not {gds}")
-    scratch = ext_dir / f"{cell}.scratch"
-    digest  = ext_dir / f"{cell}.gds.sha256"
-    outputs = f"{{{ext_dir / (cell + '.ext')}}} {{{ext_dir / (cell + '.spice')}}}"
+    if not CELL_NAME.fullmatch(cell):
+        raise LayoutError(f"cell name {cell!r} is not one plain word")
     return "\n".join([
         "drc off",
-        f"file delete -force {{{digest}}}",
-        f"if {{![file isfile {{{gds}}}]}} {{puts \"extract: no GDS {gds}\"; quit -noprompt}}",
-        # tcllib's sha256, the digest that the check compares with the GDS
-        "if {[catch {package require sha256} problem]} "
-        "{puts \"extract: no Tcl package sha256, $problem\"; quit -noprompt}",
-        f"set digest [sha2::sha256 -hex -file {{{gds}}}]",
-        f"file delete -force {{{scratch}}}",
-        f"file mkdir {{{scratch}}}",
-        f"cd {{{scratch}}}",
-        f"gds read {{{gds}}}",
+        f"gds read {braced(gds)}",
         f"if {{[lsearch -exact [cellname list top] {cell}] < 0}} "
-        f"{{puts \"extract: no top cell {cell} in {gds}\"; cd {{{ext_dir}}}; "
-        f"file delete -force {{{scratch}}}; quit -noprompt}}",
+        f"{{puts \"extract: no top cell {cell} in the GDS\"; quit -noprompt}}",
         f"load {cell}",
         "select top cell",
-        f"extract path {ext_dir}",
         "extract all",
-        # the netlist stands where signoff's extraction refuses a mismatch
-        "ext2spice lvs",
-        f"ext2spice -p {ext_dir} -o {ext_dir / (cell + '.spice')}",
-        f"cd {{{ext_dir}}}",
-        f"file delete -force {{{scratch}}}",
-        # a GDS that changed while Magic read it leaves no extraction
-        f"if {{[sha2::sha256 -hex -file {{{gds}}}] ne $digest}} "
-        f"{{puts \"extract: {gds} changed while it was read\"; "
-        f"file delete -force {outputs}; quit -noprompt}}",
-        f"set record [open {{{digest}}} w]",
-        f"puts $record \"$digest  {gds.name}\"",
-        "close $record",
+        *netlist_options,
+        f"ext2spice -o {cell}.spice",
         "quit -noprompt",
     ]) + "\n"
+
+
+def file_digest(path: Path) -> str:
+    return hashlib.sha256(Path(path).read_bytes()).hexdigest()
+
+
+def digest_path(ext: Path) -> Path:
+    """CELL.sha256 beside CELL.ext: the GDS's digest, then the .ext's."""
+    return Path(ext).with_suffix(".sha256")
+
+
+def extract(cell: str, gds: Path, ext_dir: Path, log: Path,
+            netlist_options=NETLIST_OPTIONS) -> Path:
+    """The cell's own .ext and netlist in EXT_DIR, and CELL.sha256.
+
+    Magic's extract all writes the .ext of every sub-cell too, so it
+    works in a scratch folder and only the cell's own files come out.
+    """
+    gds, ext_dir = Path(gds).resolve(), Path(ext_dir).resolve()
+    script = extract_script(cell, gds, netlist_options)
+    outputs = [ext_dir / f"{cell}.ext", ext_dir / f"{cell}.spice"]
+    record = digest_path(outputs[0])
+    for path in outputs + [record]:
+        path.unlink(missing_ok=True)
+    if not gds.is_file():
+        raise LayoutError(f"no GDS file at {gds} to extract")
+    ext_dir.mkdir(parents=True, exist_ok=True)
+    scratch = Path(tempfile.mkdtemp(prefix=f"{cell}.", suffix=".scratch", dir=ext_dir))
+    try:
+        # the two digests bracket Magic's read of the GDS
+        before = file_digest(gds)
+        (scratch / "extract.tcl").write_text(script)
+        text = run(scratch / "extract.tcl", Path(log), cwd=scratch)
+        if file_digest(gds) != before:
+            raise LayoutError(f"{gds} changed while Magic read it, no extraction kept")
+        for path in outputs:
+            made = scratch / path.name
+            if not made.is_file() or made.stat().st_size == 0:
+                said = [line for line in text.splitlines() if line.startswith("extract: ")]
+                reason = f" ({said[0][len('extract: '):]})" if said else ""
+                raise LayoutError(f"Magic wrote no {path.suffix} for {cell}{reason}, see {log}")
+        written = file_digest(scratch / outputs[0].name)
+        for path in outputs:
+            os.replace(scratch / path.name, path)
+        # the record goes last, in one step
+        (scratch / record.name).write_text(f"{before}  {gds.name}\n"
+                                           f"{written}  {outputs[0].name}\n")
+        os.replace(scratch / record.name, record)
+    finally:
+        shutil.rmtree(scratch, ignore_errors=True)
+    return outputs[0]

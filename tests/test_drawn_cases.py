@@ -10,7 +10,7 @@ from pathlib import Path
 
 import pytest
 
-from eldgrain import geometry, magic
+from eldgrain import build, geometry, magic
 from eldgrain.primitives import diff_pair
 from eldgrain.primitives.rows import Array
 from test_passive_positions import digest_file, record_digest
@@ -32,9 +32,7 @@ def draw_case(name: str, folder: Path):
     draw = folder / "draw.tcl"
     draw.write_text(script.finish(mag, gds))
     magic.run(draw, folder / "draw.log", cwd=folder)
-    extract = folder / "extract.tcl"
-    extract.write_text(magic.extract_script(name, gds, folder))
-    magic.run(extract, folder / "extract.log", cwd=folder)
+    magic.extract(name, gds, folder, folder / "extract.log")
     intent = folder / f"{name}.json"
     intent.write_text(json.dumps({"cell": name, "groups": [diff_pair.INTENT]}))
     return geometry.check_centroids(gds, folder / f"{name}.ext", intent, name)
@@ -80,8 +78,7 @@ def test_drawn_untied_ring_fails_where_extraction_sees_one_substrate(tmp_path):
     mag, gds = tmp_path / f"{name}.mag", tmp_path / f"{name}.gds"
     (tmp_path / "draw.tcl").write_text(script.finish(mag, gds))
     magic.run(tmp_path / "draw.tcl", tmp_path / "draw.log", cwd=tmp_path)
-    (tmp_path / "extract.tcl").write_text(magic.extract_script(name, gds, tmp_path))
-    magic.run(tmp_path / "extract.tcl", tmp_path / "extract.log", cwd=tmp_path)
+    magic.extract(name, gds, tmp_path, tmp_path / "extract.log")
 
     # extraction knows one substrate node only, so it cannot tell the rings apart
     ext = (tmp_path / f"{name}.ext").read_text()
@@ -107,8 +104,6 @@ def test_drawn_untied_ring_fails_where_extraction_sees_one_substrate(tmp_path):
 # ------------------------------------------------------------------
 def draw_cell(cell: str, folder: Path, case: str = None) -> tuple:
     """Draw a library cell, apply a case's Magic lines, extract it."""
-    from eldgrain import build
-
     build.write_layout_script(cell, folder)
     for part in ("mag", "gds", "ext"):
         (folder / part).mkdir(exist_ok=True)
@@ -116,12 +111,12 @@ def draw_cell(cell: str, folder: Path, case: str = None) -> tuple:
     mag, gds = folder / "mag" / f"{cell}.mag", folder / "gds" / f"{cell}.gds"
     if case:
         # Magic names the GDS cell after the path that it loaded
-        lines = ["drc off", f"cd {mag.parent.resolve()}", f"load {cell}",
+        lines = ["drc off", f"cd {magic.braced(mag.parent.resolve())}", f"load {cell}",
                  (CASES / case).read_text(), f"save {cell}",
-                 f"gds write {gds.resolve()}", "quit -noprompt"]
+                 f"gds write {magic.braced(gds.resolve())}", "quit -noprompt"]
         (folder / "case.tcl").write_text("\n".join(lines) + "\n")
         magic.run(folder / "case.tcl", folder / "case.log", cwd=folder)
-    magic.run(folder / "extract" / f"{cell}.tcl", folder / "extract.log", cwd=folder)
+    build.extract_cell(cell, folder)
     return gds, folder / "ext" / f"{cell}.ext", folder / "intent" / f"{cell}.json"
 
 
@@ -229,6 +224,7 @@ def test_pfet_extraction_over_the_nfet_pair_fails(tmp_path):
     _, other, _ = draw_cell("pair_p_small", tmp_path / "p")
     assert geometry.check_cell(gds, ext, intent, "pair_n_small").passed
     shutil.copy(other, ext)
+    record_digest(gds, ext)
     with pytest.raises(geometry.GeometryError,
                        match="pfet_01v8_lvt .* wrong for its model in psdm, lvtn, nwell"):
         geometry.check_cell(gds, ext, intent, "pair_n_small")
@@ -244,23 +240,24 @@ def test_aabb_gds_beside_an_abba_mag_extracts_as_aabb(tmp_path, monkeypatch):
     mag = folder / "mag" / "pair_n_small.mag"
     before = mag.read_bytes()
     shutil.copy(aabb, gds)
-    magic.run(folder / "extract" / "pair_n_small.tcl", folder / "extract.log", cwd=folder)
+    build.extract_cell("pair_n_small", folder)
     report = geometry.check_cell(gds, ext, intent, "pair_n_small")
     assert not report.passed
     assert "FAIL centroid off (in x)" in geometry.format_report(report)
     # Magic read the GDS in a scratch folder, and wrote no .mag
     assert mag.read_bytes() == before
     assert sorted(path.name for path in (folder / "ext").iterdir()) == [
-        "pair_n_small.ext", "pair_n_small.gds.sha256", "pair_n_small.spice"]
+        "pair_n_small.ext", "pair_n_small.sha256", "pair_n_small.spice"]
 
 
 # ------------------------------------------------------------------
-# The digest of the GDS that Magic read (review F6)
+# The digests of the GDS that Magic read and the .ext (review F6)
 # ------------------------------------------------------------------
-def test_extraction_records_the_digest_of_the_gds_it_read(tmp_path):
+def test_extraction_records_the_digests_of_the_gds_and_the_ext(tmp_path):
     gds, ext, intent = draw_cell("pair_n_small", tmp_path)
-    digest = hashlib.sha256(gds.read_bytes()).hexdigest()
-    assert digest_file(ext).read_text() == f"{digest}  pair_n_small.gds\n"
+    digests = [hashlib.sha256(path.read_bytes()).hexdigest() for path in (gds, ext)]
+    assert digest_file(ext).read_text() == (f"{digests[0]}  pair_n_small.gds\n"
+                                            f"{digests[1]}  pair_n_small.ext\n")
     assert geometry.check_cell(gds, ext, intent, "pair_n_small").passed
 
 
@@ -278,38 +275,45 @@ def test_aabb_gds_over_an_abba_extraction_fails_by_its_digest(tmp_path, monkeypa
 
 def test_a_gds_changed_while_magic_reads_it_leaves_no_extraction(tmp_path):
     cell = "pair_n_small"
-    draw_cell(cell, tmp_path)
-    script = (tmp_path / "extract" / f"{cell}.tcl").read_text()
-    gds = (tmp_path / "gds" / f"{cell}.gds").resolve()
+    gds, _, _ = draw_cell(cell, tmp_path)
     # one byte more on the GDS once Magic has read it
-    line = next(line for line in script.splitlines() if line.startswith("gds read"))
-    script = script.replace(line, line + f"\nset change [open {{{gds}}} a]\n"
-                                         f"puts -nonewline $change x\nclose $change")
-    (tmp_path / "changed.tcl").write_text(script)
-    log = magic.run(tmp_path / "changed.tcl", tmp_path / "changed.log", cwd=tmp_path)
-    assert f"extract: {gds} changed while it was read" in log
+    change = (f"set change [open {magic.braced(gds.resolve())} a]; "
+              f"puts -nonewline $change x; close $change")
+    with pytest.raises(magic.LayoutError, match=f"{gds.resolve()} changed while Magic read it"):
+        magic.extract(cell, gds, tmp_path / "ext", tmp_path / "changed.log",
+                      netlist_options=magic.NETLIST_OPTIONS + (change,))
     assert sorted(path.name for path in (tmp_path / "ext").iterdir()) == []
 
 
-def test_extraction_reads_a_gds_and_never_a_mag():
+def test_extraction_reads_a_gds_and_never_a_mag(tmp_path):
     with pytest.raises(magic.LayoutError, match="reads a GDS file, not"):
-        magic.extract_script("pair_n_small", Path("mag/pair_n_small.mag"), Path("ext"))
+        magic.extract_script("pair_n_small", Path("mag/pair_n_small.mag"))
+    with pytest.raises(magic.LayoutError, match="reads a GDS file, not"):
+        magic.extract("pair_n_small", tmp_path / "pair_n_small.mag", tmp_path, tmp_path / "log")
 
 
-@pytest.mark.parametrize("cell, gds, message", [
-    ("pair_n_small", "absent.gds", "extract: no GDS"),
-    ("pair_p_small", "pair_n_small.gds", "extract: no top cell pair_p_small"),
+def stale_extraction(folder: Path, cell: str):
+    """Outputs of an older extraction that a failed one must not leave."""
+    for suffix in (".ext", ".spice", ".sha256"):
+        (folder / f"{cell}{suffix}").write_text("* older extraction\n")
+
+
+@pytest.mark.parametrize("cell, gds, options, message", [
+    ("pair_n_small", "absent.gds", {}, "no GDS file at .*absent.gds"),
+    ("pair_p_small", "pair_n_small.gds", {},
+     r"Magic wrote no .ext for pair_p_small \(no top cell pair_p_small in the GDS\), see"),
+    # Magic stops before ext2spice
+    ("pair_n_small", "pair_n_small.gds", {"netlist_options": ("quit -noprompt",)},
+     "Magic wrote no .spice for pair_n_small, see"),
 ])
-def test_extraction_of_a_missing_gds_or_cell_writes_no_ext(tmp_path, cell, gds, message):
+def test_an_extraction_that_leaves_no_ext_or_netlist_fails(tmp_path, cell, gds, options, message):
     draw_cell("pair_n_small", tmp_path)
-    script = tmp_path / "extract_case.tcl"
-    script.write_text(magic.extract_script(cell, (tmp_path / "gds" / gds).resolve(),
-                                           (tmp_path / "ext").resolve()))
-    (tmp_path / "ext" / f"{cell}.ext").unlink(missing_ok=True)
-    log = magic.run(script, tmp_path / "case.log", cwd=tmp_path)
-    assert message in log
-    assert not (tmp_path / "ext" / f"{cell}.ext").exists()
-    assert not (tmp_path / "ext" / f"{cell}.gds.sha256").exists()
+    stale_extraction(tmp_path / "ext", cell)
+    with pytest.raises(magic.LayoutError, match=message):
+        magic.extract(cell, tmp_path / "gds" / gds, tmp_path / "ext", tmp_path / "case.log",
+                      **options)
+    for suffix in (".ext", ".spice", ".sha256"):
+        assert not (tmp_path / "ext" / f"{cell}{suffix}").exists()
     assert not list((tmp_path / "ext").glob("*.scratch"))
 
 
@@ -350,9 +354,7 @@ def test_gds_ports_are_the_ports_magic_reads(tmp_path):
         (tmp_path / part).mkdir()
     gds = tmp_path / "gds" / "port_case.gds"
     layout.write(str(gds))
-    (tmp_path / "extract.tcl").write_text(
-        magic.extract_script("port_case", gds.resolve(), (tmp_path / "ext").resolve()))
-    magic.run(tmp_path / "extract.tcl", tmp_path / "extract.log", cwd=tmp_path)
+    magic.extract("port_case", gds, tmp_path / "ext", tmp_path / "extract.log")
     _, ports = geometry.layout.read_header(tmp_path / "ext" / "port_case.ext")
     assert set(ports) == {"inside", "edge", "drawing", "pinonly", "met1", "li", "sub"}
     assert geometry.port_texts(*geometry.open_layout(gds, "port_case")) == set(ports)
@@ -377,7 +379,7 @@ def test_make_extracts_again_when_the_gds_changes(tmp_path):
     cell, build = "pair_n_small", tmp_path / "build"
     sources = [path.stat().st_mtime for path in (ROOT / "eldgrain").rglob("*.py")]
     start = max(sources + [(ROOT / "Makefile").stat().st_mtime]) + 1
-    built = [("tcl", ".tcl", 0), ("extract", ".tcl", 0), ("intent", ".json", 0),
+    built = [("tcl", ".tcl", 0), ("intent", ".json", 0),
              ("mag", ".mag", 1), ("gds", ".gds", 1), ("ext", ".ext", 2), ("ext", ".spice", 2)]
     for folder, suffix, step in built:
         path = build / folder / f"{cell}{suffix}"
@@ -400,3 +402,144 @@ def test_make_extracts_again_when_the_gds_changes(tmp_path):
     os.utime(mag, (start + 3, start + 3))
     assert up_to_date()
 
+
+
+# ------------------------------------------------------------------
+# An extraction bound to its own cell (issue 24, section 4)
+# ------------------------------------------------------------------
+EXTRACTION = ("pair_n_small.ext", "pair_n_small.spice", "pair_n_small.sha256")
+
+
+def draw_parent(folder: Path) -> Path:
+    """A cell that holds the clean ABBA pair_n_small as a sub-cell."""
+    draw_cell("pair_n_small", folder)
+    script = magic.Script("pair_parent")
+    script.lines.append((CASES / "pair_parent_use.tcl").read_text())
+    mag, gds = folder / "mag" / "pair_parent.mag", folder / "gds" / "pair_parent.gds"
+    (folder / "parent.tcl").write_text(script.finish(mag.resolve(), gds.resolve()))
+    # Magic finds pair_n_small.mag in the folder that it runs in
+    magic.run((folder / "parent.tcl").resolve(), folder / "parent.log", cwd=folder / "mag")
+    return gds
+
+
+def test_a_parent_extracted_beside_its_child_leaves_the_child_as_it_was(tmp_path, monkeypatch):
+    monkeypatch.setattr(diff_pair, "ROW_PATTERN", ("A", "A", "B", "B"))
+    gds, ext, intent = draw_cell("pair_n_small", tmp_path / "aabb")
+    assert "centroid: FAIL" in geometry.format_report(
+        geometry.check_cell(gds, ext, intent, "pair_n_small"))
+    before = {name: (ext.parent / name).read_bytes() for name in EXTRACTION}
+    monkeypatch.undo()
+
+    parent = draw_parent(tmp_path / "abba")
+    magic.extract("pair_parent", parent, ext.parent, tmp_path / "parent_extract.log")
+    # the parent's .ext calls the child, whose .ext Magic also wrote
+    assert "use pair_n_small " in (ext.parent / "pair_parent.ext").read_text()
+    assert {name: (ext.parent / name).read_bytes() for name in EXTRACTION} == before
+    assert sorted(path.name for path in ext.parent.iterdir()) == sorted(
+        EXTRACTION + ("pair_parent.ext", "pair_parent.spice", "pair_parent.sha256"))
+    report = geometry.format_report(geometry.check_cell(gds, ext, intent, "pair_n_small"))
+    assert "centroid: FAIL" in report
+
+
+def test_a_child_ext_swapped_under_its_digests_fails(tmp_path, monkeypatch):
+    # the clean pair's .ext over the AABB pair's, the digests kept
+    monkeypatch.setattr(diff_pair, "ROW_PATTERN", ("A", "A", "B", "B"))
+    gds, ext, intent = draw_cell("pair_n_small", tmp_path / "aabb")
+    monkeypatch.undo()
+    _, clean, _ = draw_cell("pair_n_small", tmp_path / "abba")
+    shutil.copy(clean, ext)
+    with pytest.raises(geometry.GeometryError,
+                       match=r"pair_n_small.ext is not the .ext that Magic wrote from "
+                             r"pair_n_small.gds .*another extraction or an edit wrote over it"):
+        geometry.check_cell(gds, ext, intent, "pair_n_small")
+
+
+# ------------------------------------------------------------------
+# The extraction step on the command line (issue 24, section 5)
+# ------------------------------------------------------------------
+def run_module(module: str, *arguments, cwd=ROOT):
+    return subprocess.run([str(ROOT / ".venv" / "bin" / "python"), "-m", module,
+                           *map(str, arguments)], cwd=cwd, capture_output=True, text=True,
+                          timeout=600, env=dict(os.environ, PYTHONPATH=str(ROOT)))
+
+
+def test_the_extract_command_fails_in_one_line_where_magic_writes_no_ext(tmp_path):
+    draw_cell("pair_n_small", tmp_path)
+    # a GDS whose top cell is not the one named
+    shutil.copy(tmp_path / "gds" / "pair_n_small.gds", tmp_path / "gds" / "pair_p_small.gds")
+    stale_extraction(tmp_path / "ext", "pair_p_small")
+    run = run_module("eldgrain.build", "extract", "pair_p_small", "--build", tmp_path)
+    assert run.returncode == 2
+    assert run.stdout == ""
+    assert run.stderr.startswith("build: ERROR Magic wrote no .ext for pair_p_small (no top cell")
+    assert run.stderr.count("\n") == 1
+    assert sorted(path.name for path in (tmp_path / "ext").iterdir()) == sorted(EXTRACTION)
+
+
+def test_make_extracts_through_the_extract_command(tmp_path):
+    # the GDS taken as given, never drawn again from a script
+    build_folder = tmp_path / "build"
+    draw_cell("pair_n_small", build_folder)
+    for name in EXTRACTION:
+        (build_folder / "ext" / name).unlink()
+    shutil.copy(build_folder / "gds" / "pair_n_small.gds", build_folder / "gds" / "pair_p_small.gds")
+    for cell, code in (("pair_n_small", 0), ("pair_p_small", 2)):
+        gds = build_folder / "gds" / f"{cell}.gds"
+        run = subprocess.run(["make", f"BUILD={build_folder}", "-o", str(gds),
+                              str(build_folder / "ext" / f"{cell}.ext")],
+                             cwd=ROOT, capture_output=True, text=True, timeout=600)
+        assert (run.returncode == 0) == (code == 0), run.stdout + run.stderr
+        assert f"-m eldgrain.build extract {cell} --build {build_folder}" in run.stdout
+        if code:
+            assert f"build: ERROR Magic wrote no .ext for {cell}" in run.stderr
+    assert sorted(path.name for path in (build_folder / "ext").iterdir()) == sorted(EXTRACTION)
+    assert geometry.check_cell(*draw_paths(build_folder, "pair_n_small"), "pair_n_small").passed
+
+
+def draw_paths(folder: Path, cell: str) -> tuple:
+    return (folder / "gds" / f"{cell}.gds", folder / "ext" / f"{cell}.ext",
+            folder / "intent" / f"{cell}.json")
+
+
+# ------------------------------------------------------------------
+# A pin with a second label (issue 24, section 6)
+# ------------------------------------------------------------------
+def test_a_second_label_on_a_pin_is_one_port_with_two_names(tmp_path):
+    gds, ext, intent = draw_cell("pair_n_small", tmp_path, "pair_n_small_second_label.tcl")
+    # the GDS carries both texts on the S pin, Magic one port of index 5
+    layout, top = geometry.open_layout(gds, "pair_n_small")
+    assert {"S", "SRC"} <= geometry.port_texts(layout, top)
+    lines = ext.read_text().splitlines()
+    assert [line.split()[:3] for line in lines if line.startswith("port ")
+            and line.split()[2] == "5"] == [["port", '"SRC"', "5"]]
+    assert 'equiv "SRC" "S"' in lines
+    report = geometry.check_cell(gds, ext, intent, "pair_n_small")
+    assert report.passed
+    assert "centroid: PASS" in geometry.format_report(report)
+
+
+# ------------------------------------------------------------------
+# A clone under a path with a space (issue 24, section 6)
+# ------------------------------------------------------------------
+def test_a_cell_drawn_and_extracted_under_a_path_with_a_space(tmp_path):
+    folder = tmp_path / "clone with space" / "build"
+    cell = "pair_n_small"
+    assert run_module("eldgrain.build", "layout", cell, "--build", folder).returncode == 0
+    for part in ("mag", "gds"):
+        (folder / part).mkdir()
+    magic.run(folder / "tcl" / f"{cell}.tcl", folder / "draw.log", cwd=folder)
+    extract = run_module("eldgrain.build", "extract", cell, "--build", folder)
+    assert extract.returncode == 0, extract.stderr
+    assert sorted(path.name for path in (folder / "ext").iterdir()) == sorted(EXTRACTION)
+    check = run_module("eldgrain.geometry", cell, "--build", folder)
+    assert check.returncode == 0, check.stderr
+    assert "centroid: PASS" in (folder / "geometry" / f"{cell}.txt").read_text()
+
+
+@pytest.mark.parametrize("path", ["/tmp/a{b/cell.mag", "/tmp/a}b/cell.mag", "/tmp/a\\b/cell.mag"])
+def test_a_path_that_tcl_cannot_brace_is_refused(path):
+    script = magic.Script("pair_n_small")
+    with pytest.raises(magic.LayoutError, match="which a braced Tcl word cannot carry"):
+        script.finish(Path(path), Path("/tmp/cell.gds"))
+    with pytest.raises(magic.LayoutError, match="which a braced Tcl word cannot carry"):
+        magic.extract_script("pair_n_small", Path(path).with_suffix(".gds"))

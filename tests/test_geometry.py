@@ -111,6 +111,13 @@ def paths(build):
             build / "intent" / f"{CELL}.json")
 
 
+def rewrite_ext(build, change):
+    """The .ext changed as another extraction would write it, its digests recorded again."""
+    ext = paths(build)[1]
+    ext.write_text(change(ext.read_text()))
+    record_digest(*paths(build)[:2])
+
+
 def check(build):
     report = check_centroids(*paths(build), CELL)
     return report, format_report(report)
@@ -235,25 +242,23 @@ def test_area_weighted_centroid(tmp_path):
 # Errors
 # ------------------------------------------------------------------
 def cut_device_line(build):
-    ext = build / "ext" / f"{CELL}.ext"
-    lines = ext.read_text().splitlines()
-    lines[-1] = lines[-1].rsplit(" ", 4)[0]
-    ext.write_text("\n".join(lines) + "\n")
+    def cut(text):
+        lines = text.splitlines()
+        lines[-1] = lines[-1].rsplit(" ", 4)[0]
+        return "\n".join(lines) + "\n"
+    rewrite_ext(build, cut)
 
 
 def drop_scale(build):
-    ext = build / "ext" / f"{CELL}.ext"
-    ext.write_text(ext.read_text().replace("scale 1000 1 500000\n", ""))
+    rewrite_ext(build, lambda text: text.replace("scale 1000 1 500000\n", ""))
 
 
 def move_device_off_gate(build):
-    ext = build / "ext" / f"{CELL}.ext"
-    ext.write_text(ext.read_text().replace("nfet_01v8 0 0 1 1", "nfet_01v8 -60 0 -59 1"))
+    rewrite_ext(build, lambda text: text.replace("nfet_01v8 0 0 1 1", "nfet_01v8 -60 0 -59 1"))
 
 
 def drop_device(build):
-    ext = build / "ext" / f"{CELL}.ext"
-    ext.write_text("\n".join(ext.read_text().splitlines()[:-1]) + "\n")
+    rewrite_ext(build, lambda text: "\n".join(text.splitlines()[:-1]) + "\n")
 
 
 def edit_intent(change):
@@ -280,8 +285,7 @@ def second_top_cell(build):
     (move_device_off_gate, "lies in no gate area"),
     (drop_device, "is named by no device line"),
     (second_top_cell, "2 top cells"),
-    (lambda build: paths(build)[1].write_text(paths(build)[1].read_text()
-                                              + "use pair_n pair_n_0 1 0 0 0 1 0\n"),
+    (lambda build: rewrite_ext(build, lambda text: text + "use pair_n pair_n_0 1 0 0 0 1 0\n"),
      "has subcells, the check needs a flat cell"),
     (edit_intent(lambda data: dict(data, cell="other")), "is for cell 'other'"),
     (edit_intent(lambda data: {"cell": CELL}), "has no groups list"),
@@ -412,8 +416,7 @@ def test_model_selector_drops_other_models(tmp_path, model_a, model_b, missing):
 def test_model_selector_leaves_out_a_longer_name(tmp_path):
     build = write_case(tmp_path, row("ABBA"), [model_group("nfet_01v8", "nfet_01v8")],
                        layers=((93, 44), (125, 44)))
-    ext = build / "ext" / f"{CELL}.ext"
-    ext.write_text(ext.read_text().replace("nfet_01v8 ", "nfet_01v8_lvt "))
+    rewrite_ext(build, lambda text: text.replace("nfet_01v8 ", "nfet_01v8_lvt "))
     report, text = check(build)
     assert not report.passed
     assert "member A has no position" in text
@@ -442,9 +445,8 @@ def typed_case(tmp_path, model, layers, shapes=()):
     for layer, box in shapes:
         layout.top_cell().shapes(layout.layer(*layer)).insert(db.Box(*box))
     layout.write(str(paths(build)[0]))
-    record_digest(*paths(build)[:2])
-    ext = paths(build)[1]
-    ext.write_text(ext.read_text().replace("sky130_fd_pr__nfet_01v8 ", f"sky130_fd_pr__{model} "))
+    rewrite_ext(build, lambda text: text.replace("sky130_fd_pr__nfet_01v8 ",
+                                                 f"sky130_fd_pr__{model} "))
     return build
 
 
@@ -600,8 +602,7 @@ def test_a_pnp_of_another_size_fails(tmp_path, model, emitter, message):
 # ------------------------------------------------------------------
 def edit_ext(change):
     def edit(build):
-        ext = paths(build)[1]
-        ext.write_text(change(ext.read_text()))
+        rewrite_ext(build, change)
     return edit
 
 
@@ -684,11 +685,32 @@ def test_an_extraction_port_that_the_gds_labels_without_a_pin_fails(tmp_path):
         check(build)
 
 
+# A second text on the pin of NA: Magic writes one port line and an equiv
+NA_PIN_TEXT = ((68, 5), "NX", (2650, 2700))
+
+
+@pytest.mark.parametrize("equiv, passes", [
+    ('equiv "NA" "NX"', True),
+    ('equiv "NX" "NA"', True),
+    (None, False),
+    ('equiv "a_400_0#" "NX"', False),
+])
+def test_a_second_label_on_a_pin_is_a_second_name_of_its_port(tmp_path, equiv, passes):
+    build = write_case(tmp_path, row("ABBA"), [group()], extra=[equiv] if equiv else [])
+    add_to_gds(build, texts=[NA_PIN_TEXT])
+    if passes:
+        assert check(build)[0].passed
+    else:
+        with pytest.raises(GeometryError, match="labels ports NX that .* neither lists nor "
+                                                "joins to a port"):
+            check(build)
+
+
 # ------------------------------------------------------------------
-# Digest of the GDS that Magic read (review F6)
+# Digests of the GDS that Magic read and the .ext it wrote (review F6, issue 24)
 # ------------------------------------------------------------------
-def other_last_digit(text):
-    return text[:63] + ("0" if text[63] != "0" else "1") + text[64:]
+def other_last_digit(line):
+    return line[:63] + ("0" if line[63] != "0" else "1") + line[64:]
 
 
 def rewrite_digest(change):
@@ -698,27 +720,58 @@ def rewrite_digest(change):
     return damage
 
 
-GARBLED = "is not one line of a SHA-256 digest"
+def on_line(number, change):
+    """CHANGE applied to one line of the digest file, its newline kept."""
+    def edit(text):
+        lines = text.splitlines(keepends=True)
+        lines[number] = change(lines[number])
+        return "".join(lines)
+    return edit
+
+
+GARBLED = "is not two lines of SHA-256 digests"
 
 
 @pytest.mark.parametrize("damage, message", [
     (lambda build: digest_file(paths(build)[1]).unlink(),
-     "no GDS digest at .*geometry_case.gds.sha256"),
+     "no extraction digests at .*geometry_case.sha256"),
     (rewrite_digest(lambda text: ""), GARBLED),
-    (rewrite_digest(lambda text: text[:64].upper() + text[64:]), GARBLED),
-    (rewrite_digest(lambda text: text[1:]), GARBLED),
+    (rewrite_digest(lambda text: text.splitlines(keepends=True)[0]), GARBLED),
+    (rewrite_digest(lambda text: text.splitlines(keepends=True)[1]), GARBLED),
+    (rewrite_digest(on_line(0, lambda line: line[:64].upper() + line[64:])), GARBLED),
+    (rewrite_digest(on_line(1, lambda line: line[:64].upper() + line[64:])), GARBLED),
+    (rewrite_digest(on_line(0, lambda line: line[1:])), GARBLED),
+    (rewrite_digest(on_line(1, lambda line: line[1:])), GARBLED),
     (rewrite_digest(lambda text: text * 2), GARBLED),
     (rewrite_digest(lambda text: text.rstrip("\n")), GARBLED),
-    (rewrite_digest(lambda text: text.replace("  ", " ")), GARBLED),
+    (rewrite_digest(on_line(0, lambda line: line.replace("  ", " "))), GARBLED),
+    (rewrite_digest(on_line(1, lambda line: line.replace("  ", " "))), GARBLED),
     (rewrite_digest(lambda text: text.replace(f"{CELL}.gds", "pair_n_ota.gds")),
      "is the digest of pair_n_ota.gds, not of geometry_case.gds"),
-    (rewrite_digest(other_last_digit), "was extracted from another geometry_case.gds"),
+    (rewrite_digest(lambda text: text.replace(f"{CELL}.ext", "pair_n_ota.ext")),
+     "is the digest of pair_n_ota.ext, not of geometry_case.ext"),
+    (rewrite_digest(lambda text: "".join(reversed(text.splitlines(keepends=True)))),
+     "is the digest of geometry_case.ext, not of geometry_case.gds"),
+    (rewrite_digest(on_line(0, other_last_digit)), "was extracted from another geometry_case.gds"),
+    (rewrite_digest(on_line(1, other_last_digit)),
+     "is not the .ext that Magic wrote from geometry_case.gds"),
 ])
 def test_a_missing_or_garbled_digest_fails(tmp_path, damage, message):
     build = write_case(tmp_path, row("ABBA"), [group()])
     assert check(build)[0].passed
     damage(build)
     with pytest.raises(GeometryError, match=message):
+        check(build)
+
+
+def test_an_ext_written_over_under_its_digests_fails(tmp_path):
+    # the .ext of an AABB row over the ABBA one, the digests kept
+    build = write_case(tmp_path / "case", row("ABBA"), [group()])
+    other = write_case(tmp_path / "other", row("AABB"), [group()])
+    paths(build)[1].write_bytes(paths(other)[1].read_bytes())
+    with pytest.raises(GeometryError, match=r"is not the .ext that Magic wrote from geometry_case"
+                                            r".gds \(SHA-256 [0-9a-f]{12}, geometry_case.sha256 "
+                                            r"records [0-9a-f]{12}\), another extraction or an edit"):
         check(build)
 
 
@@ -737,6 +790,16 @@ def test_a_gds_that_changes_while_read_fails(tmp_path, monkeypatch):
     digests = iter(["0" * 64, "1" * 64])
     monkeypatch.setattr(checks, "file_digest", lambda path: next(digests))
     with pytest.raises(GeometryError, match="changed while it was read"):
+        check(build)
+
+
+def test_an_ext_that_changes_while_read_fails(tmp_path, monkeypatch):
+    from eldgrain.geometry import checks
+    build = write_case(tmp_path, row("ABBA"), [group()])
+    recorded = digest_file(paths(build)[1]).read_text().split()[2]
+    digests = iter([recorded, "1" * 64])
+    monkeypatch.setattr(checks, "extraction_digest", lambda path: next(digests))
+    with pytest.raises(GeometryError, match="geometry_case.ext changed while it was read"):
         check(build)
 
 

@@ -485,8 +485,7 @@ def draw_grid(name, unit, grid, folder):
     log = magic.run(folder / "draw.tcl", folder / "draw.log", cwd=folder)
     count = re.findall(r"magic drc count = (\d+)", log)
     assert len(count) == 1, "Magic printed no DRC count"
-    (folder / "extract.tcl").write_text(magic.extract_script(name, gds, folder))
-    magic.run(folder / "extract.tcl", folder / "extract.log", cwd=folder)
+    magic.extract(name, gds, folder, folder / "extract.log")
     intent = folder / f"{name}.json"
     members = {"C1": {"terminal": "C1"}, "C2": {"terminal": "C2"}}
     intent.write_text(json.dumps({"cell": name, "groups": [

@@ -21,13 +21,13 @@ VARIANTS    = {"shielded":   1,     # forced SHIELD_RATIO
 # the bench's arrays a and b: cell, drawn ratio
 BENCH_CELLS = (("a", "mim_1_10", 10), ("b", "mim_1_100", 100))
 
-NETLIST_LINES = [
+NETLIST_LINES = (
     "ext2spice lvs",
     "ext2spice hierarchy off",
     "ext2spice subcircuit top on",
     "ext2spice cthresh 0",
     "ext2spice merge none",
-]
+)
 
 
 def cell_name(ratio: list) -> str:
@@ -51,11 +51,7 @@ def draw(ratio: list, folder: Path) -> tuple:
 
     # netlist with every capacitance
     netlist = folder / f"{name}.spice"
-    lines = magic.extract_script(name, gds, folder).splitlines()
-    assert lines[-1] == "quit -noprompt"
-    lines[-1:] = NETLIST_LINES + [f"ext2spice -p {folder} -o {netlist}", "quit -noprompt"]
-    (folder / "extract.tcl").write_text("\n".join(lines) + "\n")
-    magic.run(folder / "extract.tcl", folder / "extract.log", cwd=folder)
+    magic.extract(name, gds, folder, folder / "extract.log", netlist_options=NETLIST_LINES)
     text = netlist.read_text()
     assert not re.search(r"\bm\s*=", text, re.IGNORECASE), f"{netlist}: merged units"
 

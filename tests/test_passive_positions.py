@@ -21,17 +21,17 @@ scale 1000 1 500000
 """
 
 # ------------------------------------------------------------------
-# Digest of a written GDS
+# Digests of a written GDS and .ext
 # ------------------------------------------------------------------
 def digest_file(ext) -> Path:
-    return Path(ext).with_suffix(".gds.sha256")
+    return Path(ext).with_suffix(".sha256")
 
 
 def record_digest(gds, ext):
-    """The digest line that Magic's extraction writes beside the .ext."""
-    gds = Path(gds)
-    digest = hashlib.sha256(gds.read_bytes()).hexdigest()
-    digest_file(ext).write_text(f"{digest}  {gds.name}\n")
+    """The digest lines that the extraction step writes beside the .ext."""
+    lines = [f"{hashlib.sha256(path.read_bytes()).hexdigest()}  {path.name}\n"
+             for path in (Path(gds), Path(ext))]
+    digest_file(ext).write_text("".join(lines))
 
 
 # ------------------------------------------------------------------

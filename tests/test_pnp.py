@@ -169,7 +169,7 @@ def draw(folder: Path, cell: str = CELL) -> Path:
         (folder / name).mkdir(parents=True, exist_ok=True)
     build.write_layout_script(cell, folder)
     magic.run(folder / "tcl" / f"{cell}.tcl", folder / "log" / "draw.log", cwd=folder)
-    magic.run(folder / "extract" / f"{cell}.tcl", folder / "log" / "extract.log", cwd=folder)
+    build.extract_cell(cell, folder)
     return folder
 
 

@@ -4,8 +4,9 @@
 # every name of the parts, read as eldgrain.geometry.NAME
 from eldgrain.geometry.centroids import (GRID_NM, ROW_NM, check_group, measure, selector_nets,
                                          split_rows)
-from eldgrain.geometry.checks import (check_cell, check_centroids, check_digest, check_rings,
-                                     digest_path, file_digest, run_checks)
+from eldgrain.geometry.checks import (check_cell, check_centroids, check_digest, check_ports,
+                                     check_rings, check_source, digest_path, extraction_digest,
+                                     file_digest, run_checks)
 from eldgrain.geometry.cli import ArgumentParser, main
 from eldgrain.geometry.intent import (GROUP_KEYS, RING_KEYS, SELECTOR_KEYS, Group, Intent, Ring,
                                       canonical, read_groups, read_intent_file, read_rings,

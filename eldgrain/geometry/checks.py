@@ -13,6 +13,7 @@ from eldgrain.geometry.layout import (GeometryError, check_device_kinds, gate_ar
 from eldgrain.geometry.report import Report, RingResult
 from eldgrain.geometry.rings import (NetTrace, check_ring, drawn_rings, miscount, positions,
                                      ring_entries)
+from eldgrain.magic import digest_path
 
 # ------------------------------------------------------------------
 # Checks of one cell
@@ -36,8 +37,12 @@ def run_checks(gds_path, ext_path, intent_path, cell: str,
     # the .ext names devices and places the passives of drawn rings
     devices, split = [], {}
     if groups or rings:
-        check_source(ext_path, cell, layout, top, gds_path, digest)
+        written = extraction_digest(ext_path)
+        check_source(ext_path, cell, gds_path, digest, written)
         extraction = read_extraction(ext_path)
+        if extraction_digest(ext_path) != written:
+            raise GeometryError(f"{ext_path} changed while it was read")
+        check_ports(ext_path, cell, layout, top, extraction.aliases)
         place_devices(extraction, gate_map, ext_path)
         check_device_kinds(extraction, gate_map, ext_path)
         devices = extraction.devices
@@ -79,39 +84,48 @@ def run_checks(gds_path, ext_path, intent_path, cell: str,
 TECH = "sky130A"
 
 
-def check_source(ext_path: Path, cell: str, layout, top, gds_path: Path, digest: str):
-    """The .ext is the cell's, of this kit, with the GDS's ports, and
-    Magic read this very GDS to write it.
+def check_source(ext_path: Path, cell: str, gds_path: Path, digest: str, written: str):
+    """The .ext is the cell's, of this kit, and the one that Magic wrote
+    from this very GDS.
 
     Magic writes no cell name in the .ext, so the file name carries it.
     """
     if ext_path.name != f"{cell}.ext":
         raise GeometryError(f"extraction {ext_path} is not named for cell {cell}")
-    techs, ports = read_header(ext_path)
+    check_digest(ext_path, gds_path, digest, written)
+    techs, _ = read_header(ext_path)
     if techs != [TECH]:
         raise GeometryError(f"{ext_path} names tech {', '.join(techs) or 'none'}, not {TECH}")
-    check_digest(ext_path, gds_path, digest)
+
+
+def check_ports(ext_path: Path, cell: str, layout, top, aliases: dict):
+    """The GDS's ports and the .ext's, both ways.
+
+    A second label on a port's pin is a second name of that port: Magic
+    writes one port line under one of the names and joins the other to
+    it by an equiv line.
+    """
+    _, ports = read_header(ext_path)
     drawn = port_texts(layout, top)
     missing = sorted(set(ports) - drawn)
     if missing:
         raise GeometryError(f"{ext_path} has ports {', '.join(missing)} that the GDS of {cell} "
                             f"does not label as ports, the GDS and the .ext are not of the same layout")
-    unlisted = sorted(drawn - set(ports))
+    nodes = {aliases.get(port, port) for port in ports}
+    unlisted = sorted(name for name in drawn - set(ports)
+                      if aliases.get(name, name) not in nodes)
     if unlisted:
         raise GeometryError(f"the GDS of {cell} labels ports {', '.join(unlisted)} that {ext_path} "
-                            f"does not list, the GDS and the .ext are not of the same layout")
+                            f"neither lists nor joins to a port, the GDS and the .ext are not of "
+                            f"the same layout")
 
 
 # ------------------------------------------------------------------
-# Digest of the GDS that Magic read
+# Digests of the GDS that Magic read and the .ext it wrote
 # ------------------------------------------------------------------
-# The extraction script writes CELL.gds.sha256 beside CELL.ext, as
-# sha256sum does: the hex digest, two spaces, the GDS's file name.
-DIGEST_LINE = re.compile(r"([0-9a-f]{64})  ([^\s/]+)\n")
-
-
-def digest_path(ext_path: Path) -> Path:
-    return Path(ext_path).with_suffix(".gds.sha256")
+# The extraction step writes CELL.sha256 beside CELL.ext, as sha256sum
+# does for two files: the GDS's digest and name, then the .ext's.
+DIGEST_LINES = re.compile(r"([0-9a-f]{64})  ([^\s/]+)\n([0-9a-f]{64})  ([^\s/]+)\n")
 
 
 def file_digest(path: Path) -> str:
@@ -120,19 +134,34 @@ def file_digest(path: Path) -> str:
     return hashlib.sha256(path.read_bytes()).hexdigest()
 
 
-def check_digest(ext_path: Path, gds_path: Path, digest: str):
+def extraction_digest(path: Path) -> str:
+    if not path.is_file():
+        raise GeometryError(f"no .ext file at {path}")
+    return hashlib.sha256(path.read_bytes()).hexdigest()
+
+
+def check_digest(ext_path: Path, gds_path: Path, digest: str, written: str):
     path = digest_path(ext_path)
     if not path.is_file():
-        raise GeometryError(f"no GDS digest at {path}, the .ext does not say which GDS Magic read")
-    match = DIGEST_LINE.fullmatch(path.read_text(errors="replace"))
+        raise GeometryError(f"no extraction digests at {path}, nothing says which GDS Magic "
+                            f"read and which .ext it wrote")
+    match = DIGEST_LINES.fullmatch(path.read_text(errors="replace"))
     if match is None:
-        raise GeometryError(f"{path} is not one line of a SHA-256 digest and a GDS file name")
+        raise GeometryError(f"{path} is not two lines of SHA-256 digests and file names, "
+                            f"the GDS's and the .ext's")
     if match[2] != gds_path.name:
         raise GeometryError(f"{path} is the digest of {match[2]}, not of {gds_path.name}")
+    if match[4] != ext_path.name:
+        raise GeometryError(f"{path} is the digest of {match[4]}, not of {ext_path.name}")
     if match[1] != digest:
         raise GeometryError(
             f"{ext_path} was extracted from another {gds_path.name} (SHA-256 {match[1][:12]}, "
             f"the GDS has {digest[:12]}), the GDS and the .ext are not of the same layout")
+    if match[3] != written:
+        raise GeometryError(
+            f"{ext_path} is not the .ext that Magic wrote from {gds_path.name} (SHA-256 "
+            f"{written[:12]}, {path.name} records {match[3][:12]}), another extraction or "
+            f"an edit wrote over it")
 
 
 def check_cell(gds_path, ext_path, intent_path, cell: str) -> Report:

@@ -135,7 +135,9 @@ The OTA's top cell is one flat cell that eldgrain/blocks/ota_layout.py draws fro
 
 ## 7 Geometric check
 
-`python -m eldgrain.geometry CELL` reads build/gds/CELL.gds with klayout.db, build/ext/CELL.ext and build/intent/CELL.json. Magic writes build/ext/CELL.ext (and the flat netlist build/ext/CELL.spice) from the GDS itself, read with `gds read` in a scratch folder, never from the .mag, and `make` extracts again whenever the GDS changes. The extraction script also writes build/ext/CELL.gds.sha256, the SHA-256 digest of the GDS that Magic read (tcllib's sha256 package, in the form of sha256sum). It takes the digest before the read and again after the extraction, and leaves no .ext, netlist or digest when the two differ. The check takes each gate area (poly over diffusion) from the GDS and its nets from the extraction, and refuses an extraction that is not of the GDS it reads. The .ext must be named for the cell and name tech sky130A. Its digest file must hold one line with the digest of the GDS that the check reads and that GDS's file name, so an .ext left beside a GDS written later fails even where make's timestamps would keep them together. A missing or garbled digest file fails. The ports of the .ext must be the ports of the GDS, compared both ways. A text in the GDS is a port where Magic's `gds read` makes it one with the kit's start-up file. That is a text on a pin layer (purpose 16), or a text on the drawing or label layer of the same material that lies on a pin shape, edge included. Magic writes each port as a label over a pin box, so a plain label such as an internal net name is no port. Every gate area must be named by exactly one MOS device, and every MOS device must stand on a gate area. The layers drawn at each device must agree with its model. An nfet_01v8 gate lies wholly in nsdm and touches no lvtn or n-well, and an nfet_01v8_lvt gate lies wholly in nsdm and lvtn and touches no n-well. A pfet_01v8 gate lies wholly in psdm and n-well and touches no lvtn, and a pfet_01v8_lvt gate lies wholly in psdm, lvtn and n-well. A res_xhigh_po body lies in urpm and not rpm, a res_high_po body the other way round, and the width in a resistor's model name is its body's narrow side. A PNP's emitter is the W by L rectangle of its model name. A model that the check does not list is refused, never passed over. The layer numbers are those of the kit's Magic GDS input. A group passes when its members' area-weighted gate centroids agree to less than one grid step (5 nm) in x and in y. Every row is checked as its own group as well as the whole array, because mirrored rows such as AABB over BBAA keep the array's centroid. A member without a gate area fails. A group also fails when one of its selector nets is a label that stands on two or more unconnected pieces (Magic then writes two nodes of one name), because a device on the floating piece cannot be told from one on the connected net. The report goes to build/geometry/CELL.txt, or to the file that `--out` names. A report path that is a folder or cannot be written stops the check with a one-line error and exit code 2.
+`python -m eldgrain.geometry CELL` reads build/gds/CELL.gds with klayout.db, build/ext/CELL.ext and build/intent/CELL.json. The extraction is a step of the package, `python -m eldgrain.build extract CELL --build build`, which `make` runs whenever the GDS changes. The step hashes build/gds/CELL.gds with Python's hashlib, has Magic read that GDS with `gds read` and extract it in an empty scratch folder, never from the .mag, and hashes the GDS again. Magic's `extract all` writes the .ext of every sub-cell as well, so only the cell's own .ext and its flat netlist come out of the scratch folder, as build/ext/CELL.ext and build/ext/CELL.spice. An extraction of a parent cell therefore leaves the files of its sub-cells as they were. The step then writes build/ext/CELL.sha256, two lines in the form of sha256sum, the digest and name of the GDS that Magic read and then those of the .ext that it wrote. One file of two lines is the plainer record, because it is written in one step once both digests are known and so cannot pair the GDS of one run with the .ext of another. The step first removes the cell's older .ext, netlist and digests. When the GDS changed during the read, or Magic leaves no .ext or no netlist for the cell, it keeps nothing, prints one line and exits 2. Every path in the Tcl that the project writes is braced, so a clone may stand under a folder whose name holds a blank, and a path that holds a brace or a backslash is refused.
+
+The check takes each gate area (poly over diffusion) from the GDS and its nets from the extraction, and refuses an extraction that is not of the GDS it reads. The .ext must be named for the cell and name tech sky130A. Its digest file must give the digest and name of the GDS that the check reads on its first line, and the digest and name of the .ext that the check reads on its second. An .ext left beside a GDS written later therefore fails even where make's timestamps would keep them together, and so does an .ext that another extraction or an edit wrote over. A missing or garbled digest file fails, and the message says which of the two files differs from its record. The ports of the .ext must be the ports of the GDS, compared both ways. A text in the GDS is a port where Magic's `gds read` makes it one with the kit's start-up file. That is a text on a pin layer (purpose 16), or a text on the drawing or label layer of the same material that lies on a pin shape, edge included. Magic writes each port as a label over a pin box, so a plain label such as an internal net name is no port. A second text on a port's pin is a second name of that port. Magic writes one port line under one of the two names and joins the other to it with an equiv line, so a GDS port that the .ext joins to one of its ports passes. Every gate area must be named by exactly one MOS device, and every MOS device must stand on a gate area. The layers drawn at each device must agree with its model. An nfet_01v8 gate lies wholly in nsdm and touches no lvtn or n-well, and an nfet_01v8_lvt gate lies wholly in nsdm and lvtn and touches no n-well. A pfet_01v8 gate lies wholly in psdm and n-well and touches no lvtn, and a pfet_01v8_lvt gate lies wholly in psdm, lvtn and n-well. A res_xhigh_po body lies in urpm and not rpm, a res_high_po body the other way round, and the width in a resistor's model name is its body's narrow side. A PNP's emitter is the W by L rectangle of its model name. A model that the check does not list is refused, never passed over. The layer numbers are those of the kit's Magic GDS input. A group passes when its members' area-weighted gate centroids agree to less than one grid step (5 nm) in x and in y. Every row is checked as its own group as well as the whole array, because mirrored rows such as AABB over BBAA keep the array's centroid. A member without a gate area fails. A group also fails when one of its selector nets is a label that stands on two or more unconnected pieces (Magic then writes two nodes of one name), because a device on the floating piece cannot be told from one on the connected net. The report goes to build/geometry/CELL.txt, or to the file that `--out` names. A report path that is a folder or cannot be written stops the check with a one-line error and exit code 2.
 
 The same command checks each guard ring that the intent names. A ring is closed when its merged shape on its layer (p-tap, n-tap or n-well) has one hole that holds every gate it guards. A ring is tied when drawn conductors alone (tap, licon, li1, mcon, metal and vias, traced with klayout.db) join it to the label of its port. The trace never passes through the substrate or a well, because Magic's extraction puts every p-tap on one substrate node and would show an untied ring as tied. A contact or via joins only what it lies inside, not what it merely touches, a licon on poly joins nothing, and shapes that meet at a corner point stay apart. The port's label must sit on one net only, so a second label of the same text on an unconnected piece does not tie a ring. An n-well ring is tied through an n-tap that lies on it. A ring is the innermost free hole that holds every device it guards, so nested rings and rings that share a wall are told apart. A device left in a bay of a shape whose other holes are closed, as a cut ring among shared walls, fails as `ring open`. Guards are gate areas and passive units alike, those of the named groups or, for `"all"`, every one of the cell. An entry with `"each": N` stands for one ring round each of the N devices it guards, numbered from the bottom row and from the left (`base_1` to `base_9`), and one hole cannot stand for two of them. N is a whole number of at least 1. When the entry guards another number of devices, the report adds a failing line named for the entry, so a device left out of the layout cannot take its rings with it unseen. Every hole of a p-tap, n-tap or n-well shape that holds a gate or a passive unit is a drawn ring, and a drawn ring that no intent entry takes fails as `not in intent`, so a cell whose intent lists no ring cannot pass with one drawn, passive cells included. The report ends with `ring: PASS (N of N rings)`, `ring: FAIL (K of N rings)` or, for a cell that draws and lists no ring, `ring: none drawn, none listed`. A failing line names `ring open`, `ring untied`, `device outside ring`, `ring shared with another entry`, `ring missing`, `ring ambiguous`, `not in intent` or `K devices guarded, intent names N`.
 
@@ -300,4 +302,4 @@ Table 11. Times of `make test`
 |---|---|---|---|---|
 | 89c7846 | 8 | 759 s | 420 s | 926 passed |
 
-The extraction now reads the GDS and hashes it with tcllib's sha256 in Magic before and after the read, which adds about 7 s to the OTA's extraction. No run of this commit was pinned to two cores.
+The times of 89c7846 include two hashes of the OTA's GDS in pure Tcl inside Magic, about 7 s in all. The extraction now hashes in Python, about 1.5 ms for each hash of the same 1.76 MB file. No run of 89c7846 was pinned to two cores.
