@@ -100,11 +100,11 @@ $(BUILD)/spice/ota.spice: $(SIZES) eldgrain/blocks/ota.py eldgrain/templates/ota
 $(BUILD)/spice/%.spice: $(SOURCES) $(TEMPLATES)
 	$(PY) -m eldgrain.build netlist $* --build $(BUILD)
 
-$(BUILD)/tcl/%.tcl $(BUILD)/extract/%.tcl $(BUILD)/intent/%.json: $(SOURCES)
+$(BUILD)/tcl/%.tcl $(BUILD)/intent/%.json: $(SOURCES)
 	$(PY) -m eldgrain.build layout $* --build $(BUILD)
 
 # a block's layout also reads the sizes and its own generator
-$(BUILD)/tcl/ota.tcl $(BUILD)/extract/ota.tcl $(BUILD)/intent/ota.json: $(SIZES) $(BLOCK_SOURCES)
+$(BUILD)/tcl/ota.tcl $(BUILD)/intent/ota.json: $(SIZES) $(BLOCK_SOURCES)
 
 $(BUILD)/gds/%.gds $(BUILD)/mag/%.mag: $(BUILD)/tcl/%.tcl
 	@mkdir -p $(BUILD)/gds $(BUILD)/mag $(BUILD)/log
