@@ -249,7 +249,7 @@ def test_second_point_layout_is_named_for_its_cell(tmp_path, capsys, monkeypatch
     assert code == 0, error
     script = (tmp_path / "tcl" / f"{SECOND}.tcl").read_text().splitlines()
     assert script[1:3] == [f"cellname rename (UNNAMED) {SECOND}", f"load {SECOND}"]
-    assert f"save {SECOND}" in script
+    assert f"save {{{SECOND}}}" in script
     assert json.loads((tmp_path / "intent" / f"{SECOND}.json").read_text())["cell"] == SECOND
 
 
