@@ -1,6 +1,7 @@
 # ------------------------------------------------------------------
 # sat.py: saturation count of every MOS device of the OTA
 # ------------------------------------------------------------------
+import argparse
 import math
 import os
 import re
@@ -8,6 +9,8 @@ import subprocess
 import sys
 from dataclasses import dataclass
 from pathlib import Path
+
+from eldgrain.sizing import GROUND, NOT_FINITE, NUMBER, SizingError, series_chains
 
 MARGIN_V        = 0.025     # VDS past VDSAT, one kT/q at 27 C
 CUTOFF_FRACTION = 0.01      # of the supply current, R2 and R13
@@ -25,6 +28,7 @@ class Device:
     name:    str
     model:   str
     nets:    tuple          # drain, gate, source, bulk
+    series:  tuple = ()     # a stack's fingers, in order along it
 
 
 @dataclass
@@ -50,36 +54,55 @@ def logical_lines(text: str) -> list:
     return lines
 
 
-def read_devices(path: Path, cell: str = CELL) -> list:
-    """MOS instances of the cell's subcircuit, in netlist order."""
+def utf8_text(data: bytes, source: str) -> str:
+    """DATA as text mode reads it; a byte that is not UTF-8 stops the bench."""
+    try:
+        return data.decode("utf-8").replace("\r\n", "\n").replace("\r", "\n")
+    except UnicodeDecodeError as error:
+        line = data[:error.start].count(b"\n") + 1
+        raise SatError(f"{source}:{line}: byte 0x{data[error.start]:02x} is not UTF-8") from None
+
+
+def read_cell(path: Path, cell: str = CELL) -> tuple:
+    """MOS fingers of the cell's subcircuit in netlist order, and the nets
+    that its ports and its other cards tie."""
     path = Path(path)
     if not path.is_file():
         raise SatError(f"no netlist at {path}")
-    inside, found, devices = False, False, []
-    for number, line in logical_lines(path.read_text(errors="replace")):
+    inside, found, devices, tied = False, False, [], set(GROUND)
+    for number, line in logical_lines(utf8_text(path.read_bytes(), str(path))):
         fields = line.split()
         if not fields or fields[0].startswith("*"):
             continue
         keyword = fields[0].lower()
+        if keyword == ".global":
+            tied.update(field.lower() for field in fields[1:])
         if keyword == ".subckt" and len(fields) > 1 and fields[1].lower() == cell:
             inside, found = True, True
+            tied.update(field.lower() for field in fields[2:] if "=" not in field)
             continue
         if keyword == ".ends" and inside:
             inside = False
             continue
-        if not inside or keyword[0] != "x":
+        if not inside or keyword[0] == "c":
             continue
         positional = []
         for field in fields:
             if "=" in field:
                 break
             positional.append(field)
+        if keyword[0] != "x":
+            # an R card or any other: each of its fields may be a net
+            tied.update(field.lower() for field in positional[1:])
+            continue
         model, nets = positional[-1].lower(), positional[1:-1]
         if "fet" in model:
             if len(nets) != 4:
                 raise SatError(f"{path}:{number}: MOS instance does not parse: {line.strip()}")
             devices.append(Device(fields[0].lower(), model, tuple(net.lower() for net in nets)))
-        elif not (re.search(r"__(res|cap)_", model) and nets):
+        elif re.search(r"__(res|cap)_", model) and nets:
+            tied.update(net.lower() for net in nets)
+        else:
             # a subcircuit of our own inside the cell would hide devices
             raise SatError(f"{path}:{number}: {model} is neither a MOS device nor a passive")
     if not found:
@@ -88,13 +111,55 @@ def read_devices(path: Path, cell: str = CELL) -> list:
         raise SatError(f"{path}: subcircuit {cell} has no .ends")
     if not devices:
         raise SatError(f"{path}: subcircuit {cell} holds no MOS device")
-    return devices
+    return devices, tied
+
+
+def read_devices(path: Path, cell: str = CELL) -> list:
+    """MOS instances of the cell's subcircuit, in netlist order."""
+    return read_cell(path, cell)[0]
+
+
+# ------------------------------------------------------------------
+# Series stacks
+# ------------------------------------------------------------------
+# A longer device than the kit's models reach is drawn as fingers in
+# series, found as the sizing check finds them. Fingers of one model,
+# one gate and one bulk along a chain are one device; any other chain
+# is judged finger by finger, where its source-end finger fails.
+def stacks(devices: list, tied: set) -> list:
+    """The devices in netlist order, each series stack as one device."""
+    try:
+        chains = series_chains(devices, tied)
+    except SizingError as error:
+        raise SatError(str(error)) from None
+    merged = {}
+    for chain, nets in chains:
+        first = chain[0]
+        if any((finger.model, finger.nets[1], finger.nets[3])
+               != (first.model, first.nets[1], first.nets[3]) for finger in chain):
+            continue
+        stack = Device("+".join(finger.name for finger in chain), first.model,
+                       (nets[0], first.nets[1], nets[-1], first.nets[3]), tuple(chain))
+        merged.update({id(finger): stack for finger in chain})
+    units, seen = [], set()
+    for device in devices:
+        unit = merged.get(id(device), device)
+        if id(unit) not in seen:
+            seen.add(id(unit))
+            units.append(unit)
+    return units
+
+
+def fingers(units: list) -> list:
+    """Every finger of the units, each stack's in order along it."""
+    return [finger for unit in units for finger in (unit.series or (unit,))]
 
 
 def split_dummies(devices: list) -> tuple:
-    """Devices to judge, and the count whose drain and source are one net."""
+    """Devices to judge, and the count of fingers whose device's drain
+    and source are one net."""
     judged = [device for device in devices if device.nets[0] != device.nets[2]]
-    return judged, len(devices) - len(judged)
+    return judged, len(fingers(devices)) - len(fingers(judged))
 
 
 # ------------------------------------------------------------------
@@ -104,16 +169,16 @@ def probe(device: Device, parameter: str) -> str:
     return f"@m.xdut.{device.name}.m{device.model}[{parameter}]"
 
 
-def write_deck(header: str, netlist: str, devices: list, folder: Path) -> Path:
+def write_deck(header: str, netlist: str, devices: list, folder: Path, cell: str = CELL) -> Path:
     lines = ["* sat: operating point of every MOS device",
              f".include {header}", f".include {netlist}",
              "Vdd   vdd   0   {vdd}",
              "Vcm   inp   0   {vdd/2}",
-             f"Xdut  {PORTS}  {CELL}",
+             f"Xdut  {PORTS}  {cell}",
              "Cl    out   0   {cload}",
              ".control", "op",
              "let idd = -i(vdd)", "print idd"]
-    for device in devices:
+    for device in fingers(devices):
         lines.append("print " + " ".join(probe(device, parameter)
                                          for parameter in ("vds", "vdsat", "id")))
     lines += [".endc", ".end"]
@@ -126,30 +191,53 @@ def write_deck(header: str, netlist: str, devices: list, folder: Path) -> Path:
 VALUE = re.compile(r"^(\S+)[ \t]*=[ \t]*(\S+)[ \t]*$", re.MULTILINE)
 
 
+def printed_number(key: str, value: str) -> float:
+    # float() reads nan and inf, which would judge as saturated, and
+    # Arabic-Indic digits and 5_0, which ngspice never prints
+    if value.lower().lstrip("+-") in NOT_FINITE:
+        raise SatError(f"value {value} of {key} is not a finite number")
+    if not NUMBER.match(value):
+        raise SatError(f"value {value} of {key} is not a number")
+    number = float(value)
+    if not math.isfinite(number):
+        raise SatError(f"value {value} of {key} is not a finite number")
+    return number
+
+
 def read_values(output: str, devices: list) -> tuple:
-    """Supply current and (vds, vdsat, id) of each device."""
+    """Supply current and (vds, vdsat, id) of each finger."""
     printed = {}
     for key, value in VALUE.findall(output):
-        try:
-            number = float(value)
-        except ValueError:
-            raise SatError(f"value {value} of {key} is not a number") from None
-        # float() reads nan and inf, which would judge as saturated
-        if not math.isfinite(number):
-            raise SatError(f"value {value} of {key} is not a finite number")
+        number = printed_number(key, value)
         if key.lower() in printed:
             raise SatError(f"the run printed {key} twice")
         printed[key.lower()] = number
     if "idd" not in printed:
         raise SatError("the run printed no supply current")
     values = {}
-    for device in devices:
+    for device in fingers(devices):
         keys = [probe(device, parameter).lower() for parameter in ("vds", "vdsat", "id")]
         missing = [key for key in keys if key not in printed]
         if missing:
             raise SatError(f"the run printed no {', '.join(missing)}")
         values[device.name] = tuple(printed[key] for key in keys)
     return printed["idd"], values
+
+
+def stack_values(values: dict, units: list) -> dict:
+    """(vds, vdsat, id) of each device, a stack's from its drain-end finger.
+
+    A stack is saturated where its finger at the drain end is, and that
+    finger has the greatest |VDS| - |VDSAT|: the source-end finger of a
+    uniform stack sees a small share of the voltage in weak and strong
+    inversion alike, about UT ln 2 for two halves in weak inversion.
+    """
+    chosen = {}
+    for unit in units:
+        names = [finger.name for finger in unit.series] or [unit.name]
+        best = max(names, key=lambda name: abs(values[name][0]) - abs(values[name][1]))
+        chosen[unit.name] = values[best]
+    return chosen
 
 
 def diffusions(device: Device) -> tuple:
@@ -164,7 +252,8 @@ def parallel_groups(devices: list) -> dict:
 
 
 def judge(values: dict, idd: float, margin: float = MARGIN_V, groups: dict = None) -> list:
-    """One verdict a finger; cut-off is judged by current alone.
+    """One verdict a device, a finger or a stack; cut-off is judged by
+    current alone.
 
     A device drawn as many fingers carries its current in parallel, so
     the cut-off rule reads the current of the whole device, as LVS
@@ -240,24 +329,29 @@ def report(verdicts: list, dummies: int, tails: dict = None) -> str:
     return "\n".join(lines) + "\n"
 
 
-def run(netlist: Path, header: Path, folder: Path) -> str:
-    judged, dummies = split_dummies(read_devices(netlist))
+def run(netlist: Path, header: Path, folder: Path, cell: str = CELL) -> str:
+    judged, dummies = split_dummies(stacks(*read_cell(netlist, cell)))
     if not judged:
         raise SatError(f"{netlist}: every MOS device is a dummy")
-    deck = write_deck(str(header), str(netlist), judged, folder)
+    deck = write_deck(str(header), str(netlist), judged, folder, cell)
     result = subprocess.run(["ngspice", "-b", deck.name], cwd=folder, capture_output=True,
-                            text=True, timeout=TIMEOUT_S, stdin=subprocess.DEVNULL,
+                            timeout=TIMEOUT_S, stdin=subprocess.DEVNULL,
                             env=dict(os.environ, OMP_NUM_THREADS="1"))
-    output = result.stdout + result.stderr
-    (folder / "sat_run.log").write_text(output)
+    log = folder / "sat_run.log"
+    log.write_bytes(result.stdout + result.stderr)
+    output = utf8_text(result.stdout + result.stderr, str(log))
     if result.returncode != 0 or re.search(r"^(Error|.*error:)", output, re.MULTILINE | re.IGNORECASE):
-        raise SatError(f"ngspice failed, see {folder / 'sat_run.log'}")
+        raise SatError(f"ngspice failed, see {log}")
     idd, values = read_values(output, judged)
     tails = {"tail_n": tail_devices(judged, "nfet"), "tail_p": tail_devices(judged, "pfet")}
-    return report(judge(values, idd, groups=parallel_groups(judged)), dummies, tails)
+    return report(judge(stack_values(values, judged), idd, groups=parallel_groups(judged)),
+                  dummies, tails)
 
 
-def main() -> int:
+def main(argv: list = None) -> int:
+    parser = argparse.ArgumentParser(prog="benches/sat.py")
+    parser.add_argument("--cell", default=CELL, help="the subcircuit to judge")
+    arguments = parser.parse_args(argv)
     try:
         names = ("SIGNOFF_NETLIST", "SIGNOFF_HEADER", "SIGNOFF_DIR")
         missing = [name for name in names if not os.environ.get(name)]
@@ -265,7 +359,7 @@ def main() -> int:
             raise SatError(f"{', '.join(missing)} not set")
         sys.stdout.write(run(Path(os.environ["SIGNOFF_NETLIST"]),
                              Path(os.environ["SIGNOFF_HEADER"]),
-                             Path(os.environ["SIGNOFF_DIR"])))
+                             Path(os.environ["SIGNOFF_DIR"]), arguments.cell.lower()))
         return 0
     except (SatError, subprocess.TimeoutExpired, OSError) as error:
         print(f"sat: ERROR {error}", file=sys.stderr)

@@ -6,6 +6,7 @@ import json
 import math
 import re
 import sys
+from collections import Counter, defaultdict
 from dataclasses import dataclass
 from pathlib import Path
 
@@ -193,8 +194,9 @@ class Device:
     nets:       tuple           # drain, gate, source, bulk
     model:      str
     width:      float           # um of one finger
-    length:     float           # um
+    length:     float           # um, summed over a series stack
     multiplier: int = 1         # m and mult, fingers of the line
+    series:     tuple = ()      # a stack's fingers, in order along it
 
     @property
     def shorted(self) -> bool:
@@ -206,19 +208,53 @@ class Device:
 
 
 # ------------------------------------------------------------------
+# Kit models the check reads
+# ------------------------------------------------------------------
+# Smallest L and W in um over the bins of each MOS model of the 1.8 V
+# family. The kit's bin files (libs.ref/sky130_fd_pr/spice, lmin and
+# wmin of <model>__<corner>.pm3.spice, alike at tt, ss, ff, sf and fs)
+# bin nfet_01v8 and pfet_01v8_hvt from W = 0.36, but the combined
+# library that the benches include (libs.tech/combined, the model's
+# subcircuit in continuous/models_fet.spice) bins them from 0.42, and
+# ngspice finds no model for W = 0.40 there. Each figure is the larger
+# of the two; tests/test_sizing.py reads both files against the table.
+KIT_MODELS = {
+    # model                           L      W
+    "sky130_fd_pr__nfet_01v8":      (0.15,  0.42),
+    "sky130_fd_pr__nfet_01v8_lvt":  (0.15,  0.42),
+    "sky130_fd_pr__pfet_01v8":      (0.15,  0.42),
+    "sky130_fd_pr__pfet_01v8_lvt":  (0.35,  0.42),
+    "sky130_fd_pr__pfet_01v8_hvt":  (0.15,  0.42),
+}
+KIT_PASSIVES = (
+    "sky130_fd_pr__res_xhigh_po_0p35",
+    "sky130_fd_pr__res_xhigh_po_0p69",
+    "sky130_fd_pr__res_xhigh_po_1p41",
+    "sky130_fd_pr__res_xhigh_po_2p85",
+    "sky130_fd_pr__res_xhigh_po_5p73",
+    "sky130_fd_pr__cap_mim_m3_1",
+)
+BIN_TOLERANCE = 1e-9        # um, against the float of a plain number
+
+
+# ------------------------------------------------------------------
 # Netlist as ngspice reads it
 # ------------------------------------------------------------------
 # ngspice 45 drops leading blanks, cuts in-line comments and only then
 # joins continuations. A card that starts with *, # or $, or is empty
 # once cut, is a comment, and a + line continues the card before the
 # comments above it. The file is read as an included file, so its
-# first line is no title.
+# first line is no title. Numbers are ASCII: \d and float() would
+# also read Arabic-Indic digits and the underscores of 5_0.
 COMMENT_LEADS = ("*", "#", "$")
 INCLUDES      = (".inc", ".lib")  # prefixes, as ngspice 45 takes .incl
+SECTION_END   = ".endl"
+GROUND        = ("0", "gnd")  # ngspice's global ground, in every cell
 KIT_PREFIX    = "sky130_fd_pr__"
-PARAMETER     = re.compile(r"^([a-z_][a-z0-9_]*)=(.+)$", re.IGNORECASE)
-NUMBER        = re.compile(r"^[+-]?(\d+\.?\d*|\.\d+)([eE][+-]?\d+)?$")
-SUFFIXED      = re.compile(r"^[+-]?(\d+\.?\d*|\.\d+)([eE][+-]?\d+)?[a-zA-Z]+$")
+PARAMETER     = re.compile(r"^([a-z_][a-z0-9_]*)=(.+)$", re.IGNORECASE | re.ASCII)
+NUMBER        = re.compile(r"^[+-]?(\d+\.?\d*|\.\d+)([eE][+-]?\d+)?$", re.ASCII)
+SUFFIXED      = re.compile(r"^[+-]?(\d+\.?\d*|\.\d+)([eE][+-]?\d+)?[a-zA-Z]+$", re.ASCII)
+NOT_FINITE    = ("nan", "inf", "infinity")
 MULTIPLIERS   = ("m", "mult")   # ngspice's instance m, the kit's mult
 FINGERS       = "nf"
 
@@ -262,16 +298,24 @@ def netlist_cards(path: Path) -> list:
     return [tuple(card) for card in cards]
 
 
-def cell_cards(path: Path, cell: str = CELL) -> list:
-    """The cards of the one subcircuit named CELL, as ngspice would take it."""
+def cell_cards(path: Path, cell: str = CELL) -> tuple:
+    """Nets tied outside the one subcircuit named CELL (its ports, ground
+    and .global nets) and its cards, as ngspice would take them."""
     cell = cell.lower()
-    found, depth, inside = [], 0, None
+    found, depth, inside, ports, tied = [], 0, None, (), set(GROUND)
     for number, card in netlist_cards(path):
         fields = card.split()
         keyword = fields[0].lower()
-        if keyword.startswith(INCLUDES):
-            raise SizingError(f"{path}:{number}: {fields[0]} is refused, the check reads "
-                              f"one file")
+        # A deck that instances the cell includes the kit and its own
+        # files at its top level; the cell itself must be whole here.
+        if keyword.startswith(INCLUDES) and inside is not None:
+            raise SizingError(f"{path}:{number}: {fields[0]} is refused inside {cell}, the "
+                              f"check reads one file")
+        if (keyword.startswith(".lib") and len(fields) < 3) or keyword.startswith(SECTION_END):
+            raise SizingError(f"{path}:{number}: {fields[0]} bounds a library section, which "
+                              f"ngspice reads only where a .lib calls it")
+        if keyword == ".global" and inside is None:
+            tied.update(field.lower() for field in fields[1:])
         if keyword == ".subckt":
             name = fields[1].lower() if len(fields) > 1 else ""
             if inside is not None:
@@ -282,6 +326,8 @@ def cell_cards(path: Path, cell: str = CELL) -> list:
                     raise SizingError(f"{path}:{number}: subcircuit {cell} is defined "
                                       f"inside another subcircuit")
                 inside = []
+                ports = tuple(field.lower() for field in fields[2:]
+                              if "=" not in field and field.lower() != "params:")
                 found.append(number)
             depth += 1
         elif keyword == ".ends":
@@ -299,7 +345,7 @@ def cell_cards(path: Path, cell: str = CELL) -> list:
     if len(found) > 1:
         raise SizingError(f"{path}: subcircuit {cell} is named twice "
                           f"(lines {', '.join(map(str, found))})")
-    return cards
+    return tied | set(ports), cards
 
 
 def parameter_value(path, number, field, text) -> float:
@@ -319,11 +365,15 @@ def parameter_value(path, number, field, text) -> float:
 
 
 def card_device(path: Path, number: int, card: str):
-    """The MOS device of one card of the cell, None for a passive one."""
+    """The MOS device of one card of the cell, else the nets the card ties."""
     fields = re.sub(r"\s*=\s*", "=", card).split()
     letter = fields[0][0].lower()
-    if letter in "cr":
-        return None                         # parasitics
+    if letter == "c":
+        return ()                           # parasitics, no DC path
+    if letter == "r":
+        if len(fields) < 4 or "=" in "".join(fields[1:3]):
+            raise SizingError(f"{path}:{number}: R line does not parse: {card}")
+        return tuple(net.lower() for net in fields[1:3])
     if letter == ".":
         raise SizingError(f"{path}:{number}: control line {fields[0]} inside the cell "
                           f"is refused")
@@ -338,8 +388,12 @@ def card_device(path: Path, number: int, card: str):
     if not model.startswith(KIT_PREFIX):
         raise SizingError(f"{path}:{number}: {fields[0]} is an instance of {model}, "
                           f"the check reads a flat cell of kit devices")
-    if "fet" not in model:
-        return None                         # the string and other kit passives
+    if model in KIT_PASSIVES:
+        return tuple(net.lower() for net in nets)
+    if model not in KIT_MODELS:
+        # ngspice stops on it, finding no model or no subcircuit
+        raise SizingError(f"{path}:{number}: {fields[0]} is a {model}, which the check "
+                          f"does not list")
     if len(nets) != 4:
         raise SizingError(f"{path}:{number}: MOS line has {len(nets)} nets, not 4: {card}")
     sizes, multiplier, given = {}, 1, set()
@@ -364,25 +418,128 @@ def card_device(path: Path, number: int, card: str):
             raise SizingError(f"{path}:{number}: {field} is refused, write one line a finger")
     if set(sizes) != {"w", "l"}:
         raise SizingError(f"{path}:{number}: device has no positive W and L: {card}")
+    for key, smallest in zip("lw", KIT_MODELS[model]):
+        if sizes[key] < smallest - BIN_TOLERANCE:
+            raise SizingError(f"{path}:{number}: {key.upper()}={sizes[key]:g} is below the "
+                              f"smallest bin of {model}, {smallest:g} um")
     # SPICE names are case-blind, Magic keeps the labels' case
     return Device(number, fields[0].lower(), tuple(net.lower() for net in nets), model,
                   sizes["w"], sizes["l"], multiplier)
 
 
-def read_devices(path: Path, cell: str = CELL) -> list:
-    """MOS devices of the cell, as ngspice reads the netlist."""
-    devices, names = [], {}
-    for number, card in cell_cards(path, cell):
+def read_cell(path: Path, cell: str = CELL) -> tuple:
+    """MOS fingers of the cell, one a line, and the nets that its ports,
+    ground, kit passives and R cards tie."""
+    tied, cards = cell_cards(path, cell)
+    fingers, names = [], {}
+    for number, card in cards:
         name = card.split()[0].lower()
         if name in names:
             raise SizingError(f"{path}:{number}: device {card.split()[0]} is named twice "
                               f"(first at line {names[name]})")
         names[name] = number
-        device = card_device(path, number, card)
-        if device is not None:
-            devices.append(device)
-    if not devices:
+        reading = card_device(path, number, card)
+        if isinstance(reading, Device):
+            fingers.append(reading)
+        else:
+            tied.update(reading)
+    if not fingers:
         raise SizingError(f"{path} holds no MOS device in {cell}")
+    return fingers, tied
+
+
+def read_devices(path: Path, cell: str = CELL) -> list:
+    """MOS devices of the cell as ngspice reads the netlist, a stack as one."""
+    return merged_stacks(*read_cell(path, cell))
+
+
+# ------------------------------------------------------------------
+# Series stacks
+# ------------------------------------------------------------------
+# The kit's models stop at L = 20 um, so a longer device is drawn as
+# fingers in series. A net joins two fingers into a stack where it is
+# a diffusion of those two alone and touches nothing else, as DC sees
+# the cell: no port, gate, bulk, third diffusion, kit passive or R
+# card. A C card of extraction carries no DC current and does not
+# touch. benches/sat.py finds its stacks with series_chains too.
+def other_diffusion(finger, net: str) -> str:
+    return finger.nets[2] if finger.nets[0] == net else finger.nets[0]
+
+
+def series_chains(fingers: list, tied: set) -> list:
+    """(fingers, nets) of each chain of two or more fingers in series, in
+    order along it, the nets from one end through the inner ones to the
+    other.
+
+    FINGERS need only nets (drain, gate, source, bulk); TIED holds the
+    nets of ports and of every card that is no MOS finger or C card.
+    """
+    counts = Counter()
+    for finger in fingers:
+        counts.update((finger.nets[0], finger.nets[2]))
+    touched = set(tied) | {finger.nets[index] for finger in fingers for index in (1, 3)}
+    # a finger with both diffusions on one net holds both counts itself
+    touched |= {finger.nets[0] for finger in fingers if finger.nets[0] == finger.nets[2]}
+    inner = {net for net, count in counts.items() if count == 2 and net not in touched}
+    sharing = defaultdict(list)
+    for finger in fingers:
+        for net in {finger.nets[0], finger.nets[2]} & inner:
+            sharing[net].append(finger)
+    chains, placed = [], set()
+    for finger in fingers:
+        ends = [net for net in (finger.nets[0], finger.nets[2]) if net in inner]
+        if len(ends) != 1 or id(finger) in placed:
+            continue
+        chain, nets = [finger], [other_diffusion(finger, ends[0]), ends[0]]
+        while nets[-1] in inner:
+            following = next(other for other in sharing[nets[-1]] if other is not chain[-1])
+            chain.append(following)
+            nets.append(other_diffusion(following, nets[-1]))
+        placed.update(id(member) for member in chain)
+        chains.append((chain, nets))
+    looped = [finger for finger in fingers if id(finger) not in placed
+              and {finger.nets[0], finger.nets[2]} & inner]
+    if looped:
+        names = ", ".join(finger.name for finger in looped[:3])
+        names += " ..." if len(looped) > 3 else ""
+        raise SizingError(f"{names} close a loop through nets that touch nothing else, "
+                          f"which is no device")
+    return chains
+
+
+def stack_device(chain: list, nets: list) -> Device:
+    """One device of a chain's W and summed L; a chain of unlike fingers is refused."""
+    for own, other, net in zip(chain, chain[1:], nets[1:]):
+        pairs = (("model", own.model, other.model), ("gate", own.nets[1], other.nets[1]),
+                 ("bulk", own.nets[3], other.nets[3]), ("W", own.width, other.width),
+                 ("multiplier", own.multiplier, other.multiplier))
+        for label, first, second in pairs:
+            alike = (math.isclose(first, second, rel_tol=1e-9) if label == "W"
+                     else first == second)
+            if not alike:
+                raise SizingError(f"line {own.line}: {own.name} and {other.name} in series "
+                                  f"through {net} differ in {label} ({first} and {second}), "
+                                  f"so they form no stack")
+    first = chain[0]
+    names = tuple(finger.name for finger in chain)
+    return Device(first.line, "+".join(names), (nets[0], first.nets[1], nets[-1], first.nets[3]),
+                  first.model, first.width, sum(finger.length for finger in chain),
+                  first.multiplier, names)
+
+
+def merged_stacks(fingers: list, tied: set) -> list:
+    """The fingers in netlist order, each series stack as one device."""
+    stacks = {}
+    for chain, nets in series_chains(fingers, tied):
+        device = stack_device(chain, nets)
+        for finger in chain:
+            stacks[id(finger)] = device
+    devices, seen = [], set()
+    for finger in fingers:
+        device = stacks.get(id(finger), finger)
+        if id(device) not in seen:
+            seen.add(id(device))
+            devices.append(device)
     return devices
 
 
@@ -565,12 +722,12 @@ def format_findings(findings: list) -> str:
 # its neighbours, and with no negative margin.
 TAP_TIE_MV    = 1.0
 TAP_MARGIN_MV = 0.0         # least worst margin of the drawn taps
-TAP_FIGURE    = re.compile(r"^taps_n(\d+)_p(\d+)_(nfet|pfet)_mv = (\S+)$")
+TAP_FIGURE    = re.compile(r"^taps_n(\d+)_p(\d+)_(nfet|pfet)_mv = (\S+)$", re.ASCII)
 TAP_MARK      = "taps_"
 SIDES         = ("nfet", "pfet")
 TAP_CORNERS   = ("tt", "ss", "ff", "sf", "fs")
 TAP_TEMPS     = (-40.0, 27.0, 85.0)
-POINT_NAME    = re.compile(r"^([a-z]+)_temp_(-?\d+(?:\.\d+)?)$")
+POINT_NAME    = re.compile(r"^([a-z]+)_temp_(-?\d+(?:\.\d+)?)$", re.ASCII)
 
 
 def tap_point_logs(folder: Path) -> list:
@@ -619,13 +776,15 @@ def read_tap_margins(folder: Path) -> dict:
             match = TAP_FIGURE.match(line)
             if not match:
                 raise SizingError(f"{log}:{number}: line does not parse: {line}")
-            try:
-                value = float(match.group(4))
-            except ValueError:
-                raise SizingError(f"{log}:{number}: margin {match.group(4)} is not a number") from None
+            text = match.group(4)
             # a nan compares false and would rank anywhere
+            if text.lower().lstrip("+-") in NOT_FINITE:
+                raise SizingError(f"{log}:{number}: margin {text} is not a finite number")
+            if not NUMBER.match(text):
+                raise SizingError(f"{log}:{number}: margin {text} is not a number")
+            value = float(text)
             if not math.isfinite(value):
-                raise SizingError(f"{log}:{number}: margin {match.group(4)} is not a finite number")
+                raise SizingError(f"{log}:{number}: margin {text} is not a finite number")
             taps, side = (int(match.group(1)), int(match.group(2))), match.group(3)
             if side in margins.get(taps, {}):
                 raise SizingError(f"{log}:{number}: taps {taps} {side} given twice")

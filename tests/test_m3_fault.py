@@ -123,13 +123,14 @@ def test_missing_or_bad_gain_fails(output):
         m3_fault.read_gain(output)
 
 
-# The sizing check refuses a MOS finger of another model, so the model
-# that ngspice cannot find is a resistor segment's, which it passes over.
+# The sizing check refuses a model that it does not list, and reads no
+# size of a resistor, so the value that ngspice cannot read is a
+# resistor segment's length.
 def test_a_failed_simulation_exits_non_zero(tmp_path):
     netlist = ota_netlist(tmp_path).replace(
-        "XRB_1 n6 rb1 VSS sky130_fd_pr__res_xhigh_po_0p35",
-        "XRB_1 n6 rb1 VSS sky130_fd_pr__res_nokit")
-    assert "res_nokit" in netlist
+        "XRB_1 n6 rb1 VSS sky130_fd_pr__res_xhigh_po_0p35 L=2.5",
+        "XRB_1 n6 rb1 VSS sky130_fd_pr__res_xhigh_po_0p35 L=nokit")
+    assert "L=nokit" in netlist
     result = run_bench(tmp_path, netlist)
     assert result["code"] == 2
     assert "ngspice failed" in result["err"]

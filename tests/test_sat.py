@@ -1,6 +1,7 @@
 # ------------------------------------------------------------------
 # test_sat.py: saturation bench on the OTA and planted cases
 # ------------------------------------------------------------------
+import os
 import re
 import subprocess
 import sys
@@ -9,7 +10,7 @@ from pathlib import Path
 import pytest
 
 
-from ota_runner import ROOT, kit, ota_netlist, run_command
+from ota_runner import ROOT, kit, ota_netlist, run_command, write_header
 
 sys.path.insert(0, str(ROOT / "benches"))
 import sat  # noqa: E402
@@ -230,13 +231,14 @@ def test_nan_from_the_simulator_exits_non_zero_with_one_line(tmp_path, monkeypat
     output = written_output(M10, vds="nan")
 
     def simulator(command, **options):
-        return subprocess.CompletedProcess(command, 0, stdout=output, stderr="")
+        # the bench reads the simulator's bytes
+        return subprocess.CompletedProcess(command, 0, stdout=output.encode(), stderr=b"")
 
     monkeypatch.setattr(sat.subprocess, "run", simulator)
     for name, value in (("SIGNOFF_NETLIST", netlist), ("SIGNOFF_HEADER", tmp_path / "h.spice"),
                         ("SIGNOFF_DIR", tmp_path)):
         monkeypatch.setenv(name, str(value))
-    assert sat.main() == 2
+    assert sat.main([]) == 2
     captured = capsys.readouterr()
     assert "unsaturated" not in captured.out
     assert captured.err.count("\n") == 1
@@ -254,7 +256,7 @@ def test_a_failed_simulation_exits_non_zero(tmp_path):
 
 def test_missing_environment_exits_non_zero(monkeypatch, capsys):
     monkeypatch.delenv("SIGNOFF_NETLIST", raising=False)
-    assert sat.main() == 2
+    assert sat.main([]) == 2
     assert "SIGNOFF_NETLIST" in capsys.readouterr().err
 
 
@@ -345,3 +347,222 @@ def test_fingers_on_other_drains_are_other_devices():
     states = {verdict.name: verdict.state
               for verdict in sat.judge(values, IDD, groups=sat.parallel_groups(devices))}
     assert states == {"xm1_0": "saturated", "xm2_0": "cut off"}
+
+
+# ------------------------------------------------------------------
+# Series stacks
+# ------------------------------------------------------------------
+# A stack's finger at the source end runs in triode while the stack is
+# saturated, so a stack is judged by its finger at the drain end, the
+# one of the greatest |VDS| - |VDSAT|.
+STACK_HEAD = ".subckt ota VDD VSS INP INN OUT\n"
+STACK_LINES = ["XM4_0a fold_n1 n6 stack1 VSS sky130_fd_pr__nfet_01v8 W=8 L=20",
+               "XM4_0b stack1 n6 VSS VSS sky130_fd_pr__nfet_01v8 W=8 L=20"]
+
+
+def stack_units(tmp_path, lines, extra=""):
+    path = _write(tmp_path, STACK_HEAD + "\n".join(lines) + "\n" + extra + ".ends\n")
+    return sat.stacks(*sat.read_cell(path))
+
+
+def stack_values(drain_end, source_end, current=1e-6):
+    """(vds, vdsat, id) of the two fingers, each EXCESS past VDSAT + margin."""
+    vdsat = 0.06
+    return {"xm4_0a": (vdsat + sat.MARGIN_V + drain_end, vdsat, current),
+            "xm4_0b": (vdsat + sat.MARGIN_V + source_end, vdsat, current)}
+
+
+@pytest.mark.parametrize("order", [(0, 1), (1, 0)], ids=["drain_end_first", "source_end_first"])
+def test_a_stack_saturated_at_its_drain_end_passes(tmp_path, order):
+    units = stack_units(tmp_path, [STACK_LINES[index] for index in order])
+    assert len(units) == 1 and {finger.name for finger in units[0].series} == {"xm4_0a", "xm4_0b"}
+    assert set(sat.diffusions(units[0])) == {"fold_n1", "vss"}
+    # hand: the source-end finger at 18 mV of VDS, deep in triode
+    values = sat.stack_values(stack_values(0.3, 0.018 - 0.06 - sat.MARGIN_V), units)
+    verdicts = sat.judge(values, IDD, groups=sat.parallel_groups(units))
+    assert [verdict.state for verdict in verdicts] == ["saturated"]
+    assert verdicts[0].margin_v == pytest.approx(0.3)
+
+
+@pytest.mark.parametrize("order", [(0, 1), (1, 0)], ids=["drain_end_first", "source_end_first"])
+def test_a_stack_whose_best_finger_is_1_mv_short_fails(tmp_path, order):
+    units = stack_units(tmp_path, [STACK_LINES[index] for index in order])
+    values = sat.stack_values(stack_values(-0.001, -0.05), units)
+    verdicts = sat.judge(values, IDD, groups=sat.parallel_groups(units))
+    assert [verdict.state for verdict in verdicts] == ["triode"]
+    assert verdicts[0].margin_v == pytest.approx(-0.001)
+
+
+@pytest.mark.parametrize("first", ["xm4_0a", "xm4_0b"])
+def test_the_greatest_finger_is_picked_in_either_order(tmp_path, first):
+    units = stack_units(tmp_path, STACK_LINES)
+    margins = {"xm4_0a": 0.040, "xm4_0b": 0.010} if first == "xm4_0a" else \
+              {"xm4_0a": 0.010, "xm4_0b": 0.040}
+    values = sat.stack_values(stack_values(margins["xm4_0a"], margins["xm4_0b"]), units)
+    verdict = sat.judge(values, IDD, groups=sat.parallel_groups(units))[0]
+    assert verdict.margin_v == pytest.approx(0.040)
+
+
+@pytest.mark.parametrize("fraction, state", [(0.011, "saturated"), (0.009, "cut off")])
+def test_cut_off_reads_the_current_of_the_stack(tmp_path, fraction, state):
+    units = stack_units(tmp_path, STACK_LINES)
+    values = sat.stack_values(stack_values(0.3, -0.05, current=fraction * IDD), units)
+    assert sat.judge(values, IDD, groups=sat.parallel_groups(units))[0].state == state
+
+
+def test_a_stack_of_three_is_one_device(tmp_path):
+    lines = ["XM4_0a fold_n1 n6 stack1 VSS sky130_fd_pr__nfet_01v8 W=8 L=10",
+             "XM4_0c VSS n6 stack2 VSS sky130_fd_pr__nfet_01v8 W=8 L=10",
+             "XM4_0b stack2 n6 stack1 VSS sky130_fd_pr__nfet_01v8 W=8 L=10"]
+    units = stack_units(tmp_path, lines)
+    assert len(units) == 1 and len(units[0].series) == 3
+    assert set(sat.diffusions(units[0])) == {"fold_n1", "vss"}
+
+
+@pytest.mark.parametrize("extra", [
+    "R9 stack1 VSS 1\n",
+    "XG VSS stack1 VSS VSS sky130_fd_pr__nfet_01v8 W=1 L=1\n",
+    "XR stack1 VSS VSS sky130_fd_pr__res_xhigh_po_0p35 L=2.5\n",
+    "XT stack1 n6 VSS VSS sky130_fd_pr__nfet_01v8 W=8 L=20\n",
+], ids=["r_card", "gate", "resistor", "third_finger"])
+def test_fingers_whose_middle_net_touches_more_are_judged_alone(tmp_path, extra):
+    units = stack_units(tmp_path, STACK_LINES, extra)
+    assert not any(unit.series for unit in units)
+
+
+def test_a_parasitic_capacitor_leaves_the_stack(tmp_path):
+    units = stack_units(tmp_path, STACK_LINES, "C9 stack1 VSS 1e-15\n")
+    assert [len(unit.series) for unit in units] == [2]
+
+
+def test_fingers_on_two_gates_are_judged_alone(tmp_path):
+    lines = [STACK_LINES[0], STACK_LINES[1].replace(" n6 ", " bias_n ")]
+    assert not any(unit.series for unit in stack_units(tmp_path, lines))
+
+
+def split_node_6(text: str, lengths=(6.0, 6.0)) -> str:
+    """Every finger on gate n6 as two series fingers, its L shared."""
+    lines, number = [], 0
+    for line in text.splitlines():
+        fields = line.split()
+        if line.startswith("X") and len(fields) > 2 and fields[2] == "n6":
+            number += 1
+            name, drain, gate, source, bulk, model, *rest = fields
+            rest = [field for field in rest if not field.startswith("L=")]
+            middle = f"stack{number}"
+            lines.append(" ".join([f"{name}a", drain, gate, middle, bulk, model, *rest,
+                                   f"L={lengths[0]}"]))
+            lines.append(" ".join([f"{name}b", source, gate, middle, bulk, model, *rest,
+                                   f"L={lengths[1]}"]))
+        else:
+            lines.append(line)
+    return "\n".join(lines) + "\n"
+
+
+def test_the_ota_with_split_node_6_fingers_has_every_device_saturated(tmp_path):
+    # hand: two halves of L = 6 draw the mirror's L = 12 of the design
+    netlist = split_node_6(ota_netlist(tmp_path))
+    assert "XM4_0a fold_n1 n6 stack" in netlist and "XM4_0b VSS n6 stack" in netlist
+    result = run_bench(tmp_path, netlist)
+    assert result["code"] == 0, result["err"]
+    assert result["unsaturated"] == 0
+    assert result["dummies"] == 28
+    assert result["tail_n_margin_mv"] > 0
+
+
+# ------------------------------------------------------------------
+# Cell of a second design point
+# ------------------------------------------------------------------
+def run_cell(folder: Path, netlist: str, arguments: list) -> dict:
+    header = write_header(folder)
+    cells = folder / "cells.spice"
+    cells.write_text(netlist)
+    result = subprocess.run(
+        [sys.executable, str(ROOT / "benches" / "sat.py")] + arguments, cwd=ROOT,
+        capture_output=True, text=True, timeout=600, stdin=subprocess.DEVNULL,
+        env=dict(os.environ, SIGNOFF_NETLIST=str(cells), SIGNOFF_HEADER=str(header),
+                 SIGNOFF_DIR=str(folder)))
+    return dict(code=result.returncode, out=result.stdout, err=result.stderr)
+
+
+def test_a_cell_of_another_name_is_judged_with_its_option(tmp_path):
+    netlist = ota_netlist(tmp_path).replace(".subckt ota ", ".subckt ota_second ")
+    netlist = netlist.replace(".ends ota", ".ends ota_second")
+    result = run_cell(tmp_path, netlist, ["--cell", "ota_second"])
+    assert result["code"] == 0, result["err"]
+    assert "unsaturated = 0\n" in result["out"]
+    result = run_cell(tmp_path, netlist, [])
+    assert result["code"] == 2 and "has no subcircuit ota" in result["err"]
+    assert "unsaturated" not in result["out"]
+
+
+def test_the_deck_instances_the_named_cell(tmp_path):
+    device = sat.Device("xm1_0", "sky130_fd_pr__nfet_01v8", ("a", "b", "c", "d"))
+    deck = sat.write_deck("h.spice", "n.spice", [device], tmp_path, "ota_second")
+    assert re.search(r"^Xdut\s.*\sota_second$", deck.read_text(), re.MULTILINE)
+
+
+# ------------------------------------------------------------------
+# ASCII numbers and bytes that are not UTF-8
+# ------------------------------------------------------------------
+@pytest.mark.parametrize("vds", ["-\u0660.5", "-\u0665\u0660.000", "-5_0", "-1_0e-02"])
+def test_a_printed_value_of_no_ascii_number_fails(vds):
+    with pytest.raises(sat.SatError, match="is not a number"):
+        sat.read_values(written_output(M10, vds=vds), M10)
+
+
+def test_a_supply_current_of_no_ascii_number_fails():
+    with pytest.raises(sat.SatError, match="is not a number"):
+        sat.read_values(written_output(M10, idd="\u0664e-06"), M10)
+
+
+def signoff_environment(monkeypatch, netlist, tmp_path):
+    for name, value in (("SIGNOFF_NETLIST", netlist), ("SIGNOFF_HEADER", tmp_path / "h.spice"),
+                        ("SIGNOFF_DIR", tmp_path)):
+        monkeypatch.setenv(name, str(value))
+
+
+def one_line_error(capsys):
+    captured = capsys.readouterr()
+    assert "unsaturated" not in captured.out
+    assert captured.err.startswith("sat: ERROR ") and captured.err.count("\n") == 1
+    assert "Traceback" not in captured.err
+    return captured.err
+
+
+@pytest.mark.parametrize("old, new", [
+    (b"XM10_3 ", b"XM10_\xe93 "),
+    (b"XM10_3 fold_p1 ", b"XM10_3 fold_\xe9p1 "),
+    (b".ends ota", b"* r\xe9sistance\n.ends ota"),
+], ids=["name", "net", "comment"])
+def test_a_netlist_byte_that_is_not_utf_8_is_a_one_line_error(tmp_path, old, new):
+    text = ota_netlist(tmp_path).encode()
+    assert old in text
+    header = write_header(tmp_path)
+    netlist = tmp_path / "cells.spice"
+    netlist.write_bytes(text.replace(old, new))
+    result = subprocess.run(
+        [sys.executable, str(ROOT / "benches" / "sat.py")], cwd=ROOT, capture_output=True,
+        text=True, timeout=600, stdin=subprocess.DEVNULL,
+        env=dict(os.environ, SIGNOFF_NETLIST=str(netlist), SIGNOFF_HEADER=str(header),
+                 SIGNOFF_DIR=str(tmp_path)))
+    assert result.returncode == 2 and "unsaturated" not in result.stdout
+    assert result.stderr.startswith("sat: ERROR ") and result.stderr.count("\n") == 1
+    assert "not UTF-8" in result.stderr
+
+
+def test_a_simulator_byte_that_is_not_utf_8_is_a_one_line_error(tmp_path, monkeypatch, capsys):
+    netlist = _write(tmp_path, M10_NETLIST)
+    output = written_output(M10).encode().replace(b"idd = ", b"\xff idd = ")
+    running = subprocess.run
+
+    def simulator(command, **options):
+        # the real call, with the bench's own options, on a program that
+        # prints the simulator's bytes
+        program = f"import sys; sys.stdout.buffer.write({output!r})"
+        return running([sys.executable, "-c", program], **options)
+
+    monkeypatch.setattr(sat.subprocess, "run", simulator)
+    signoff_environment(monkeypatch, netlist, tmp_path)
+    assert sat.main([]) == 2
+    assert "not UTF-8" in one_line_error(capsys)

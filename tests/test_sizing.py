@@ -3,6 +3,8 @@
 # ------------------------------------------------------------------
 import json
 import math
+import os
+import re
 from pathlib import Path
 
 import pytest
@@ -466,7 +468,7 @@ def test_a_named_cell_is_read_and_others_refused(tmp_path):
     (lambda case: case.replace(".ends ota", ".subckt unit a\n.ends unit\n.ends ota"),
      "defined inside ota"),
     (lambda case: ".subckt top a\n" + case + ".ends top\n", "inside another"),
-    (lambda case: ".include other.spice\n" + case, "reads one file"),
+    (lambda case: case.replace(".ends ota", ".include other.spice\n.ends ota"), "reads one file"),
     (lambda case: case.replace(".ends ota", ".lib kit.lib tt\n.ends ota"), "reads one file"),
     (lambda case: "+ m=2\n" + case, "continuation before any card"),
     (lambda case: case.replace(".ends ota", ".param w=8\n.ends ota"), "control line .param"),
@@ -633,10 +635,11 @@ def test_case_of_the_nets_is_not_read(tmp_path):
 @pytest.mark.parametrize("keyword", [".incl", ".INCL", ".inclx", ".libr", ".library"])
 def test_every_include_prefix_is_refused(tmp_path, capsys, keyword):
     path = template(tmp_path)
-    path.write_text(f"{keyword} {tmp_path / 'x.spice'}\n" + path.read_text())
+    card = f"{keyword} {tmp_path / 'x.spice'} tt"
+    path.write_text(path.read_text().replace(".ends ota", f"{card}\n.ends ota"))
     code, out, err = check(path, capsys)
     assert code == 2 and "sizing: PASS" not in out
-    assert f"{keyword} is refused, the check reads one file" in err
+    assert f"{keyword} is refused inside ota, the check reads one file" in err
 
 
 @pytest.mark.parametrize("sizes, message", [
@@ -783,3 +786,333 @@ def test_the_command_line_prints_the_stray_finger(tmp_path, capsys):
     assert sizing.main(["check", str(path)]) == 1
     out = capsys.readouterr().out
     assert "fingers of no role" in out and out.endswith("sizing: FAIL (1 of 19)\n")
+
+
+# ------------------------------------------------------------------
+# Series stacks
+# ------------------------------------------------------------------
+# The kit's models stop at L = 20 um, so a longer mirror is drawn as
+# a series stack. The review's case splits every node-6 finger of the
+# built netlist into two fingers of L = 20 through a node of its own.
+def split_line(line, number, lengths, orders):
+    """One finger as a chain of len(lengths) fingers through new nodes."""
+    name, drain, gate, source, bulk, model, *rest = line.split()
+    rest = [field for field in rest if not field.startswith("L=")]
+    nodes = [drain] + [f"stack{number}_{index}" if index else f"stack{number}"
+                       for index in range(len(lengths) - 1)] + [source]
+    lines = []
+    for index, length in enumerate(lengths):
+        ends = (nodes[index], nodes[index + 1])
+        if orders[index % len(orders)]:
+            ends = ends[::-1]
+        lines.append(" ".join([f"{name}{'abc'[index]}", ends[0], gate, ends[1], bulk, model]
+                              + rest + [f"L={length}"]))
+    return lines
+
+
+def split_node_6(text, lengths=(20.0, 20.0), orders=(False,)):
+    """Every finger on gate n6 as a series chain, stack1 the first."""
+    lines, number = [], 0
+    for line in text.splitlines():
+        fields = line.split()
+        if line.startswith("X") and len(fields) > 2 and fields[2].lower() == "n6":
+            number += 1
+            lines += split_line(line, number, lengths, orders)
+        else:
+            lines.append(line)
+    return "\n".join(lines) + "\n"
+
+
+def split_ota(tmp_path, lengths=(20.0, 20.0), orders=(False,), edit=None, name="split.spice"):
+    text = split_node_6(ota_netlist(tmp_path), lengths, orders)
+    text = edit(text) if edit else text
+    path = tmp_path / name
+    path.write_text(text)
+    return path
+
+
+@pytest.mark.parametrize("orders", [(False,), (True,), (False, True), (True, False)],
+                         ids=["both_drain_first", "both_source_first", "second_turned",
+                              "first_turned"])
+def test_review_case_of_split_node_6_fingers_passes(tmp_path, capsys, orders):
+    path = split_ota(tmp_path, orders=orders)
+    assert "stack1 n6" in path.read_text() or " n6 stack1 " in path.read_text()
+    found = verdicts(path)
+    drawn = verdicts(template(tmp_path))
+    assert all(finding.passed for finding in found.values())
+    # hand: every node-6 finger is 8/40, so q stays 8 x 8/40 against 12 x 8/40
+    assert found["q M3/M4"].value == pytest.approx(2 / 3)
+    assert found["(9) M6/M1"].value == pytest.approx(drawn["(9) M6/M1"].value)
+    assert found["(9) M8/M1a"].value == pytest.approx(drawn["(9) M8/M1a"].value)
+    assert check(path, capsys)[0] == 0
+
+
+def test_a_stack_of_three_passes(tmp_path):
+    path = split_ota(tmp_path, lengths=(4.0, 4.0, 4.0), orders=(False, True))
+    found = verdicts(path)
+    assert all(finding.passed for finding in found.values())
+    assert found["q M3/M4"].value == pytest.approx(2 / 3)
+    # hand: 4 + 4 + 4 is the drawn L of 12, so every figure is as drawn
+    drawn = verdicts(template(tmp_path))
+    assert {name: finding.value for name, finding in found.items()} == pytest.approx(
+        {name: finding.value for name, finding in drawn.items()})
+
+
+def test_a_stack_reads_its_summed_length(tmp_path):
+    devices = sizing.read_devices(split_ota(tmp_path))
+    stack = next(device for device in devices if device.series and device.series[0] == "xm4_0a")
+    assert stack.series == ("xm4_0a", "xm4_0b")
+    assert stack.length == pytest.approx(40.0) and stack.width == pytest.approx(8.0)
+    assert stack.diffusions == {"fold_n1", "vss"} and stack.nets[1] == "n6"
+
+
+def first_stack(change):
+    """An edit of the two lines of stack1 alone."""
+    def edit(text):
+        return "\n".join(change(line) if line.startswith(("XM3_0a ", "XM3_0b ")) else line
+                         for line in text.splitlines()) + "\n"
+    return edit
+
+
+def appended(cards):
+    def edit(text):
+        return text.replace(".ends ota", cards + "\n.ends ota")
+    return edit
+
+
+def as_port(text):
+    return text.replace(".subckt ota VDD VSS INP INN OUT", ".subckt ota VDD VSS INP INN OUT stack1")
+
+
+TOUCHING = {
+    "gate":          appended("XTOUCH VSS stack1 VSS VSS sky130_fd_pr__nfet_01v8 W=1.0 L=1.0"),
+    "bulk":          appended("XTOUCH VSS VSS VSS stack1 sky130_fd_pr__nfet_01v8 W=1.0 L=1.0"),
+    "port":          as_port,
+    "resistor":      appended("XRTOUCH stack1 VSS VSS sky130_fd_pr__res_xhigh_po_0p35 L=2.5"),
+    "r_card":        appended("R9 stack1 VSS 1"),
+    "capacitor":     appended("XCTOUCH stack1 VSS sky130_fd_pr__cap_mim_m3_1 W=10 L=10"),
+    "third_finger":  appended("XM3_0c stack1 n6 VSS VSS sky130_fd_pr__nfet_01v8 W=8.0 L=20.0"),
+    "shorted_third": appended("XTOUCH stack1 VSS stack1 VSS sky130_fd_pr__nfet_01v8 W=1.0 L=1.0"),
+}
+
+
+@pytest.mark.parametrize("touch", list(TOUCHING))
+def test_a_stack_whose_inner_net_touches_anything_else_fails(tmp_path, capsys, touch):
+    code, out, err = check(split_ota(tmp_path, edit=TOUCHING[touch]), capsys)
+    assert code == 2 and "sizing: PASS" not in out
+    assert "xm3_0a on gate n6 joins tail_n and stack1, which fits no role" in err
+
+
+def test_a_parasitic_capacitor_on_the_inner_net_is_no_touch(tmp_path, capsys):
+    path = split_ota(tmp_path, edit=appended("C9 stack1 VSS 1.2e-15\nC10 stack1 n6 3e-16"))
+    assert check(path, capsys)[0] == 0
+
+
+@pytest.mark.parametrize("widths", [("8.0", "4.0"), ("4.0", "8.0")],
+                         ids=["wide_first", "wide_last"])
+def test_a_stack_of_two_widths_fails_in_either_order(tmp_path, capsys, widths):
+    def change(line):
+        return line.replace("W=8.0", f"W={widths[0] if line.startswith('XM3_0a') else widths[1]}")
+    code, out, err = check(split_ota(tmp_path, edit=first_stack(change)), capsys)
+    assert code == 2 and "sizing: PASS" not in out
+    assert "xm3_0a and xm3_0b in series through stack1 differ in W" in err
+
+
+def second(change):
+    return lambda line: change(line) if line.startswith("XM3_0b") else line
+
+
+@pytest.mark.parametrize("change, what", [
+    (second(lambda line: line.replace("nfet_01v8 ", "nfet_01v8_lvt ")), "model"),
+    (second(lambda line: line.replace(" n6 ", " bias_n ")), "gate"),
+    (second(lambda line: line.replace(" VSS sky130", " tail_n sky130")), "bulk"),
+    (second(lambda line: line + " m=2"), "multiplier"),
+], ids=["model", "gate", "bulk", "multiplier"])
+def test_a_chain_of_unlike_fingers_fails(tmp_path, capsys, change, what):
+    code, out, err = check(split_ota(tmp_path, edit=first_stack(change)), capsys)
+    assert code == 2 and "sizing: PASS" not in out
+    assert f"in series through stack1 differ in {what}" in err
+
+
+def test_two_fingers_in_a_closed_loop_fail(tmp_path, capsys):
+    loop = ("XLOOP_0 float_a VSS float_b VSS sky130_fd_pr__nfet_01v8 W=1.0 L=1.0\n"
+            "XLOOP_1 float_b VSS float_a VSS sky130_fd_pr__nfet_01v8 W=1.0 L=1.0")
+    code, out, err = check(split_ota(tmp_path, edit=appended(loop)), capsys)
+    assert code == 2 and "close a loop" in err
+
+
+def test_a_stack_of_dummies_is_a_dummy(tmp_path):
+    dummies = ("XDUMMY_S0 VSS VSS float_a VSS sky130_fd_pr__nfet_01v8 W=8.0 L=12.0\n"
+               "XDUMMY_S1 float_a VSS VSS VSS sky130_fd_pr__nfet_01v8 W=8.0 L=12.0")
+    found = verdicts(with_cards(tmp_path, dummies + "\n"))
+    assert all(finding.passed for finding in found.values())
+
+
+def test_a_stack_off_every_role_is_one_stray(tmp_path):
+    dead = ("XDEAD_0 tail_n VSS float_a VSS sky130_fd_pr__nfet_01v8 W=8.0 L=12.0\n"
+            "XDEAD_1 float_a VSS VSS VSS sky130_fd_pr__nfet_01v8 W=8.0 L=12.0\n")
+    found = verdicts(with_cards(tmp_path, dead))
+    assert found["fingers of no role"].value == 1 and not found["fingers of no role"].passed
+    assert "xdead_0+xdead_1" in found["fingers of no role"].limit
+
+
+# ------------------------------------------------------------------
+# Models and the smallest bin
+# ------------------------------------------------------------------
+KIT_ROOT     = Path(os.environ.get("PDK_ROOT", "/nokit")) / "sky130A"
+KIT_SPICE    = KIT_ROOT / "libs.ref" / "sky130_fd_pr" / "spice"
+KIT_COMBINED = KIT_ROOT / "libs.tech" / "combined"
+BIN = re.compile(r"\b(lmin|wmin)\s*=\s*([0-9.eE+-]+)", re.IGNORECASE)
+# the MOS models of the 1.8 V family that the combined library defines
+FAMILY = ["sky130_fd_pr__nfet_01v8", "sky130_fd_pr__nfet_01v8_lvt", "sky130_fd_pr__pfet_01v8",
+          "sky130_fd_pr__pfet_01v8_lvt", "sky130_fd_pr__pfet_01v8_hvt"]
+
+
+def bin_minimums(text):
+    """Smallest lmin and wmin over every bin of a model file, in um."""
+    found = {"lmin": [], "wmin": []}
+    for key, value in BIN.findall(text):
+        found[key.lower()].append(float(value) * 1e6)
+    assert found["lmin"] and found["wmin"]
+    return round(min(found["lmin"]), 4), round(min(found["wmin"]), 4)
+
+
+def combined_model_text(model):
+    text = (KIT_COMBINED / "continuous" / "models_fet.spice").read_text()
+    start = re.search(rf"(?im)^\.subckt\s+{model}\s", text)
+    assert start, model
+    return text[start.start():text.index(".ends", start.start())]
+
+
+def test_the_check_lists_the_family():
+    assert sorted(sizing.KIT_MODELS) == sorted(FAMILY)
+
+
+@pytest.mark.parametrize("model", FAMILY)
+def test_the_smallest_bins_are_those_of_the_kit(model):
+    reference = [bin_minimums((KIT_SPICE / f"{model}__{corner}.pm3.spice").read_text())
+                 for corner in ("tt", "ss", "ff", "sf", "fs")]
+    assert len(set(reference)) == 1
+    combined = bin_minimums(combined_model_text(model))
+    # the larger of the two, as ngspice reads the combined library
+    assert sizing.KIT_MODELS[model] == tuple(max(pair) for pair in zip(reference[0], combined))
+
+
+def test_the_listed_passives_are_kit_models():
+    for model in sizing.KIT_PASSIVES:
+        assert (KIT_SPICE / f"{model}.model.spice").is_file(), model
+
+
+STEP = 0.005
+
+
+def limit_line(model, width, length):
+    return f"XLIMIT VSS VSS VSS VSS {model} W={width:g} L={length:g}\n"
+
+
+@pytest.mark.parametrize("model", FAMILY)
+@pytest.mark.parametrize("dimension", ["W", "L"])
+def test_a_finger_one_step_below_the_smallest_bin_fails(tmp_path, capsys, model, dimension):
+    length, width = sizing.KIT_MODELS[model]
+    at = with_cards(tmp_path, limit_line(model, width, length))
+    assert check(at, capsys)[0] == 0
+    below = limit_line(model, width - STEP if dimension == "W" else width,
+                       length - STEP if dimension == "L" else length)
+    code, out, err = check(with_cards(tmp_path, below), capsys)
+    assert code == 2 and "sizing: PASS" not in out
+    assert f"{dimension}=" in err and "below the smallest bin" in err
+
+
+def resized(prefixes, old, new):
+    return finger_edit(prefixes, lambda line: line.replace(old, new))
+
+
+@pytest.mark.parametrize("edit", [
+    resized(["XM3a_", "XM10_", "XM11_"], "L=6.0", "L=0.2"),
+    resized(["XM3_", "XM4_", "XM5_"], "L=12.0", "L=0.1"),
+    resized(["XM3_", "XM4_", "XM5_"], "W=8.0", "W=0.2"),
+    resized(["XM3a_", "XM10_", "XM11_"], "W=3.0", "W=0.2"),
+], ids=["pfet_lvt_l_0p2", "nfet_l_0p1", "nfet_w_0p2", "pfet_lvt_w_0p2"])
+def test_review_cases_below_the_smallest_bin_fail(tmp_path, capsys, edit):
+    code, out, err = check(template(tmp_path, edit=edit), capsys)
+    assert code == 2 and "sizing: PASS" not in out
+    assert "below the smallest bin" in err
+
+
+@pytest.mark.parametrize("line", [
+    "XSTRAY VSS VSS VSS VSS sky130_fd_pr__nmos_01v8 W=1.0 L=1.0",
+    "XSTRAY VSS VSS VSS VSS sky130_fd_pr__special_nfet_01v8 W=1.0 L=1.0",
+    "XSTRAY VSS VSS VSS VSS sky130_fd_pr__nfet_g5v0d10v5 W=1.0 L=1.0",
+    "XSTRAY VSS VSS VSS sky130_fd_pr__res_high_po_0p35 L=2.5",
+    "XSTRAY VSS VSS sky130_fd_pr__cap_mim_m3_2 W=2 L=2",
+    "XSTRAY VSS VSS VSS sky130_fd_pr__res_nokit L=2.5",
+], ids=["nmos_01v8", "special_nfet", "nfet_g5v0d10v5", "res_high_po", "cap_mim_m3_2", "nokit"])
+def test_a_kit_model_the_check_does_not_list_fails(tmp_path, capsys, line):
+    code, out, err = check(with_cards(tmp_path, line + "\n"), capsys)
+    assert code == 2 and "sizing: PASS" not in out
+    assert "which the check does not list" in err
+
+
+@pytest.mark.parametrize("line", [
+    "XPASSIVE n6 VSS VSS sky130_fd_pr__res_xhigh_po_5p73 L=10",
+    "XPASSIVE VSS VSS sky130_fd_pr__cap_mim_m3_1 W=10 L=10",
+    "XLIMIT VSS VSS VSS VSS sky130_fd_pr__pfet_01v8_hvt W=1.0 L=1.0",
+])
+def test_listed_models_are_read(tmp_path, capsys, line):
+    assert check(with_cards(tmp_path, line + "\n"), capsys)[0] == 0
+
+
+# ------------------------------------------------------------------
+# ASCII numbers
+# ------------------------------------------------------------------
+@pytest.mark.parametrize("sizes", ["W=\u0661.5 L=12.0", "W=8.0 L=\u0661\u0662",
+                                   "W=8.0 L=\u0661\u0662.000", "W=8.0 L=1_2", "W=8.0 L=1_2e0"])
+def test_every_m5_finger_of_no_ascii_number_fails(tmp_path, capsys, sizes):
+    edit = finger_edit(["XM5_"], lambda line: line.replace("W=8.0 L=12.0", sizes))
+    code, out, err = check(template(tmp_path, edit=edit), capsys)
+    assert code == 2 and "sizing: PASS" not in out
+    assert "is not a number" in err
+
+
+def test_a_multiplier_of_no_ascii_digit_fails(tmp_path):
+    with pytest.raises(SizingError, match="not a number"):
+        sizing.check_drawn(planted(tmp_path, replace=[(M3_LAST, M3_LAST + " m=\u0662")]))
+
+
+# ------------------------------------------------------------------
+# Front-end decks
+# ------------------------------------------------------------------
+# A deck that instances the OTA holds the kit and its own includes at
+# its top level; only inside the cell is an include refused.
+DECK = CASES / "sizing_front_end_deck.spice"
+
+
+def test_a_front_end_deck_passes(capsys):
+    text = DECK.read_text()
+    assert ".lib " in text and ".include " in text and ".control" in text
+    assert check(DECK, capsys)[0] == 0
+
+
+@pytest.mark.parametrize("card", [".include stimulus.spice", ".lib sky130.lib.spice tt"])
+def test_an_include_inside_the_cell_of_a_deck_fails(tmp_path, capsys, card):
+    path = tmp_path / "deck.spice"
+    path.write_text(DECK.read_text().replace(".ends ota", f"{card}\n.ends ota"))
+    code, out, err = check(path, capsys)
+    assert code == 2 and "sizing: PASS" not in out
+    assert "is refused inside ota" in err
+
+
+@pytest.mark.parametrize("cards", [".lib tt\n.endl tt", ".endl"])
+def test_a_library_section_in_the_file_fails(tmp_path, capsys, cards):
+    path = tmp_path / "deck.spice"
+    path.write_text(DECK.read_text().replace(".end\n", cards + "\n.end\n"))
+    code, _, err = check(path, capsys)
+    assert code == 2 and "library section" in err
+
+
+@pytest.mark.parametrize("net, deck", [("0", ""), ("gnd", ""), ("float_g", ".global float_g\n")])
+def test_a_stack_on_ground_or_a_global_net_is_tied(tmp_path, capsys, net, deck):
+    def edit(text):
+        return deck + text.replace("stack1 ", f"{net} ")
+    code, _, err = check(split_ota(tmp_path, edit=edit), capsys)
+    assert code == 2 and f"joins tail_n and {net}, which fits no role" in err

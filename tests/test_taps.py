@@ -362,3 +362,37 @@ def test_an_indented_figure_alone_counts(tmp_path, capsys):
     code, out, _ = (sizing.main(["taps", str(tmp_path)]), *capsys.readouterr())
     assert code == 1 and out.endswith("taps: FAIL\n")
     assert "lesser -500.000 mV" in out
+
+
+# ------------------------------------------------------------------
+# ASCII numbers
+# ------------------------------------------------------------------
+# float() and \d read Arabic-Indic digits and underscores, which no
+# plain decimal number holds.
+@pytest.mark.parametrize("value", ["\u0665\u0660.000", "\u0661.5", "5_0", "1_0e-02"])
+def test_a_margin_of_no_ascii_number_fails(tmp_path, capsys, value):
+    run_taps(tmp_path, {COLD: drawn_grid(50.0)}, capsys)
+    log = tmp_path / HOT / "command.log"
+    log.write_text(log.read_text().replace("taps_n20_p45_nfet_mv = 50.0",
+                                           f"taps_n20_p45_nfet_mv = {value}"))
+    assert sizing.main(["taps", str(tmp_path)]) == 2
+    captured = capsys.readouterr()
+    assert "taps: PASS" not in captured.out and "is not a number" in captured.err
+
+
+@pytest.mark.parametrize("old, new", [("taps_n20_", "taps_n\u0662\u0660_"),
+                                      ("_p45_", "_p\u0664\u0665_")])
+def test_taps_of_no_ascii_digits_fail(tmp_path, capsys, old, new):
+    run_taps(tmp_path, {COLD: drawn_grid(50.0)}, capsys)
+    log = tmp_path / HOT / "command.log"
+    text = log.read_text()
+    log.write_text(text.replace(f"{old}", f"{new}", 1))
+    assert sizing.main(["taps", str(tmp_path)]) == 2
+    assert "does not parse" in capsys.readouterr().err
+
+
+def test_a_point_of_no_ascii_temperature_fails(tmp_path, capsys):
+    run_taps(tmp_path, {COLD: drawn_grid(50.0)}, capsys)
+    (tmp_path / "tt_temp_27.0").rename(tmp_path / "tt_temp_\u0662\u0667.0")
+    assert sizing.main(["taps", str(tmp_path)]) == 2
+    assert "is no point of the grid" in capsys.readouterr().err
