@@ -236,15 +236,18 @@ class Device:
 # bin nfet_01v8 and pfet_01v8_hvt from W = 0.36, but the combined
 # library that the benches include (libs.tech/combined, the model's
 # subcircuit in continuous/models_fet.spice) bins them from 0.42, and
-# ngspice finds no model for W = 0.40 there. Each figure is the larger
-# of the two; tests/test_sizing.py reads both files against the table.
+# ngspice finds no model for W = 0.40 there. Each smallest figure is
+# the larger of the two. The largest are the combined library's lmax
+# and wmax: ngspice runs L = 20.2 and stops at 20.21, so a longer
+# device is a series stack. tests/test_sizing.py reads the files
+# against the table.
 KIT_MODELS = {
-    # model                           L      W
-    "sky130_fd_pr__nfet_01v8":      (0.15,  0.42),
-    "sky130_fd_pr__nfet_01v8_lvt":  (0.15,  0.42),
-    "sky130_fd_pr__pfet_01v8":      (0.15,  0.42),
-    "sky130_fd_pr__pfet_01v8_lvt":  (0.35,  0.42),
-    "sky130_fd_pr__pfet_01v8_hvt":  (0.15,  0.42),
+    # model                           L      W      L max   W max
+    "sky130_fd_pr__nfet_01v8":      (0.15,  0.42,  20.2,   1010.0),
+    "sky130_fd_pr__nfet_01v8_lvt":  (0.15,  0.42,  20.2,   1010.0),
+    "sky130_fd_pr__pfet_01v8":      (0.15,  0.42,  20.2,   1010.0),
+    "sky130_fd_pr__pfet_01v8_lvt":  (0.35,  0.42,  20.2,   1010.0),
+    "sky130_fd_pr__pfet_01v8_hvt":  (0.15,  0.42,  20.2,   1010.0),
 }
 KIT_PASSIVES = (
     "sky130_fd_pr__res_xhigh_po_0p35",
@@ -438,10 +441,15 @@ def card_device(path: Path, number: int, card: str):
             raise SizingError(f"{path}:{number}: {field} is refused, write one line a finger")
     if set(sizes) != {"w", "l"}:
         raise SizingError(f"{path}:{number}: device has no positive W and L: {card}")
-    for key, smallest in zip("lw", KIT_MODELS[model]):
-        if sizes[key] < smallest - BIN_TOLERANCE:
+    smallest, largest = KIT_MODELS[model][:2], KIT_MODELS[model][2:]
+    for key, low, high in zip("lw", smallest, largest):
+        if sizes[key] < low - BIN_TOLERANCE:
             raise SizingError(f"{path}:{number}: {key.upper()}={sizes[key]:g} is below the "
-                              f"smallest bin of {model}, {smallest:g} um")
+                              f"smallest bin of {model}, {low:g} um")
+        if sizes[key] > high + BIN_TOLERANCE:
+            raise SizingError(f"{path}:{number}: {key.upper()}={sizes[key]:g} is above the "
+                              f"largest bin of {model}, {high:g} um"
+                              + (", draw a series stack" if key == "l" else ""))
     # SPICE names are case-blind, Magic keeps the labels' case
     return Device(number, fields[0].lower(), tuple(net.lower() for net in nets), model,
                   sizes["w"], sizes["l"], multiplier)

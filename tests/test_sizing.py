@@ -963,6 +963,7 @@ KIT_ROOT     = Path(os.environ.get("PDK_ROOT", "/nokit")) / "sky130A"
 KIT_SPICE    = KIT_ROOT / "libs.ref" / "sky130_fd_pr" / "spice"
 KIT_COMBINED = KIT_ROOT / "libs.tech" / "combined"
 BIN = re.compile(r"\b(lmin|wmin)\s*=\s*([0-9.eE+-]+)", re.IGNORECASE)
+MAXIMUM = re.compile(r"\b(lmax|wmax)\s*=\s*([0-9.eE+-]+)", re.IGNORECASE)
 # the MOS models of the 1.8 V family that the combined library defines
 FAMILY = ["sky130_fd_pr__nfet_01v8", "sky130_fd_pr__nfet_01v8_lvt", "sky130_fd_pr__pfet_01v8",
           "sky130_fd_pr__pfet_01v8_lvt", "sky130_fd_pr__pfet_01v8_hvt"]
@@ -995,7 +996,17 @@ def test_the_smallest_bins_are_those_of_the_kit(model):
     assert len(set(reference)) == 1
     combined = bin_minimums(combined_model_text(model))
     # the larger of the two, as ngspice reads the combined library
-    assert sizing.KIT_MODELS[model] == tuple(max(pair) for pair in zip(reference[0], combined))
+    assert sizing.KIT_MODELS[model][:2] == tuple(max(pair) for pair in zip(reference[0], combined))
+
+
+@pytest.mark.parametrize("model", FAMILY)
+def test_the_largest_bins_are_those_of_the_combined_library(model):
+    found = {"lmax": [], "wmax": []}
+    for key, value in MAXIMUM.findall(combined_model_text(model)):
+        found[key.lower()].append(float(value) * 1e6)
+    assert found["lmax"] and found["wmax"]
+    assert sizing.KIT_MODELS[model][2:] == (round(max(found["lmax"]), 4),
+                                             round(max(found["wmax"]), 4))
 
 
 def test_the_listed_passives_are_kit_models():
@@ -1007,13 +1018,14 @@ STEP = 0.005
 
 
 def limit_line(model, width, length):
-    return f"XLIMIT VSS VSS VSS VSS {model} W={width:g} L={length:g}\n"
+    # %g would print 1010.005 as 1010
+    return f"XLIMIT VSS VSS VSS VSS {model} W={round(width, 4)!r} L={round(length, 4)!r}\n"
 
 
 @pytest.mark.parametrize("model", FAMILY)
 @pytest.mark.parametrize("dimension", ["W", "L"])
 def test_a_finger_one_step_below_the_smallest_bin_fails(tmp_path, capsys, model, dimension):
-    length, width = sizing.KIT_MODELS[model]
+    length, width = sizing.KIT_MODELS[model][:2]
     at = with_cards(tmp_path, limit_line(model, width, length))
     assert check(at, capsys)[0] == 0
     below = limit_line(model, width - STEP if dimension == "W" else width,
@@ -1021,6 +1033,19 @@ def test_a_finger_one_step_below_the_smallest_bin_fails(tmp_path, capsys, model,
     code, out, err = check(with_cards(tmp_path, below), capsys)
     assert code == 2 and "sizing: PASS" not in out
     assert f"{dimension}=" in err and "below the smallest bin" in err
+
+
+@pytest.mark.parametrize("model", FAMILY)
+@pytest.mark.parametrize("dimension", ["W", "L"])
+def test_a_finger_one_step_above_the_largest_bin_fails(tmp_path, capsys, model, dimension):
+    length, width = sizing.KIT_MODELS[model][2:]
+    at = with_cards(tmp_path, limit_line(model, width, length))
+    assert check(at, capsys)[0] == 0
+    above = limit_line(model, width + STEP if dimension == "W" else width,
+                       length + STEP if dimension == "L" else length)
+    code, out, err = check(with_cards(tmp_path, above), capsys)
+    assert code == 2 and "sizing: PASS" not in out
+    assert f"{dimension}=" in err and "above the largest bin" in err
 
 
 def resized(prefixes, old, new):
