@@ -20,7 +20,7 @@ Two commands build and test the library on a fresh machine.
 | `make` | creates the virtual environment if it is missing, writes the OTA's sizes, renders every netlist, writes and runs every layout script, extracts each layout, runs the geometric check, and runs `signoff run` on every configuration |
 | `make test` | the same build, then the sizing check on signoff's extraction of the OTA, pytest, every `signoff run`, and the pending list; fails when a run ends in SIGNOFF FAIL or ERROR |
 
-`make clean` removes build/. The build runs in parallel with `make -j N`. `make sizing` runs `signoff extract signoff/ota.toml ota` and the sizing check on build/extracted/ota.spice. `make sizing-drawn` runs the same check on build/ext/ota.spice, Magic's own netlist of the drawn top, which the M3-finger fault reads because signoff's extraction stops at an LVS mismatch.
+`make` with no goal makes `all`, which tests/test_makefile.py reads back from make's own database. `make clean` removes build/. The build runs in parallel with `make -j N`. `make sizing` runs `signoff extract signoff/ota.toml ota` and the sizing check on build/extracted/ota.spice. `make sizing-drawn` runs the same check on build/ext/ota.spice, Magic's own netlist of the drawn top, which the M3-finger fault reads because signoff's extraction stops at an LVS mismatch.
 
 The project's own commands run with `.venv/bin/python`, from any folder, for example `.venv/bin/python -m eldgrain.geometry CELL` or `.venv/bin/python -m eldgrain.sizing check NETLIST`. The system's python3 lacks SciPy and Jinja2 and does not run them.
 
@@ -230,37 +230,39 @@ tests/faults/node6_open.patch opens the one wire from node 6 to M3's own gate bu
 
 ## 9 Sizing code
 
-eldgrain/sizing.py holds the OTA's sizing code. It reproduces equations (14) and (15) of "A Self-Biased High Performance Folded Cascode CMOS Op-Amp" (Section 2), finds the q that maximises (15), and enforces constraint (9), beta6/beta1 at most 2/q - 1. It holds the design point and has three commands, which Table 8 lists. Each exits 0 on PASS and 1 on FAIL, and prints a one-line error and exits 2 where an input is missing, unreadable or garbled.
+eldgrain/sizing.py holds the OTA's sizing code. It reproduces equations (14) and (15) of "A Self-Biased High Performance Folded Cascode CMOS Op-Amp" (Section 2), finds the q that maximises (15), and enforces constraint (9), beta6/beta1 at most 2/q - 1. It holds the OTA's design points by name and has three commands, which Table 8 lists. Each exits 0 on PASS and 1 on FAIL, and prints a one-line error and exits 2 where an input is missing, unreadable or garbled.
 
 Table 8. Commands of the sizing code
 
 | Command | Does |
 |---|---|
-| `python -m eldgrain.sizing write build/size/ota.json` | writes every device's size and the string's taps, checked against the 2:3 unit fingers and constraint (9); `make` runs it, and eldgrain/blocks/ota.py renders the OTA's netlist from it |
+| `python -m eldgrain.sizing write --point ota build/size/ota.json` | writes the named design point, every device's size and the string's taps, checked against the 2:3 unit fingers and constraint (9); `make` runs it for every point, and eldgrain/blocks/ota.py renders the point's netlist from it |
 | `python -m eldgrain.sizing check NETLIST` | reads the drawn sizes back from a flat netlist and checks q, (9) and the matched partners, as below |
 | `python -m eldgrain.sizing taps FOLDER` | reads the runs of the taps bench (`signoff sim signoff/ota.toml taps --schematic --at temp=-40,27,85`, FOLDER build/signoff/ota.sim.taps/spec/taps) and passes where the drawn taps give the greatest worst margin over the 15 points, and that margin is not negative |
+
+A design point is a set of device sizes, string taps and q, held under a cell name in `POINTS` of eldgrain/sizing.py. The one template and the one layout generator draw every point as a cell of its own name. The core point is `ota`, and the front end's point will stand beside it. The sizes file names its point (`"point": "ota"`), and both block paths, `python -m eldgrain.build netlist CELL` and `layout CELL`, read build/size/CELL.json, refuse a file that names no point, an unknown point or another cell's point, rebuild the file through the sizing code, and refuse an entry that differs from its own named point, naming the entry. A second point therefore renders beside the core point, while a file edited by hand is still refused. The block list of the Makefile is the list of points. The layout generator draws each tail mirror as two rows round a dummy unit, which holds M4 and M10 at 12 fingers each, so a point grows its mirrors in W and L, past 20.2 um as a series stack.
 
 `python -m eldgrain.sizing check NETLIST` reads the netlist as ngspice 45 reads an included file. It takes the one subcircuit named ota, or the one that `--cell NAME` names, and refuses a netlist with no such subcircuit, with two of them, or with a subcircuit defined inside it. A line outside that subcircuit counts for nothing, so a front-end deck that instances the OTA is checked as it stands, with the kit's `.lib`, its own `.include` lines and a `.control` block at its top level. The files that those lines name are not read. A `.lib` of one name, which opens a library section, and an `.endl` are refused, since ngspice reads such a section only where a `.lib` calls it. Comment lines (`*`, `#`, `$` or `//` first) and in-line comments (`$` after a blank, tab or comma, `;`, `//`) are dropped before the `+` lines are joined, so a continuation after a comment line continues the card above the comment.
 
 Inside the subcircuit the check reads the X lines of the kit models of Table 9a, and R and C lines. It refuses a kit model that the table does not list, such as `sky130_fd_pr__nmos_01v8` or `sky130_fd_pr__res_high_po_0p35`, since ngspice stops on it, finding no model or no subcircuit. It also refuses any other card, an instance of a subcircuit that is no kit device, a control line, and a card whose keyword begins with `.inc` or `.lib`, since ngspice 45 reads `.incl` and `.libr` as include lines too. Every multiplier on a device line counts (ngspice's m and the kit's mult), a line with nf other than 1 is refused, and so is a netlist that names a device twice.
 
-W and L are read as plain numbers in um, as the template, Magic and signoff's extraction write them. The kit sets `.option scale=1.0u`, so ngspice reads `W=8u` as 8e-12 m and stops, finding no model for it, and the check refuses a value with a unit suffix. It also refuses a value that is not a plain decimal number of ASCII digits, such as `1_2`, `nan` or a figure in Arabic-Indic digits. A finger whose W or L lies below the smallest bin of its model is refused, as ngspice finds no model for it.
+W and L are read as plain numbers in um, as the template, Magic and signoff's extraction write them. The kit sets `.option scale=1.0u`, so ngspice reads `W=8u` as 8e-12 m and stops, finding no model for it, and the check refuses a value with a unit suffix. It also refuses a value that is not a plain decimal number of ASCII digits, such as `1_2`, `nan` or a figure in Arabic-Indic digits. A finger whose W or L lies outside the bins of its model is refused, as ngspice finds no model for it.
 
-Table 9a gives the kit models that the check reads, with the smallest L and W of each MOS model. The figures are the smallest lmin and wmin of the model's bins in the kit's bin files at tt, ss, ff, sf and fs. For nfet_01v8 and pfet_01v8_hvt those files start at W = 0.36 um, but the kit's combined library, which the benches include, bins them from 0.42 um, and ngspice finds no model for W = 0.40 um there. The table holds the larger figure, and tests/test_sizing.py reads both sets of files against it.
+Table 9a gives the kit models that the check reads, with the smallest and largest L and W of each MOS model. A finger outside them is refused, as ngspice finds no model for it. The smallest figures are the smallest lmin and wmin of the model's bins in the kit's bin files at tt, ss, ff, sf and fs. For nfet_01v8 and pfet_01v8_hvt those files start at W = 0.36 um, but the kit's combined library, which the benches include, bins them from 0.42 um, and ngspice finds no model for W = 0.40 um there. The table holds the larger figure. The largest figures are the combined library's lmax and wmax, and ngspice runs an nfet_01v8 of L = 20.2 um and stops at 20.21 um. tests/test_sizing.py reads both sets of files against the table.
 
 Table 9a. Kit models that the sizing check reads
 
-| Model | Smallest L (um) | Smallest W (um) |
-|---|---|---|
-| sky130_fd_pr__nfet_01v8 | 0.15 | 0.42 |
-| sky130_fd_pr__nfet_01v8_lvt | 0.15 | 0.42 |
-| sky130_fd_pr__pfet_01v8 | 0.15 | 0.42 |
-| sky130_fd_pr__pfet_01v8_lvt | 0.35 | 0.42 |
-| sky130_fd_pr__pfet_01v8_hvt | 0.15 | 0.42 |
-| sky130_fd_pr__res_xhigh_po_0p35, 0p69, 1p41, 2p85 and 5p73 | not read | not read |
-| sky130_fd_pr__cap_mim_m3_1 | not read | not read |
+| Model | Smallest L (um) | Smallest W (um) | Largest L (um) | Largest W (um) |
+|---|---|---|---|---|
+| sky130_fd_pr__nfet_01v8 | 0.15 | 0.42 | 20.2 | 1010 |
+| sky130_fd_pr__nfet_01v8_lvt | 0.15 | 0.42 | 20.2 | 1010 |
+| sky130_fd_pr__pfet_01v8 | 0.15 | 0.42 | 20.2 | 1010 |
+| sky130_fd_pr__pfet_01v8_lvt | 0.35 | 0.42 | 20.2 | 1010 |
+| sky130_fd_pr__pfet_01v8_hvt | 0.15 | 0.42 | 20.2 | 1010 |
+| sky130_fd_pr__res_xhigh_po_0p35, 0p69, 1p41, 2p85 and 5p73 | not read | not read | not read | not read |
+| sky130_fd_pr__cap_mim_m3_1 | not read | not read | not read | not read |
 
-The kit's models stop at L = 20 um, so a longer device is drawn as a series stack of fingers, which the check reads as one finger of their W and summed L before it looks for the devices. Two fingers form a stack through a net that is a diffusion of those two alone and touches nothing else as DC current sees it. A port, node 0, a `.global` net, a gate or bulk, a third diffusion, a kit resistor or capacitor and an R line all touch the net, but a C line of extraction does not. A stack may hold three fingers or more, each with its drain and source in either order. Its fingers must share one model, gate, bulk, W and multiplier, and a chain of fingers that differ in any of them is an error that names the two fingers and what differs, so it never counts as one device of summed L. Fingers closed in a loop through such nets are an error too. A stack whose two ends are one net is a dummy, and a stack on no role's gate counts once among the fingers of no role. Where the middle net touches anything else, each finger stands alone, so a finger on a role's gate with one diffusion on that net is an error.
+The kit's models stop at L = 20.2 um, so a longer device is drawn as a series stack of fingers, which the check reads as one finger of their W and summed L before it looks for the devices. Two fingers form a stack through a net that is a diffusion of those two alone and touches nothing else as DC current sees it. A port, node 0, a `.global` net, a gate or bulk, a third diffusion, a kit resistor or capacitor and an R line all touch the net, but a C line of extraction does not. A stack may hold three fingers or more, each with its drain and source in either order. Its fingers must share one model, gate, bulk, W and multiplier, and a chain of fingers that differ in any of them is an error that names the two fingers and what differs, so it never counts as one device of summed L. Fingers closed in a loop through such nets are an error too. A stack whose two ends are one net is a dummy, and a stack on no role's gate counts once among the fingers of no role. Where the middle net touches anything else, each finger stands alone, so a finger on a role's gate with one diffusion on that net is an error.
 
 The check finds each device by its gate and both diffusion nets, in either order, with the nets of Table 9 (those of eldgrain/blocks/ota.py). A device on the gate of some role that joins any other pair of nets is an error that names it, so a finger with one diffusion left open never counts. The check counts no finger whose drain and source are one net, as LVS drops such a device. Dummies have their gate on their bulk, which is no role's gate. A finger on no role's gate whose drain and source are two nets is no dummy, and the finding `fingers of no role` fails on it. The M3-finger fault draws such a finger, with its gate on VSS. A finger found for a device must be of the design's model. Net names are read without regard to case.
 
