@@ -2,7 +2,6 @@
 # sat.py: saturation count of every MOS device of the OTA
 # ------------------------------------------------------------------
 import argparse
-import math
 import os
 import re
 import subprocess
@@ -10,7 +9,7 @@ import sys
 from dataclasses import dataclass
 from pathlib import Path
 
-from eldgrain.sizing import GROUND, NOT_FINITE, NUMBER, SizingError, series_chains
+from eldgrain.sizing import GROUND, SizingError, finite_number, in_order, series_chains
 
 MARGIN_V        = 0.025     # VDS past VDSAT, one kT/q at 27 C
 CUTOFF_FRACTION = 0.01      # of the supply current, R2 and R13
@@ -141,13 +140,7 @@ def stacks(devices: list, tied: set) -> list:
         stack = Device("+".join(finger.name for finger in chain), first.model,
                        (nets[0], first.nets[1], nets[-1], first.nets[3]), tuple(chain))
         merged.update({id(finger): stack for finger in chain})
-    units, seen = [], set()
-    for device in devices:
-        unit = merged.get(id(device), device)
-        if id(unit) not in seen:
-            seen.add(id(unit))
-            units.append(unit)
-    return units
+    return in_order(devices, merged)
 
 
 def fingers(units: list) -> list:
@@ -194,14 +187,10 @@ VALUE = re.compile(r"^(\S+)[ \t]*=[ \t]*(\S+)[ \t]*$", re.MULTILINE)
 def printed_number(key: str, value: str) -> float:
     # float() reads nan and inf, which would judge as saturated, and
     # Arabic-Indic digits and 5_0, which ngspice never prints
-    if value.lower().lstrip("+-") in NOT_FINITE:
-        raise SatError(f"value {value} of {key} is not a finite number")
-    if not NUMBER.match(value):
-        raise SatError(f"value {value} of {key} is not a number")
-    number = float(value)
-    if not math.isfinite(number):
-        raise SatError(f"value {value} of {key} is not a finite number")
-    return number
+    try:
+        return finite_number(value)
+    except ValueError as reason:
+        raise SatError(f"value {value} of {key} {reason}") from None
 
 
 def read_values(output: str, devices: list) -> tuple:

@@ -282,6 +282,18 @@ MULTIPLIERS   = ("m", "mult")   # ngspice's instance m, the kit's mult
 FINGERS       = "nf"
 
 
+def finite_number(text: str) -> float:
+    """A plain finite number of ASCII digits, or ValueError saying why not."""
+    if text.lower().lstrip("+-") in NOT_FINITE:
+        raise ValueError("is not a finite number")
+    if not NUMBER.match(text):
+        raise ValueError("is not a number")
+    value = float(text)
+    if not math.isfinite(value):
+        raise ValueError("is not a finite number")
+    return value
+
+
 def without_comment(line: str) -> str:
     """The line less its in-line comment, cut where ngspice 45 cuts it."""
     if line.startswith("*"):
@@ -562,6 +574,11 @@ def merged_stacks(fingers: list, tied: set) -> list:
         device = stack_device(chain, nets)
         for finger in chain:
             stacks[id(finger)] = device
+    return in_order(fingers, stacks)
+
+
+def in_order(fingers: list, stacks: dict) -> list:
+    """FINGERS in netlist order, each finger keyed in STACKS as its stack, once."""
     devices, seen = [], set()
     for finger in fingers:
         device = stacks.get(id(finger), finger)
@@ -806,13 +823,10 @@ def read_tap_margins(folder: Path) -> dict:
                 raise SizingError(f"{log}:{number}: line does not parse: {line}")
             text = match.group(4)
             # a nan compares false and would rank anywhere
-            if text.lower().lstrip("+-") in NOT_FINITE:
-                raise SizingError(f"{log}:{number}: margin {text} is not a finite number")
-            if not NUMBER.match(text):
-                raise SizingError(f"{log}:{number}: margin {text} is not a number")
-            value = float(text)
-            if not math.isfinite(value):
-                raise SizingError(f"{log}:{number}: margin {text} is not a finite number")
+            try:
+                value = finite_number(text)
+            except ValueError as reason:
+                raise SizingError(f"{log}:{number}: margin {text} {reason}") from None
             taps, side = (int(match.group(1)), int(match.group(2))), match.group(3)
             if side in margins.get(taps, {}):
                 raise SizingError(f"{log}:{number}: taps {taps} {side} given twice")
