@@ -36,7 +36,7 @@ A fresh clone needs three things that the repository does not hold.
 
 Every target that runs the package's code makes the environment first and writes the cell list to build/cells.mk, so `make build`, `make sizing-drawn` or `make geometry` work on a fresh clone as well as `make`. Only `make clean` and `make pending` run without it. The package goes into `.venv` in editable form, through setuptools' develop command, so that no wheel package is asked of the registry.
 
-A whole `make` took 592 s on two cores on a clean clone of e71ac9c, in the review of the OTA, and `make test` adds pytest and the sign-off runs. Section 12 gives the times of later commits.
+On a clean clone of 88c6bb1 pinned to two cores (`taskset -c 0,1`), with an empty HOME, `make environment` took 19 s and `make -j 2` then took 374 s. It drew, extracted and checked the 28 cells and ended with SIGNOFF PASS primitives and SIGNOFF OPEN ota. `make test` adds pytest and the sizing check, and section 12 gives its times.
 
 ## 3 Tools
 
