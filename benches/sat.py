@@ -9,7 +9,8 @@ import sys
 from dataclasses import dataclass
 from pathlib import Path
 
-from eldgrain.sizing import GROUND, SizingError, finite_number, in_order, series_chains
+from eldgrain.sizing import (GROUND, SizingError, finite_number, in_order, series_chains,
+                             words)
 
 MARGIN_V        = 0.025     # VDS past VDSAT, one kT/q at 27 C
 CUTOFF_FRACTION = 0.01      # of the supply current, R2 and R13
@@ -43,7 +44,8 @@ class Verdict:
 # ------------------------------------------------------------------
 def logical_lines(text: str) -> list:
     lines = []
-    for number, line in enumerate(text.splitlines(), 1):
+    # a newline alone ends a line, as ngspice reads it
+    for number, line in enumerate(text.split("\n"), 1):
         if line.startswith("+"):
             if not lines:
                 raise SatError(f"line {number}: continuation before any line")
@@ -70,7 +72,7 @@ def read_cell(path: Path, cell: str = CELL) -> tuple:
         raise SatError(f"no netlist at {path}")
     inside, found, devices, tied = False, False, [], set(GROUND)
     for number, line in logical_lines(utf8_text(path.read_bytes(), str(path))):
-        fields = line.split()
+        fields = words(line)
         if not fields or fields[0].startswith("*"):
             continue
         keyword = fields[0].lower()

@@ -135,6 +135,14 @@ def design_sizes(devices: dict = None, string: dict = None, q: float = Q_DESIGN)
                      length=checked_positive(f"{role} length", length), fingers=fingers)
         if not isinstance(fingers, int) or fingers < 1:
             raise SizingError(f"{role} needs a whole positive finger count, got {fingers!r}")
+        # the template and the generator draw one finger a device line
+        low_length, low_width, high_length, high_width = KIT_MODELS[entry["model"]]
+        for name, value, low, high in (("length", entry["length"], low_length, high_length),
+                                       ("width", entry["width"], low_width, high_width)):
+            if not low - BIN_TOLERANCE <= value <= high + BIN_TOLERANCE:
+                raise SizingError(f"{role} {name} {value:g} lies outside the bins of "
+                                  f"{entry['model']}, {low:g} to {high:g} um; the template "
+                                  f"draws no series stack")
         sizes[role] = entry
         sizes[matched] = dict(entry)
     for tail, mirror in TAILS.items():
@@ -249,14 +257,18 @@ KIT_MODELS = {
     "sky130_fd_pr__pfet_01v8_lvt":  (0.35,  0.42,  20.2,   1010.0),
     "sky130_fd_pr__pfet_01v8_hvt":  (0.15,  0.42,  20.2,   1010.0),
 }
-KIT_PASSIVES = (
-    "sky130_fd_pr__res_xhigh_po_0p35",
-    "sky130_fd_pr__res_xhigh_po_0p69",
-    "sky130_fd_pr__res_xhigh_po_1p41",
-    "sky130_fd_pr__res_xhigh_po_2p85",
-    "sky130_fd_pr__res_xhigh_po_5p73",
-    "sky130_fd_pr__cap_mim_m3_1",
-)
+# Terminals and parameters of each passive as the combined library's
+# subcircuit takes them (rescap/sky130_fd_pr__model__res.model.spice,
+# continuous/models_capacitors.spice), with ngspice's instance m.
+KIT_PASSIVES = {
+    # model                                terminals  parameters
+    "sky130_fd_pr__res_xhigh_po_0p35":    (3,         ("l", "mult", "m")),
+    "sky130_fd_pr__res_xhigh_po_0p69":    (3,         ("l", "mult", "m")),
+    "sky130_fd_pr__res_xhigh_po_1p41":    (3,         ("l", "mult", "m")),
+    "sky130_fd_pr__res_xhigh_po_2p85":    (3,         ("l", "mult", "m")),
+    "sky130_fd_pr__res_xhigh_po_5p73":    (3,         ("l", "mult", "m")),
+    "sky130_fd_pr__cap_mim_m3_1":         (2,         ("w", "l", "mult", "m")),
+}
 BIN_TOLERANCE = 1e-9        # um, against the float of a plain number
 
 
@@ -270,6 +282,8 @@ BIN_TOLERANCE = 1e-9        # um, against the float of a plain number
 # first line is no title. Numbers are ASCII: \d and float() would
 # also read Arabic-Indic digits and the underscores of 5_0.
 COMMENT_LEADS = ("*", "#", "$")
+BLANKS        = " \t\n\v\f\r"   # C's isspace, where ngspice splits fields
+BLANK_RUN     = re.compile(r"[ \t\n\v\f\r]+")
 INCLUDES      = (".inc", ".lib")  # prefixes, as ngspice 45 takes .incl
 SECTION_END   = ".endl"
 GROUND        = ("0", "gnd")  # ngspice's global ground, in every cell
@@ -310,18 +324,39 @@ def without_comment(line: str) -> str:
     return line
 
 
+def words(text: str) -> list:
+    """Fields as ngspice splits them, at ASCII blanks alone."""
+    text = text.strip(BLANKS)
+    return BLANK_RUN.split(text) if text else []
+
+
+def file_lines(data: bytes, path) -> list:
+    """Lines as ngspice reads and prints them, broken at a newline alone.
+
+    Python's splitlines would also break at a form feed or U+2028 and
+    so end a comment where ngspice reads on. Two bytes that are not
+    UTF-8 would read as one character, so none is taken.
+    """
+    try:
+        text = data.decode("utf-8")
+    except UnicodeDecodeError as error:
+        line = data[:error.start].count(b"\n") + 1
+        raise SizingError(f"{path}:{line}: byte 0x{data[error.start]:02x} is not UTF-8") from None
+    return [line[:-1] if line.endswith("\r") else line for line in text.split("\n")]
+
+
 def netlist_cards(path: Path) -> list:
     """(first line number, card) with comments out and continuations joined."""
     path = Path(path)
     if not path.is_file():
         raise SizingError(f"no netlist at {path}")
     try:
-        text = path.read_text(errors="replace")
+        data = path.read_bytes()
     except OSError as error:
         raise SizingError(f"cannot read {path}: {error.strerror}") from None
     cards = []
-    for number, line in enumerate(text.splitlines(), 1):
-        line = without_comment(line.strip())
+    for number, line in enumerate(file_lines(data, path), 1):
+        line = without_comment(line.strip(BLANKS))
         if not line or line.startswith(COMMENT_LEADS):
             continue
         if line.startswith("+"):
@@ -339,7 +374,7 @@ def cell_cards(path: Path, cell: str = CELL) -> tuple:
     cell = cell.lower()
     found, depth, inside, ports, tied = [], 0, None, (), set(GROUND)
     for number, card in netlist_cards(path):
-        fields = card.split()
+        fields = words(card)
         keyword = fields[0].lower()
         # A deck that instances the cell includes the kit and its own
         # files at its top level; the cell itself must be whole here.
@@ -401,7 +436,7 @@ def parameter_value(path, number, field, text) -> float:
 
 def card_device(path: Path, number: int, card: str):
     """The MOS device of one card of the cell, else the nets the card ties."""
-    fields = re.sub(r"\s*=\s*", "=", card).split()
+    fields = words(re.sub(r"[ \t\v\f\r]*=[ \t\v\f\r]*", "=", card))
     letter = fields[0][0].lower()
     if letter == "c":
         return ()                           # parasitics, no DC path
@@ -424,7 +459,7 @@ def card_device(path: Path, number: int, card: str):
         raise SizingError(f"{path}:{number}: {fields[0]} is an instance of {model}, "
                           f"the check reads a flat cell of kit devices")
     if model in KIT_PASSIVES:
-        return tuple(net.lower() for net in nets)
+        return passive_nets(path, number, card, model, nets, fields[positional:])
     if model not in KIT_MODELS:
         # ngspice stops on it, finding no model or no subcircuit
         raise SizingError(f"{path}:{number}: {fields[0]} is a {model}, which the check "
@@ -467,15 +502,33 @@ def card_device(path: Path, number: int, card: str):
                   sizes["w"], sizes["l"], multiplier)
 
 
+def passive_nets(path, number, card, model, nets, parameters) -> tuple:
+    """The nets of a kit passive, read as its subcircuit takes them."""
+    terminals, known = KIT_PASSIVES[model]
+    if len(nets) != terminals:
+        raise SizingError(f"{path}:{number}: {model} takes {terminals} nets, the line "
+                          f"gives {len(nets)}: {card}")
+    given = set()
+    for field in parameters:
+        match = PARAMETER.match(field)
+        if not match or match.group(1).lower() not in known:
+            raise SizingError(f"{path}:{number}: {model} takes no parameter {field}")
+        if match.group(1).lower() in given:
+            raise SizingError(f"{path}:{number}: {match.group(1)} is given twice")
+        given.add(match.group(1).lower())
+        parameter_value(path, number, field, match.group(2))
+    return tuple(net.lower() for net in nets)
+
+
 def read_cell(path: Path, cell: str = CELL) -> tuple:
     """MOS fingers of the cell, one a line, and the nets that its ports,
     ground, kit passives and R cards tie."""
     tied, cards = cell_cards(path, cell)
     fingers, names = [], {}
     for number, card in cards:
-        name = card.split()[0].lower()
+        name = words(card)[0].lower()
         if name in names:
-            raise SizingError(f"{path}:{number}: device {card.split()[0]} is named twice "
+            raise SizingError(f"{path}:{number}: device {words(card)[0]} is named twice "
                               f"(first at line {names[name]})")
         names[name] = number
         reading = card_device(path, number, card)
@@ -552,9 +605,10 @@ def stack_device(chain: list, nets: list) -> Device:
     for own, other, net in zip(chain, chain[1:], nets[1:]):
         pairs = (("model", own.model, other.model), ("gate", own.nets[1], other.nets[1]),
                  ("bulk", own.nets[3], other.nets[3]), ("W", own.width, other.width),
+                 ("L", own.length, other.length),
                  ("multiplier", own.multiplier, other.multiplier))
         for label, first, second in pairs:
-            alike = (math.isclose(first, second, rel_tol=1e-9) if label == "W"
+            alike = (math.isclose(first, second, rel_tol=1e-9) if label in ("W", "L")
                      else first == second)
             if not alike:
                 raise SizingError(f"line {own.line}: {own.name} and {other.name} in series "
@@ -640,8 +694,10 @@ def role_fingers(devices: list) -> dict:
 
 
 def finger_sizes(fingers: list) -> list:
-    """(W, L) of every finger, a line of m = 2 giving two."""
-    return [(device.width, device.length) for device in fingers
+    """(W, L, fingers in series) of every device, a line of m = 2 giving
+    two. A stack of two 6 um fingers is no unit of one 12 um finger,
+    as the kit's bins and the stack's inner node both move its current."""
+    return [(device.width, device.length, max(1, len(device.series))) for device in fingers
             for _ in range(device.multiplier)]
 
 
@@ -650,16 +706,16 @@ def beta(fingers: list, role: str) -> tuple:
     lengths = {device.length for device in fingers}
     if len(lengths) > 1:
         raise SizingError(f"{role} has fingers of lengths {sorted(lengths)}")
-    return sum(width / length for width, length in finger_sizes(fingers)), lengths.pop()
+    return sum(width / length for width, length, _ in finger_sizes(fingers)), lengths.pop()
 
 
 def same_size(own: tuple, other: tuple) -> bool:
     return (math.isclose(own[0], other[0], rel_tol=1e-9)
-            and math.isclose(own[1], other[1], rel_tol=1e-9))
+            and math.isclose(own[1], other[1], rel_tol=1e-9) and own[2] == other[2])
 
 
 def unit_sizes(fingers: list) -> list:
-    """The distinct (W, L) among fingers, put in order."""
+    """The distinct (W, L, series) among fingers, put in order."""
     sizes = []
     for size in sorted(finger_sizes(fingers)):
         if not any(same_size(size, known) for known in sizes):
@@ -809,13 +865,13 @@ def read_tap_margins(folder: Path) -> dict:
     points = {}
     for log in tap_point_logs(folder):
         try:
-            text = log.read_text(errors="replace")
+            data = log.read_bytes()
         except OSError as error:
             raise SizingError(f"cannot read {log}: {error.strerror}") from None
         margins = {}
-        for number, line in enumerate(text.splitlines(), 1):
+        for number, line in enumerate(file_lines(data, log), 1):
             # a figure indented or run into other text is still a figure
-            line = line.strip()
+            line = line.strip(BLANKS)
             if TAP_MARK not in line:
                 continue
             match = TAP_FIGURE.match(line)

@@ -31,9 +31,9 @@ def write_header(folder: Path) -> Path:
 
 
 def run_command(script: str, folder: Path, netlist: str, timeout: int = 600,
-                work: Path = None) -> dict:
+                work: Path = None, header: Path = None) -> dict:
     """A command bench as signoff runs it, with its figures."""
-    header = write_header(folder)
+    header = header or write_header(folder)
     cells = folder / "cells.spice"
     cells.write_text(netlist)
     result = subprocess.run(

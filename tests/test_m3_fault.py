@@ -123,15 +123,14 @@ def test_missing_or_bad_gain_fails(output):
         m3_fault.read_gain(output)
 
 
-# The sizing check refuses a model that it does not list, and reads no
-# size of a resistor, so the value that ngspice cannot read is a
-# resistor segment's length.
+# The netlist's readers refuse what ngspice would refuse in it, so
+# ngspice alone stops here, on a header whose library is missing.
 def test_a_failed_simulation_exits_non_zero(tmp_path):
-    netlist = ota_netlist(tmp_path).replace(
-        "XRB_1 n6 rb1 VSS sky130_fd_pr__res_xhigh_po_0p35 L=2.5",
-        "XRB_1 n6 rb1 VSS sky130_fd_pr__res_xhigh_po_0p35 L=nokit")
-    assert "L=nokit" in netlist
-    result = run_bench(tmp_path, netlist)
+    header = tmp_path / "nokit_header.spice"
+    header.write_text(f".lib {tmp_path / 'nokit.lib.spice'} tt\n.temp 27\n"
+                      ".param vdd=1.8\n.param cload=5e-12\n")
+    result = run_command("m3_fault.py", tmp_path, ota_netlist(tmp_path),
+                         work=tmp_path / "runs", header=header)
     assert result["code"] == 2
     assert "ngspice failed" in result["err"]
     assert result["out"] == ""

@@ -566,3 +566,15 @@ def test_a_simulator_byte_that_is_not_utf_8_is_a_one_line_error(tmp_path, monkey
     signoff_environment(monkeypatch, netlist, tmp_path)
     assert sat.main([]) == 2
     assert "not UTF-8" in one_line_error(capsys)
+
+
+# ------------------------------------------------------------------
+# Lines as ngspice reads them
+# ------------------------------------------------------------------
+# Case of the review of 88c6bb1: a form feed or U+2028 after a comment
+# keeps the rest of the line in the comment, as ngspice reads it.
+@pytest.mark.parametrize("separator", ["\x0c", "\u2028"], ids=["form_feed", "line_separator"])
+def test_a_finger_after_a_comment_on_its_line_is_no_device(tmp_path, separator):
+    netlist = ota_netlist(tmp_path).replace("XM3_7 ", f"* spare{separator}XM3_7 ")
+    names = [device.name for device in sat.read_devices(_write(tmp_path, netlist))]
+    assert "xm3_6" in names and "xm3_7" not in names

@@ -253,11 +253,14 @@ def test_second_point_layout_is_named_for_its_cell(tmp_path, capsys, monkeypatch
     assert json.loads((tmp_path / "intent" / f"{SECOND}.json").read_text())["cell"] == SECOND
 
 
-def test_review_point_layout_stops_at_the_mirror_rows(tmp_path, capsys, second):
-    # 18 M4 fingers are 9 units a side, which two mirrored rows cannot hold
+# A listed miss (misses:second_point_layout in signoff/pending): the
+# generator draws each tail mirror as two rows round a dummy unit, and
+# 18 M4 fingers are 9 units a side, which two mirrored rows cannot hold.
+@pytest.mark.xfail(strict=True, reason="misses:second_point_layout, 9 units do not divide "
+                                       "into 2 rows")
+def test_review_point_is_drawn(tmp_path, capsys, second):
     code, error = run_point(tmp_path, second, "layout", capsys)
-    assert code == 2 and error.count("\n") == 1
-    assert "9 units do not divide into 2 rows" in error and "design point" not in error
+    assert code == 0, error
 
 
 def test_unknown_point_is_not_written(tmp_path, capsys):

@@ -1,6 +1,7 @@
 # ------------------------------------------------------------------
 # test_sizing.py: self-biasing equations and drawn-size check
 # ------------------------------------------------------------------
+import itertools
 import json
 import math
 import os
@@ -251,11 +252,22 @@ def test_design_point_just_inside_and_just_past_constraint_9(ratio, passes):
             sizing.design_sizes(devices)
 
 
+@pytest.mark.parametrize("length", [0.15, 20.2])
+def test_a_design_point_at_the_edge_of_the_bins_is_drawn(length):
+    devices = dict(sizing.DEVICES, M4=("nfet", 8.0, length, 12, "M5"))
+    assert sizing.design_sizes(devices)["devices"]["M3"]["length"] == length
+
+
 @pytest.mark.parametrize("change, message", [
     (dict(q=0.6), "no whole finger count"),
     (dict(devices=dict(sizing.DEVICES, M4=("jfet", 8.0, 12.0, 12, "M5"))), "unknown kind"),
     (dict(devices=dict(sizing.DEVICES, M4=("nfet", 8.0, 12.0, 0, "M5"))), "whole positive finger"),
     (dict(devices=dict(sizing.DEVICES, M4=("nfet", "eight", 12.0, 12, "M5"))), "not a number"),
+    (dict(devices=dict(sizing.DEVICES, M4=("nfet", 8.0, 20.25, 12, "M5"))), "lies outside the bins"),
+    (dict(devices=dict(sizing.DEVICES, M4=("nfet", 8.0, 30.0, 12, "M5"))), "draws no series stack"),
+    (dict(devices=dict(sizing.DEVICES, M4=("nfet", 8.0, 0.145, 12, "M5"))), "lies outside the bins"),
+    (dict(devices=dict(sizing.DEVICES, M1a=("pfet", 14.0, 0.345, 8, "M2a"))), "lies outside the bins"),
+    (dict(devices=dict(sizing.DEVICES, M6=("nfet", 0.415, 1.0, 4, "M7"))), "lies outside the bins"),
     (dict(string=dict(sizing.STRING, tap_n=46)), "do not lie in order"),
     (dict(string=dict(sizing.STRING, tap_p=48)), "do not lie in order"),
 ])
@@ -552,7 +564,7 @@ def test_bad_check_arguments_are_one_line_errors(tmp_path, capsys, arguments):
 def test_an_unreadable_netlist_is_an_error(tmp_path, capsys, monkeypatch):
     def refuse(*_, **__):
         raise PermissionError(13, "Permission denied")
-    monkeypatch.setattr(Path, "read_text", refuse)
+    monkeypatch.setattr(Path, "read_bytes", refuse)
     assert sizing.main(["check", str(CASE)]) == 2
     assert "Permission denied" in one_line_error(capsys)
 
@@ -954,6 +966,162 @@ def test_a_stack_off_every_role_is_one_stray(tmp_path):
     found = verdicts(with_cards(tmp_path, dead))
     assert found["fingers of no role"].value == 1 and not found["fingers of no role"].passed
     assert "xdead_0+xdead_1" in found["fingers of no role"].limit
+
+
+# ------------------------------------------------------------------
+# Stacks against single fingers
+# ------------------------------------------------------------------
+# Cases of the review of 88c6bb1. Every M3 finger as 11.5 + 0.5 passed
+# at q = 0.667, where an operating point gave 0.57, and M5 as 6 + 6
+# against single fingers of 12 passed as M4's partner.
+def split_roles(text, prefixes, lengths):
+    lines, number = [], 0
+    for line in text.splitlines():
+        if line.startswith(tuple(prefixes)):
+            number += 1
+            lines += split_line(line, number, lengths, (False,))
+        else:
+            lines.append(line)
+    return "\n".join(lines) + "\n"
+
+
+def split_file(tmp_path, prefixes, lengths):
+    path = tmp_path / "split_roles.spice"
+    path.write_text(split_roles(ota_netlist(tmp_path), prefixes, lengths))
+    return path
+
+
+@pytest.mark.parametrize("lengths", [(11.5, 0.5), (0.5, 11.5)], ids=["long_first", "short_first"])
+def test_an_uneven_stack_fails(tmp_path, capsys, lengths):
+    code, out, err = check(split_file(tmp_path, ["XM3_"], lengths), capsys)
+    assert code == 2 and "sizing: PASS" not in out
+    assert "in series through stack1 differ in L" in err
+
+
+def test_a_partner_of_stacks_against_single_fingers_fails(tmp_path):
+    found = verdicts(split_file(tmp_path, ["XM5_"], (6.0, 6.0)))
+    assert found["W, L M5 = M4"].value == 12 and not found["W, L M5 = M4"].passed
+    assert found["fingers M5 = M4"].passed
+
+
+def test_a_tail_of_stacks_against_single_mirror_fingers_fails(tmp_path):
+    found = verdicts(split_file(tmp_path, ["XM3_"], (6.0, 6.0)))
+    assert found["unit M3, M4"].value == 2 and not found["unit M3, M4"].passed
+
+
+def test_every_node_6_finger_as_equal_halves_passes(tmp_path):
+    found = verdicts(split_file(tmp_path, ["XM3_", "XM4_", "XM5_"], (6.0, 6.0)))
+    assert all(finding.passed for finding in found.values())
+    assert found["q M3/M4"].value == pytest.approx(2 / 3)
+
+
+# ------------------------------------------------------------------
+# Lines and fields as ngspice splits them
+# ------------------------------------------------------------------
+# Cases of the review of 88c6bb1. ngspice ends a line at a newline
+# alone, so a form feed or U+2028 after a comment keeps the rest of
+# the line in the comment, and splits fields at ASCII blanks alone.
+@pytest.mark.parametrize("separator", ["\x0c", "\u2028", "\x0b", "\x85"],
+                         ids=["form_feed", "line_separator", "vertical_tab", "next_line"])
+def test_a_finger_after_a_comment_on_its_line_is_not_counted(tmp_path, capsys, separator):
+    edit = finger_edit(["XM3_7 "], lambda line: f"* spare{separator}{line}")
+    found = verdicts(template(tmp_path, edit=edit))
+    # hand: 7 M3 fingers against 12 of M4 is q = 0.5833
+    assert found["q M3/M4"].value == pytest.approx(7 / 12) and not found["q M3/M4"].passed
+
+
+@pytest.mark.parametrize("field", ["W=", "L="])
+def test_a_no_break_space_joins_two_fields(tmp_path, capsys, field):
+    edit = finger_edit(["XM3_0 "], lambda line: line.replace(f" {field}", f"\u00a0{field}"))
+    code, out, err = check(template(tmp_path, edit=edit), capsys)
+    assert code == 2 and "sizing: PASS" not in out
+
+
+def test_a_form_feed_between_fields_splits_them(tmp_path, capsys):
+    edit = finger_edit(["XM3_0 "], lambda line: line.replace(" L=", "\x0cL="))
+    assert check(template(tmp_path, edit=edit), capsys)[0] == 0
+
+
+def test_crlf_line_ends_are_read(tmp_path, capsys):
+    path = template(tmp_path)
+    path.write_bytes(path.read_bytes().replace(b"\n", b"\r\n"))
+    assert check(path, capsys)[0] == 0
+
+
+def test_a_netlist_byte_that_is_not_utf8_fails(tmp_path, capsys):
+    path = template(tmp_path)
+    path.write_bytes(path.read_bytes().replace(b"* RB from node 6", b"* RB \xff from node 6"))
+    code, out, err = check(path, capsys)
+    assert code == 2 and "byte 0xff is not UTF-8" in one_line_error_text(err)
+
+
+def one_line_error_text(err):
+    assert err.startswith("sizing: ERROR ") and err.count("\n") == 1
+    return err
+
+
+# ------------------------------------------------------------------
+# Kit passives as their subcircuits take them
+# ------------------------------------------------------------------
+# Cases of the review of 88c6bb1: a string segment of L in Arabic-
+# Indic digits, or with its body net left out, passed.
+def segment_edit(change):
+    return finger_edit(["XRB_1 "], change)
+
+
+@pytest.mark.parametrize("change, message", [
+    (lambda line: line.replace("L=2.5", "L=\u0662.\u0665"), "is not a number"),
+    (lambda line: line.replace("L=2.5", "L=2_5"), "is not a number"),
+    (lambda line: line.replace(" VSS sky130", " sky130"), "takes 3 nets, the line gives 2"),
+    (lambda line: line.replace(" VSS sky130", " VSS VSS sky130"), "takes 3 nets, the line gives 4"),
+    (lambda line: line + " W=0.35", "takes no parameter W=0.35"),
+    (lambda line: line + " L=2.5", "L is given twice"),
+    (lambda line: line.replace("L=2.5", "L=2.5u"), "unit suffix"),
+], ids=["arabic", "underscore", "two_nets", "four_nets", "width", "twice", "suffix"])
+def test_a_string_segment_that_ngspice_refuses_fails(tmp_path, capsys, change, message):
+    code, out, err = check(template(tmp_path, edit=segment_edit(change)), capsys)
+    assert code == 2 and "sizing: PASS" not in out
+    assert message in err
+
+
+@pytest.mark.parametrize("line, message", [
+    ("XCAP VSS VSS VSS sky130_fd_pr__cap_mim_m3_1 W=10 L=10", "takes 2 nets, the line gives 3"),
+    ("XCAP VSS VSS sky130_fd_pr__cap_mim_m3_1 W=10 L=1\u0660", "is not a number"),
+    ("XCAP VSS VSS sky130_fd_pr__cap_mim_m3_1 W=10 L=10 mf=2", "takes no parameter mf=2"),
+], ids=["three_nets", "arabic", "mf"])
+def test_a_mim_capacitor_that_ngspice_refuses_fails(tmp_path, capsys, line, message):
+    code, out, err = check(with_cards(tmp_path, line + "\n"), capsys)
+    assert code == 2 and message in err
+
+
+@pytest.mark.parametrize("line", [
+    "XRES n6 VSS VSS sky130_fd_pr__res_xhigh_po_0p35 L=2.5 mult=2 m=1",
+    "XCAP VSS VSS sky130_fd_pr__cap_mim_m3_1 W=10 L=10 mult=1 m=2",
+])
+def test_passives_with_every_parameter_their_subcircuit_takes_pass(tmp_path, capsys, line):
+    assert check(with_cards(tmp_path, line + "\n"), capsys)[0] == 0
+
+
+PASSIVE_FILES = {"res": ("rescap", "sky130_fd_pr__model__res.model.spice"),
+                 "cap": ("continuous", "models_capacitors.spice")}
+
+
+@pytest.mark.parametrize("model", sorted(sizing.KIT_PASSIVES))
+def test_the_passives_are_read_as_the_combined_library_defines_them(model):
+    folder, name = PASSIVE_FILES["cap" if "cap_" in model else "res"]
+    text = (KIT_COMBINED / folder / name).read_text()
+    start = re.search(rf"(?im)^\.subckt\s+{model}\s", text)
+    assert start, model
+    header = text[start.start():].split("\n")
+    # the .subckt line and its + lines
+    card = header[0] + "".join(" " + line[1:] for line in
+                               itertools.takewhile(lambda line: line.startswith("+"), header[1:]))
+    fields = re.sub(r"\s*=\s*", "=", card).split()[2:]
+    nets = [field for field in fields if "=" not in field]
+    parameters = sorted(field.split("=")[0].lower() for field in fields if "=" in field)
+    terminals, known = sizing.KIT_PASSIVES[model]
+    assert len(nets) == terminals
+    assert parameters == sorted(name for name in known if name != "m")
 
 
 # ------------------------------------------------------------------

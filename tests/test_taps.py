@@ -396,3 +396,23 @@ def test_a_point_of_no_ascii_temperature_fails(tmp_path, capsys):
     (tmp_path / "tt_temp_27.0").rename(tmp_path / "tt_temp_\u0662\u0667.0")
     assert sizing.main(["taps", str(tmp_path)]) == 2
     assert "is no point of the grid" in capsys.readouterr().err
+
+
+# ------------------------------------------------------------------
+# Lines as ngspice prints them
+# ------------------------------------------------------------------
+# Cases of the review of 88c6bb1. A newline alone ends a line, so a
+# line separator inside a figure's line garbles it, and a byte that
+# is not UTF-8 is no figure.
+def test_a_line_separator_inside_a_figure_fails(tmp_path):
+    logs = {COLD: "taps_n2_p5_nfet_mv = 1\u2028taps_n2_p5_pfet_mv = 1\n"}
+    with pytest.raises(SizingError, match="does not parse"):
+        sizing.read_tap_margins(write_logs(tmp_path, logs))
+
+
+def test_a_log_byte_that_is_not_utf8_fails(tmp_path):
+    write_logs(tmp_path, {})
+    (tmp_path / COLD / "command.log").write_bytes(b"taps_n2_p5_nfet_mv = 1\xff\n"
+                                                  b"taps_n2_p5_pfet_mv = 1\n")
+    with pytest.raises(SizingError, match="byte 0xff is not UTF-8"):
+        sizing.read_tap_margins(tmp_path)

@@ -240,29 +240,29 @@ Table 8. Commands of the sizing code
 | `python -m eldgrain.sizing check NETLIST` | reads the drawn sizes back from a flat netlist and checks q, (9) and the matched partners, as below |
 | `python -m eldgrain.sizing taps FOLDER` | reads the runs of the taps bench (`signoff sim signoff/ota.toml taps --schematic --at temp=-40,27,85`, FOLDER build/signoff/ota.sim.taps/spec/taps) and passes where the drawn taps give the greatest worst margin over the 15 points, and that margin is not negative |
 
-A design point is a set of device sizes, string taps and q, held under a cell name in `POINTS` of eldgrain/sizing.py. The one template and the one layout generator draw every point as a cell of its own name. The core point is `ota`, and the front end's point will stand beside it. The sizes file names its point (`"point": "ota"`), and both block paths, `python -m eldgrain.build netlist CELL` and `layout CELL`, read build/size/CELL.json, refuse a file that names no point, an unknown point or another cell's point, rebuild the file through the sizing code, and refuse an entry that differs from its own named point, naming the entry. A second point therefore renders beside the core point, while a file edited by hand is still refused. The block list of the Makefile is the list of points. The layout generator draws each tail mirror as two rows round a dummy unit, which holds M4 and M10 at 12 fingers each, so a point grows its mirrors in W and L, past 20.2 um as a series stack.
+A design point is a set of device sizes, string taps and q, held under a cell name in `POINTS` of eldgrain/sizing.py. The one template and the one layout generator draw every point as a cell of its own name. The core point is `ota`, and the front end's point will stand beside it. The sizes file names its point (`"point": "ota"`), and both block paths, `python -m eldgrain.build netlist CELL` and `layout CELL`, read build/size/CELL.json, refuse a file that names no point, an unknown point or another cell's point, rebuild the file through the sizing code, and refuse an entry that differs from its own named point, naming the entry. A second point therefore renders beside the core point, while a file edited by hand is still refused. The block list of the Makefile is the list of points. The layout generator draws each tail mirror as two rows round a dummy unit, which holds M4 and M10 at 12 fingers each, so a point grows its mirrors in W and L. The template and the generator draw one finger a device line and no series stack yet, so the sizing code refuses a point with a W or L outside the bins of Table 9a. signoff/pending lists the review's second point, with M4 at 18 fingers, as a miss.
 
-`python -m eldgrain.sizing check NETLIST` reads the netlist as ngspice 45 reads an included file. It takes the one subcircuit named ota, or the one that `--cell NAME` names, and refuses a netlist with no such subcircuit, with two of them, or with a subcircuit defined inside it. A line outside that subcircuit counts for nothing, so a front-end deck that instances the OTA is checked as it stands, with the kit's `.lib`, its own `.include` lines and a `.control` block at its top level. The files that those lines name are not read. A `.lib` of one name, which opens a library section, and an `.endl` are refused, since ngspice reads such a section only where a `.lib` calls it. Comment lines (`*`, `#`, `$` or `//` first) and in-line comments (`$` after a blank, tab or comma, `;`, `//`) are dropped before the `+` lines are joined, so a continuation after a comment line continues the card above the comment.
+`python -m eldgrain.sizing check NETLIST` reads the netlist as ngspice 45 reads an included file. It takes the one subcircuit named ota, or the one that `--cell NAME` names, and refuses a netlist with no such subcircuit, with two of them, or with a subcircuit defined inside it. A line outside that subcircuit counts for nothing, so a front-end deck that instances the OTA is checked as it stands, with the kit's `.lib`, its own `.include` lines and a `.control` block at its top level. The files that those lines name are not read. A `.lib` of one name, which opens a library section, and an `.endl` are refused, since ngspice reads such a section only where a `.lib` calls it. A newline alone ends a line, so a form feed or a Unicode line separator inside a comment leaves the rest of that line in the comment, and fields split at ASCII blanks, tabs, form feeds, vertical tabs and carriage returns alone, as ngspice splits them. A byte that is not UTF-8 is refused. Comment lines (`*`, `#`, `$` or `//` first) and in-line comments (`$` after a blank, tab or comma, `;`, `//`) are dropped before the `+` lines are joined, so a continuation after a comment line continues the card above the comment.
 
 Inside the subcircuit the check reads the X lines of the kit models of Table 9a, and R and C lines. It refuses a kit model that the table does not list, such as `sky130_fd_pr__nmos_01v8` or `sky130_fd_pr__res_high_po_0p35`, since ngspice stops on it, finding no model or no subcircuit. It also refuses any other card, an instance of a subcircuit that is no kit device, a control line, and a card whose keyword begins with `.inc` or `.lib`, since ngspice 45 reads `.incl` and `.libr` as include lines too. Every multiplier on a device line counts (ngspice's m and the kit's mult), a line with nf other than 1 is refused, and so is a netlist that names a device twice.
 
 W and L are read as plain numbers in um, as the template, Magic and signoff's extraction write them. The kit sets `.option scale=1.0u`, so ngspice reads `W=8u` as 8e-12 m and stops, finding no model for it, and the check refuses a value with a unit suffix. It also refuses a value that is not a plain decimal number of ASCII digits, such as `1_2`, `nan` or a figure in Arabic-Indic digits. A finger whose W or L lies outside the bins of its model is refused, as ngspice finds no model for it.
 
-Table 9a gives the kit models that the check reads, with the smallest and largest L and W of each MOS model. A finger outside them is refused, as ngspice finds no model for it. The smallest figures are the smallest lmin and wmin of the model's bins in the kit's bin files at tt, ss, ff, sf and fs. For nfet_01v8 and pfet_01v8_hvt those files start at W = 0.36 um, but the kit's combined library, which the benches include, bins them from 0.42 um, and ngspice finds no model for W = 0.40 um there. The table holds the larger figure. The largest figures are the combined library's lmax and wmax, and ngspice runs an nfet_01v8 of L = 20.2 um and stops at 20.21 um. tests/test_sizing.py reads both sets of files against the table.
+Table 9a gives the kit models that the check reads, with the smallest and largest L and W of each MOS model, and the nets and parameters of each passive as the kit's combined library defines its subcircuit, with ngspice's instance m. A finger outside its bins is refused, as ngspice finds no model for it, and so is a passive with another count of nets, a parameter its subcircuit does not take, or a value that is not a plain ASCII number. The smallest figures are the smallest lmin and wmin of the model's bins in the kit's bin files at tt, ss, ff, sf and fs. For nfet_01v8 and pfet_01v8_hvt those files start at W = 0.36 um, but the kit's combined library, which the benches include, bins them from 0.42 um, and ngspice finds no model for W = 0.40 um there. The table holds the larger figure. The largest figures are the combined library's lmax and wmax, and ngspice runs an nfet_01v8 of L = 20.2 um and stops at 20.21 um. tests/test_sizing.py reads both sets of files against the table.
 
 Table 9a. Kit models that the sizing check reads
 
-| Model | Smallest L (um) | Smallest W (um) | Largest L (um) | Largest W (um) |
-|---|---|---|---|---|
-| sky130_fd_pr__nfet_01v8 | 0.15 | 0.42 | 20.2 | 1010 |
-| sky130_fd_pr__nfet_01v8_lvt | 0.15 | 0.42 | 20.2 | 1010 |
-| sky130_fd_pr__pfet_01v8 | 0.15 | 0.42 | 20.2 | 1010 |
-| sky130_fd_pr__pfet_01v8_lvt | 0.35 | 0.42 | 20.2 | 1010 |
-| sky130_fd_pr__pfet_01v8_hvt | 0.15 | 0.42 | 20.2 | 1010 |
-| sky130_fd_pr__res_xhigh_po_0p35, 0p69, 1p41, 2p85 and 5p73 | not read | not read | not read | not read |
-| sky130_fd_pr__cap_mim_m3_1 | not read | not read | not read | not read |
+| Model | Smallest L (um) | Smallest W (um) | Largest L (um) | Largest W (um) | Nets and parameters |
+|---|---|---|---|---|---|
+| sky130_fd_pr__nfet_01v8 | 0.15 | 0.42 | 20.2 | 1010 | d g s b, W, L, m, mult |
+| sky130_fd_pr__nfet_01v8_lvt | 0.15 | 0.42 | 20.2 | 1010 | d g s b, W, L, m, mult |
+| sky130_fd_pr__pfet_01v8 | 0.15 | 0.42 | 20.2 | 1010 | d g s b, W, L, m, mult |
+| sky130_fd_pr__pfet_01v8_lvt | 0.35 | 0.42 | 20.2 | 1010 | d g s b, W, L, m, mult |
+| sky130_fd_pr__pfet_01v8_hvt | 0.15 | 0.42 | 20.2 | 1010 | d g s b, W, L, m, mult |
+| sky130_fd_pr__res_xhigh_po_0p35, 0p69, 1p41, 2p85 and 5p73 | | | | | r0 r1 sub, L, mult, m |
+| sky130_fd_pr__cap_mim_m3_1 | | | | | c0 c1, W, L, mult, m |
 
-The kit's models stop at L = 20.2 um, so a longer device is drawn as a series stack of fingers, which the check reads as one finger of their W and summed L before it looks for the devices. Two fingers form a stack through a net that is a diffusion of those two alone and touches nothing else as DC current sees it. A port, node 0, a `.global` net, a gate or bulk, a third diffusion, a kit resistor or capacitor and an R line all touch the net, but a C line of extraction does not. A stack may hold three fingers or more, each with its drain and source in either order. Its fingers must share one model, gate, bulk, W and multiplier, and a chain of fingers that differ in any of them is an error that names the two fingers and what differs, so it never counts as one device of summed L. Fingers closed in a loop through such nets are an error too. A stack whose two ends are one net is a dummy, and a stack on no role's gate counts once among the fingers of no role. Where the middle net touches anything else, each finger stands alone, so a finger on a role's gate with one diffusion on that net is an error.
+The kit's models stop at L = 20.2 um, so a longer device is drawn as a series stack of fingers, which the check reads as one finger of their W and summed L before it looks for the devices. Two fingers form a stack through a net that is a diffusion of those two alone and touches nothing else as DC current sees it. A port, node 0, a `.global` net, a gate or bulk, a third diffusion, a kit resistor or capacitor and an R line all touch the net, but a C line of extraction does not. A stack may hold three fingers or more, each with its drain and source in either order. Its fingers must share one model, gate, bulk, W, L and multiplier, and a chain of fingers that differ in any of them is an error that names the two fingers and what differs, so it never counts as one device of summed L. A stack keeps the count of its fingers, and the unit fingers of a tail and its mirror and the fingers of a matched partner are compared by W, the L of one finger and that count, because a stack is not one finger of its summed L to the kit's models. In an ngspice operating point at tt, 27 C, with VDS = 0.5 V and VGS from 0.55 to 0.7 V, two nfet_01v8 fingers of 8/6 in series carried 8.4 to 11.9 % less current than one finger of 8/12. Fingers closed in a loop through such nets are an error too. A stack whose two ends are one net is a dummy, and a stack on no role's gate counts once among the fingers of no role. Where the middle net touches anything else, each finger stands alone, so a finger on a role's gate with one diffusion on that net is an error.
 
 The check finds each device by its gate and both diffusion nets, in either order, with the nets of Table 9 (those of eldgrain/blocks/ota.py). A device on the gate of some role that joins any other pair of nets is an error that names it, so a finger with one diffusion left open never counts. The check counts no finger whose drain and source are one net, as LVS drops such a device. Dummies have their gate on their bulk, which is no role's gate. A finger on no role's gate whose drain and source are two nets is no dummy, and the finding `fingers of no role` fails on it. The M3-finger fault draws such a finger, with its gate on VSS. A finger found for a device must be of the design's model. Net names are read without regard to case.
 
@@ -287,11 +287,11 @@ Table 9. OTA nets that the sizing check reads
 | M8 | bias_p | fold_p1 and n10 | constraint (9) |
 | M9 | bias_p | fold_p2 and OUT | M8 |
 
-`python -m eldgrain.sizing taps FOLDER` needs the whole grid of the plan, the five corners tt, ss, ff, sf and fs at -40, 27 and 85 C, each in the point folder that signoff names (`tt_temp_27.0` from `signoff sim`, `tt_temp_27` from `signoff run`). A missing point, a point outside the grid, a point given twice and a point folder without its command.log are errors. Every line of a log that holds `taps_` must read as one figure once its leading and trailing blanks are cut, with taps, temperatures and margins in ASCII digits. The command refuses a margin that is not a plain finite number anywhere in the runs, such as `nan`, `5_0` or a figure in Arabic-Indic digits, so none is ranked. It also refuses a sweep that lacks a neighbour of the drawn taps, one segment up or down on either tap.
+`python -m eldgrain.sizing taps FOLDER` needs the whole grid of the plan, the five corners tt, ss, ff, sf and fs at -40, 27 and 85 C, each in the point folder that signoff names (`tt_temp_27.0` from `signoff sim`, `tt_temp_27` from `signoff run`). A missing point, a point outside the grid, a point given twice and a point folder without its command.log are errors. Every line of a log that holds `taps_` must read as one figure once its leading and trailing blanks are cut, with taps, temperatures and margins in ASCII digits. Its lines end at a newline alone, and a byte that is not UTF-8 is refused. The command refuses a margin that is not a plain finite number anywhere in the runs, such as `nan`, `5_0` or a figure in Arabic-Indic digits, so none is ranked. It also refuses a sweep that lacks a neighbour of the drawn taps, one segment up or down on either tap.
 
 ## 10 OTA schematic
 
-The OTA's netlist is build/spice/ota.spice, one line for each finger, with ports VDD, VSS, INP, INN and OUT and no bias pin. It lists every dummy that the layout draws, with its nets, so that LVS compares their counts. signoff/ota.toml includes the locked limits and signs off the drawn top, build/gds/ota.gds, extracted with `parasitics = "c"` (doc/ota_layout.rst, section 5.1, gives the reason). Its benches are those of the plan's Table 9: op, ac, rejection, noise, offset, sat and slew. benches/sat.py is a command that reads the device names from the netlist that signoff gives it, in the subcircuit named ota, or in the one that `--cell NAME` names, so that a second design point drawn as its own cell is judged too. It counts a device as out of saturation where VDS falls below VDSAT plus 25 mV (one kT/q at 27 C) or where all its parallel fingers carry less than 1 % of the supply current, and it skips devices whose drain and source are one net. It finds series stacks as the sizing check does (section 9) and judges a stack of one model, gate and bulk as one device. The finger at a stack's source end runs in triode while the stack is saturated, so the stack is saturated where its finger at the drain end is, which is the finger of the greatest |VDS| less |VDSAT|. The cut-off rule reads the stack's current. Each finger of any other chain is judged alone. A printed value that is nan or inf, that is not a plain number of ASCII digits, that runs on to the next line, that is printed twice or that is missing stops the bench with a one-line error and exit code 2, so that signoff counts the run as failed, never as saturated. So does a byte that is not UTF-8 in the netlist, anywhere in it, or in ngspice's output. Extraction writes a finger's drain and source in either order, so fingers are grouped, and the tails found, by their two diffusion nets in either order. The own row tail_p_headroom holds M3a's margin at ss and sf, -40 C.
+The OTA's netlist is build/spice/ota.spice, one line for each finger, with ports VDD, VSS, INP, INN and OUT and no bias pin. It lists every dummy that the layout draws, with its nets, so that LVS compares their counts. signoff/ota.toml includes the locked limits and signs off the drawn top, build/gds/ota.gds, extracted with `parasitics = "c"` (doc/ota_layout.rst, section 5.1, gives the reason). Its benches are those of the plan's Table 9: op, ac, rejection, noise, offset, sat and slew. benches/sat.py is a command that reads the device names from the netlist that signoff gives it, in the subcircuit named ota, or in the one that `--cell NAME` names, so that a second design point drawn as its own cell is judged too. It counts a device as out of saturation where VDS falls below VDSAT plus 25 mV (one kT/q at 27 C) or where all its parallel fingers carry less than 1 % of the supply current, and it skips devices whose drain and source are one net. It finds series stacks as the sizing check does (section 9) and judges a stack of one model, gate and bulk as one device. The finger at a stack's source end runs in triode while the stack is saturated, so the stack is saturated where its finger at the drain end is, which is the finger of the greatest |VDS| less |VDSAT|. The cut-off rule reads the stack's current. Each finger of any other chain is judged alone. A printed value that is nan or inf, that is not a plain number of ASCII digits, that runs on to the next line, that is printed twice or that is missing stops the bench with a one-line error and exit code 2, so that signoff counts the run as failed, never as saturated. So does a byte that is not UTF-8 in the netlist, anywhere in it, or in ngspice's output. The bench reads the netlist's lines and fields as the sizing check does. Extraction writes a finger's drain and source in either order, so fingers are grouped, and the tails found, by their two diffusion nets in either order. The own row tail_p_headroom holds M3a's margin at ss and sf, -40 C.
 
 The studies of the sizing issue are further benches in the same file, which no row reads, so `signoff run` leaves them out and `signoff sim signoff/ota.toml STUDY --schematic --at temp=-40,27,85` runs them: reference, noise_table, taps, startup, loop_gain and m3_fault. noise_table and taps find each device's role and the string's segments by their nets, so they also run on the extracted netlist (without `--schematic`). doc/ota_design.rst gives their figures with the runs that made them. The goal fom_mhz_pf_per_ma computes UGF x CL / supply current (MHz pF/mA, CL = 5 pF) from the run's lowest UGF and highest current, and doc/ota_design.rst, section 11, sets it beside the reference documents.
 
