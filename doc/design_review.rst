@@ -404,3 +404,63 @@ The review of the OTA found own checks that passed bad input, rings that no chec
 The reviewer's cases that failed as they should are not repeated here: the healthy netlists and ``make sizing``, the one-line errors of the commands, the .ext of another cell in 54 of 56 pairings, ``make geometry`` after the AABB GDS with ordinary file times, and a cut inner wall of the PNP array's collector rings.
 
 The designers found two more weaknesses while making the repairs. A finger whose gate lay on no role's net, as the M3-finger fault draws it, was passed over like a dummy and showed only in the finger counts and q. The sizing check now fails it as a finger of no role unless its drain and source are one net (tests/test_sizing.py, test_a_finger_of_no_role_fails). The taps grid is written in eldgrain/sizing.py and must follow the locked corners by hand, which is left as it is.
+
+
+10 Fault hunt in the repairs of the first-user review
+=====================================================
+
+A first use of 9141800 found that `make` built nothing, that the block paths refused a second design point and the sizing check a series stack, that an extraction of a parent could write over a child's .ext unseen, that the extraction needed tcllib, and that own checks passed inputs which ngspice refuses. The repairs add named design points and series stacks to the sizing code and move the extraction for the geometric check into a Python step. The change on 88c6bb1 went to one fresh reviewer who saw only the issue, the plan and the change, and who ran a failing case for each finding. Table 9 lists the findings and what was done with each, on b044a14.
+
+.. list-table:: Table 9. Findings on the repairs of the first-user review
+   :header-rows: 1
+   :widths: 6 34 8 28 24
+
+   * - Finding
+     - Failing case
+     - Severity
+     - Fix
+     - Test or run
+   * - G1
+     - Every M3 finger drawn as 11.5 um and 0.5 um in series. The check read each stack as one finger of L = 12 and printed PASS at q = 0.667, where the reviewer's operating point gave 0.57. Every M5 finger drawn as 6 um and 6 um against single 12 um fingers of M4 passed as M4's partner.
+     - high
+     - The fingers of a stack must share L as well as model, gate, bulk, W and multiplier. A stack keeps the count of its fingers, and tail units and partners are compared by W, the L of one finger and that count.
+     - tests/test_sizing.py, an uneven stack in both orders, stacked M5 against single M4, stacked M3 against single M4, every node-6 finger as equal halves.
+   * - G2
+     - The issue's second design point (M4 at 18 fingers) renders, but its layout stops with "9 units do not divide into 2 rows", and M4 at 24 fingers stops at the centred mirror's twelve units.
+     - medium
+     - Not repaired. The OTA generator draws each tail mirror as two rows round a dummy unit, which holds M4 and M10 at 12 fingers. The README says so, and the case stays a listed miss.
+     - tests/test_sizes_file.py, test_review_point_is_drawn (strict xfail); misses:second_point_layout in signoff/pending.
+   * - G3
+     - A point with M4 at L = 30 um was written, rendered and laid out as single fingers, which ngspice and the sizing check refuse, while the README said such a point becomes a series stack.
+     - medium
+     - The sizing code refuses a point with a W or L outside its model's bins, naming that the template draws no series stack yet. The README is corrected.
+     - tests/test_sizing.py, garbled design points just past each bin and a point at each edge.
+   * - G4
+     - A form feed after a comment in front of one M3 finger. Python broke the line there and counted 8 fingers, ngspice read the finger as comment and simulated 7. A no-break space before L= passed the check and stopped ngspice.
+     - medium
+     - A newline alone ends a line, fields split at ASCII blanks alone, and a byte that is not UTF-8 is refused, in the sizing check, the taps reader and the sat bench.
+     - tests/test_sizing.py, four line breaks after a comment, a no-break space before W= and L=, CRLF line ends, a byte that is not UTF-8; tests/test_sat.py and tests/test_taps.py, the same in their readers.
+   * - G5
+     - A string segment of L in Arabic-Indic digits, or with its body net left out, passed the check and stopped ngspice.
+     - low
+     - A kit passive is read as the combined library's subcircuit takes it, with its count of nets, its parameters and ngspice's m, each a plain ASCII number.
+     - tests/test_sizing.py, seven bad segments, three bad MiM lines, every parameter taken, and the table read against the combined library.
+   * - G6
+     - A parent cell with a sub-cell fails the geometric check ("the extraction has subcells"), and the extraction keeps no child .ext of the parent's own GDS.
+     - low
+     - Not repaired here. The front end is laid out whole with the OTA as a sub-cell, so its issue must give the geometric check a flat extraction of the parent or a record of each child's .ext bound to the parent's digest.
+     - none yet.
+   * - G7
+     - README section 2.1 still gave the review's time for e71ac9c.
+     - low
+     - `make` on a clean clone of 88c6bb1 pinned to two cores took 19 s for the environment and 374 s to build and sign off.
+     - README section 2.1.
+   * - G8
+     - Most cases of the issue's section 6 are written by the tests from the rendered netlist, not kept as files in tests/cases/.
+     - low
+     - Not changed. The cases edit the netlist that the template renders for the design point, so they follow the design point. Inputs that are files of their own, such as the front-end deck and the Tcl fragments of drawn cases, are in tests/cases/.
+     - tests/test_sizing.py, tests/test_sat.py, tests/test_taps.py.
+
+The reviewer's cases that held are not repeated here: the default goal, four design points built side by side and one of them drawn and checked, hand-edited sizes files refused on both block paths, the issue's split node-6 fingers, every kind of touch on a stack's inner net, the sat bench on stacked and uneven netlists, the bins against the combined library, the front-end deck, the extraction's scratch folder and two digests, a clone under a folder whose name holds a blank, and .ci/run.
+
+The designers found three more weaknesses while making the repairs, and left them for the front end's issue. The taps and M3-fault studies judge each finger alone and decode ngspice's output strictly, and the noise table labels a stacked finger as a dummy, so none of them reads a stacked design point yet. The sizing check does not read the files that a deck's top-level .include lines name, so a second definition of the cell there goes unseen.
