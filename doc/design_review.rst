@@ -421,7 +421,7 @@ A first use of 9141800 found that `make` built nothing, that the block paths ref
      - Fix
      - Test or run
    * - G1
-     - Every M3 finger drawn as 11.5 um and 0.5 um in series. The check read each stack as one finger of L = 12 and printed PASS at q = 0.667, where the reviewer's operating point gave 0.57. Every M5 finger drawn as 6 um and 6 um against single 12 um fingers of M4 passed as M4's partner.
+     - Every M3 finger drawn as 11.5 um and 0.5 um in series. The check read each stack as one finger of L = 12 and printed PASS at q = 0.667, where the reviewer's operating point of the OTA as a follower at tt, 27 C gave 0.57 from the M3 and M4 finger currents. Every M5 finger drawn as 6 um and 6 um against single 12 um fingers of M4 passed as M4's partner.
      - high
      - The fingers of a stack must share L as well as model, gate, bulk, W and multiplier. A stack keeps the count of its fingers, and tail units and partners are compared by W, the L of one finger and that count.
      - tests/test_sizing.py, an uneven stack in both orders, stacked M5 against single M4, stacked M3 against single M4, every node-6 finger as equal halves.
