@@ -319,5 +319,6 @@ Table 11. Times of `make test`
 | Commit | Cores | make test | pytest | Tests |
 |---|---|---|---|---|
 | 89c7846 | 8 | 759 s | 420 s | 926 passed |
+| ca3aa1e | 8 | 582 s | 297 s | 1136 passed, 1 xfailed |
 
-The times of 89c7846 include two hashes of the OTA's GDS in pure Tcl inside Magic, about 7 s in all. The extraction now hashes in Python, about 1.5 ms for each hash of the same 1.76 MB file. No run of 89c7846 was pinned to two cores.
+The times of 89c7846 include two hashes of the OTA's GDS in pure Tcl inside Magic, about 7 s in all. The extraction now hashes in Python, and 100 hashes of the 1.76 MB GDS of the clean clone of ca3aa1e took 1.27 ms each. Neither run was pinned to two cores, and section 2.1 gives `make` on two cores.
