@@ -9,8 +9,8 @@ import sys
 from dataclasses import dataclass
 from pathlib import Path
 
-from eldgrain.sizing import (GROUND, SizingError, finite_number, in_order, series_chains,
-                             words)
+from eldgrain.sizing import (GROUND, SizingError, file_lines, finite_number, in_order,
+                             series_chains, words)
 
 MARGIN_V        = 0.025     # VDS past VDSAT, one kT/q at 27 C
 CUTOFF_FRACTION = 0.01      # of the supply current, R2 and R13
@@ -44,7 +44,6 @@ class Verdict:
 # ------------------------------------------------------------------
 def logical_lines(text: str) -> list:
     lines = []
-    # a newline alone ends a line, as ngspice reads it
     for number, line in enumerate(text.split("\n"), 1):
         if line.startswith("+"):
             if not lines:
@@ -56,12 +55,12 @@ def logical_lines(text: str) -> list:
 
 
 def utf8_text(data: bytes, source: str) -> str:
-    """DATA as text mode reads it; a byte that is not UTF-8 stops the bench."""
+    """DATA in lines as the sizing check reads them; a byte that is not
+    UTF-8 stops the bench."""
     try:
-        return data.decode("utf-8").replace("\r\n", "\n").replace("\r", "\n")
-    except UnicodeDecodeError as error:
-        line = data[:error.start].count(b"\n") + 1
-        raise SatError(f"{source}:{line}: byte 0x{data[error.start]:02x} is not UTF-8") from None
+        return "\n".join(file_lines(data, source))
+    except SizingError as error:
+        raise SatError(str(error)) from None
 
 
 def read_cell(path: Path, cell: str = CELL) -> tuple:

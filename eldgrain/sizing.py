@@ -136,13 +136,9 @@ def design_sizes(devices: dict = None, string: dict = None, q: float = Q_DESIGN)
         if not isinstance(fingers, int) or fingers < 1:
             raise SizingError(f"{role} needs a whole positive finger count, got {fingers!r}")
         # the template and the generator draw one finger a device line
-        low_length, low_width, high_length, high_width = KIT_MODELS[entry["model"]]
-        for name, value, low, high in (("length", entry["length"], low_length, high_length),
-                                       ("width", entry["width"], low_width, high_width)):
-            if not low - BIN_TOLERANCE <= value <= high + BIN_TOLERANCE:
-                raise SizingError(f"{role} {name} {value:g} lies outside the bins of "
-                                  f"{entry['model']}, {low:g} to {high:g} um; the template "
-                                  f"draws no series stack")
+        problem = outside_bins(entry["model"], entry["length"], entry["width"])
+        if problem:
+            raise SizingError(f"{role} {problem}; the template draws no series stack")
         sizes[role] = entry
         sizes[matched] = dict(entry)
     for tail, mirror in TAILS.items():
@@ -270,6 +266,18 @@ KIT_PASSIVES = {
     "sky130_fd_pr__cap_mim_m3_1":         (2,         ("w", "l", "mult", "m")),
 }
 BIN_TOLERANCE = 1e-9        # um, against the float of a plain number
+
+
+def outside_bins(model: str, length: float, width: float) -> str:
+    """Why L or W lies outside the bins of MODEL, empty where both lie inside."""
+    low_length, low_width, high_length, high_width = KIT_MODELS[model]
+    for key, value, low, high in (("L", length, low_length, high_length),
+                                  ("W", width, low_width, high_width)):
+        if value < low - BIN_TOLERANCE:
+            return f"{key}={value:g} is below the smallest bin of {model}, {low:g} um"
+        if value > high + BIN_TOLERANCE:
+            return f"{key}={value:g} is above the largest bin of {model}, {high:g} um"
+    return ""
 
 
 # ------------------------------------------------------------------
@@ -488,15 +496,11 @@ def card_device(path: Path, number: int, card: str):
             raise SizingError(f"{path}:{number}: {field} is refused, write one line a finger")
     if set(sizes) != {"w", "l"}:
         raise SizingError(f"{path}:{number}: device has no positive W and L: {card}")
-    smallest, largest = KIT_MODELS[model][:2], KIT_MODELS[model][2:]
-    for key, low, high in zip("lw", smallest, largest):
-        if sizes[key] < low - BIN_TOLERANCE:
-            raise SizingError(f"{path}:{number}: {key.upper()}={sizes[key]:g} is below the "
-                              f"smallest bin of {model}, {low:g} um")
-        if sizes[key] > high + BIN_TOLERANCE:
-            raise SizingError(f"{path}:{number}: {key.upper()}={sizes[key]:g} is above the "
-                              f"largest bin of {model}, {high:g} um"
-                              + (", draw a series stack" if key == "l" else ""))
+    problem = outside_bins(model, sizes["l"], sizes["w"])
+    if problem:
+        longer = sizes["l"] > KIT_MODELS[model][2] + BIN_TOLERANCE
+        raise SizingError(f"{path}:{number}: {problem}"
+                          + (", draw a series stack" if longer else ""))
     # SPICE names are case-blind, Magic keeps the labels' case
     return Device(number, fields[0].lower(), tuple(net.lower() for net in nets), model,
                   sizes["w"], sizes["l"], multiplier)
