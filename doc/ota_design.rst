@@ -109,7 +109,7 @@ The internal nets keep the names that the sizing check reads: n6, n10, tail_n, t
 3 Normal operation
 ==================
 
-Every bench runs the inputs at VDD/2 = 0.9 V, where both pairs conduct, with CL = 5 pF on the output. The benches of the plan's Table 9 ran on the schematic at the 15 points of signoff/ota.limits.toml: tt, ss (resistors and capacitors high), ff (low), sf and fs, each at -40, 27 and 85 C. Every figure in this section comes from ``signoff sim signoff/ota.toml BENCH --schematic --at temp=-40,27,85`` on commit b6eb132, and the offset from ``signoff sim signoff/ota.toml offset --schematic --samples 30`` on the same commit. Table 3 gives each binding row at its worst point.
+Every bench runs the inputs at VDD/2 = 0.9 V, where both pairs conduct, with CL = 5 pF on the output. The figures of this datasheet hold at that common mode, and no range around it is specified. With input and output moved together, the gain falls below the dc_gain row at 1.2 V at sf, -40 C, at 1.3 V at five of the 15 points, and at 0.3 V and 1.5 V at every point. It holds at 0.5, 0.7 and 1.1 V at every point (the ac deck with its common-mode source moved, ``signoff sim signoff/ota.toml ac --at temp=-40,27,85`` on the extracted netlist of 87a73cc). The benches of the plan's Table 9 ran on the schematic at the 15 points of signoff/ota.limits.toml: tt, ss (resistors and capacitors high), ff (low), sf and fs, each at -40, 27 and 85 C. Where no other run is named, every figure in this section comes from ``signoff sim signoff/ota.toml BENCH --schematic --at temp=-40,27,85`` on commit b6eb132, and the offset from ``signoff sim signoff/ota.toml offset --schematic --samples 30`` on the same commit. Table 3 gives each binding row at its worst point.
 
 .. list-table:: Table 3. Binding rows on the schematic
    :header-rows: 1
@@ -336,6 +336,8 @@ Table 4 gives every figure at every point. The saturation margin is the least VD
      - 20.9
      - 70.9
      - 88.8
+
+The CMRR column is a lower bound, because the rejection bench's DC inductor passes part of the common-mode signal to OUT. That path sets much of the figure at the ss and sf points and at -40 C, where the OTA's own common-mode gain is smallest. With Lfb at 1e12 H in place of 1e9 H the rejection deck reads 15.9 dB more at sf, -40 C and 11.6 dB more at ss, -40 C (``signoff sim signoff/ota.toml rejection --schematic --at temp=-40,27,85`` on 87a73cc). At the worst point, fs, 85 C, it reads 0.2 dB more, so the worst figure and the stretch row's verdict stand.
 
 4 String taps and saturation
 ============================
@@ -849,6 +851,8 @@ The drawn top cell (doc/ota_layout.rst) was extracted with its wiring capacitanc
      - 70.9
      - 88.8
      - 644
+
+As under Table 4, the CMRR column is a lower bound, loosest at the ss and sf points and at -40 C. On the extracted netlist the rejection deck with Lfb at 1e12 H reads 15.9 dB more at sf, -40 C, 11.6 dB more at ss, -40 C and 0.2 dB more at fs, 85 C, the worst point (``signoff sim signoff/ota.toml rejection --at temp=-40,27,85`` on 87a73cc). The worst figure and the stretch row's verdict stand.
 
 Against Table 4 of the schematic at the same points, the wiring moves the supply current by at most 0.19 % (ss, -40 C), the gain by no more than the schematic table's rounding, the unity-gain frequency by -0.86 % at most (ff, 27 C), the noise by 0.05 %, the least saturation margin by 0.05 mV, PSRR by 0.09 dB and CMRR by 0.06 dB. The phase margin falls by 3.9 degrees at most (fs, -40 C), from the wiring on the folding nodes and the output, and stays 6.9 degrees above its row at the worst point. No figure moves by 1 dB, 5 degrees or 10 %, except the offset sigma.
 
